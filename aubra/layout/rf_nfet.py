@@ -1,0 +1,242 @@
+"""rf_nfet: a multi-finger sky130_fd_pr__nfet_01v8 for RF use.
+
+Fingers are vertical poly stripes across one diffusion; source and drain regions alternate
+between them and are shared by neighbouring fingers. Every region is contacted along its
+width (licon, li, mcon, met1) and lifted to a met2 finger by via1. Drain fingers run up to a
+met2 strap above the device, source fingers down to a strap below it. The gates are joined
+by a poly bar above and below the diffusion, each contacted all along (licon, li, mcon, met1).
+Dummy fingers, if any, sit on the same diffusion at both ends; each dummy gate and the region
+beyond it are tied to the neighbouring end region's net, so a dummy is a shorted device.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from . import rules as R
+from .geometry import Cell, LayoutError, Rect, snap
+
+# Gap from the diffusion edge to a gate bar's poly contact: the li over it
+# (LI_CONT_END beyond the contact) must clear the region li (LI_CONT_END beyond
+# the region contacts, which start CONT_DIFF_END inside the diffusion) by LI_SPACE.
+BAR_CONT_GAP = LI_GAP = R.LI_CONT_END + R.LI_SPACE + R.LI_CONT_END - R.CONT_DIFF_END
+STRAP_GAP = 200        # from the outer edge of a gate bar to the met2 strap
+STRAP_WIDTH = 520      # met2 source and drain straps
+
+
+@dataclass(frozen=True)
+class RfNfetParams:
+    w_finger_um: float
+    l_um: float
+    fingers: int
+    dummies: int = 0
+
+    @property
+    def w_nm(self) -> int:
+        return snap(self.w_finger_um * 1000)
+
+    @property
+    def l_nm(self) -> int:
+        return snap(self.l_um * 1000)
+
+
+def check_params(w_finger: float, l: float, fingers: int, dummies: int) -> RfNfetParams:
+    """Refuse sizes the model or the layout cannot take, with the reason."""
+    for name, v in (("w_finger", w_finger), ("l", l)):
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or v != v:
+            raise LayoutError(f"rf_nfet: {name} must be a number in um, got {v!r}")
+    for name, v in (("fingers", fingers), ("dummies", dummies)):
+        if not isinstance(v, int) or isinstance(v, bool):
+            raise LayoutError(f"rf_nfet: {name} must be a whole number, got {v!r}")
+    if l * 1000 < R.L_MIN - 1e-6:
+        raise LayoutError(f"rf_nfet: L = {l} um is under the least length 0.15 um")
+    if w_finger * 1000 < R.W_MIN - 1e-6:
+        raise LayoutError(f"rf_nfet: W per finger = {w_finger} um is under the least width 0.42 um")
+    if fingers < 1:
+        raise LayoutError(f"rf_nfet: fingers = {fingers}; at least one finger is needed")
+    if dummies < 0:
+        raise LayoutError(f"rf_nfet: dummies = {dummies}; the dummy count cannot be negative")
+    p = RfNfetParams(float(w_finger), float(l), fingers, dummies)
+    for name, v, nm in (("w_finger", w_finger, p.w_nm), ("l", l, p.l_nm)):
+        if abs(v * 1000 - nm) > 1e-6:
+            raise LayoutError(f"rf_nfet: {name} = {v} um is off the 5 nm grid")
+    return p
+
+
+def rf_nfet(w_finger: float, l: float, fingers: int, dummies: int = 0,
+            name: str | None = None) -> Cell:
+    """Draw the device. w_finger and l in um; dummies is the count at each end."""
+    p = check_params(w_finger, l, fingers, dummies)
+    w, lg = p.w_nm, p.l_nm
+    name = name or rf_nfet_name(p)
+    cell = Cell(name, params={"kind": "rf_nfet", "w_um": w / 1000, "l_um": lg / 1000,
+                              "fingers": fingers, "dummies": dummies})
+
+    inner = R.CONT_GATE + R.CONT + R.CONT_GATE            # region between two gates
+    outer = max(R.CONT_GATE + R.CONT + R.CONT_DIFF_END, R.DIFF_OVER_GATE)
+    outer = snap(outer + 5)                               # region at a diffusion end
+
+    # x of each gate's left edge, dummies included, and of each region: [x1, x2, net]
+    n_all = fingers + 2 * dummies
+    gates = []
+    x = outer
+    for i in range(n_all):
+        gates.append(x)
+        x += lg + inner
+    x_end = gates[-1] + lg + outer
+    regions = []
+    for i in range(n_all + 1):
+        x1 = 0 if i == 0 else gates[i - 1] + lg
+        x2 = x_end if i == n_all else gates[i]
+        regions.append([x1, x2, None])
+    # real regions alternate source, drain; dummy regions take the end region's net
+    for k in range(fingers + 1):
+        regions[dummies + k][2] = "S" if k % 2 == 0 else "D"
+    for k in range(dummies):
+        regions[k][2] = regions[dummies][2]
+        regions[n_all - k][2] = regions[n_all - dummies][2]
+
+    cell.paint("ndiff", Rect(0, 0, x_end, w))
+    cell.params["finger_list"] = _finger_list(gates, regions, dummies, fingers, w)
+
+    # Region contacts: ndc, li over it, mcon, met1, via1, and the met2 finger.
+    ndc_y = (R.CONT_DIFF_END, w - R.CONT_DIFF_END)
+    m2_fingers = {"S": [], "D": []}
+    for i, (x1, x2, net) in enumerate(regions):
+        if i == 0:
+            cx1 = x2 - R.CONT_GATE - R.CONT
+        else:
+            cx1 = x1 + R.CONT_GATE
+        cont = Rect(cx1, ndc_y[0], cx1 + R.CONT, ndc_y[1])
+        cell.paint("ndc", cont)
+        cell.paint("li", Rect(cont.x1, cont.y1 - R.LI_CONT_END, cont.x2, cont.y2 + R.LI_CONT_END))
+        cell.paint("mcon", cont)
+        mx1 = cont.x1 - (R.VIA1 - R.CONT) // 2       # 45 nm each side: on the grid
+        m1 = Rect(mx1, 0, mx1 + R.VIA1, w)
+        cell.paint("metal1", m1)
+        cell.paint("via1", Rect(m1.x1, R.VIA1_END, m1.x2, w - R.VIA1_END))
+        m2_fingers[net].append((m1.x1, m1.x2))
+
+    # Gate bars above and below: poly, poly contact, li, mcon, met1.
+    def bar(xa: int, xb: int, top: bool, outward: int) -> Rect:
+        """A contacted poly bar over x in [xa, xb]; widened away from the gates (outward
+        = -1 to the left, +1 to the right, 0 both ways) when too short for a contact."""
+        need = R.CONT + 2 * R.PC_POLY_SIDE
+        if xb - xa < need:
+            short = need - (xb - xa)
+            if outward < 0:
+                xa -= short
+            elif outward > 0:
+                xb += short
+            else:
+                xa -= snap(short / 2)
+                xb = xa + max(need, xb - xa)
+        pc = Rect(xa + R.PC_POLY_SIDE, 0, xb - R.PC_POLY_SIDE, R.CONT)
+        pc_y1 = w + BAR_CONT_GAP if top else -BAR_CONT_GAP - R.CONT
+        pc = Rect(pc.x1, pc_y1, pc.x2, pc_y1 + R.CONT)
+        cell.paint("poly", Rect(xa, pc.y1 - R.PC_POLY_END, xb, pc.y2 + R.PC_POLY_END))
+        cell.paint("pc", pc)
+        cell.paint("li", Rect(pc.x1, pc.y1 - R.LI_CONT_END, pc.x2, pc.y2 + R.LI_CONT_END))
+        return pc
+
+    g0, g1 = gates[dummies], gates[dummies + fingers - 1] + lg
+    for top in (True, False):
+        pc = bar(g0, g1, top, 0)
+        cell.paint("mcon", pc)
+        m1 = pc.grown(R.M1_MCON_END, R.M1_MCON_SIDE)
+        short = snap(R.M1_AREA / m1.height) - m1.width      # met1.6 on a one-finger bar
+        if short > 0:
+            m1 = Rect(m1.x1 - snap(short / 2), m1.y1, m1.x1 - snap(short / 2) + snap(R.M1_AREA / m1.height), m1.y2)
+        cell.paint("metal1", m1)
+        if top:
+            gate_m1 = m1
+    bar_reach = BAR_CONT_GAP + R.CONT + R.LI_CONT_END   # beyond the diffusion edge
+
+    # Poly fingers run from bar to bar; dummies stop at their own bar below.
+    for i, gx in enumerate(gates):
+        real = dummies <= i < dummies + fingers
+        y_top = w + bar_reach if real else w + R.POLY_ENDCAP
+        y_bot = -bar_reach
+        cell.paint("poly", Rect(gx, y_bot, gx + lg, y_top))
+    for side in (-1, 1):
+        if dummies == 0:
+            continue
+        idx = range(dummies) if side < 0 else range(n_all - dummies, n_all)
+        xa = min(gates[i] for i in idx)
+        xb = max(gates[i] for i in idx) + lg
+        pc = bar(xa, xb, False, side)
+        # tie the dummy bar's li into the li of every dummy-side region
+        reg = range(dummies) if side < 0 else range(n_all - dummies + 1, n_all + 1)
+        lis = [r for r in cell.layer_shapes("li") if r.y1 < w and r.y2 > 0]
+        tie = Rect(pc.x1, pc.y1 - R.LI_CONT_END, pc.x2, pc.y2 + R.LI_CONT_END)
+        for k in reg:
+            x1, x2, _ = regions[k]
+            for li in lis:
+                if li.x1 >= x1 and li.x2 <= x2:
+                    cell.paint("li", Rect(li.x1, tie.y1, li.x2, li.y1))
+                    tie = tie.union(Rect(li.x1, tie.y1, li.x2, tie.y2))
+        cell.paint("li", tie)
+
+    # met2 fingers to the straps: drain up, source down.
+    strap_top = w + bar_reach + STRAP_GAP
+    strap_bot = -bar_reach - STRAP_GAP
+    straps = {}
+    for net, fingers_x in m2_fingers.items():
+        xs1 = min(a for a, _ in fingers_x)
+        xs2 = max(b for _, b in fingers_x)
+        if net == "D":
+            strap = Rect(xs1, strap_top, xs2, strap_top + STRAP_WIDTH)
+            for a, b in fingers_x:
+                cell.paint("metal2", Rect(a, 0, b, strap.y2))
+        else:
+            strap = Rect(xs1, strap_bot - STRAP_WIDTH, xs2, strap_bot)
+            for a, b in fingers_x:
+                cell.paint("metal2", Rect(a, strap.y1, b, w))
+        straps[net] = cell.paint("metal2", strap)
+    cell.port("D", "metal2", straps["D"])
+    cell.port("G", "metal1", gate_m1)
+    cell.port("S", "metal2", straps["S"])
+    return cell
+
+
+@dataclass(frozen=True)
+class Finger:
+    """One extracted device: its terminals (as 'D', 'G', 'S') and diffusion shares in um."""
+    d: str
+    g: str
+    s: str
+    ad: float
+    pd: float
+    as_: float
+    ps: float
+    dummy: bool
+
+
+def _finger_list(gates, regions, dummies, fingers, w) -> list[Finger]:
+    users = [0] * len(regions)
+    for i in range(len(gates)):
+        users[i] += 1
+        users[i + 1] += 1
+    out = []
+    for i in range(len(gates)):
+        left, right = regions[i], regions[i + 1]
+
+        def share(reg, k):
+            width = (reg[1] - reg[0]) / 1000
+            return width * w / 1000 / users[k], 2 * (width + w / 1000) / users[k]
+        a_l, p_l = share(left, i)
+        a_r, p_r = share(right, i + 1)
+        real = dummies <= i < dummies + fingers
+        if not real:
+            net = left[2]
+            out.append(Finger(net, net, net, a_r, p_r, a_l, p_l, True))
+        elif left[2] == "D":
+            out.append(Finger("D", "G", "S", a_l, p_l, a_r, p_r, False))
+        else:
+            out.append(Finger("D", "G", "S", a_r, p_r, a_l, p_l, False))
+    return out
+
+
+def rf_nfet_name(p: RfNfetParams) -> str:
+    def t(v_nm: int) -> str:
+        return f"{v_nm // 1000}p{v_nm % 1000:03d}".rstrip("0").rstrip("p")
+    return f"rf_nfet_w{t(p.w_nm)}_l{t(p.l_nm)}_f{p.fingers}_d{p.dummies}"

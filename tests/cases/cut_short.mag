@@ -1,0 +1,6 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< ndiffusion >>
+rect 0 0 84 42

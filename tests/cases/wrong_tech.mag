@@ -1,0 +1,4 @@
+magic
+tech nokit
+magscale 1 2
+<< end >>
