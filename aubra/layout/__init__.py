@@ -1,0 +1,1 @@
+"""Layout primitives drawn on Magic's sky130 layers, and the Magic writer."""
