@@ -5,9 +5,9 @@ import argparse
 import sys
 
 from . import BenchError, corner_env, print_figures
-from . import device
+from . import characterise, device, passives
 
-BENCHES = {"device": device}
+BENCHES = {"device": device, "passives": passives, "characterise": characterise}
 
 
 def main(argv=None) -> int:

@@ -1,0 +1,1 @@
+"""Sizing of the Aubra front end: device tables and the models of its stages."""

@@ -1,0 +1,305 @@
+"""The sizing module as product code: its equations against hand limits, every judgement just
+either side of its limit, every pick of a worst, least or optimum in both orders, and missing
+or garbled inputs refused with the reason."""
+from __future__ import annotations
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from aubra.sizing import bias, budget, passives, search
+from aubra.sizing.cascade import class_a_output_1db_dbm, friis, stage_noise_factor
+from aubra.sizing.input_stage import (K_B, T0_K, CGStage, SizingError, band, cg_response,
+                                      degenerated_source, input_impedance, noise_factor_cg,
+                                      rc_load, s11_versus_gm, scaled_stages, window_edges)
+from aubra.sizing.lna_model import evaluate
+from conftest import CASES, ROOT
+
+
+def _stage(**kw) -> CGStage:
+    base = dict(gm=22e-3, gmb=4e-3, gds=1.5e-3, cgs=100e-15, csb=40e-15, cgd=25e-15,
+                cdb=40e-15, sid=4 * K_B * 300 * 1.6 * 22e-3, c_s=30e-15, g_s=0.05e-3,
+                s_s=4 * K_B * 300 / 250, rl=250.0, c_d=80e-15, r_b=20e3, cin=5e-12,
+                cpad=100e-15, temp_k=300.0)
+    base.update(kw)
+    return CGStage(**base)
+
+
+# ---- equations ----
+
+def test_input_impedance_closed_form_equals_the_nodal_solution():
+    st = _stage()
+    f = np.array([3.1e9, 4e9, 4.8e9])
+    zl = rc_load(f, st.rl, st.cgd + st.cdb + st.c_d)
+    closed = input_impedance(f, st.gm, st.gmb, 1 / st.gds, st.cgs, st.csb, st.c_s,
+                             zl, st.r_b, g_extra=st.g_s)
+    assert np.allclose(closed, cg_response(f, st)["z_s1"], rtol=1e-9)
+
+
+def test_input_impedance_is_one_over_gm_without_ro_load_or_capacitance():
+    z = input_impedance(np.array([4e9]), 20e-3, 0.0, 1e12, 0, 0, 0, 300.0, np.inf)
+    assert abs(z[0] - 50.0) < 1e-3
+
+
+def test_matched_common_gate_noise_factor_is_one_plus_gamma():
+    """Lu et al., Section III.C: a matched stage (gm Rs = 1), no ro, no capacitance, noiseless
+    current source, a load too large to matter: F = 1 + gamma / alpha, here gamma 1.6."""
+    st = _stage(gm=20e-3, gmb=0.0, gds=1e-12, cgs=0, csb=0, cgd=0, cdb=0, c_s=0, g_s=0,
+                s_s=0, rl=1e12, c_d=0, r_b=np.inf, cin=1.0, cpad=1e-24,
+                sid=4 * K_B * T0_K * 1.6 * 20e-3, temp_k=T0_K)
+    f_cg, shares = noise_factor_cg(np.array([4e9]), st)
+    assert f_cg[0] == pytest.approx(2.6, rel=1e-4)
+    assert shares["m1"][0] == pytest.approx(1.6, rel=1e-4)
+
+
+def test_current_source_and_load_terms_follow_rs_over_r():
+    """With M1 noiseless: the degenerated source adds about Rs/Rdeg, the load 4 Rs/Rl."""
+    st = _stage(gm=20e-3, gmb=0.0, gds=1e-12, cgs=0, csb=0, cgd=0, cdb=0, c_s=0, g_s=0,
+                rl=500.0, c_d=0, r_b=np.inf, cin=1.0, cpad=1e-24, sid=0, temp_k=T0_K,
+                s_s=4 * K_B * T0_K / 200.0)
+    _, shares = noise_factor_cg(np.array([4e9]), st)
+    assert shares["current_source"][0] == pytest.approx(50 / 200, rel=0.02)
+    assert shares["load"][0] == pytest.approx(4 * 50 / 500, rel=0.02)
+
+
+def test_degenerated_source_limits():
+    kt = 4 * K_B * 300
+    g, s = degenerated_source(10e-3, 1e-3, kt * 1.6 * 10e-3, 0.0, 300)
+    assert (g, s) == pytest.approx((1e-3, kt * 1.6 * 10e-3))
+    g, s = degenerated_source(10e-3, 1e-3, kt * 1.6 * 10e-3, 1e5, 300)
+    assert s == pytest.approx(kt / 1e5, rel=0.01)
+    assert g < 1e-6
+
+
+def test_friis():
+    assert friis([(2.0, 10.0), (3.0, 5.0), (11.0, 1.0)]) == pytest.approx(2 + 2 / 10 + 10 / 50)
+    assert float(stage_noise_factor(4 * K_B * T0_K * 50, 50)) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("stages, words", [
+    ([], "at least one stage"),
+    ([(0.9, 10.0)], "noise factor under 1"),
+    ([(2.0, 0.0), (2.0, 1.0)], "not positive"),
+    ([(2.0,)], "not a pair"),
+])
+def test_friis_refuses_bad_stages(stages, words):
+    with pytest.raises(SizingError, match=words):
+        friis(stages)
+
+
+def test_output_stage_compression_at_five_milliamps_into_fifty_ohms():
+    """The plan, section 2: about -3 dBm at 5 mA into 50 ohm (0.8 x 0.25 V amplitude: -4 dBm)."""
+    assert class_a_output_1db_dbm(5e-3, 50.0, 10.0) == pytest.approx(-3.98, abs=0.01)
+    assert class_a_output_1db_dbm(5e-3, 50.0, 0.1) < class_a_output_1db_dbm(5e-3, 50.0, 1.0)
+    with pytest.raises(SizingError, match="no linear swing"):
+        class_a_output_1db_dbm(5e-3, 50.0, -0.1)
+
+
+# ---- judgements just either side of each limit ----
+
+def _rows(**kw):
+    rows = {"s21_min_db": 15.0, "s11_max_db": -10.0, "nf_max_db": 6.0, "p1db_min_dbm": -20.0,
+            "idd_max_ma": 10.0, "headroom_min_v": 0.3, "s21_ripple_max_db": 1.0}
+    rows.update(kw)
+    return rows
+
+
+@pytest.mark.parametrize("key, bad, good, row", [
+    ("s11_max_db", -7.99, -8.01, "s11"),
+    ("s21_min_db", 11.99, 12.01, "s21"),
+    ("nf_max_db", 6.51, 6.49, "nf"),
+    ("p1db_min_dbm", -25.01, -24.99, "p1db"),
+    ("idd_max_ma", 15.01, 14.99, "idd"),
+    ("headroom_min_v", -0.001, 0.001, "headroom"),
+])
+def test_each_limit_judged_just_either_side(key, bad, good, row):
+    assert search.failing(_rows(**{key: bad})) == [row]
+    assert search.failing(_rows(**{key: good})) == []
+
+
+def test_window_edges_just_either_side_of_minus_eight():
+    gm = [10, 20, 30]
+    assert all(math.isnan(x) for x in window_edges(gm, [-7.99, -7.99, -7.99], -8.0))
+    assert window_edges(gm, [-8.01, -8.01, -8.01], -8.0) == (-math.inf, math.inf)
+    lo, hi = window_edges(gm, [-7.0, -8.01, -7.0], -8.0)
+    assert lo == pytest.approx(20 - 10 * 0.01 / 1.01) and hi == pytest.approx(20 + 10 * 0.01 / 1.01)
+    assert all(math.isnan(x) for x in window_edges(gm, [-7.0, -7.5, -7.0], -8.0))
+    assert window_edges(gm, [-9.0, -8.5, -7.0], -8.0)[0] == -math.inf
+
+
+# ---- picks of a worst, least or optimum, in both orders ----
+
+def _per(values):
+    """Fake per-corner predictions: values maps corner -> (s21, s11, nf, p1db, idd, headroom)."""
+    out = {}
+    for c, (s21, s11, nf, p1, idd, hr) in values.items():
+        ripple = 2.0 if s21 < 12 else 1.0      # the worse corner has the larger ripple too
+        out[c] = {"s21_db": np.array([s21 + ripple, s21]), "s11_db": np.array([s11, s11 - 1]),
+                  "nf_db": np.array([nf - 1, nf]), "p1db_dbm": p1, "idd_ma": idd,
+                  "headroom_v": {"a": hr, "b": hr + 1}}
+    return out
+
+
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_worst_rows_picks_the_worst_corner_in_either_order(first_worse):
+    bad = (11.0, -7.0, 8.0, -30.0, 16.0, -0.1)
+    good = (14.0, -9.0, 5.0, -20.0, 9.0, 0.4)
+    per = _per({"tt": bad, "ss_hot": good} if first_worse else {"tt": good, "ss_hot": bad})
+    rows = search.worst_rows(per)
+    assert rows == {"s21_min_db": 11.0, "s11_max_db": -7.0, "nf_max_db": 8.0,
+                    "p1db_min_dbm": -30.0, "idd_max_ma": 16.0, "headroom_min_v": -0.1,
+                    "s21_ripple_max_db": 2.0}
+
+
+def test_worst_rows_of_nothing_is_an_error():
+    with pytest.raises(SizingError, match="no corner"):
+        search.worst_rows({})
+
+
+@pytest.mark.parametrize("scale, where", [(np.linspace(0.3, 0.6, 5), -1),
+                                          (np.linspace(1.5, 3.0, 5), 0)])
+def test_s11_optimum_found_at_either_end(scale, where):
+    """Below the optimum the best point is the widest; above it, the narrowest."""
+    st = _stage(gm=20e-3)
+    sweep = s11_versus_gm(band(), scaled_stages(st, scale * st.gm))
+    assert sweep["gm_opt_s"] == pytest.approx(sweep["gm_s"][where])
+
+
+def test_s11_sweep_needs_rising_gm():
+    st = _stage()
+    with pytest.raises(SizingError, match="rising gm"):
+        s11_versus_gm(band(), scaled_stages(st, [30e-3, 20e-3, 10e-3]))
+
+
+def _synthetic_passives(ptat_flat: bool) -> passives.PassivesTable:
+    """A table in which either delta VBE or VBE is flat in temperature (xhigh_po flat too)."""
+    rows = []
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        for t in (-40.0, 27.0, 125.0):
+            row = {"corner": corner, "temp_c": t}
+            for fam in passives.FAMILIES:
+                row[f"r_{fam}_l10_ohm"], row[f"r_{fam}_l30_ohm"] = 1000.0, 3000.0
+            row["dvbe_v"] = 0.054 if ptat_flat else 0.054 * (t + 273.15) / 300.15
+            row["vbe_v"] = 0.74 - 1.8e-3 * (t - 27) if ptat_flat else 0.74
+            rows.append(row)
+    return passives.PassivesTable(tuple(rows))
+
+
+@pytest.mark.parametrize("ptat_flat, weight", [(True, 1.0), (False, 0.0)])
+def test_reference_weight_picks_the_flat_branch_in_either_order(ptat_flat, weight):
+    ref = bias.reference_weight(_synthetic_passives(ptat_flat), steps=101)
+    assert ref.weight_ptat == pytest.approx(weight)
+    assert ref.var_pct == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ptat_flat, weight", [(True, 1.0), (False, 0.0)])
+def test_best_mix_picks_the_branch_that_follows_the_target(ptat_flat, weight):
+    table = _synthetic_passives(ptat_flat)
+    target = {c: bias.mixed(table, c, weight) for c in ("tt", "ss_hot", "ff_cold")}
+    w, err = bias.best_mix(table, target, weights=np.linspace(0, 2, 201))
+    assert w == pytest.approx(weight) and err == pytest.approx(0.0, abs=1e-9)
+
+
+# ---- the bias block from the passives fixture ----
+
+@pytest.fixture(scope="module")
+def pas():
+    return passives.load_table()
+
+
+def test_pnp_at_one_to_one_leaves_only_the_ctat_share(pas):
+    p, c = bias.branches(pas, "tt", 27.0)
+    assert (p, c) == pytest.approx((1.0, 1.0))
+    assert bias.branches(pas, "ss_hot", pnp_ratio=1)[0] == 0.0
+    ref = bias.reference_weight(pas)
+    assert 0.3 < ref.weight_ptat < 0.5 and ref.var_pct < 2.0
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        assert 37.5 <= bias.iref_ua(pas, ref, corner) <= 62.5
+    assert bias.iref_ua(pas, ref, "tt", pnp_ratio=1) == pytest.approx(50 * (1 - ref.weight_ptat))
+
+
+def test_delta_vbe_is_kt_over_q_ln8(pas):
+    """A hand check of the passives bench: delta VBE of a 1:8 pair is (kT/q) ln 8 within 5 %."""
+    for corner, t in (("tt", 27.0), ("ss_hot", 125.0), ("ff_cold", -40.0)):
+        hand = 8.617333e-5 * (t + 273.15) * math.log(8)
+        assert pas.at(corner, t)["dvbe_v"] == pytest.approx(hand, rel=0.05)
+
+
+# ---- missing and garbled inputs ----
+
+@pytest.mark.parametrize("name, words", [
+    ("no_such_file.csv", "does not exist"),
+    ("passives_no_comment.csv", "first line must say what generated it"),
+    ("passives_garbled.csv", "is not a number"),
+    ("passives_short_row.csv", "fields, expected"),
+    ("passives_wrong_header.csv", "header"),
+])
+def test_passives_table_refuses_bad_files(name, words):
+    with pytest.raises(passives.PassivesDataError, match=words):
+        passives.load_table(CASES / name)
+
+
+def test_passives_table_refuses_unknown_corner_family_or_temperature(pas):
+    with pytest.raises(passives.PassivesDataError, match="nokit"):
+        pas.at("nokit", 27.0)
+    with pytest.raises(passives.PassivesDataError, match="not characterised"):
+        pas.sheet_ohm("tt", 27.0, "res_metal9")
+    with pytest.raises(passives.PassivesDataError, match="no row at 26.0"):
+        pas.at("tt", 26.0)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("no_such_file.toml", "does not exist"),
+    ("chosen_no_comment.toml", "first line must say what generated it"),
+    ("chosen_garbled.toml", "not a \\[lna\\] table"),
+    ("chosen_missing_field.toml", "missing \\['rl1_ohm'\\]"),
+])
+def test_chosen_sizing_refuses_bad_files(name, words):
+    with pytest.raises(budget.BudgetError, match=words):
+        budget.load_chosen(CASES / name)
+
+
+# ---- the committed budget is the chosen sizing's ----
+
+def test_budget_page_matches_the_chosen_sizing(pas):
+    from aubra.sizing import devices
+    devs = devices.load_table()
+    sz = budget.load_chosen()
+    per = {c: evaluate(sz, c, devs, pas) for c in ("tt", "ss_hot", "ff_cold")}
+    page = (ROOT / "docs" / "sizing" / "budget.md").read_text()
+
+    def cells(label):
+        m = re.search(r"^\| " + re.escape(label) + r" \|[^|]*\| (\S+) \| (\S+) \| (\S+) \|$",
+                      page, re.MULTILINE)
+        assert m, f"the budget page has no row {label!r}"
+        return [float(x) for x in m.groups()]
+    assert cells("nf: highest in band, dB") == pytest.approx(
+        [per[c]["nf_db"].max() for c in ("tt", "ss_hot", "ff_cold")], abs=0.006)
+    assert cells("s11: highest in band, dB") == pytest.approx(
+        [per[c]["s11_db"].max() for c in ("tt", "ss_hot", "ff_cold")], abs=0.006)
+    assert cells("s21: lowest in band, dB") == pytest.approx(
+        [per[c]["s21_db"].min() for c in ("tt", "ss_hot", "ff_cold")], abs=0.006)
+
+
+def test_search_is_repeatable_by_seed(pas):
+    from aubra.sizing import devices
+    devs = devices.load_table()
+    a = search.search(devs, pas, samples=40, keep=1, rounds=1, seed=3)
+    b = search.search(devs, pas, samples=40, keep=1, rounds=1, seed=3)
+    assert a[0] == b[0] and a[2] == b[2]
+
+
+def test_capacitance_allowance_brings_s11_to_the_limit():
+    st = _stage(gm=18e-3)
+    extra = budget.capacitance_allowance(st, "s1")
+    f = band()
+    from aubra.sizing.input_stage import s11_db
+    worst = lambda c: float(np.max(s11_db(cg_response(f, st.with_(c_s=st.c_s + c))["z_pad"])))
+    assert 0 < extra < 2e-12
+    assert worst(extra) <= -8.0 < worst(extra + 1e-15)
+    # a stage that already misses -8 dB has no allowance
+    assert budget.capacitance_allowance(st.with_(c_s=st.c_s + extra + 50e-15), "s1") == 0.0
+    with pytest.raises(SizingError, match="node 'x1'"):
+        budget.capacitance_allowance(st, "x1")
