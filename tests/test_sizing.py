@@ -303,3 +303,11 @@ def test_capacitance_allowance_brings_s11_to_the_limit():
     assert budget.capacitance_allowance(st.with_(c_s=st.c_s + extra + 50e-15), "s1") == 0.0
     with pytest.raises(SizingError, match="node 'x1'"):
         budget.capacitance_allowance(st, "x1")
+
+
+@pytest.mark.parametrize("family, nominal_ohm", [("xhigh_po", 2000.0), ("high_po", 300.0),
+                                                 ("generic_po", 48.0)])
+def test_sheet_resistance_at_tt_is_the_family_nominal(pas, family, nominal_ohm):
+    """A second source for the passives bench: the kit's model cards name these families
+    2 kohm, 300 ohm and 48 ohm per square; the body sheet at tt, 27 C, lies within 15 %."""
+    assert pas.sheet_ohm("tt", 27.0, family) == pytest.approx(nominal_ohm, rel=0.15)

@@ -97,7 +97,7 @@ The reference is 0.410 PTAT (delta VBE of the pnp_05v5 1:8 pair over res_xhigh_p
 | stage 2 | 1.693 | 1.497 | 0.610 |
 | output stage | 0.935 | 1.127 | 0.940 |
 
-A weight above 1 takes the CTAT current away from a multiple of the PTAT current (a mirror leg that sinks it): the input stage needs its current to rise faster with temperature than PTAT alone gives, to hold gm1 inside the S11 window.
+A weight above 1 takes the CTAT current away from a multiple of the PTAT current (a mirror leg that sinks it): here the input stage and stage 2, whose currents must rise faster with temperature than PTAT alone gives.
 
 | iref, uA | tt | ss_hot | ff_cold |
 |---|---|---|---|
