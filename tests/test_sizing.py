@@ -311,3 +311,18 @@ def test_sheet_resistance_at_tt_is_the_family_nominal(pas, family, nominal_ohm):
     """A second source for the passives bench: the kit's model cards name these families
     2 kohm, 300 ohm and 48 ohm per square; the body sheet at tt, 27 C, lies within 15 %."""
     assert pas.sheet_ohm("tt", 27.0, family) == pytest.approx(nominal_ohm, rel=0.15)
+
+
+def test_headroom_is_the_least_saturation_margin_of_a_stack(pas):
+    """A device in triode is not hidden by room to spare on another of its stack: Mcs given
+    only 0.26 V at ss_hot leaves M1 more Vds, yet the stack's headroom goes negative."""
+    from aubra.sizing import devices
+    from aubra.sizing.lna_model import vdsat
+    devs = devices.load_table()
+    sz = budget.load_chosen().with_(vds_cs_v=0.26)
+    r = evaluate(sz, "ss_hot", devs, pas)
+    i1 = r["currents_a"][1]
+    margin_cs = 0.26 - vdsat(r["devices"]["mcs"], i1)
+    assert margin_cs < 0
+    assert r["headroom_v"]["input"] == pytest.approx(margin_cs)
+    assert search.failing(search.worst_rows({"ss_hot": r})).count("headroom") == 1

@@ -226,9 +226,10 @@ def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, run) -> str:
     for k in ("d1", "d2", "d3"):
         L.append(f"| pole at {k}, GHz | " + " | ".join(_fmt(per[c]['poles_ghz'][k]) for c in ORDER) + " |")
     L.append("")
-    L.append("Headroom is the supply less each stack's drops: the load's I R, 2 Id/gm of each "
-             "device (at least 0.1 V) and, in the input stack, the degeneration's I R; ss_hot is "
-             "the 1.62 V corner.")
+    L.append("Headroom of a stack is the least saturation margin of its devices, Vds less "
+             "2 Id/gm (at least 0.1 V), at the drain voltages the bias sets (the load's and the "
+             "degeneration's I R, Mcs's Vds and the cascode node as chosen); ss_hot is the 1.62 V "
+             "corner.")
     L.append("")
     L.append("## The sizing (at tt)")
     L.append("")

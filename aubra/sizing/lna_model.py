@@ -123,8 +123,11 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
                    c_x=m2["cdd"] + m2c["css"])
     c_in2 = _series(g2.input_capacitance(), sz.cc_f)
     g_s, s_s = degenerated_source(mcs["gm"], mcs["gds"], mcs["sid"], rdeg, temp_k)
+    # s1 carries all of M1's Css, d1 all of its Cdd (the model's charges are not reciprocal,
+    # so the table's csb and cdb columns are not used)
     st = CGStage(gm=m1["gm"], gmb=m1["gmb"], gds=m1["gds"], cgs=m1["cgs"],
-                 csb=m1["css"] - m1["cgs"], cgd=m1["cgd"], cdb=m1["cdd"] - m1["cgd"], sid=m1["sid"], c_s=mcs["cdd"] + sz.c_s1_wire_f,
+                 csb=m1["css"] - m1["cgs"], cgd=m1["cgd"], cdb=m1["cdd"] - m1["cgd"],
+                 sid=m1["sid"], c_s=mcs["cdd"] + sz.c_s1_wire_f,
                  g_s=g_s, s_s=s_s, rl=rl1, c_d=c_in2 + sz.c_wire_f, r_b=rb, cin=sz.cin_f,
                  cpad=CPAD_F, temp_k=temp_k)
     r1 = cg_response(f, st)
@@ -159,10 +162,12 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
     p1db = {k: 10 * np.log10(e ** 2 / (8 * Z0_OHM) / 1e-3) for k, e in clip.items()}
     ref = reference(passives)
     idd = cur[1] + cur[2] + cur[3] + sz.i_bias_a * bias.mixed(passives, corner, ref.weight_ptat)
+    # each stack's headroom: the least saturation margin (Vds - Vdsat) of its devices at the
+    # drain voltages the bias sets, so that no device hides in triode behind another's room
     headroom = {
-        "input": vdd - cur[1] * rl1 - vdsat(m1, cur[1]) - vdsat(mcs, cur[1]) - cur[1] * rdeg,
-        "stage2": v_d2 - vdsat(m2c, cur[2]) - vdsat(m2, cur[2]),
-        "stage3": v_d3 - vdsat(m3c, cur[3]) - vdsat(m3, cur[3]),
+        "input": min(v_d1 - v_s1 - vdsat(m1, cur[1]), sz.vds_cs_v - vdsat(mcs, cur[1])),
+        "stage2": min(sz.vx_v - vdsat(m2, cur[2]), v_d2 - sz.vx_v - vdsat(m2c, cur[2])),
+        "stage3": min(sz.vx_v - vdsat(m3, cur[3]), v_d3 - sz.vx_v - vdsat(m3c, cur[3])),
     }
     return {
         "corner": corner, "f_hz": f, "currents_a": cur,
@@ -182,15 +187,17 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
     }
 
 
-_REFERENCE: dict = {}
+_REFERENCE: list = []      # (table, its reference): the table is held, so it is never another's
 
 
 def reference(passives) -> "bias.Reference":
     """The bias block's reference mix (flattest over temperature at tt), once per table."""
-    key = id(passives)
-    if key not in _REFERENCE:
-        _REFERENCE[key] = bias.reference_weight(passives)
-    return _REFERENCE[key]
+    for table, ref in _REFERENCE:
+        if table is passives:
+            return ref
+    ref = bias.reference_weight(passives)
+    _REFERENCE.append((passives, ref))
+    return ref
 
 
 def _series(c1, c2):

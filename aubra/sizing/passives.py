@@ -114,12 +114,20 @@ def _run_corner(corner: str) -> list[dict]:
 
 def write_table(path: Path = DEFAULT) -> Path:
     rows = [r for c in CORNERS for r in _run_corner(c)]
-    with open(path, "w", newline="") as fh:
+    path = Path(path)
+    fresh = path.with_name(path.name + ".new")
+    with open(fresh, "w", newline="") as fh:
         fh.write(HEADER + "\n")
         w = csv.writer(fh, lineterminator="\n")
         w.writerow(COLUMNS)
         for r in rows:
             w.writerow([r["corner"], f"{r['temp_c']:g}"] + [f"{r[k]:.6g}" for k in COLUMNS[2:]])
+    try:
+        load_table(fresh)          # the written table must read back before it replaces the old
+    except PassivesDataError:
+        fresh.unlink()
+        raise
+    fresh.replace(path)
     return path
 
 

@@ -5,20 +5,20 @@ Run: `python3 -m aubra.sizing.budget --write` (search seed 130, 16000 draws); de
 
 The sizing was chosen by a search that holds every row below with a margin (S21 >= 13 dB, S11 <= -8.5 dB, P1dB >= -24 dBm, idd <= 14 mA, headroom >= 100 mV and in-band S21 ripple <= 3 dB at every corner, the last for the plan's flat gain, not a row) and, among such sizings, has the lowest NF at ss_hot (20908 sizings evaluated).
 
-**Verdict on NF at ss_hot:** the best sizing found does not meet the 6.5 dB limit: 8.18 dB predicted (the first recorded attempt of the row, with its analysis, is *Attempts on the nf row, attempt 1*).
+**Verdict on NF at ss_hot:** the best sizing found does not meet the 6.5 dB limit: 8.16 dB predicted (the first recorded attempt of the row, with its analysis, is *Attempts on the nf row, attempt 1*).
 
 ## Predicted rows
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| s21: lowest in band, dB | >= 12 | 14.74 | 14.83 | 13.02 |
-| s21: highest in band, dB | (flatness) | 16.92 | 17.76 | 14.58 |
-| s11: highest in band, dB | <= -8 | -10.17 | -9.70 | -9.79 |
-| nf: highest in band, dB | <= 6.5 | 7.03 | 8.18 | 6.28 |
-| nf of the input stage alone, dB |  | 5.57 | 6.69 | 4.58 |
-| p1db: input-referred, dBm | >= -25 | -22.1 | -24.0 | -21.2 |
-| idd: LNA and bias, mA | <= 15 | 11.26 | 13.83 | 9.57 |
-| s21 at 4 GHz, dB |  | 15.84 | 16.27 | 13.81 |
+| s21: lowest in band, dB | >= 12 | 15.42 | 14.98 | 14.39 |
+| s21: highest in band, dB | (flatness) | 17.71 | 17.96 | 16.06 |
+| s11: highest in band, dB | <= -8 | -10.33 | -9.81 | -9.53 |
+| nf: highest in band, dB | <= 6.5 | 7.06 | 8.16 | 6.21 |
+| nf of the input stage alone, dB |  | 5.93 | 6.93 | 4.98 |
+| p1db: input-referred, dBm | >= -25 | -22.2 | -23.8 | -20.5 |
+| idd: LNA and bias, mA | <= 15 | 12.96 | 13.99 | 12.73 |
+| s21 at 4 GHz, dB |  | 16.55 | 16.43 | 15.24 |
 
 S12 is not predicted here: the two cascodes and the common-gate input leave no direct path in this model; the sp bench measures it.
 
@@ -26,10 +26,10 @@ S12 is not predicted here: the two cascodes and the common-gate input leave no d
 
 | term | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| m1 | 1.22 | 2.05 | 0.71 |
-| current_source | 0.44 | 0.52 | 0.39 |
-| load | 0.95 | 1.11 | 0.78 |
-| stages after the input (Friis) | 1.44 | 1.91 | 1.37 |
+| m1 | 1.21 | 1.91 | 0.72 |
+| current_source | 0.57 | 0.67 | 0.50 |
+| load | 1.15 | 1.37 | 0.94 |
+| stages after the input (Friis) | 1.17 | 1.61 | 1.03 |
 
 Internal sources are at the corner's temperature (398 K at ss_hot); the source is at 290 K. M1's share is its channel noise as the table gives it (sid / 4kTgm about 1.6 to 1.8 at L 0.15 um).
 
@@ -37,51 +37,51 @@ Internal sources are at the corner's temperature (398 K at ss_hot); the source i
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| input stage current, mA | 2.12 | 2.69 | 1.72 |
-| stage 2 current, mA | 2.61 | 3.91 | 1.60 |
-| output stage current, mA | 6.03 | 6.80 | 5.67 |
-| gm1, mS | 23.0 | 21.4 | 27.1 |
-| gm2, mS | 18.8 | 17.7 | 17.5 |
-| gm3, mS | 52.7 | 47.5 | 59.2 |
-| headroom of the input stack, mV | 783 | 124 | 1266 |
-| headroom of the stage 2 stack, mV | 1040 | 361 | 1536 |
-| headroom of the output stack, mV | 814 | 323 | 1203 |
-| pole at d1, GHz | 9.31 | 8.60 | 10.47 |
-| pole at d2, GHz | 6.77 | 5.57 | 8.26 |
-| pole at d3, GHz | 22.40 | 19.39 | 25.39 |
+| input stage current, mA | 2.44 | 2.98 | 2.08 |
+| stage 2 current, mA | 3.77 | 5.56 | 2.37 |
+| output stage current, mA | 6.26 | 5.01 | 7.70 |
+| gm1, mS | 23.1 | 20.2 | 27.8 |
+| gm2, mS | 36.5 | 37.4 | 32.6 |
+| gm3, mS | 38.8 | 30.7 | 49.8 |
+| headroom of the input stack, mV | 195 | 103 | 249 |
+| headroom of the stage 2 stack, mV | 332 | 240 | 392 |
+| headroom of the output stack, mV | 215 | 169 | 229 |
+| pole at d1, GHz | 8.41 | 8.30 | 9.03 |
+| pole at d2, GHz | 8.58 | 6.82 | 10.60 |
+| pole at d3, GHz | 26.52 | 23.97 | 29.41 |
 
-Headroom is the supply less each stack's drops: the load's I R, 2 Id/gm of each device (at least 0.1 V) and, in the input stack, the degeneration's I R; ss_hot is the 1.62 V corner.
+Headroom of a stack is the least saturation margin of its devices, Vds less 2 Id/gm (at least 0.1 V), at the drain voltages the bias sets (the load's and the degeneration's I R, Mcs's Vds and the cascode node as chosen); ss_hot is the 1.62 V corner.
 
 ## The sizing (at tt)
 
 | parameter | value |
 |---|---|
-| m1_fingers | 24 |
-| i1_a | 0.002119 |
-| mix1 | 1.225 |
-| rl1_ohm | 177.6 |
+| m1_fingers | 21 |
+| i1_a | 0.002436 |
+| mix1 | 1.135 |
+| rl1_ohm | 143.6 |
 | rl1_family | high_po |
 | mcs_l_um | 0.15 |
-| mcs_fingers | 17 |
-| rdeg_ohm | 102.2 |
+| mcs_fingers | 16 |
+| rdeg_ohm | 72.17 |
 | rdeg_family | high_po |
-| vds_cs_v | 0.2704 |
+| vds_cs_v | 0.45 |
 | cin_f | 5e-12 |
 | c_s1_wire_f | 3e-14 |
-| m2_fingers | 15 |
-| i2_a | 0.002614 |
-| mix2 | 1.693 |
-| rl2_ohm | 86.74 |
-| m3_fingers | 48 |
-| i3_a | 0.006032 |
-| mix3 | 0.9347 |
-| rl3_ohm | 88.96 |
+| m2_fingers | 36 |
+| i2_a | 0.003768 |
+| mix2 | 1.649 |
+| rl2_ohm | 80 |
+| m3_fingers | 28 |
+| i3_a | 0.006256 |
+| mix3 | 0.267 |
+| rl3_ohm | 97.35 |
 | load_family | high_po |
 | rb_ohm | 2e+04 |
 | rb_family | xhigh_po |
 | cc_f | 2e-12 |
 | c_wire_f | 2e-14 |
-| vx_v | 0.4466 |
+| vx_v | 0.5378 |
 | i_bias_a | 0.0005 |
 
 Devices are sky130_fd_pr__nfet_01v8 fingers of 4 um; M1, the gain stages and their cascodes at L 0.15 um; each cascode as wide as its input device. Loads and degeneration in res_high_po, gate-bias resistors in res_xhigh_po.
@@ -93,9 +93,9 @@ The reference is 0.410 PTAT (delta VBE of the pnp_05v5 1:8 pair over res_xhigh_p
 | stage | PTAT weight | current at ss_hot / tt | at ff_cold / tt |
 |---|---|---|---|
 | reference | 0.410 | 0.871 | 1.168 |
-| input stage | 1.225 | 1.268 | 0.814 |
-| stage 2 | 1.693 | 1.497 | 0.610 |
-| output stage | 0.935 | 1.127 | 0.940 |
+| input stage | 1.135 | 1.225 | 0.853 |
+| stage 2 | 1.649 | 1.476 | 0.629 |
+| output stage | 0.267 | 0.801 | 1.230 |
 
 A weight above 1 takes the CTAT current away from a multiple of the PTAT current (a mirror leg that sinks it): here the input stage and stage 2, whose currents must rise faster with temperature than PTAT alone gives.
 
@@ -109,9 +109,9 @@ The input device widened at the chosen current density; every other part as chos
 
 | corner | optimum gm, mS | S11 there, dB | lowest gm at -8 dB, mS | highest gm at -8 dB, mS | chosen gm1, mS |
 |---|---|---|---|---|---|
-| tt | 17.3 | -11.11 | 8.7 | 32.5 | 23.0 |
-| ss_hot | 16.2 | -10.42 | 8.6 | 29.2 | 21.4 |
-| ff_cold | 16.7 | -12.01 | 8.1 | 35.0 | 27.1 |
+| tt | 16.3 | -11.56 | 8.4 | 32.5 | 23.1 |
+| ss_hot | 15.3 | -10.39 | 8.6 | 28.3 | 20.2 |
+| ff_cold | 15.9 | -12.23 | 7.9 | 34.4 | 27.8 |
 
 ## Input capacitance allowance (design review, finding 5)
 
@@ -119,20 +119,20 @@ Extra capacitance that brings the highest in-band |S11| to -8 dB, on top of what
 
 | node | tt, fF | ss_hot, fF | ff_cold, fF |
 |---|---|---|---|
-| s1 | 169 | 130 | 178 |
+| s1 | 188 | 132 | 167 |
 | d1 | over 2000 | over 2000 | over 2000 |
 
 At d1, S11 does not set the allowance: the load reaches the input only through (ZL + ro) / (1 + gm ro), and a lower ZL lowers Zin towards 1/gm. There the pole at d1 and S21 at ss_hot set it.
 
 ## Planted faults, predicted
 
-Input device at half width (24 to 12 fingers, the current held by Mcs):
+Input device at half width (21 to 10 fingers, the current held by Mcs):
 
 | corner | gm1, mS | S11 max, dB | NF max, dB | S21 min, dB |
 |---|---|---|---|---|
-| tt | 23.0 to 16.1 | -10.17 to -11.44 | 7.03 to 7.88 | 14.74 to 13.88 |
-| ss_hot | 21.4 to 13.8 | -9.70 to -10.04 | 8.18 to 9.21 | 14.83 to 13.70 |
-| ff_cold | 27.1 to 20.0 | -9.79 to -12.03 | 6.28 to 7.05 | 13.02 to 12.23 |
+| tt | 23.1 to 14.8 | -10.33 to -11.60 | 7.06 to 8.17 | 15.42 to 14.09 |
+| ss_hot | 20.2 to 11.3 | -9.81 to -8.78 | 8.16 to 9.51 | 14.98 to 13.06 |
+| ff_cold | 27.8 to 18.7 | -9.53 to -12.20 | 6.21 to 7.18 | 14.39 to 13.23 |
 
 S11 crosses -8 dB at: no corner; NF crosses 6.5 dB at: tt, ss_hot, ff_cold.
 
