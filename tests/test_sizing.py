@@ -268,7 +268,7 @@ def test_budget_page_matches_the_chosen_sizing(pas):
     devs = devices.load_table()
     sz = budget.load_chosen()
     per = {c: evaluate(sz, c, devs, pas) for c in ("tt", "ss_hot", "ff_cold")}
-    page = (ROOT / "docs" / "sizing" / "budget.md").read_text()
+    page = (ROOT / "doc" / "sizing" / "budget.md").read_text()
 
     def cells(label):
         m = re.search(r"^\| " + re.escape(label) + r" \|[^|]*\| (\S+) \| (\S+) \| (\S+) \|$",

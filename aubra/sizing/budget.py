@@ -3,7 +3,7 @@ its predicted rows at the three corners, the S11-against-gm study (Lu et al., Se
 Fig. 5), the bias weights, and the planted faults' predictions.
 
     python3 -m aubra.sizing.budget --write     search, then write aubra/sizing/chosen.toml,
-                                               docs/sizing/budget.md and the S11 study
+                                               doc/sizing/budget.md and the S11 study
     python3 -m aubra.sizing.budget             print the chosen sizing's rows (no search)
 """
 from __future__ import annotations
@@ -24,7 +24,7 @@ from .lna_model import CORNERS, LnaSizing, evaluate, reference
 
 ROOT = Path(__file__).resolve().parents[2]
 CHOSEN = Path(__file__).with_name("chosen.toml")
-DOCS = ROOT / "docs" / "sizing"
+DOCS = ROOT / "doc" / "sizing"
 SEARCH = {"samples": 16000, "keep": 12, "rounds": 12, "seed": 130}
 COMMAND = "python3 -m aubra.sizing.budget --write"
 ORDER = ("tt", "ss_hot", "ff_cold")

@@ -12,11 +12,11 @@ all round), each judged by sign-off through reference cells (`aubra/reference.py
 `signoff/primitives.toml`). The sizing module (`aubra/sizing/`) holds the hand analysis of the
 LNA (input impedance and S11 of the common-gate stage, its noise factor, the Friis cascade,
 the S11-against-gm study) and the corner budget, *Corner budget of the front end*
-(`docs/sizing/budget.md`): one sizing chosen by a fixed-seed search, its predicted rows at the
+(`doc/sizing/budget.md`): one sizing chosen by a fixed-seed search, its predicted rows at the
 three corners, the bias weights and the planted faults' predictions. Its device values come from
 one-transistor and passives runs through `signoff sim`, cached in `tests/cases/`. What is not
 built or not met yet is listed in `signoff/pending`; the budget predicts that the nf row is not
-met at ss_hot (*Attempts on the nf row, attempt 1*, `docs/attempts/nf-1.md`).
+met at ss_hot (*Attempts on the nf row, attempt 1*, `doc/attempts/nf-1.md`).
 
 ## Commands
 
@@ -33,7 +33,7 @@ by hand, not by `make`:
     python3 -m aubra.sizing.devices --write    # nfet table, three signoff sim runs (about 8 s)
     python3 -m aubra.sizing.passives --write   # resistors and pnp table (about 3 s)
     python3 -m aubra.sizing.budget --write     # the search, aubra/sizing/chosen.toml and the
-                                               # budget pages in docs/sizing/ (about 40 s)
+                                               # budget pages in doc/sizing/ (about 40 s)
 
 ## What the project needs
 
@@ -54,6 +54,6 @@ by hand, not by `make`:
     aubra/reference.py  the reference cells that sign-off judges
     signoff/          sign-off configurations, the locked specification copies, pending;
                       devices.toml only characterises devices with sign-off's model header
-    docs/             the corner budget (sizing/), recorded attempts (attempts/), the review
+    doc/              the corner budget (sizing/), recorded attempts (attempts/), the review
                       table (review.md)
     tests/            pytest; cases/ (inputs written here), faults/ (planted bugs as patches)
