@@ -1,12 +1,11 @@
-# Aubra: build the primitives and run the project's checks.
-#   make         install, build every reference cell's layout and netlist, print their sizes
-#   make check   install, build, unit tests, the sign-off stage, then the tests that read its reports;
-#                prints signoff/pending however it ends, and exits non-zero on any failure
-#   make signoff the sign-off stage alone (build, then every signoff run), pending printed at the end
+# ==============================================================================
+# Makefile
+# Build the primitives and run the project's checks
+# ==============================================================================
 
-PYTHON ?= python3
-SIGNOFF_CONFIGS = signoff/primitives.toml
-PENDING = echo; echo "== open items (signoff/pending) =="; cat signoff/pending
+PYTHON          ?= python3
+SIGNOFF_CONFIGS  = signoff/primitives.toml
+PENDING          = echo; echo "== open items (signoff/pending) =="; cat signoff/pending
 
 .PHONY: all install build unit signoff signoff-runs report-tests check
 
@@ -21,10 +20,11 @@ build:
 unit:
 	$(PYTHON) -m pytest -m "not reports" tests
 
-# Every configuration runs even when one fails; signoff's FAIL or ERROR fails the stage.
+# Run every configuration even after a failure, so each report is written
 signoff-runs:
 	@status=0; for c in $(SIGNOFF_CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
+# Print the open items from a trap, so a failed stage still shows them
 signoff:
 	@trap '$(PENDING)' EXIT; $(MAKE) --no-print-directory build && $(MAKE) --no-print-directory signoff-runs
 

@@ -1,22 +1,11 @@
 # Aubra
 
 Aubra is a Python library of SKY130 layout primitives. Each primitive is a Python function
-that draws a cell on Magic's sky130 layers (devices painted from layers, no kit cell or kit
-generator used), writes it through Magic as `.mag` and GDS, and renders its schematic from its
-own Jinja2 SPICE template. Its first product is the RF lab's wideband receiver front end: a
-common-gate-input LNA for the UWB low band (3.1-4.8 GHz, 1.8 V devices) with its bias block.
-
-Built so far: `rf_nfet` (multi-finger RF nfet with shared source and drain, gates contacted at
-both ends, optional tied-off dummies) and `guard_ring` (closed p-tap or n-tap ring, contacted
-all round), each judged by sign-off through reference cells (`aubra/reference.py`,
-`signoff/primitives.toml`). The sizing module (`aubra/sizing/`) holds the hand analysis of the
-LNA (input impedance and S11 of the common-gate stage, its noise factor, the Friis cascade,
-the S11-against-gm study) and the corner budget, *Corner budget of the front end*
-(`doc/sizing/budget.md`): one sizing chosen by a fixed-seed search, its predicted rows at the
-three corners, the bias weights and the planted faults' predictions. Its device values come from
-one-transistor and passives runs through `signoff sim`, cached in `tests/cases/`. What is not
-built or not met yet is listed in `signoff/pending`; the budget predicts that the nf row is not
-met at ss_hot (*Attempts on the nf row, attempt 1*, `doc/attempts/nf-1.md`).
+that draws a cell on Magic's sky130 layers, writes it through Magic as `.mag` and GDS, and
+renders its schematic from its own Jinja2 SPICE template. Devices are painted from layers: no
+kit cell or kit generator draws them. The library's first product is the RF lab's wideband
+receiver front end, a common-gate-input LNA for the UWB low band (3.1 to 4.8 GHz, 1.8 V
+devices) with its bias block.
 
 ## Commands
 
@@ -33,27 +22,62 @@ by hand, not by `make`:
     python3 -m aubra.sizing.devices --write    # nfet table, three signoff sim runs (about 8 s)
     python3 -m aubra.sizing.passives --write   # resistors and pnp table (about 3 s)
     python3 -m aubra.sizing.budget --write     # the search, aubra/sizing/chosen.toml and the
-                                               # budget pages in doc/sizing/ (about 40 s)
+                                               # budget page in doc/sizing/ (about 40 s)
 
-## What the project needs
+## 1. What is built
 
-- `signoff`, the project's sign-off tool: it runs the kit's DRC and LVS, extracts parasitics,
-  runs the project's benches on the extracted netlists at the corners and holds each figure
-  against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
-- Magic, netgen, ngspice and KLayout, and the sky130A kit under `$PDK_ROOT`.
-- Python 3.11 with numpy, scipy, jinja2, scikit-rf and matplotlib; the tests also use pytest
-  and KLayout's Python module (`pip install -e '.[test]'`). Every package is taken by its own
-  name from PyPI.
+Two primitives are built. Sign-off judges each through reference cells, listed in
+`signoff/primitives.toml`.
 
-## Layout of the repository
+| primitive | what it draws | parameters |
+|---|---|---|
+| `rf_nfet` | multi-finger nfet_01v8 with shared source and drain, gates contacted at both ends, tied-off dummies | W per finger, L, fingers, dummies at each end |
+| `guard_ring` | closed p-tap or n-tap ring, contacted all round on tap, li and met1 | inner box, kind, width |
 
-    aubra/layout/     geometry, the Magic writer, the primitives (rf_nfet, guard_ring)
-    aubra/templates/  Jinja2 SPICE templates of the primitives and the benches
-    aubra/bench/      command benches for signoff (python3 -m aubra.bench NAME)
-    aubra/sizing/     hand analysis, device tables, the search and the corner budget
-    aubra/reference.py  the reference cells that sign-off judges
-    signoff/          sign-off configurations, the locked specification copies, pending;
-                      devices.toml only characterises devices with sign-off's model header
-    doc/              the corner budget (sizing/), recorded attempts (attempts/), the review
-                      table (review.md)
-    tests/            pytest; cases/ (inputs written here), faults/ (planted bugs as patches)
+The sizing module (`aubra/sizing/`) holds the hand analysis of the LNA. It covers the input
+impedance, S11 and noise factor of the common-gate stage, the Friis cascade of the gain
+stages and the S11-against-gm study. Its device values come from one-transistor and passives
+runs through `signoff sim`, kept as tables in `tests/cases/`. Its corner budget is one sizing
+chosen by a fixed-seed search, with its predicted rows at the three corners, the bias weights
+and the predictions for the planted faults (*Corner budget of the front end*).
+
+## 2. What stays open
+
+Every row, cell, bench, check, fault and view not yet built or met is listed in
+`signoff/pending`, which `make check` prints on every run. The budget predicts that the nf row
+is not met at ss_hot (*Attempts on the nf row, attempt 1*). The design review's findings and
+the state of each are in the review table (*Design review of the front end*).
+
+## 3. What the project needs
+
+The project needs the tools below. Only a signoff run whose last line is `SIGNOFF PASS` is
+signed off.
+
+| tool | what it does here |
+|---|---|
+| `signoff` | the project's sign-off, which runs the kit's DRC and LVS, extracts parasitics, runs the project's benches on the extracted netlists at each corner and holds each figure to the specification |
+| Magic, netgen | Magic writes the layouts, and sign-off extracts and matches them with both |
+| ngspice | every bench, always through `signoff sim` or `signoff run` |
+| KLayout | its Python module reads GDS in the geometry tests |
+| sky130A under `$PDK_ROOT` | the process kit |
+| Python 3.11 | numpy, scipy, jinja2, scikit-rf and matplotlib, and for the tests pytest and klayout (`pip install -e '.[test]'`) |
+
+Every Python package is taken by its own name from PyPI.
+
+## 4. Layout of the repository
+
+The folders hold the parts below.
+
+| folder | what it holds |
+|---|---|
+| `aubra/layout/` | geometry, the Magic writer and the primitives |
+| `aubra/templates/` | Jinja2 SPICE templates of the primitives and the benches |
+| `aubra/bench/` | command benches for signoff (`python3 -m aubra.bench NAME`) |
+| `aubra/sizing/` | hand analysis, device tables, the search and the corner budget |
+| `aubra/reference.py` | the reference cells that sign-off judges |
+| `signoff/` | sign-off configurations, the locked specification copies and the open items |
+| `doc/` | the corner budget, the recorded attempts and the review table |
+| `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (planted bugs as patches) |
+
+`signoff/devices.toml` only characterises kit devices with sign-off's model header. It judges
+no block and is not among the configurations that `make check` runs.
