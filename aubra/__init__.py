@@ -1,3 +1,6 @@
-"""Aubra: a Python library of SKY130 layout primitives for the UWB low-band front end."""
+# ==============================================================================
+# aubra/__init__.py
+# SKY130 layout primitives for the UWB low-band front end
+# ==============================================================================
 
 __version__ = "0.1.0"

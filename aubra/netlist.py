@@ -1,4 +1,7 @@
-"""Schematic netlists from the Jinja2 SPICE templates in aubra/templates."""
+# ==============================================================================
+# aubra/netlist.py
+# Schematic netlists from the Jinja2 SPICE templates
+# ==============================================================================
 from __future__ import annotations
 
 from pathlib import Path
@@ -29,5 +32,5 @@ def render(template: str, **values) -> str:
 
 
 def rf_nfet_netlist(cell) -> str:
-    """The primitive alone: .subckt NAME D G S B."""
+    """The primitive alone, as .subckt NAME D G S B."""
     return render("rf_nfet.spice.j2", f=device_view(cell), standalone=True)

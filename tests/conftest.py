@@ -1,4 +1,7 @@
-"""Shared helpers: the project root, builds into it, and calls of the signoff command."""
+# ==============================================================================
+# tests/conftest.py
+# Project root, the built cells and command runs
+# ==============================================================================
 from __future__ import annotations
 
 import subprocess
@@ -21,7 +24,7 @@ def run(cmd: list[str], cwd: Path = ROOT, check: bool = True) -> subprocess.Comp
 
 @pytest.fixture(scope="session")
 def built() -> Path:
-    """Every reference cell built into the project's build/ folder, as signoff reads it."""
+    """Every reference cell built into the project's build/ folder, where signoff reads it."""
     run([sys.executable, "-m", "aubra.build"])
     return ROOT / "build"
 

@@ -1,13 +1,17 @@
-"""guard_ring: rejected parameters, a ring closed all round on tap, li and met1 and contacted
-on every side (read from the GDS with KLayout), and signoff's verdicts on its reference cell."""
+# ==============================================================================
+# tests/test_guard_ring.py
+# guard_ring parameters, closure, contacts and sign-off verdicts
+# ==============================================================================
 from __future__ import annotations
 
 import json
+import math
+import re
 
 import klayout.db as kdb
 import pytest
 
-from aubra.layout.geometry import Cell, LayoutError
+from aubra.layout.geometry import Cell, LayoutError, Rect
 from aubra.layout.guard_ring import WIDTH_MIN_UM, guard_ring
 from aubra.layout.magic import write_cell
 from conftest import run
@@ -47,19 +51,44 @@ def contacted_sides(gds, ring) -> set:
 
 
 @pytest.mark.parametrize("kw, words", [
-    (dict(box=(0, 0, 2, 2), width=WIDTH_MIN_UM - 0.005), "under"),
-    (dict(box=(0, 0, 2, 2), kind="nokind"), "not one of"),
-    (dict(box=(0, 0, 0, 2)), "empty"),
-    (dict(box=(0, 0, 2)), "must be"),
-    (dict(box=(0, 0, 2, 2), width="wide"), "number in um"),
+    (dict(box=(0, 0, 2, 2),        width=0.405),                "width 0.405 um is under 0.41 um"),
+    (dict(box=(0, 0, 2, 2),        width=0.6013),               "width = 0.6013 um is off the 5 nm grid"),
+    (dict(box=(0, 0, 2, 2),        width=0.4123),               "width = 0.4123 um is off the 5 nm grid"),
+    (dict(box=(0, 0, 2, 2),        width="wide"),               "width must be a finite number in um, got 'wide'"),
+    (dict(box=(0, 0, 2, 2),        width=math.inf),             "width must be a finite number in um, got inf"),
+    (dict(box=(0, 0, 2, 2),        width=math.nan),             "width must be a finite number in um, got nan"),
+    (dict(box=(0, 0, 2, 2),        width=True),                 "width must be a finite number in um, got True"),
+    (dict(box=(0, 0, 2, 2),        kind="nokind"),              "kind 'nokind' is not one of"),
+    (dict(box=(0, 0, 2, 2),        kind=["ptap"]),              "kind ['ptap'] is not one of"),
+    (dict(box=(0, 0, 2, 2),        kind=None),                  "kind None is not one of"),
+    (dict(box=(0, 0, 0, 2)),                                    "box (0, 0, 0, 2) is empty"),
+    (dict(box=(0, 0, 2, -1)),                                   "box (0, 0, 2, -1) is empty"),
+    (dict(box=(0, 0, 2)),                                       "box must be (x1, y1, x2, y2) in um, got (0, 0, 2)"),
+    (dict(box=5),                                               "box must be (x1, y1, x2, y2) in um, got 5"),
+    (dict(box=(0, 0, math.inf, 2)),                             "box coordinate must be a finite number in um, got inf"),
+    (dict(box=(-math.inf, 0, 2, 2)),                            "box coordinate must be a finite number in um, got -inf"),
+    (dict(box=(0, 0, "2", 2)),                                  "box coordinate must be a finite number in um, got '2'"),
+    (dict(box=(0, 0, 2.0013, 2)),                               "box coordinate = 2.0013 um is off the 5 nm grid"),
+    (dict(box=(0, 0, 2, 2),        net="V DD"),                 "port name 'V DD'"),
+    (dict(box=(0, 0, 2, 2),        name="ring/a"),              "cell name 'ring/a'"),
 ])
 def test_rejects_each_bad_parameter(kw, words):
-    with pytest.raises(LayoutError, match=words):
+    with pytest.raises(LayoutError, match=re.escape(words)):
         guard_ring(**kw)
 
 
-def test_takes_the_least_width():
-    assert guard_ring((0, 0, 2, 2), width=WIDTH_MIN_UM).params["width_um"] == WIDTH_MIN_UM
+@pytest.mark.parametrize("width, side_nm", [(WIDTH_MIN_UM, 410), (0.6, 600)])
+def test_draws_each_side_as_wide_as_asked(width, side_nm):
+    ring = guard_ring((0, 0, 2, 2), width=width)
+    left, right, bottom, top = ring.layer_shapes("psd")
+    assert (left.width, right.width, bottom.height, top.height) == (side_nm,) * 4
+    assert (left.x2, bottom.y2, right.x1, top.y1) == (0, 0, 2000, 2000)
+
+
+def test_takes_a_box_in_nm_as_drawn():
+    ring = guard_ring(Rect(-500, 250, 1500, 3250), "ntap")
+    assert ring.params["inner"] == Rect(-500, 250, 1500, 3250)
+    assert ring.params["outer"] == Rect(-910, -160, 1910, 3660)
 
 
 @pytest.mark.parametrize("kind", ["ptap", "ntap"])
@@ -72,7 +101,6 @@ def test_ring_is_closed_and_contacted_all_round(kind, tmp_path):
 
 
 def test_the_closure_test_sees_a_gap(tmp_path):
-    """A ring with one side taken out must not pass for closed."""
     ring = guard_ring((0, 0, 3, 2), "ptap")
     gapped = Cell("ring_gap")
     right = ring.params["inner"].x2

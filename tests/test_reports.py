@@ -1,5 +1,7 @@
-"""Read signoff's report of the primitives after the sign-off stage: every reference cell that
-the library defines is listed in the configuration and was judged by drc, lvs and pex."""
+# ==============================================================================
+# tests/test_reports.py
+# Sign-off report of the primitives, read after the stage
+# ==============================================================================
 from __future__ import annotations
 
 import json

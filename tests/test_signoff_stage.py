@@ -1,6 +1,7 @@
-"""make check's sign-off stage on a copy of the project in which one reference cell is broken
-on purpose (tests/faults/ring_too_close.patch): the stage must exit non-zero, name the broken
-cell, and still print the pending list (design review, finding 9)."""
+# ==============================================================================
+# tests/test_signoff_stage.py
+# Sign-off stage on a copy with one planted bug
+# ==============================================================================
 from __future__ import annotations
 
 import json
@@ -20,7 +21,7 @@ def project_files() -> list[str]:
 
 
 def copy_project(dest):
-    """The project's files, and beside them a stand-in for the shared lock made from the
+    """Copy the project's files, and beside them a stand-in for the shared lock made from the
     project's own copies of the locked files, so that only the planted bug can fail."""
     proj = dest / "proj"
     for f in project_files():

@@ -1,1 +1,4 @@
-"""Layout primitives drawn on Magic's sky130 layers, and the Magic writer."""
+# ==============================================================================
+# aubra/layout/__init__.py
+# Layout primitives on Magic's sky130 layers
+# ==============================================================================

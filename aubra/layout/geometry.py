@@ -1,12 +1,15 @@
-"""Cells as flat geometry on Magic's sky130 layers, in integer nanometres.
-
-Magic's internal grid for sky130A is 5 nm, so every coordinate must be a multiple of 5.
-"""
+# ==============================================================================
+# aubra/layout/geometry.py
+# Cells as flat geometry in integer nanometres
+# ==============================================================================
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 
-GRID_NM = 5
+GRID_NM = 5    # Magic's internal grid for sky130A: every coordinate a multiple of it
+# Keep names to plain words: Magic reads a slash as a path, SPICE a space as a name's end
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 class LayoutError(ValueError):
@@ -24,6 +27,18 @@ def um(v_nm: int) -> str:
     return f"{v_nm / 1000:.3f}"
 
 
+def check_name(name, what: str) -> str:
+    """Return name if Magic and SPICE can both take it; raise LayoutError naming it if not."""
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise LayoutError(f"{what} name {name!r} is not a letter followed by letters, digits "
+                          "or underscores")
+    return name
+
+
+# ------------------------------------------------------------------------------
+# Rectangles and labels
+# ------------------------------------------------------------------------------
+
 @dataclass(frozen=True)
 class Rect:
     x1: int
@@ -33,10 +48,14 @@ class Rect:
 
     def __post_init__(self):
         for v in (self.x1, self.y1, self.x2, self.y2):
-            if not isinstance(v, int) or v % GRID_NM:
+            if not isinstance(v, int) or isinstance(v, bool):
+                raise LayoutError(f"coordinate {v!r} is not a whole number of nm")
+            if v % GRID_NM:
                 raise LayoutError(f"coordinate {v!r} nm is off the {GRID_NM} nm grid")
-        if self.x2 <= self.x1 or self.y2 <= self.y1:
-            raise LayoutError(f"empty rectangle {self}")
+        if self.x2 <= self.x1:
+            raise LayoutError(f"empty rectangle {self}: no width")
+        if self.y2 <= self.y1:
+            raise LayoutError(f"empty rectangle {self}: no height")
 
     @property
     def width(self) -> int:
@@ -67,25 +86,34 @@ class Label:
     index: int
 
 
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
 @dataclass
 class Cell:
     name: str
     shapes: list[tuple[str, Rect]] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
-    # What the cell is, for its schematic template: filled by each primitive.
+    # schematic values, set by each primitive
     params: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        check_name(self.name, "cell")
 
     def paint(self, layer: str, rect: Rect) -> Rect:
         self.shapes.append((layer, rect))
         return rect
 
     def port(self, name: str, layer: str, rect: Rect) -> None:
-        if any(lb.name == name for lb in self.labels):
+        check_name(name, f"{self.name}: port")
+        # Compare without case: SPICE folds it, so D and d are one net
+        if any(lb.name.lower() == name.lower() for lb in self.labels):
             raise LayoutError(f"{self.name}: port {name} labelled twice")
         self.labels.append(Label(name, layer, rect, len(self.labels) + 1))
 
     def place(self, other: "Cell", dx: int = 0, dy: int = 0) -> None:
-        """Copy another cell's shapes (not its labels) into this one, moved by (dx, dy)."""
+        """Copy another cell's shapes (not its labels) into this one, moved by (dx, dy) nm."""
         for layer, r in other.shapes:
             self.shapes.append((layer, r.moved(dx, dy)))
 

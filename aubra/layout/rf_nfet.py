@@ -1,27 +1,25 @@
-"""rf_nfet: a multi-finger sky130_fd_pr__nfet_01v8 for RF use.
-
-Fingers are vertical poly stripes across one diffusion; source and drain regions alternate
-between them and are shared by neighbouring fingers. Every region is contacted along its
-width (licon, li, mcon, met1) and lifted to a met2 finger by via1. Drain fingers run up to a
-met2 strap above the device, source fingers down to a strap below it. The gates are joined
-by a poly bar above and below the diffusion, each contacted all along (licon, li, mcon, met1).
-Dummy fingers, if any, sit on the same diffusion at both ends; each dummy gate and the region
-beyond it are tied to the neighbouring end region's net, so a dummy is a shorted device.
-"""
+# ==============================================================================
+# aubra/layout/rf_nfet.py
+# Multi-finger nfet for RF use
+# ==============================================================================
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from . import rules as R
 from .geometry import Cell, LayoutError, Rect, snap
 
-# Gap from the diffusion edge to a gate bar's poly contact: the li over it
-# (LI_CONT_END beyond the contact) must clear the region li (LI_CONT_END beyond
-# the region contacts, which start CONT_DIFF_END inside the diffusion) by LI_SPACE.
-BAR_CONT_GAP = LI_GAP = R.LI_CONT_END + R.LI_SPACE + R.LI_CONT_END - R.CONT_DIFF_END
-STRAP_GAP = 200        # from the outer edge of a gate bar to the met2 strap
-STRAP_WIDTH = 520      # met2 source and drain straps
+# Diffusion edge to a gate bar's contact: keep the bar's li LI_SPACE clear of the region
+# li, which reaches LI_CONT_END beyond contacts that start CONT_DIFF_END inside the diffusion
+BAR_CONT_GAP = R.LI_CONT_END + R.LI_SPACE + R.LI_CONT_END - R.CONT_DIFF_END
+STRAP_GAP    = 200    # gate bar's outer edge to a met2 strap
+STRAP_WIDTH  = 520    # met2 source and drain straps
 
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class RfNfetParams:
@@ -42,8 +40,8 @@ class RfNfetParams:
 def check_params(w_finger: float, l: float, fingers: int, dummies: int) -> RfNfetParams:
     """Refuse sizes the model or the layout cannot take, with the reason."""
     for name, v in (("w_finger", w_finger), ("l", l)):
-        if not isinstance(v, (int, float)) or isinstance(v, bool) or v != v:
-            raise LayoutError(f"rf_nfet: {name} must be a number in um, got {v!r}")
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v * 1000):
+            raise LayoutError(f"rf_nfet: {name} must be a finite number in um, got {v!r}")
     for name, v in (("fingers", fingers), ("dummies", dummies)):
         if not isinstance(v, int) or isinstance(v, bool):
             raise LayoutError(f"rf_nfet: {name} must be a whole number, got {v!r}")
@@ -62,6 +60,10 @@ def check_params(w_finger: float, l: float, fingers: int, dummies: int) -> RfNfe
     return p
 
 
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
 def rf_nfet(w_finger: float, l: float, fingers: int, dummies: int = 0,
             name: str | None = None) -> Cell:
     """Draw the device. w_finger and l in um; dummies is the count at each end."""
@@ -75,7 +77,7 @@ def rf_nfet(w_finger: float, l: float, fingers: int, dummies: int = 0,
     outer = max(R.CONT_GATE + R.CONT + R.CONT_DIFF_END, R.DIFF_OVER_GATE)
     outer = snap(outer + 5)                               # region at a diffusion end
 
-    # x of each gate's left edge, dummies included, and of each region: [x1, x2, net]
+    # gate left edges, then regions as [x1, x2, net]
     n_all = fingers + 2 * dummies
     gates = []
     x = outer
@@ -88,9 +90,10 @@ def rf_nfet(w_finger: float, l: float, fingers: int, dummies: int = 0,
         x1 = 0 if i == 0 else gates[i - 1] + lg
         x2 = x_end if i == n_all else gates[i]
         regions.append([x1, x2, None])
-    # real regions alternate source, drain; dummy regions take the end region's net
+    # source and drain in turn
     for k in range(fingers + 1):
         regions[dummies + k][2] = "S" if k % 2 == 0 else "D"
+    # Give dummy regions their end region's net, so that each dummy is a shorted device
     for k in range(dummies):
         regions[k][2] = regions[dummies][2]
         regions[n_all - k][2] = regions[n_all - dummies][2]
@@ -98,7 +101,7 @@ def rf_nfet(w_finger: float, l: float, fingers: int, dummies: int = 0,
     cell.paint("ndiff", Rect(0, 0, x_end, w))
     cell.params["finger_list"] = _finger_list(gates, regions, dummies, fingers, w)
 
-    # Region contacts: ndc, li over it, mcon, met1, via1, and the met2 finger.
+    # region contacts up to met2
     ndc_y = (R.CONT_DIFF_END, w - R.CONT_DIFF_END)
     m2_fingers = {"S": [], "D": []}
     for i, (x1, x2, net) in enumerate(regions):
@@ -110,16 +113,16 @@ def rf_nfet(w_finger: float, l: float, fingers: int, dummies: int = 0,
         cell.paint("ndc", cont)
         cell.paint("li", Rect(cont.x1, cont.y1 - R.LI_CONT_END, cont.x2, cont.y2 + R.LI_CONT_END))
         cell.paint("mcon", cont)
-        mx1 = cont.x1 - (R.VIA1 - R.CONT) // 2       # 45 nm each side: on the grid
+        mx1 = cont.x1 - (R.VIA1 - R.CONT) // 2       # 45 nm each side, on the grid
         m1 = Rect(mx1, 0, mx1 + R.VIA1, w)
         cell.paint("metal1", m1)
         cell.paint("via1", Rect(m1.x1, R.VIA1_END, m1.x2, w - R.VIA1_END))
         m2_fingers[net].append((m1.x1, m1.x2))
 
-    # Gate bars above and below: poly, poly contact, li, mcon, met1.
+    # gate bars above and below
     def bar(xa: int, xb: int, top: bool, outward: int) -> Rect:
-        """A contacted poly bar over x in [xa, xb]; widened away from the gates (outward
-        = -1 to the left, +1 to the right, 0 both ways) when too short for a contact."""
+        """Paint a contacted poly bar over x in [xa, xb] and return its contact; a bar too
+        short for a contact grows left (outward -1), right (+1) or both ways (0)."""
         need = R.CONT + 2 * R.PC_POLY_SIDE
         if xb - xa < need:
             short = need - (xb - xa)
@@ -143,7 +146,8 @@ def rf_nfet(w_finger: float, l: float, fingers: int, dummies: int = 0,
         pc = bar(g0, g1, top, 0)
         cell.paint("mcon", pc)
         m1 = pc.grown(R.M1_MCON_END, R.M1_MCON_SIDE)
-        short = snap(R.M1_AREA / m1.height) - m1.width      # met1.6 on a one-finger bar
+        # Lengthen a one-finger bar's met1 to the least area of m1.6
+        short = snap(R.M1_AREA / m1.height) - m1.width
         if short > 0:
             m1 = Rect(m1.x1 - snap(short / 2), m1.y1, m1.x1 - snap(short / 2) + snap(R.M1_AREA / m1.height), m1.y2)
         cell.paint("metal1", m1)
@@ -151,7 +155,7 @@ def rf_nfet(w_finger: float, l: float, fingers: int, dummies: int = 0,
             gate_m1 = m1
     bar_reach = BAR_CONT_GAP + R.CONT + R.LI_CONT_END   # beyond the diffusion edge
 
-    # Poly fingers run from bar to bar; dummies stop at their own bar below.
+    # Stop dummies at the endcap above: the top bar joins only the real gates
     for i, gx in enumerate(gates):
         real = dummies <= i < dummies + fingers
         y_top = w + bar_reach if real else w + R.POLY_ENDCAP
@@ -164,7 +168,7 @@ def rf_nfet(w_finger: float, l: float, fingers: int, dummies: int = 0,
         xa = min(gates[i] for i in idx)
         xb = max(gates[i] for i in idx) + lg
         pc = bar(xa, xb, False, side)
-        # tie the dummy bar's li into the li of every dummy-side region
+        # dummy bar li to the end regions
         reg = range(dummies) if side < 0 else range(n_all - dummies + 1, n_all + 1)
         lis = [r for r in cell.layer_shapes("li") if r.y1 < w and r.y2 > 0]
         tie = Rect(pc.x1, pc.y1 - R.LI_CONT_END, pc.x2, pc.y2 + R.LI_CONT_END)
@@ -176,7 +180,7 @@ def rf_nfet(w_finger: float, l: float, fingers: int, dummies: int = 0,
                     tie = tie.union(Rect(li.x1, tie.y1, li.x2, tie.y2))
         cell.paint("li", tie)
 
-    # met2 fingers to the straps: drain up, source down.
+    # met2 fingers, drain up and source down
     strap_top = w + bar_reach + STRAP_GAP
     strap_bot = -bar_reach - STRAP_GAP
     straps = {}
@@ -198,9 +202,13 @@ def rf_nfet(w_finger: float, l: float, fingers: int, dummies: int = 0,
     return cell
 
 
+# ------------------------------------------------------------------------------
+# Schematic fingers
+# ------------------------------------------------------------------------------
+
 @dataclass(frozen=True)
 class Finger:
-    """One extracted device: its terminals (as 'D', 'G', 'S') and diffusion shares in um."""
+    """One finger of the schematic: terminals 'D', 'G', 'S', areas in um^2, perimeters in um."""
     d: str
     g: str
     s: str
@@ -212,6 +220,7 @@ class Finger:
 
 
 def _finger_list(gates, regions, dummies, fingers, w) -> list[Finger]:
+    # Split a shared region's area and perimeter between the two fingers on it
     users = [0] * len(regions)
     for i in range(len(gates)):
         users[i] += 1
