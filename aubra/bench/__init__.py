@@ -1,11 +1,7 @@
-"""Command benches for signoff: each renders one ngspice deck per run from a template, runs it
-in $SIGNOFF_DIR with one thread, and prints its figures as 'name = value'.
-
-    python3 -m aubra.bench NAME [options]
-
-A run that cannot give every figure it promises exits non-zero with the reason: a missing
-environment variable or file, an ngspice error, a figure missing, doubled, garbled or not finite.
-"""
+# ==============================================================================
+# aubra/bench/__init__.py
+# Environment, ngspice runs and figures of the benches
+# ==============================================================================
 from __future__ import annotations
 
 import math
@@ -17,42 +13,81 @@ from pathlib import Path
 
 
 class BenchError(RuntimeError):
-    """A bench run that did not give its figures."""
+    """A run that cannot give every figure it promises."""
 
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
 
 ENV = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
        "SIGNOFF_TEMP")
 
 
 def corner_env(environ=None) -> dict:
-    """The run's corner as signoff sets it; a missing variable or file is an error."""
+    """The run's corner as signoff sets it: paths absolute, SIGNOFF_VDD and SIGNOFF_TEMP
+    finite floats, the supply positive."""
     environ = os.environ if environ is None else environ
-    missing = [k for k in ENV if not environ.get(k)]
+    missing = [name for name in ENV if not environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} not set "
                          "(run the bench through 'signoff sim' or 'signoff run')")
-    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(environ[k]).is_file():
-            raise BenchError(f"{k} names {environ[k]}, which does not exist")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(environ[name]).is_file():
+            raise BenchError(f"{name} names {environ[name]}, which does not exist")
     if not Path(environ["SIGNOFF_DIR"]).is_dir():
         raise BenchError(f"SIGNOFF_DIR {environ['SIGNOFF_DIR']} is not a folder")
-    env = {k: environ[k] for k in ENV}
-    for k in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+    env = {name: environ[name] for name in ENV}
+    # Make the paths absolute: ngspice runs in SIGNOFF_DIR, where a relative include is lost
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        env[name] = str(Path(env[name]).absolute())
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
         try:
-            env[k] = float(env[k])
-        except ValueError as e:
-            raise BenchError(f"{k} = {environ[k]!r} is not a number") from e
+            env[name] = float(environ[name])
+        except ValueError:
+            raise BenchError(f"{name} = {environ[name]!r} is not a number") from None
+        if not math.isfinite(env[name]):
+            raise BenchError(f"{name} = {environ[name]!r} is not finite")
+    if env["SIGNOFF_VDD"] <= 0:
+        raise BenchError(f"SIGNOFF_VDD = {environ['SIGNOFF_VDD']!r} is not positive")
     return env
 
 
-# ngspice's own complaints, which void a run even when it exits 0.
+def check_positive(option: str, value: float) -> None:
+    if not math.isfinite(value):
+        raise BenchError(f"{option} {value:.10g} is not finite")
+    if value <= 0:
+        raise BenchError(f"{option} {value:.10g} is not positive")
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+# ngspice's own complaints, which void a run even when it exits 0
 _NGSPICE_ERROR = re.compile(r"^\s*(Error|error)\b.*$|^.*\bcould not find\b.*$|"
                             r"^.*\bsingular matrix\b.*$|^.*\bTimestep too small\b.*$",
                             re.MULTILINE | re.IGNORECASE)
+_TEMPERATURE   = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 
 
-def run_ngspice(deck: str, run_dir: Path, stem: str) -> str:
-    """Write STEM.sp in run_dir, run ngspice -b on it there, and return what it printed."""
+def check_temperature(text: str, temp_c: float) -> None:
+    """Raise unless ngspice reports its analyses, every one at temp_c."""
+    temperatures = _TEMPERATURE.findall(text)
+    if not temperatures:
+        raise BenchError("ngspice printed no analysis temperature")
+    for printed in sorted(set(temperatures)):
+        try:
+            value = float(printed)
+        except ValueError:
+            raise BenchError(f"ngspice's analysis temperature {printed!r} is garbled") from None
+        if not math.isclose(value, temp_c, rel_tol=0, abs_tol=1e-6):
+            raise BenchError(f"ngspice ran at {printed} C, the corner is at {temp_c} C")
+
+
+def run_ngspice(deck: str, run_dir: Path, stem: str, temp_c: float) -> str:
+    """Write STEM.sp in run_dir, run ngspice -b on it there, and return what it printed once
+    its analyses are known to have run at temp_c."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     run_dir = Path(run_dir)
@@ -67,23 +102,27 @@ def run_ngspice(deck: str, run_dir: Path, stem: str) -> str:
     bad = _NGSPICE_ERROR.search(text)
     if bad:
         raise BenchError(f"ngspice reported '{bad.group(0).strip()}' on {path}")
+    check_temperature(text, temp_c)
     return text
 
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
 
 
 def parse_figures(text: str, names: list[str]) -> dict[str, float]:
-    """Take each named figure from 'name = value' lines; every one must appear with a finite
-    number, and a figure printed twice must agree with itself."""
+    """Each named figure from 'name = value' lines, finite; one printed twice must agree."""
     if not text.strip():
         raise BenchError("the simulation printed nothing")
     found: dict[str, float] = {}
     for line in text.splitlines():
-        m = _FIGURE.match(line)
-        if not m or m.group(1) not in names:
+        match = _FIGURE.match(line)
+        if not match or match.group(1) not in names:
             continue
-        name, raw = m.groups()
+        name, raw = match.groups()
         try:
             value = float(raw)
         except ValueError:
@@ -94,7 +133,7 @@ def parse_figures(text: str, names: list[str]) -> dict[str, float]:
             raise BenchError(f"figure {name} printed twice with different values: "
                              f"{found[name]} and {value}")
         found[name] = value
-    missing = [n for n in names if n not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"the simulation printed no {', '.join(missing)}")
     return found

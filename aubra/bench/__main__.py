@@ -1,4 +1,7 @@
-"""python3 -m aubra.bench NAME [options]: run one bench under signoff and print its figures."""
+# ==============================================================================
+# aubra/bench/__main__.py
+# Command line of the benches signoff runs
+# ==============================================================================
 from __future__ import annotations
 
 import argparse
@@ -11,15 +14,17 @@ BENCHES = {"device": device, "passives": passives, "characterise": characterise}
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m aubra.bench")
-    sub = ap.add_subparsers(dest="bench", required=True)
-    for name, mod in BENCHES.items():
-        mod.add_arguments(sub.add_parser(name, help=mod.__doc__.splitlines()[0]))
-    args = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m aubra.bench",
+                                     description="Run one bench under signoff and print its "
+                                                 "figures.")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    for name, module in BENCHES.items():
+        module.add_arguments(benches.add_parser(name, help=module.HELP))
+    args = parser.parse_args(argv)
     try:
         figures = BENCHES[args.bench].run(corner_env(), args)
-    except BenchError as e:
-        print(f"aubra.bench {args.bench}: {e}", file=sys.stderr)
+    except (BenchError, OSError) as error:
+        print(f"aubra.bench {args.bench}: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
     return 0
