@@ -1,10 +1,16 @@
-"""Design review, finding 6: every corner run goes through signoff sim, so no deck or template
-of the project loads a process section or a corner file of the kit itself."""
+# ==============================================================================
+# tests/test_corner_runs.py
+# Every corner run goes through signoff sim
+# ==============================================================================
 from __future__ import annotations
 
 import re
+import subprocess
 from pathlib import Path
 
+import pytest
+
+from aubra.sizing import devices, passives
 from conftest import CASES, ROOT
 
 # A line that would load models on its own: .lib of any file, or an include of the kit's
@@ -35,8 +41,28 @@ def test_no_deck_or_template_loads_models_itself():
     assert {k: v for k, v in offenders.items() if v} == {}
 
 
-def test_device_tables_are_made_through_signoff_sim():
-    for module in ("devices.py", "passives.py"):
-        src = (ROOT / "aubra" / "sizing" / module).read_text()
-        assert '"signoff", "sim"' in src, module
-        assert "ngspice" not in src.replace("ngspice's", ""), module
+# ------------------------------------------------------------------------------
+# The commands the table generators run
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("module, call, bench, error", [
+    (devices,  devices.run_corner,   "characterise", devices.DeviceDataError),
+    (passives, passives._run_corner, "passives",     passives.PassivesDataError),
+])
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_device_tables_are_made_through_signoff_sim(monkeypatch, module, call, bench, error,
+                                                    corner):
+    """Each run is one `signoff sim` of the bench on the schematic at the corner, from the
+    project's root; a failed run is refused."""
+    ran = []
+
+    def fake(cmd, **kwargs):
+        ran.append((cmd, kwargs))
+        return subprocess.CompletedProcess(cmd, 1, stdout="", stderr="refused by the test")
+    monkeypatch.setattr(module.subprocess, "run", fake)
+    monkeypatch.setattr(module.shutil, "which", lambda name: f"/usr/bin/{name}")
+    with pytest.raises(error, match="refused by the test"):
+        call(corner)
+    assert [cmd for cmd, _ in ran] == [
+        ["signoff", "sim", "signoff/devices.toml", bench, "--corner", corner, "--schematic"]]
+    assert Path(ran[0][1]["cwd"]) == ROOT

@@ -1,21 +1,27 @@
-"""The nfet_01v8 characterisation table: read strictly (bad inputs refused with the reason),
-interpolated without extrapolation, physically sensible, and held against a second simulation:
-the extracted input-size cell's figures from the device bench."""
+# ==============================================================================
+# tests/test_devices.py
+# Device table, its reading, interpolation and writer
+# ==============================================================================
 from __future__ import annotations
 
 import math
+import sys
 
 import numpy as np
 import pytest
 
 from aubra.bench import BenchError
 from aubra.bench.characterise import L_UM, ROW_KEYS, VDS_V, VGS_V, parse_rows
+from aubra.sizing import devices
 from aubra.sizing.devices import (CORNERS, DEFAULT, DeviceDataError, device_at, load_table,
                                   read_rows, run_corner)
-from conftest import CASES
+from conftest import CASES, run
 
 K_B = 1.380649e-23    # J/K
 
+# ------------------------------------------------------------------------------
+# The committed table
+# ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def table():
@@ -62,7 +68,12 @@ def test_strong_inversion_current_lowest_at_ss_hot(table, l_um):
     assert np.all(ids["ss_hot"][:, 0] > ids["tt"][:, 0])     # and the weak end the other way
 
 
-@pytest.mark.parametrize("l_um, ua_per_um", [(0.15, 1), (0.15, 20), (0.5, 5), (1.0, 2)])
+@pytest.mark.parametrize("l_um, ua_per_um", [
+    (0.15, 1),
+    (0.15, 20),
+    (0.5,  5),
+    (1.0,  2),
+])
 def test_gm_at_a_current_density_lowest_at_ss_hot(table, l_um, ua_per_um):
     gm = [device_at(table, c, l_um, 4, ua_per_um * 4e-6, 0.45).gm_s
           for c in ("ss_hot", "tt", "ff_cold")]
@@ -86,10 +97,16 @@ def test_drain_noise_is_channel_noise(table):
     assert 0.67 < gamma < 3
 
 
-# ---- interpolation ----
+# ------------------------------------------------------------------------------
+# Interpolation
+# ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner, l_um, i, j", [("tt", 0.15, 1, 7), ("ss_hot", 0.5, 2, 10),
-                                                ("ff_cold", 1.0, 3, 12), ("tt", 0.15, 0, 16)])
+@pytest.mark.parametrize("corner, l_um, i, j", [
+    ("tt",      0.15, 1, 7),
+    ("ss_hot",  0.5,  2, 10),
+    ("ff_cold", 1.0,  3, 12),
+    ("tt",      0.15, 0, 16),
+])
 def test_exact_at_a_grid_point(table, corner, l_um, i, j):
     g = table.grids[(corner, l_um)]
     w_um = 96.0
@@ -127,11 +144,13 @@ def test_width_scales_every_value(table):
         assert getattr(b, key) == pytest.approx(10 * getattr(a, key), rel=1e-12)
 
 
-# ---- bad inputs and requests: each refused with the reason ----
+# ------------------------------------------------------------------------------
+# Bad inputs and requests, each refused with the reason
+# ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, words", [
-    ("nfet_garbled.csv", r":5: id_a '3\.33295e-O8' is not a number"),
-    ("nfet_short_row.csv", r":4: 18 fields, not 19"),
+    ("nfet_garbled.csv",    r":5: id_a '3\.33295e-O8' is not a number"),
+    ("nfet_short_row.csv",  r":4: 18 fields, not 19"),
     ("nfet_no_comment.csv", r":1: the first line is not the '# \.\.\.' comment"),
 ])
 def test_bad_files_are_refused(name, words):
@@ -163,20 +182,22 @@ def test_a_non_finite_value_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("args, words", [
-    (("nocorner", 0.15, 96, 2e-3, 0.6), "corner 'nocorner' is not in"),
-    (("tt", 0.18, 96, 2e-3, 0.6), r"L 0\.18 um is not characterised at tt"),
-    (("tt", 0.15, 96, 2e-3, 1.5), r"Vds 1\.5 V is outside the characterised 0\.25 to 1\.4 V"),
-    (("tt", 0.15, 96, 2e-3, 0.2), r"Vds 0\.2 V is outside"),
-    (("tt", 0.15, 4, 2e-3, 0.6), r"500 uA/um .* is outside the characterised"),
-    (("tt", 0.15, 96, 1e-12, 0.6), r"uA/um .* is outside the characterised"),
-    (("tt", 0.15, 0, 2e-3, 0.6), "must be positive"),
+    (("nocorner", 0.15, 96, 2e-3,  0.6), "corner 'nocorner' is not in"),
+    (("tt",       0.18, 96, 2e-3,  0.6), r"L 0\.18 um is not characterised at tt"),
+    (("tt",       0.15, 96, 2e-3,  1.5), r"Vds 1\.5 V is outside the characterised 0\.25 to 1\.4 V"),
+    (("tt",       0.15, 96, 2e-3,  0.2), r"Vds 0\.2 V is outside"),
+    (("tt",       0.15, 4,  2e-3,  0.6), r"500 uA/um .* is outside the characterised"),
+    (("tt",       0.15, 96, 1e-12, 0.6), r"uA/um .* is outside the characterised"),
+    (("tt",       0.15, 0,  2e-3,  0.6), "must be positive"),
 ])
 def test_requests_off_the_table_are_refused(table, args, words):
     with pytest.raises(DeviceDataError, match=words):
         device_at(table, *args)
 
 
-# ---- the bench's own reading of ngspice's rows ----
+# ------------------------------------------------------------------------------
+# The bench's own reading of ngspice's rows
+# ------------------------------------------------------------------------------
 
 def _rows_text(drop=None, edit=None):
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
@@ -198,20 +219,77 @@ def test_bench_takes_every_row():
 
 
 @pytest.mark.parametrize("kwargs, temp_c, words", [
-    ({"drop": 5}, 27.0, "1 of 255 rows missing"),
-    ({"edit": (3, ("gm_s=1e-06", "gm_s=1e-O6"))}, 27.0, "gm_s is garbled"),
-    ({"edit": (3, ("gm_s=1e-06", "gm_s=nan"))}, 27.0, "gm_s is not finite"),
-    ({"edit": (3, (" gm_s=1e-06", ""))}, 27.0, "row lacks gm_s"),
-    ({"edit": (3, ("vgs_v=0.45", "vgs_v=0.35"))}, 27.0, "row printed twice"),
-    ({}, 125.0, "ngspice ran at 27.000000 C, the corner is at 125.0 C"),
-    ({"drop": 0}, 27.0, "no analysis temperature"),
+    ({"drop": 5},                                   27.0,  "1 of 255 rows missing"),
+    ({"edit": (3, ("gm_s=1e-06", "gm_s=1e-O6"))},   27.0,  "gm_s is garbled"),
+    ({"edit": (3, ("gm_s=1e-06", "gm_s=nan"))},     27.0,  "gm_s is not finite"),
+    ({"edit": (3, (" gm_s=1e-06", ""))},            27.0,  "row lacks gm_s"),
+    ({"edit": (3, ("vgs_v=0.45", "vgs_v=0.35"))},   27.0,  "row printed twice"),
+    ({},                                            125.0, "ngspice ran at 27.000000 C, the corner is at 125.0 C"),
+    ({"drop": 0},                                   27.0,  "no analysis temperature"),
 ])
 def test_bench_refuses_missing_garbled_or_wrong_rows(kwargs, temp_c, words):
     with pytest.raises(BenchError, match=words):
         parse_rows(_rows_text(**kwargs), temp_c)
 
 
-# ---- a second simulation ----
+# ------------------------------------------------------------------------------
+# The table's writer
+# ------------------------------------------------------------------------------
+
+def _fixture_rows(corner):
+    return [r for r in read_rows(DEFAULT) if r["corner"] == corner]
+
+
+def test_write_table_writes_what_the_runs_gave(tmp_path, monkeypatch):
+    monkeypatch.setattr(devices, "run_corner", lambda corner: (_fixture_rows(corner), 0.5))
+    out = tmp_path / "table.csv"
+    done = devices.write_table(out)
+    assert done == {c: (len(_fixture_rows(c)), 0.5) for c in CORNERS}
+    assert out.read_text() == DEFAULT.read_text()
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["table.csv"]
+
+
+def test_write_table_keeps_the_old_table_when_the_new_does_not_load(tmp_path, monkeypatch):
+    monkeypatch.setattr(devices, "run_corner", lambda corner: (_fixture_rows(corner)[1:], 0.5))
+    out = tmp_path / "table.csv"
+    out.write_text("the old table\n")
+    with pytest.raises(DeviceDataError, match="do not fill a Vds x Vgs grid"):
+        devices.write_table(out)
+    assert out.read_text() == "the old table\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["table.csv"]
+
+
+@pytest.mark.parametrize("where, words", [
+    ("absent/x.csv", "is in a folder that does not exist"),
+    ("folder",       "is a folder, not a file"),
+])
+def test_write_refuses_an_output_it_cannot_write_before_any_run(tmp_path, monkeypatch, capsys,
+                                                                 where, words):
+    def no_run(corner):
+        raise AssertionError(f"a simulation ran at {corner}")
+    monkeypatch.setattr(devices, "run_corner", no_run)
+    (tmp_path / "folder").mkdir()
+    out = tmp_path / where
+    before = sorted(tmp_path.rglob("*"))
+    assert devices.main(["--write", "--out", str(out)]) == 1
+    assert capsys.readouterr().err == f"aubra.sizing.devices: --out {out} {words}\n"
+    with pytest.raises(DeviceDataError, match=words):
+        devices.write_table(out)
+    assert sorted(tmp_path.rglob("*")) == before
+
+
+def test_write_into_an_absent_folder_exits_1_with_one_line(tmp_path):
+    out = tmp_path / "absent" / "x.csv"
+    proc = run([sys.executable, "-m", "aubra.sizing.devices", "--write", "--out", str(out)],
+               check=False)
+    assert proc.returncode == 1
+    assert proc.stderr == f"aubra.sizing.devices: --out {out} is in a folder that does not exist\n"
+    assert proc.stdout == "" and not out.parent.exists()
+
+
+# ------------------------------------------------------------------------------
+# A second simulation
+# ------------------------------------------------------------------------------
 
 def test_input_device_agrees_with_the_extracted_cell_bench(table):
     # signoff sim signoff/primitives.toml device --corner tt: ref_rf_nfet_input (24 x 4 um,

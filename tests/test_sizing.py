@@ -1,6 +1,7 @@
-"""The sizing module as product code: its equations against hand limits, every judgement just
-either side of its limit, every pick of a worst, least or optimum in both orders, and missing
-or garbled inputs refused with the reason."""
+# ==============================================================================
+# tests/test_sizing.py
+# Sizing module's equations, judgements and inputs
+# ==============================================================================
 from __future__ import annotations
 
 import math
@@ -14,7 +15,7 @@ from aubra.sizing.cascade import class_a_output_1db_dbm, friis, stage_noise_fact
 from aubra.sizing.input_stage import (K_B, T0_K, CGStage, SizingError, band, cg_response,
                                       degenerated_source, input_impedance, noise_factor_cg,
                                       rc_load, s11_versus_gm, scaled_stages, window_edges)
-from aubra.sizing.lna_model import evaluate
+from aubra.sizing.lna_model import LnaSizing, evaluate
 from conftest import CASES, ROOT
 
 
@@ -27,7 +28,9 @@ def _stage(**kw) -> CGStage:
     return CGStage(**base)
 
 
-# ---- equations ----
+# ------------------------------------------------------------------------------
+# Equations
+# ------------------------------------------------------------------------------
 
 def test_input_impedance_closed_form_equals_the_nodal_solution():
     st = _stage()
@@ -79,10 +82,10 @@ def test_friis():
 
 
 @pytest.mark.parametrize("stages, words", [
-    ([], "at least one stage"),
-    ([(0.9, 10.0)], "noise factor under 1"),
+    ([],                       "at least one stage"),
+    ([(0.9, 10.0)],            "noise factor under 1"),
     ([(2.0, 0.0), (2.0, 1.0)], "not positive"),
-    ([(2.0,)], "not a pair"),
+    ([(2.0,)],                 "not a pair"),
 ])
 def test_friis_refuses_bad_stages(stages, words):
     with pytest.raises(SizingError, match=words):
@@ -90,14 +93,16 @@ def test_friis_refuses_bad_stages(stages, words):
 
 
 def test_output_stage_compression_at_five_milliamps_into_fifty_ohms():
-    """The plan, section 2: about -3 dBm at 5 mA into 50 ohm (0.8 x 0.25 V amplitude: -4 dBm)."""
+    """About -3 dBm at 5 mA into 50 ohm: 0.8 x 0.25 V of amplitude is -4 dBm."""
     assert class_a_output_1db_dbm(5e-3, 50.0, 10.0) == pytest.approx(-3.98, abs=0.01)
     assert class_a_output_1db_dbm(5e-3, 50.0, 0.1) < class_a_output_1db_dbm(5e-3, 50.0, 1.0)
     with pytest.raises(SizingError, match="no linear swing"):
         class_a_output_1db_dbm(5e-3, 50.0, -0.1)
 
 
-# ---- judgements just either side of each limit ----
+# ------------------------------------------------------------------------------
+# Judgements just either side of each limit
+# ------------------------------------------------------------------------------
 
 def _rows(**kw):
     rows = {"s21_min_db": 15.0, "s11_max_db": -10.0, "nf_max_db": 6.0, "p1db_min_dbm": -20.0,
@@ -107,16 +112,37 @@ def _rows(**kw):
 
 
 @pytest.mark.parametrize("key, bad, good, row", [
-    ("s11_max_db", -7.99, -8.01, "s11"),
-    ("s21_min_db", 11.99, 12.01, "s21"),
-    ("nf_max_db", 6.51, 6.49, "nf"),
-    ("p1db_min_dbm", -25.01, -24.99, "p1db"),
-    ("idd_max_ma", 15.01, 14.99, "idd"),
-    ("headroom_min_v", -0.001, 0.001, "headroom"),
+    ("s11_max_db",     -7.99,  -8.01,  "s11"),
+    ("s21_min_db",     11.99,  12.01,  "s21"),
+    ("nf_max_db",      6.51,   6.49,   "nf"),
+    ("p1db_min_dbm",   -25.01, -24.99, "p1db"),
+    ("idd_max_ma",     15.01,  14.99,  "idd"),
+    ("headroom_min_v", -0.001, 0.001,  "headroom"),
 ])
 def test_each_limit_judged_just_either_side(key, bad, good, row):
     assert search.failing(_rows(**{key: bad})) == [row]
     assert search.failing(_rows(**{key: good})) == []
+
+
+@pytest.mark.parametrize("key, value, row, weight, weight_on_targets", [
+    ("s21_min_db",        11.0,   "s21",        1.0, 2.0),     # 1 dB under 12, 2 under 13
+    ("s11_max_db",        -7.0,   "s11",        2.0, 3.0),     # 1 and 1.5 dB over, per 0.5 dB
+    ("p1db_min_dbm",      -26.0,  "p1db",       1.0, 2.0),     # 1 dB under -25, 2 under -24
+    ("idd_max_ma",        15.5,   "idd",        1.0, 3.0),     # 0.5 and 1.5 mA over, per 0.5 mA
+    ("headroom_min_v",    -0.025, "headroom",   0.5, 2.5),     # 25 and 125 mV short, per 50 mV
+    ("nf_max_db",         7.0,    "nf",         0.5, None),    # the search never counts NF
+    ("s21_ripple_max_db", 4.5,    "s21_ripple", None, 1.5),    # a target only, 1.5 dB over 3
+])
+def test_each_violation_has_its_weight(key, value, row, weight, weight_on_targets):
+    for targets, expected in ((False, weight), (True, weight_on_targets)):
+        got = search.violations(_rows(**{key: value}), targets=targets)
+        names = ({"s21", "s11", "p1db", "idd", "headroom"}
+                 | ({"s21_ripple"} if targets else {"nf"}))
+        assert set(got) == names
+        want = {k: 0.0 for k in names}
+        if expected is not None:
+            want[row] = expected
+        assert got == pytest.approx(want, rel=1e-12, abs=1e-15), targets
 
 
 def test_window_edges_just_either_side_of_minus_eight():
@@ -129,7 +155,9 @@ def test_window_edges_just_either_side_of_minus_eight():
     assert window_edges(gm, [-9.0, -8.5, -7.0], -8.0)[0] == -math.inf
 
 
-# ---- picks of a worst, least or optimum, in both orders ----
+# ------------------------------------------------------------------------------
+# Picks of a worst, least or optimum, in both orders
+# ------------------------------------------------------------------------------
 
 def _per(values):
     """Fake per-corner predictions: values maps corner -> (s21, s11, nf, p1db, idd, headroom)."""
@@ -202,7 +230,9 @@ def test_best_mix_picks_the_branch_that_follows_the_target(ptat_flat, weight):
     assert w == pytest.approx(weight) and err == pytest.approx(0.0, abs=1e-9)
 
 
-# ---- the bias block from the passives fixture ----
+# ------------------------------------------------------------------------------
+# Bias block from the passives table
+# ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def pas():
@@ -214,10 +244,36 @@ def test_pnp_at_one_to_one_leaves_only_the_ctat_share(pas):
     assert (p, c) == pytest.approx((1.0, 1.0))
     assert bias.branches(pas, "ss_hot", pnp_ratio=1)[0] == 0.0
     ref = bias.reference_weight(pas)
-    assert 0.3 < ref.weight_ptat < 0.5 and ref.var_pct < 2.0
     for corner in ("tt", "ss_hot", "ff_cold"):
         assert 37.5 <= bias.iref_ua(pas, ref, corner) <= 62.5
     assert bias.iref_ua(pas, ref, "tt", pnp_ratio=1) == pytest.approx(50 * (1 - ref.weight_ptat))
+
+
+def _branches_by_hand(pas):
+    """Temperatures at tt, and the PTAT and CTAT currents from the table's raw columns: delta
+    VBE and VBE over the xhigh_po body (30 um less 10 um), each relative to 27 C."""
+    rows = sorted((r for r in pas.rows if r["corner"] == "tt"), key=lambda r: r["temp_c"])
+    temps = np.array([r["temp_c"] for r in rows])
+    body = np.array([r["r_xhigh_po_l30_ohm"] - r["r_xhigh_po_l10_ohm"] for r in rows])
+    ptat = np.array([r["dvbe_v"] for r in rows]) / body
+    ctat = np.array([r["vbe_v"] for r in rows]) / body
+    at_27 = int(np.flatnonzero(temps == 27.0)[0])
+    return temps, ptat / ptat[at_27], ctat / ctat[at_27], at_27
+
+
+def test_reference_weight_zeroes_the_temperature_slope(pas):
+    """w P(T) + (1 - w) C(T) has least-squares slope w sP + (1 - w) sC, zero at
+    w = sC / (sC - sP); the search's grid steps by 1/400 and must land within one step."""
+    temps, ptat, ctat, at_27 = _branches_by_hand(pas)
+    slope_p = np.polyfit(temps, ptat, 1)[0]
+    slope_c = np.polyfit(temps, ctat, 1)[0]
+    assert slope_p > 0 > slope_c
+    weight = slope_c / (slope_c - slope_p)
+    ref = bias.reference_weight(pas)
+    assert ref.weight_ptat == pytest.approx(weight, abs=1 / 400)
+    current = ref.weight_ptat * ptat + (1 - ref.weight_ptat) * ctat
+    spread_pct = 100 * (current.max() - current.min()) / current[at_27]
+    assert ref.var_pct == pytest.approx(spread_pct, rel=1e-9)
 
 
 def test_delta_vbe_is_kt_over_q_ln8(pas):
@@ -227,13 +283,15 @@ def test_delta_vbe_is_kt_over_q_ln8(pas):
         assert pas.at(corner, t)["dvbe_v"] == pytest.approx(hand, rel=0.05)
 
 
-# ---- missing and garbled inputs ----
+# ------------------------------------------------------------------------------
+# Missing and garbled inputs
+# ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, words", [
-    ("no_such_file.csv", "does not exist"),
-    ("passives_no_comment.csv", "first line must say what generated it"),
-    ("passives_garbled.csv", "is not a number"),
-    ("passives_short_row.csv", "fields, expected"),
+    ("no_such_file.csv",          "does not exist"),
+    ("passives_no_comment.csv",   "first line must say what generated it"),
+    ("passives_garbled.csv",      "is not a number"),
+    ("passives_short_row.csv",    "fields, expected"),
     ("passives_wrong_header.csv", "header"),
 ])
 def test_passives_table_refuses_bad_files(name, words):
@@ -251,9 +309,9 @@ def test_passives_table_refuses_unknown_corner_family_or_temperature(pas):
 
 
 @pytest.mark.parametrize("name, words", [
-    ("no_such_file.toml", "does not exist"),
-    ("chosen_no_comment.toml", "first line must say what generated it"),
-    ("chosen_garbled.toml", "not a \\[lna\\] table"),
+    ("no_such_file.toml",         "does not exist"),
+    ("chosen_no_comment.toml",    "first line must say what generated it"),
+    ("chosen_garbled.toml",       "not a \\[lna\\] table"),
     ("chosen_missing_field.toml", "missing \\['rl1_ohm'\\]"),
 ])
 def test_chosen_sizing_refuses_bad_files(name, words):
@@ -261,7 +319,70 @@ def test_chosen_sizing_refuses_bad_files(name, words):
         budget.load_chosen(CASES / name)
 
 
-# ---- the committed budget is the chosen sizing's ----
+def _chosen_with(tmp_path, field, text):
+    lines = budget.CHOSEN.read_text().splitlines()
+    hits = [i for i, line in enumerate(lines) if line.split("=")[0].strip() == field]
+    assert len(hits) == 1, field
+    lines[hits[0]] = f"{field} = {text}"
+    path = tmp_path / "chosen.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("field, text, words", [
+    ("rl1_ohm",    '"143.6"', r"rl1_ohm = '143\.6' is not a number"),
+    ("m1_fingers", '"21"',    r"m1_fingers = '21' is not a number"),
+    ("m1_fingers", "21.0",    r"m1_fingers = 21\.0 is not a whole number"),
+    ("m1_fingers", "true",    r"m1_fingers = True is not a number"),
+    ("mix1",       "false",   r"mix1 = False is not a number"),
+    ("i1_a",       "nan",     r"i1_a = nan is not finite"),
+    ("rl2_ohm",    "inf",     r"rl2_ohm = inf is not finite"),
+    ("rl3_ohm",    "-inf",    r"rl3_ohm = -inf is not finite"),
+    ("rl1_family", "3",       r"rl1_family = 3 is not a string"),
+])
+def test_chosen_sizing_refuses_a_value_of_the_wrong_kind(tmp_path, field, text, words):
+    with pytest.raises(budget.BudgetError, match=words):
+        budget.load_chosen(_chosen_with(tmp_path, field, text))
+
+
+def test_chosen_sizing_takes_a_whole_number_where_a_float_is_needed(tmp_path):
+    sz = budget.load_chosen(_chosen_with(tmp_path, "rl2_ohm", "80"))
+    assert sz.rl2_ohm == 80.0 and type(sz.rl2_ohm) is float
+    assert sz == budget.load_chosen()
+
+
+def test_chosen_sizing_refuses_an_lna_that_is_not_a_table(tmp_path):
+    path = tmp_path / "chosen.toml"
+    path.write_text(budget.CHOSEN.read_text().splitlines()[0] + "\nlna = 3\n")
+    with pytest.raises(budget.BudgetError, match="lna is not a table"):
+        budget.load_chosen(path)
+
+
+def test_budget_names_the_bad_field_in_one_line_and_exits_1(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(budget, "CHOSEN", _chosen_with(tmp_path, "rl1_ohm", '"143.6"'))
+    assert budget.main([]) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1
+    assert err.startswith("aubra.sizing.budget: ") and "rl1_ohm = '143.6' is not a number" in err
+
+
+def test_chosen_sizing_is_written_with_its_banner_and_read_back(tmp_path):
+    sz = budget.load_chosen()
+    path = tmp_path / "chosen.toml"
+    budget.write_chosen(sz, budget._log_of_chosen(), path)
+    lines = path.read_text().splitlines()
+    assert lines[0] == budget.CHOSEN.read_text().splitlines()[0]
+    assert lines[1] == lines[4] == "# " + "=" * 78
+    assert lines[2:4] == ["# chosen.toml", "# Chosen sizing of the front end at tt"]
+    assert budget.load_chosen(path) == sz
+    committed = budget.CHOSEN.read_text().splitlines()
+    assert committed[2] == "# aubra/sizing/chosen.toml"
+    assert lines[5:] == committed[5:]
+
+
+# ------------------------------------------------------------------------------
+# Committed budget and search
+# ------------------------------------------------------------------------------
 
 def test_budget_page_matches_the_chosen_sizing(pas):
     from aubra.sizing import devices
@@ -275,12 +396,17 @@ def test_budget_page_matches_the_chosen_sizing(pas):
                       page, re.MULTILINE)
         assert m, f"the budget page has no row {label!r}"
         return [float(x) for x in m.groups()]
-    assert cells("nf: highest in band, dB") == pytest.approx(
+    assert cells("nf, highest in band, dB") == pytest.approx(
         [per[c]["nf_db"].max() for c in ("tt", "ss_hot", "ff_cold")], abs=0.006)
-    assert cells("s11: highest in band, dB") == pytest.approx(
+    assert cells("s11, highest in band, dB") == pytest.approx(
         [per[c]["s11_db"].max() for c in ("tt", "ss_hot", "ff_cold")], abs=0.006)
-    assert cells("s21: lowest in band, dB") == pytest.approx(
+    assert cells("s21, lowest in band, dB") == pytest.approx(
         [per[c]["s21_db"].min() for c in ("tt", "ss_hot", "ff_cold")], abs=0.006)
+
+
+def test_budget_page_is_what_the_chosen_sizing_gives():
+    page, _ = budget.budget_page(budget.load_chosen())
+    assert page == (ROOT / "doc" / "sizing" / "budget.md").read_text()
 
 
 def test_search_is_repeatable_by_seed(pas):
@@ -289,6 +415,45 @@ def test_search_is_repeatable_by_seed(pas):
     a = search.search(devs, pas, samples=40, keep=1, rounds=1, seed=3)
     b = search.search(devs, pas, samples=40, keep=1, rounds=1, seed=3)
     assert a[0] == b[0] and a[2] == b[2]
+
+
+@pytest.mark.parametrize("name, value, factor, expected", [
+    ("m1_fingers", 24,     1.25,     30),         # round(24 x 1.25)
+    ("m1_fingers", 24,     1 / 1.25, 19),         # round(19.2)
+    ("m1_fingers", 20,     1.01,     21),         # round(20.2) is 20: one finger at least
+    ("m1_fingers", 20,     1 / 1.01, 19),
+    ("m1_fingers", 48,     1.25,     48),         # held at the range's top
+    ("m1_fingers", 12,     1 / 1.25, 12),         # and at its bottom
+    ("i1_a",       2.0e-3, 1.25,     2.5e-3),     # log: times the factor
+    ("i1_a",       2.0e-3, 1 / 1.25, 1.6e-3),
+    ("i1_a",       3.5e-3, 1.25,     4.0e-3),
+    ("mix1",       1.0,    1.25,     1.25),       # linear: span 2 x 0.25 / 2
+    ("mix1",       1.0,    1 / 1.25, 0.8),        # span 2 x -0.2 / 2
+    ("vds_cs_v",   0.35,   1.25,     0.375),      # span 0.2 x 0.25 / 2
+    ("vds_cs_v",   0.35,   1 / 1.25, 0.33),
+    ("vds_cs_v",   0.44,   1.25,     0.45),
+])
+def test_step_moves_each_kind_by_its_rule(name, value, factor, expected):
+    got = search._step(value, name, factor)
+    assert got == pytest.approx(expected, rel=1e-12)
+    assert type(got) is type(expected)
+
+
+def test_refine_takes_the_downward_step_of_exactly_one_over_the_factor(monkeypatch):
+    """A stub prediction whose NF is |ln(i1_a / 1.6 mA)|: from 2 mA only the step down by
+    1/1.25 reaches it, and nothing else moves NF."""
+    def stub(sz, devices, passives, points):
+        return {"violation": 0.0, "nf_ss_hot_db": abs(math.log(sz.i1_a / 1.6e-3))}
+    monkeypatch.setattr(search, "predict", stub)
+    start = LnaSizing()
+    assert start.i1_a == 2.0e-3
+    best, best_p, tried = search.refine(start, stub(start, None, None, 0), None, None,
+                                        rounds=2, points=0)
+    assert best.i1_a == pytest.approx(1.6e-3, rel=1e-12)
+    assert best_p["nf_ss_hot_db"] == pytest.approx(0.0, abs=1e-12)
+    assert best == start.with_(i1_a=best.i1_a)
+    per_round = 2 * len(search.RANGES) + sum(len(o) for o in search.CHOICES.values())
+    assert tried == 2 * per_round
 
 
 def test_capacitance_allowance_brings_s11_to_the_limit():
@@ -305,8 +470,11 @@ def test_capacitance_allowance_brings_s11_to_the_limit():
         budget.capacitance_allowance(st, "x1")
 
 
-@pytest.mark.parametrize("family, nominal_ohm", [("xhigh_po", 2000.0), ("high_po", 300.0),
-                                                 ("generic_po", 48.0)])
+@pytest.mark.parametrize("family, nominal_ohm", [
+    ("xhigh_po",   2000.0),
+    ("high_po",    300.0),
+    ("generic_po", 48.0),
+])
 def test_sheet_resistance_at_tt_is_the_family_nominal(pas, family, nominal_ohm):
     """A second source for the passives bench: the kit's model cards name these families
     2 kohm, 300 ohm and 48 ohm per square; the body sheet at tt, 27 C, lies within 15 %."""

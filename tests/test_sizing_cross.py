@@ -1,15 +1,7 @@
-"""The sizing module's hand figures against ngspice at one point (the plan, sections 3 and 4).
-
-The decks tests/cases/cg_stage.sp and tests/cases/gain_stage.sp run through
-    signoff sim tests/cases/sizing_cross.toml BENCH --corner C --schematic
-(sign-off's own model header); each prints its operating point, and the hand model is built
-from the device table (aubra.sizing.devices) and the passives table at that point, with the
-deck's own part values. Compared: Zin into s1 at 4 GHz within 10 %, the input stage's NF at
-4 GHz within 1 dB, the S11-optimum gm of M1 within 15 % (Lu et al., Section III.A, Fig. 5), and
-one cascoded gain stage's gain at 4 GHz within 1 dB at each corner. Each test also holds the
-hand value with a factor of 2 or a swapped sense in it to the same tolerance, and requires
-that it fail: a tolerance that cannot tell those apart would guard nothing.
-"""
+# ==============================================================================
+# tests/test_sizing_cross.py
+# Hand figures of the sizing module against ngspice
+# ==============================================================================
 from __future__ import annotations
 
 import math
@@ -30,24 +22,25 @@ from aubra.sizing.input_stage import (CGStage, band, cg_response, degenerated_so
                                       input_impedance, noise_factor_cg, rc_load, s11_versus_gm)
 from conftest import CASES, ROOT, run
 
-CONFIG = "tests/cases/sizing_cross.toml"
-CG_DECK = CASES / "cg_stage.sp"
-GAIN_DECK = CASES / "gain_stage.sp"
-CORNERS = ("tt", "ss_hot", "ff_cold")
-F_4G = np.array([4e9])
-L_UM = 0.15             # every device of both decks
-SWEEP_FINGERS = (8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48)
+CONFIG          = "tests/cases/sizing_cross.toml"
+CG_DECK         = CASES / "cg_stage.sp"
+GAIN_DECK       = CASES / "gain_stage.sp"
+CORNERS         = ("tt", "ss_hot", "ff_cold")
+F_4G            = np.array([4e9])
+L_UM            = 0.15             # every device of both decks
+SWEEP_FINGERS   = (8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48)
 NOMINAL_FINGERS = 24
-LOAD_FAMILY = "high_po"
+LOAD_FAMILY     = "high_po"
 
-# the tolerances of the plan, section 3, and of the gain stage
-ZIN_REL = 0.10
-NF_DB = 1.0
+# Hold a hand value with a factor of 2 or a swapped sense in it to the same tolerance too,
+# and require it to fail: a tolerance that cannot tell those apart guards nothing
+ZIN_REL    = 0.10
+NF_DB      = 1.0
 GM_OPT_REL = 0.15
-GAIN_DB = 1.0
-# the gain stage's phase at 4 GHz: the dB figure cannot see the sense of the gain or of its
-# load pole; the hand model leaves out the cascode node (about 10 degrees at 4 GHz)
-GAIN_DEG = 20.0
+GAIN_DB    = 1.0
+# Hold the gain stage's phase too: the dB figure cannot see the sense of the gain or of its
+# load pole (the hand model leaves out the cascode node, about 10 degrees at 4 GHz)
+GAIN_DEG   = 20.0
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
            "g": 1e9}
@@ -75,9 +68,8 @@ def _corner_temps() -> dict[str, float]:
 
 
 def sim(bench: str, corner: str, names: list[str]) -> tuple[dict[str, float], float]:
-    """One signoff sim of a bench at a corner on the schematic: the named figures from the
-    run's ngspice log (signoff's own summary line shortens long lists), and the wall time in s.
-    The log must be fresh and ngspice must have run at the corner's temperature."""
+    """The named figures from the fresh ngspice log of one signoff sim on the schematic, and
+    its wall time in s."""
     if shutil.which("signoff") is None:
         raise AssertionError("signoff is not on PATH: the cross-check cannot run")
     start = time.time()
@@ -85,6 +77,7 @@ def sim(bench: str, corner: str, names: list[str]) -> tuple[dict[str, float], fl
     seconds = time.time() - start
     where = re.search(r"runs in (\S+)$", proc.stdout, re.MULTILINE)
     assert where, f"signoff sim printed no run folder:\n{proc.stdout}"
+    # Read the log, not signoff's summary line: it shortens long lists
     log = ROOT / where.group(1) / bench / corner / "run.log"
     assert log.is_file() and log.stat().st_mtime >= start - 1, f"no fresh {log}"
     text = log.read_text()
@@ -111,7 +104,9 @@ def db_ratio(a, b) -> float:
     return float(20 * np.log10(abs(a) / abs(b)))
 
 
-# ---- the runs ----
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
 
 CG_NAMES = (["id1_a", "id_cs_a", "vds1_v", "vds_cs_v", "vs1_v", "gm1_ms", "temp_k",
              "s11_max_db", "s11_4g_db", "zin_re_ohm", "zin_im_ohm", "nf_4g_db"]
@@ -142,13 +137,14 @@ def gain(built):
     return out
 
 
-# ---- the hand models at the printed operating points ----
+# ------------------------------------------------------------------------------
+# Hand models at the printed operating points
+# ------------------------------------------------------------------------------
 
 def cg_stage(table, corner: str, fingers: int, id1_a: float, vds1_v: float, id_cs_a: float,
              vds_cs_v: float, temp_k: float) -> CGStage:
-    """The input stage as aubra.sizing.lna_model builds it: M1 and Mcs from the table (Cgs,
-    Csb = Css - Cgs at s1; Cgd, Cdb = Cdd - Cgd at d1), the current source through
-    degenerated_source with its Cdd at s1, and the deck's passives."""
+    """The input stage as the LNA model builds it, M1's Css at s1 and Cdd at d1 and Mcs's Cdd
+    at s1, with the deck's passives."""
     p = deck_params(CG_DECK)
     finger_um = p["w_finger"]
     m1 = device_at(table, corner, L_UM, fingers * finger_um, id1_a, vds1_v)
@@ -168,9 +164,8 @@ def nominal_stage(table, cg) -> CGStage:
 
 
 def load_ohm(corner: str) -> float:
-    """The gain stage's load from the passives table at the corner: legs of res_high_po in
-    parallel, each the table's 10 um resistor (heads and body) plus or minus the body of
-    the length it differs by."""
+    """The load from the passives table: legs in parallel, each the table's 10 um resistor
+    with the body of the length it differs by added."""
     p = deck_params(GAIN_DECK)
     legs = re.findall(r"^XRl\d+ vdd nl 0 sky130_fd_pr__res_high_po w=\{w_load\} l=\{l_load\}$",
                       GAIN_DECK.read_text(), re.MULTILINE)
@@ -196,7 +191,11 @@ def gain_stage(table, corner: str, g: dict) -> GainStage:
                      gmb_c=m2c.gmb_s, gds_c=m2c.gds_s, c_x=m2.cdd_f + m2c.css_f)
 
 
-# ---- the comparisons ----
+# ------------------------------------------------------------------------------
+# Comparisons
+# ------------------------------------------------------------------------------
+# A Novel CMOS Low-Noise Amplifier Design for 3.1- to 10.6-GHz Ultra-Wide-Band Wireless
+# Receivers
 
 @pytest.mark.signoff
 def test_the_decks_hold_their_bias_points(cg, gain):
@@ -213,9 +212,8 @@ def test_the_decks_hold_their_bias_points(cg, gain):
 
 @pytest.mark.signoff
 def test_zin_into_s1_at_4ghz_within_10_percent(table, cg):
-    """Lu et al., Section III.A, eq. 2: (ZL' + ro) / (1 + (gm + gmb) ro), in parallel with the
-    shunt at s1. A factor of 2 in Zin is 50 % or 100 %; a swapped sign of the reactance moves
-    Zin by 2|Im|/|Z|, here about 70 %: both are held to the tolerance and must fail it."""
+    """Section III.A, eq. 2. A factor of 2 is 50 % or 100 % off and a swapped reactance about
+    70 % (2 |Im| / |Z|), so both must fail the tolerance."""
     st = nominal_stage(table, cg)
     z_load = rc_load(F_4G, st.rl, st.cgd + st.cdb + st.c_d)
     z_hand = input_impedance(F_4G, st.gm, st.gmb, 1 / st.gds, st.cgs, st.csb, st.c_s, z_load,
@@ -236,9 +234,8 @@ def test_zin_into_s1_at_4ghz_within_10_percent(table, cg):
 
 @pytest.mark.signoff
 def test_cg_stage_nf_at_4ghz_within_1_db(table, cg):
-    """Lu et al., Section III.C: output noise at d1 over the source's part, the source at
-    290 K. gm of M1 doubled moves the hand NF about 1.8 dB, and a factor of 2 in the excess
-    noise F - 1 about 2.3 dB here: both must fail the 1 dB tolerance."""
+    """Section III.C. M1's gm doubled moves the hand NF about 1.8 dB and a doubled excess
+    noise F - 1 about 2.3 dB, so both must fail 1 dB."""
     st = nominal_stage(table, cg)
     f_hand = float(noise_factor_cg(F_4G, st)[0][0])
     nf_hand = 10 * math.log10(f_hand)
@@ -252,9 +249,8 @@ def test_cg_stage_nf_at_4ghz_within_1_db(table, cg):
 
 @pytest.mark.signoff
 def test_s11_optimum_gm_within_15_percent(table, cg):
-    """Lu et al., Section III.A, Fig. 5: the worst in-band |S11| against M1's gm, M1 widened
-    at a fixed 2 mA; on each side the optimum is the vertex of the parabola through the
-    sweep's lowest point and its neighbours. A factor of 2 in gm is 50 % or 100 %."""
+    """Section III.A, Fig. 5, each optimum the vertex of the parabola through a sweep's
+    lowest three points. A factor of 2 is 50 % or 100 % off."""
     f = band()
     stages = [cg_stage(table, "tt", n, cg[f"id1_a_nf{n}"], cg[f"vds1_v_nf{n}"],
                        cg[f"id1_a_nf{n}"], cg[f"vds_cs_v_nf{n}"], cg["temp_k"])
@@ -272,10 +268,8 @@ def test_s11_optimum_gm_within_15_percent(table, cg):
 @pytest.mark.signoff
 @pytest.mark.parametrize("corner", CORNERS)
 def test_gain_stage_gain_at_4ghz_within_1_db(table, gain, corner):
-    """Lu et al., Section III.B: -gm (R || C) of a cascoded stage, at the corner's current and
-    resistor. gm doubled is 6 dB, far outside 1 dB. The dB figure cannot see a swapped sense
-    (the gain's sign, or the pole's 1 - jwRC), so the phase is held within 20 degrees, which a
-    swapped pole (2 atan(wRC), 58 to 80 degrees here) or sign (180 degrees) fails."""
+    """Section III.B. gm doubled is 6 dB off. A swapped pole moves the phase by 2 atan(wRC),
+    58 to 80 degrees here, and a swapped sign by 180, both past 20 degrees."""
     g = gain[corner]
     r_hand = load_ohm(corner)
     # the resistor first: the table's lengths are 10 and 30 um, the legs' shorter

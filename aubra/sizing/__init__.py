@@ -1,1 +1,4 @@
-"""Sizing of the Aubra front end: device tables and the models of its stages."""
+# ==============================================================================
+# aubra/sizing/__init__.py
+# Sizing of the front end by hand analysis
+# ==============================================================================

@@ -1,11 +1,7 @@
-"""The bias block's currents over corners: the PTAT branch (pnp_05v5 1:8, delta VBE over a
-res_xhigh_po resistor), the CTAT branch (VBE over a second resistor of a chosen family), the
-reference as their sum, and each LNA stage's own mix of the two (the plan, section 2, bias
-distribution; design review, findings 1, 3 and 10).
-
-Currents scale from the passives table: the PTAT branch as delta VBE over the xhigh_po sheet,
-the CTAT branch as VBE over the chosen family's sheet, each relative to its value at tt, 27 C.
-"""
+# ==============================================================================
+# aubra/sizing/bias.py
+# Bias block's PTAT and CTAT currents over corners
+# ==============================================================================
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -15,22 +11,27 @@ import numpy as np
 from .input_stage import SizingError
 from .passives import PassivesTable
 
-CORNER_TEMP_C = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
+CORNER_TEMP_C   = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
 IREF_NOMINAL_UA = 50.0
-IREF_WINDOW_UA = (37.5, 62.5)
-PTAT_FAMILY = "xhigh_po"
+IREF_WINDOW_UA  = (37.5, 62.5)
+PTAT_FAMILY     = "xhigh_po"
 
+
+# ------------------------------------------------------------------------------
+# Branches and mixes
+# ------------------------------------------------------------------------------
 
 def branches(table: PassivesTable, corner: str, temp_c: float | None = None,
              ctat_family: str = PTAT_FAMILY, pnp_ratio: int = 8) -> tuple[float, float]:
-    """(PTAT, CTAT) currents at a corner and temperature, each relative to itself at tt, 27 C,
-    ratios. A pnp ratio of 1 leaves no delta VBE: the PTAT branch carries nothing."""
+    """(PTAT, CTAT) currents, delta VBE over the xhigh_po sheet and VBE over the CTAT family's,
+    each relative to itself at tt, 27 C."""
     t = CORNER_TEMP_C[corner] if temp_c is None else temp_c
     ref = table.at("tt", 27.0)
     row = table.at(corner, t)
     if pnp_ratio not in (1, 8):
         raise SizingError("the table holds delta VBE for the 1:8 pair only (and 1:1 is zero)")
     p_ref = ref["dvbe_v"] / table.sheet_ohm("tt", 27.0, PTAT_FAMILY)
+    # a 1:1 pair has no delta VBE: the PTAT branch carries nothing
     p = 0.0 if pnp_ratio == 1 else row["dvbe_v"] / table.sheet_ohm(corner, t, PTAT_FAMILY)
     c_ref = ref["vbe_v"] / table.sheet_ohm("tt", 27.0, ctat_family)
     c = row["vbe_v"] / table.sheet_ohm(corner, t, ctat_family)
@@ -38,23 +39,27 @@ def branches(table: PassivesTable, corner: str, temp_c: float | None = None,
 
 
 def mixed(table, corner, weight_ptat, temp_c=None, ctat_family=PTAT_FAMILY, pnp_ratio=8):
-    """A current made of weight_ptat parts PTAT and (1 - weight_ptat) parts CTAT, relative to
-    tt, 27 C. A weight above 1 subtracts CTAT current (a mirror leg that sinks it)."""
+    """weight_ptat parts PTAT and (1 - weight_ptat) parts CTAT, relative to tt, 27 C."""
     p, c = branches(table, corner, temp_c, ctat_family, pnp_ratio)
+    # a weight above 1 subtracts CTAT current: a mirror leg that sinks it
     return weight_ptat * p + (1 - weight_ptat) * c
 
+
+# ------------------------------------------------------------------------------
+# Reference
+# ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Reference:
     ctat_family: str
     weight_ptat: float
-    var_pct: float       # (max - min) / I(27 C) over -40..125 C at tt, percent
+    var_pct:     float     # (max - min) / I(27 C) over -40..125 C at tt, percent
 
 
 def reference_weight(table: PassivesTable, ctat_family: str = PTAT_FAMILY,
                      steps: int = 401) -> Reference:
-    """The PTAT weight that makes the reference flattest over temperature at tt (the
-    iref_temperature row), searched on a grid of `steps` weights from 0 to 1."""
+    """The PTAT weight, on a grid of steps from 0 to 1, that makes the reference flattest over
+    temperature at tt."""
     temps = table.temps("tt")
     best = None
     for w in np.linspace(0.0, 1.0, steps):
@@ -66,16 +71,18 @@ def reference_weight(table: PassivesTable, ctat_family: str = PTAT_FAMILY,
 
 
 def iref_ua(table, ref: Reference, corner: str, pnp_ratio: int = 8) -> float:
-    """The reference current at a corner's own temperature, uA, for 50 uA at tt, 27 C."""
+    """The reference at the corner's own temperature, uA, for 50 uA at tt, 27 C."""
     return IREF_NOMINAL_UA * mixed(table, corner, ref.weight_ptat, None, ref.ctat_family, pnp_ratio)
 
 
+# ------------------------------------------------------------------------------
+# Stage mixes
+# ------------------------------------------------------------------------------
+
 def best_mix(table, targets: dict, ctat_family: str = PTAT_FAMILY,
              weights=np.linspace(0.0, 2.0, 401)) -> tuple[float, float]:
-    """The PTAT weight whose current best follows a stage's wanted current at each corner
-    (targets: corner -> current relative to tt), least largest error in log; weights from 0
-    (all CTAT) to 2 (twice the PTAT less the CTAT). Returns (weight, largest error in dB of
-    current)."""
+    """(weight, largest error in dB of current) of the mix that best follows targets (corner to
+    current relative to tt), least largest error in log."""
     if "tt" not in targets or len(targets) < 2:
         raise SizingError("a mix needs the tt target and at least one other corner")
     best = None

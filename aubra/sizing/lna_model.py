@@ -1,10 +1,7 @@
-"""The whole LNA as hand analysis at one corner: one sizing, its bias at the corner, and the
-predicted rows (S21, S11, NF, P1dB, idd, headroom). The plan, sections 2 and 3.
-
-Device values come from the one-transistor table (aubra.sizing.devices), resistor and bias
-scaling from the passives table (aubra.sizing.passives, aubra.sizing.bias). Each stage's
-current at a corner is its tt current times its PTAT/CTAT mix at that corner.
-"""
+# ==============================================================================
+# aubra/sizing/lna_model.py
+# Whole LNA by hand analysis at one corner
+# ==============================================================================
 from __future__ import annotations
 
 from dataclasses import dataclass, replace
@@ -18,52 +15,60 @@ from .devices import device_at
 from .input_stage import (CGStage, K_B, SizingError, Z0_OHM, band, cg_response,
                           degenerated_source, noise_factor_cg, s11_db)
 
-CORNERS = {"tt": (1.8, 27.0), "ss_hot": (1.62, 125.0), "ff_cold": (1.98, -40.0)}
+CORNERS   = {"tt": (1.8, 27.0), "ss_hot": (1.62, 125.0), "ff_cold": (1.98, -40.0)}
 FINGER_UM = 4.0
-L_RF_UM = 0.15
-CPAD_F = 100e-15
-VDS_MIN_V = 0.25        # the lowest Vds of the device table
+L_RF_UM   = 0.15
+CPAD_F    = 100e-15
+VDS_MIN_V = 0.25        # the device table's lowest Vds
 VDS_MAX_V = 1.40        # and its highest
 
+
+# ------------------------------------------------------------------------------
+# The sizing
+# ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class LnaSizing:
     """One sizing of the front end at tt. Currents in A, resistors in ohms at tt (their
     family's sheet scales them at other corners), capacitors in F."""
-    # input stage
-    m1_fingers: int = 24
-    i1_a: float = 2.0e-3
-    mix1: float = 1.0             # PTAT weight of the input stage's current
-    rl1_ohm: float = 300.0
-    rl1_family: str = "high_po"
-    mcs_l_um: float = 0.5
-    mcs_fingers: int = 16
-    rdeg_ohm: float = 150.0
-    rdeg_family: str = "high_po"
-    vds_cs_v: float = 0.30        # Mcs drain-source voltage at tt (its gate bias sets it)
-    cin_f: float = 5e-12
-    c_s1_wire_f: float = 30e-15   # wiring and Cin's bottom plate at s1
-    # gain stages (cascoded common source): 2 and the output stage 3
-    m2_fingers: int = 16
-    i2_a: float = 2.5e-3
-    mix2: float = 1.0
-    rl2_ohm: float = 300.0
-    m3_fingers: int = 24
-    i3_a: float = 5.0e-3
-    mix3: float = 1.0
-    rl3_ohm: float = 150.0
-    load_family: str = "high_po"
-    rb_ohm: float = 20e3          # gate-bias resistors of the gain stages
-    rb_family: str = "xhigh_po"
-    cc_f: float = 2e-12           # interstage coupling
-    c_wire_f: float = 20e-15      # wiring at each of d1, d2, d3
-    vx_v: float = 0.45            # the cascode node (drain of the input device of a stage)
-    # bias block's own supply current (core, CTAT branch, mirror references), A
-    i_bias_a: float = 0.5e-3
+    # input stage; each stage's current at a corner is its tt current times its mix there
+    m1_fingers:  int   = 24
+    i1_a:        float = 2.0e-3
+    mix1:        float = 1.0          # PTAT weight of the input stage's current
+    rl1_ohm:     float = 300.0
+    rl1_family:  str   = "high_po"
+    mcs_l_um:    float = 0.5
+    mcs_fingers: int   = 16
+    rdeg_ohm:    float = 150.0
+    rdeg_family: str   = "high_po"
+    vds_cs_v:    float = 0.30         # Mcs drain-source voltage at tt (its gate bias sets it)
+    cin_f:       float = 5e-12
+    c_s1_wire_f: float = 30e-15       # wiring and Cin's bottom plate at s1
+    # gain stages, cascoded common source: stage 2 and the output stage 3
+    m2_fingers:  int   = 16
+    i2_a:        float = 2.5e-3
+    mix2:        float = 1.0
+    rl2_ohm:     float = 300.0
+    m3_fingers:  int   = 24
+    i3_a:        float = 5.0e-3
+    mix3:        float = 1.0
+    rl3_ohm:     float = 150.0
+    load_family: str   = "high_po"
+    rb_ohm:      float = 20e3         # gate-bias resistors of the gain stages
+    rb_family:   str   = "xhigh_po"
+    cc_f:        float = 2e-12        # interstage coupling
+    c_wire_f:    float = 20e-15       # wiring at each of d1, d2, d3
+    vx_v:        float = 0.45         # the cascode node, drain of a stage's input device
+    # bias block's own supply current (core, CTAT branch, mirror references)
+    i_bias_a:    float = 0.5e-3
 
     def with_(self, **kw) -> "LnaSizing":
         return replace(self, **kw)
 
+
+# ------------------------------------------------------------------------------
+# Parts at a corner
+# ------------------------------------------------------------------------------
 
 def _res(passives, corner, value_tt, family):
     temp = CORNERS[corner][1]
@@ -74,21 +79,25 @@ def _dev(devices, corner, l_um, fingers, i_a, vds_v):
     if vds_v < VDS_MIN_V:
         raise SizingError(f"Vds {vds_v:.3f} V at {corner} is under the table's {VDS_MIN_V} V: "
                           "no headroom")
-    # above the table's highest Vds (1.4 V, reached by a cascode at ff_cold) its last column
-    # stands: in saturation the small-signal values change little with Vds
+    # Cap Vds at the table's top, 1.4 V (a cascode at ff_cold goes past it): saturation
+    # values barely move above it
     d = device_at(devices, corner, l_um, fingers * FINGER_UM, i_a, min(vds_v, VDS_MAX_V))
     return {"gm": d.gm_s, "gmb": d.gmb_s, "gds": d.gds_s, "cgs": d.cgs_f, "cgd": d.cgd_f,
             "css": d.css_f, "cdd": d.cdd_f, "sid": d.sid_a2_hz, "vgs": d.vgs_v}
 
 
 def vdsat(d, i_a):
-    """Saturation voltage from gm/Id, 2 Id/gm (square law), not under 4 kT/q-ish 0.1 V."""
+    """Saturation voltage 2 Id/gm (square law), V, not under 0.1 V (about 4 kT/q)."""
     return max(2 * i_a / d["gm"], 0.1)
 
 
+# ------------------------------------------------------------------------------
+# The LNA at one corner
+# ------------------------------------------------------------------------------
+
 def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) -> dict:
-    """Every predicted figure of one sizing at one corner. Raises SizingError where a device
-    leaves the table (no headroom)."""
+    """Every predicted figure of one sizing at one corner; SizingError where a device leaves
+    the table (no headroom)."""
     vdd, temp_c = CORNERS[corner]
     temp_k = temp_c + 273.15
     f = band(points)
@@ -99,7 +108,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
     rl3 = _res(passives, corner, sz.rl3_ohm, sz.load_family)
     rdeg = _res(passives, corner, sz.rdeg_ohm, sz.rdeg_family)
     rb = _res(passives, corner, sz.rb_ohm, sz.rb_family)
-    # --- bias points: the input stack vdd - Rl1 - M1 - Mcs - Rdeg
+    # input stack: vdd, Rl1, M1, Mcs, Rdeg
     v_d1 = vdd - cur[1] * rl1
     v_s1 = cur[1] * rdeg + sz.vds_cs_v
     mcs = _dev(devices, corner, sz.mcs_l_um, sz.mcs_fingers, cur[1], sz.vds_cs_v)
@@ -111,7 +120,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
     m2c = _dev(devices, corner, L_RF_UM, sz.m2_fingers, cur[2], v_d2 - sz.vx_v)
     m3 = _dev(devices, corner, L_RF_UM, sz.m3_fingers, cur[3], sz.vx_v)
     m3c = _dev(devices, corner, L_RF_UM, sz.m3_fingers, cur[3], v_d3 - sz.vx_v)
-    # --- stages
+    # stages
     g3 = GainStage(gm=m3["gm"], gm_c=m3c["gm"], cgs=m3["cgs"], cgd=m3["cgd"], sid=m3["sid"],
                    r_load=1 / (1 / rl3 + 1 / Z0_OHM), c_load=m3c["cdd"] + CPAD_F + sz.c_wire_f,
                    temp_k=temp_k, gds=m3["gds"], gmb_c=m3c["gmb"], gds_c=m3c["gds"],
@@ -123,8 +132,8 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
                    c_x=m2["cdd"] + m2c["css"])
     c_in2 = _series(g2.input_capacitance(), sz.cc_f)
     g_s, s_s = degenerated_source(mcs["gm"], mcs["gds"], mcs["sid"], rdeg, temp_k)
-    # s1 carries all of M1's Css, d1 all of its Cdd (the model's charges are not reciprocal,
-    # so the table's csb and cdb columns are not used)
+    # Put all of M1's Css at s1 and its Cdd at d1, not csb and cdb: the model's charges are
+    # not reciprocal
     st = CGStage(gm=m1["gm"], gmb=m1["gmb"], gds=m1["gds"], cgs=m1["cgs"],
                  csb=m1["css"] - m1["cgs"], cgd=m1["cgd"], cdb=m1["cdd"] - m1["cgd"],
                  sid=m1["sid"], c_s=mcs["cdd"] + sz.c_s1_wire_f,
@@ -135,7 +144,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
     a2 = g2.gain(f)
     a3 = g3.gain(f)
     s21 = 2 * r1["h"] * a2 * a3
-    # --- noise: Friis from the input stage's output (Lu et al., Section III.C, eq. 16)
+    # noise: Friis from the input stage's output
     r_out1 = np.real(r1["z_out"])
     gain1 = available_gain(r1["h"], st.rs, r1["z_out"])
     f2 = stage_noise_factor(g2.noise_voltage(), r_out1)
@@ -143,7 +152,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
     gain2 = np.abs(a2) ** 2 * r_out1 / np.real(z_out2)
     f3 = stage_noise_factor(g3.noise_voltage(), np.real(z_out2))
     f_total = friis([(f_cg, gain1), (f2, gain2), (f3, np.ones_like(f))])
-    # --- compression: each stage's output clip referred to the available input power
+    # compression: each stage's clip referred to the available input power
     i4 = int(np.argmin(np.abs(f - 4e9)))
     f4 = np.array([4e9])
     h1_4 = abs(cg_response(f4, st)["h"][0])
@@ -162,8 +171,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
     p1db = {k: 10 * np.log10(e ** 2 / (8 * Z0_OHM) / 1e-3) for k, e in clip.items()}
     ref = reference(passives)
     idd = cur[1] + cur[2] + cur[3] + sz.i_bias_a * bias.mixed(passives, corner, ref.weight_ptat)
-    # each stack's headroom: the least saturation margin (Vds - Vdsat) of its devices at the
-    # drain voltages the bias sets, so that no device hides in triode behind another's room
+    # Take each stack's least saturation margin: a sum would hide a device in triode
     headroom = {
         "input": min(v_d1 - v_s1 - vdsat(m1, cur[1]), sz.vds_cs_v - vdsat(mcs, cur[1])),
         "stage2": min(sz.vx_v - vdsat(m2, cur[2]), v_d2 - sz.vx_v - vdsat(m2c, cur[2])),
@@ -187,7 +195,8 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
     }
 
 
-_REFERENCE: list = []      # (table, its reference): the table is held, so it is never another's
+# Hold the table itself: an id() could be reused by another table once this one is freed
+_REFERENCE: list = []      # (table, its reference)
 
 
 def reference(passives) -> "bias.Reference":

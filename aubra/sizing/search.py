@@ -1,12 +1,7 @@
-"""The search for one sizing of the front end that holds every binding row at the three corners
-together: a fixed-seed random search over the sizing's ranges, then a fixed number of rounds of
-one-parameter steps from the best point. Limits are counts, never seconds.
-
-A sizing is judged by its violations of the rows the budget predicts (S21 at its lowest corner,
-S11, P1dB and headroom at every corner, idd at its highest), each held to its limit with a
-margin, summed in each row's unit over a scale; among sizings with none, the lowest NF at
-ss_hot wins, and NF's own excess over its limit is reported, not hidden.
-"""
+# ==============================================================================
+# aubra/sizing/search.py
+# Fixed-seed search for one sizing of the front end
+# ==============================================================================
 from __future__ import annotations
 
 import math
@@ -18,48 +13,64 @@ from .devices import DeviceDataError
 from .input_stage import SizingError
 from .lna_model import CORNERS, LnaSizing, evaluate
 
-# Limits of the specification (the locked table; repeated here only to judge predictions).
-S21_MIN_DB = 12.0
-S11_MAX_DB = -8.0
-NF_MAX_DB = 6.5
+# limits of the binding rows, repeated only to judge predictions
+S21_MIN_DB   = 12.0
+S11_MAX_DB   = -8.0
+NF_MAX_DB    = 6.5
 P1DB_MIN_DBM = -25.0
-IDD_MAX_MA = 15.0
-# Margins the budget keeps against what the hand model leaves out (layout parasitics beyond
-# the wiring allowances, bias networks, mismatch): the search holds these targets.
-S21_TARGET_DB = S21_MIN_DB + 1.0
-S11_TARGET_DB = S11_MAX_DB - 0.5
+IDD_MAX_MA   = 15.0
+
+# Hold these margins: the hand model leaves out layout beyond the wiring allowances, the
+# bias networks and mismatch
+S21_TARGET_DB   = S21_MIN_DB + 1.0
+S11_TARGET_DB   = S11_MAX_DB - 0.5
 P1DB_TARGET_DBM = P1DB_MIN_DBM + 1.0
-IDD_TARGET_MA = IDD_MAX_MA - 1.0
-HEADROOM_MIN_V = 0.10
-# Not a row of the specification: the plan's staggered poles make the gain flattest in band
-# (Lu et al., Section III.B); the search holds the in-band S21 ripple at every corner to this.
+IDD_TARGET_MA   = IDD_MAX_MA - 1.0
+HEADROOM_MIN_V  = 0.10
+# Hold the in-band S21 ripple at every corner too: not a row, but the staggered poles of A
+# Novel CMOS Low-Noise Amplifier Design for 3.1- to 10.6-GHz Ultra-Wide-Band Wireless
+# Receivers, Section III.B, keep the gain flat
 S21_RIPPLE_TARGET_DB = 3.0
 
-# Ranges searched: (low, high, kind) with kind 'int', 'lin' or 'log'; CHOICES: one of a list.
-CHOICES = {"mcs_l_um": (0.15, 0.5)}
-RANGES = {
-    "m1_fingers": (12, 48, "int"),
-    "i1_a": (1.2e-3, 4.0e-3, "log"),
-    "mix1": (0.0, 2.0, "lin"),
-    "rl1_ohm": (100.0, 600.0, "log"),
-    "mcs_fingers": (16, 128, "int"),
-    "rdeg_ohm": (25.0, 400.0, "log"),
-    "vds_cs_v": (0.25, 0.45, "lin"),
-    "m2_fingers": (6, 40, "int"),
-    "i2_a": (1.0e-3, 5.0e-3, "log"),
-    "mix2": (0.0, 2.0, "lin"),
-    "rl2_ohm": (80.0, 500.0, "log"),
-    "m3_fingers": (8, 48, "int"),
-    "i3_a": (2.0e-3, 8.0e-3, "log"),
-    "mix3": (0.0, 2.0, "lin"),
-    "rl3_ohm": (40.0, 400.0, "log"),
-    "vx_v": (0.30, 0.55, "lin"),
+# scale of each row's violation, in the row's unit
+SCALE = {
+    "s21":        1.0,     # dB
+    "s11":        0.5,     # dB
+    "p1db":       1.0,     # dB
+    "idd":        0.5,     # mA
+    "headroom":   0.05,    # V
+    "s21_ripple": 1.0,     # dB
+    "nf":         1.0,     # dB
 }
 
+# ranges searched, (low, high, kind); CHOICES one of a list
+CHOICES = {"mcs_l_um": (0.15, 0.5)}
+RANGES = {
+    "m1_fingers":  (12,     48,     "int"),
+    "i1_a":        (1.2e-3, 4.0e-3, "log"),
+    "mix1":        (0.0,    2.0,    "lin"),
+    "rl1_ohm":     (100.0,  600.0,  "log"),
+    "mcs_fingers": (16,     128,    "int"),
+    "rdeg_ohm":    (25.0,   400.0,  "log"),
+    "vds_cs_v":    (0.25,   0.45,   "lin"),
+    "m2_fingers":  (6,      40,     "int"),
+    "i2_a":        (1.0e-3, 5.0e-3, "log"),
+    "mix2":        (0.0,    2.0,    "lin"),
+    "rl2_ohm":     (80.0,   500.0,  "log"),
+    "m3_fingers":  (8,      48,     "int"),
+    "i3_a":        (2.0e-3, 8.0e-3, "log"),
+    "mix3":        (0.0,    2.0,    "lin"),
+    "rl3_ohm":     (40.0,   400.0,  "log"),
+    "vx_v":        (0.30,   0.55,   "lin"),
+}
+
+# ------------------------------------------------------------------------------
+# Judging a sizing
+# ------------------------------------------------------------------------------
 
 def predict(sz: LnaSizing, devices, passives, points: int = 18) -> dict:
-    """The budget's figures of one sizing: per corner, and the rows at their worst corner.
-    A sizing that leaves the device table at some corner (no headroom) gets violation inf."""
+    """Per corner and at each row's worst corner; violation inf where a device leaves the
+    device table (no headroom)."""
     per = {}
     try:
         for c in ("ss_hot", "tt", "ff_cold"):
@@ -73,8 +84,8 @@ def predict(sz: LnaSizing, devices, passives, points: int = 18) -> dict:
 
 
 def worst_rows(per: dict) -> dict:
-    """Each row at its worst corner: the least S21, P1dB and headroom, the greatest S11, NF,
-    idd and in-band S21 ripple, each over the band where it has one."""
+    """Each row at its worst corner and frequency: the least S21, P1dB and headroom, the
+    greatest S11, NF, idd and in-band S21 ripple."""
     if not per:
         raise SizingError("no corner to take a worst from")
     return {
@@ -90,31 +101,30 @@ def worst_rows(per: dict) -> dict:
 
 
 def violations(rows: dict, targets: bool = False) -> dict:
-    """How far each row is past its limit (0 where it holds), over a scale per row: 1 dB for
-    S21, NF and P1dB, 0.5 dB for S11, 0.5 mA for idd, 50 mV for headroom (which must be
-    positive). With targets, the search's margins are held instead of the specification's
-    limits; NF never counts there, since it is what the search minimises."""
+    """Each row's excess over its limit (0 where it holds) over its SCALE; with targets, over
+    the search's margins, and without NF, which the search minimises."""
     s21 = S21_TARGET_DB if targets else S21_MIN_DB
     s11 = S11_TARGET_DB if targets else S11_MAX_DB
     p1db = P1DB_TARGET_DBM if targets else P1DB_MIN_DBM
     idd = IDD_TARGET_MA if targets else IDD_MAX_MA
     headroom = HEADROOM_MIN_V if targets else 0.0
     out = {
-        "s21": max(0.0, s21 - rows["s21_min_db"]) / 1.0,
-        "s11": max(0.0, rows["s11_max_db"] - s11) / 0.5,
-        "p1db": max(0.0, p1db - rows["p1db_min_dbm"]) / 1.0,
-        "idd": max(0.0, rows["idd_max_ma"] - idd) / 0.5,
-        "headroom": max(0.0, headroom - rows["headroom_min_v"]) / 0.05,
+        "s21":      max(0.0, s21 - rows["s21_min_db"]) / SCALE["s21"],
+        "s11":      max(0.0, rows["s11_max_db"] - s11) / SCALE["s11"],
+        "p1db":     max(0.0, p1db - rows["p1db_min_dbm"]) / SCALE["p1db"],
+        "idd":      max(0.0, rows["idd_max_ma"] - idd) / SCALE["idd"],
+        "headroom": max(0.0, headroom - rows["headroom_min_v"]) / SCALE["headroom"],
     }
     if targets:
-        out["s21_ripple"] = max(0.0, rows["s21_ripple_max_db"] - S21_RIPPLE_TARGET_DB) / 1.0
+        out["s21_ripple"] = (max(0.0, rows["s21_ripple_max_db"] - S21_RIPPLE_TARGET_DB)
+                             / SCALE["s21_ripple"])
     else:
-        out["nf"] = max(0.0, rows["nf_max_db"] - NF_MAX_DB) / 1.0
+        out["nf"] = max(0.0, rows["nf_max_db"] - NF_MAX_DB) / SCALE["nf"]
     return out
 
 
 def failing(rows: dict) -> list[str]:
-    """The specification's rows that a prediction misses (limits, no margin)."""
+    """The rows that a prediction misses at their limits, with no margin."""
     return [k for k, v in violations(rows).items() if v > 0]
 
 
@@ -124,6 +134,10 @@ def score(p: dict) -> tuple:
         return (math.inf, math.inf)
     return (round(p["violation"], 6), p["nf_ss_hot_db"])
 
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
 
 def _draw(rng, name):
     if name in CHOICES:
@@ -137,6 +151,8 @@ def _draw(rng, name):
 
 
 def _step(value, name, factor):
+    """value moved by factor: an int by at least 1, a log range times factor, a linear range
+    by (factor - 1) / 2 of its span; held inside the range."""
     lo, hi, kind = RANGES[name]
     if kind == "int":
         new = int(round(value * factor)) if factor != 1 else value
@@ -149,9 +165,8 @@ def _step(value, name, factor):
 
 
 def refine(best: LnaSizing, best_p: dict, devices, passives, rounds: int, points: int):
-    """Rounds of one-parameter steps (each parameter up and down by a factor that halves its
-    excess over 1 after a round without gain), then each choice tried. Returns the best found
-    and the count of sizings evaluated."""
+    """(best, its prediction, sizings evaluated) after rounds of steps of each parameter up and
+    down, then each choice; the factor's excess over 1 halves after a round without gain."""
     tried = 0
     factor = 1.25
     for _ in range(rounds):
@@ -177,9 +192,8 @@ def refine(best: LnaSizing, best_p: dict, devices, passives, rounds: int, points
 
 def search(devices, passives, samples: int = 3000, keep: int = 6, rounds: int = 10,
            seed: int = 130, points: int = 12) -> tuple[LnaSizing, dict, dict]:
-    """Random search (samples draws from RANGES and CHOICES, fixed seed); the `keep` best
-    draws each refined by `refine`; the best of those, predicted again on the 18-point grid.
-    Returns the sizing, its prediction and a log of counts."""
+    """(sizing, its prediction on the 18-point band, log of counts): fixed-seed draws, the keep
+    best refined, the best of those."""
     rng = np.random.default_rng(seed)
     base = LnaSizing()
     drawn = []

@@ -1,29 +1,33 @@
-# The front end's sizing at tt: currents in A, resistors in ohms at tt, capacitors in F, mixes as PTAT weights (ratio).
+# ==============================================================================
+# tests/cases/chosen_no_comment.toml
+# Chosen sizing without its generated-file line
+# ==============================================================================
+# currents in A, resistors in ohms at tt, capacitors in F, mixes as PTAT weights
 [lna]
-m1_fingers = 36
-i1_a = 0.001441840273865068
-mix1 = 2.0
-rl1_ohm = 196.99804361034558
-rl1_family = "high_po"
-mcs_l_um = 0.15
+m1_fingers  = 36
+i1_a        = 0.001441840273865068
+mix1        = 2.0
+rl1_ohm     = 196.99804361034558
+rl1_family  = "high_po"
+mcs_l_um    = 0.15
 mcs_fingers = 16
-rdeg_ohm = 142.7639284407992
+rdeg_ohm    = 142.7639284407992
 rdeg_family = "high_po"
-vds_cs_v = 0.25
-cin_f = 5e-12
+vds_cs_v    = 0.25
+cin_f       = 5e-12
 c_s1_wire_f = 3e-14
-m2_fingers = 28
-i2_a = 0.0027312696683744813
-mix2 = 1.6001944192296673
-rl2_ohm = 125.17708699825867
-m3_fingers = 27
-i3_a = 0.007167019409978612
-mix3 = 0.41605869863630085
-rl3_ohm = 82.54109847285059
+m2_fingers  = 28
+i2_a        = 0.0027312696683744813
+mix2        = 1.6001944192296673
+rl2_ohm     = 125.17708699825867
+m3_fingers  = 27
+i3_a        = 0.007167019409978612
+mix3        = 0.41605869863630085
+rl3_ohm     = 82.54109847285059
 load_family = "high_po"
-rb_ohm = 20000.0
-rb_family = "xhigh_po"
-cc_f = 2e-12
-c_wire_f = 2e-14
-vx_v = 0.3864696916266999
-i_bias_a = 0.0005
+rb_ohm      = 20000.0
+rb_family   = "xhigh_po"
+cc_f        = 2e-12
+c_wire_f    = 2e-14
+vx_v        = 0.3864696916266999
+i_bias_a    = 0.0005

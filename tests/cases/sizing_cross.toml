@@ -1,43 +1,48 @@
-# The sizing module's hand figures against ngspice at one point, for tests/test_sizing_cross.py:
-# the common-gate input stage (Zin, S11, NF, S11 against M1's gm) at tt, and one cascoded gain
-# stage at each corner. Plain decks of kit devices and ideal parts, on sign-off's model header:
-#     signoff sim tests/cases/sizing_cross.toml BENCH --corner C --schematic
-# It is not among the Makefile's SIGNOFF_CONFIGS.
+# ==============================================================================
+# tests/cases/sizing_cross.toml
+# Decks of the sizing module's cross-check against ngspice
+# ==============================================================================
+# Not among the Makefile's SIGNOFF_CONFIGS: only the sizing cross-check runs it
 kind = "analog"
-kit = "sky130"
+kit  = "sky130"
 
-# The lock's three corners, as in signoff/primitives.toml. i_gain_a is the gain stage's
-# current at the corner (A): more at ss_hot and less at ff_cold, as the bias block's
-# PTAT-weighted mix gives it to hold gm (the plan, section 2, bias distribution).
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+# i_gain_a, the gain stage's current (A), rises at ss_hot and falls at ff_cold, as the bias
+# block's PTAT-weighted mix gives it to hold gm
 [[corner]]
-name = "tt"
+name    = "tt"
 process = "tt"
-vdd = 1.8
-temp = 27
-params = {i_gain_a = 2.5e-3}
+vdd     = 1.8
+temp    = 27
+params  = {i_gain_a = 2.5e-3}
 
 [[corner]]
-name = "ss_hot"
+name    = "ss_hot"
 process = "ss"
-vdd = 1.62
-temp = 125
-res = "high"
-cap = "high"
-params = {i_gain_a = 2.9e-3}
+vdd     = 1.62
+temp    = 125
+res     = "high"
+cap     = "high"
+params  = {i_gain_a = 2.9e-3}
 
 [[corner]]
-name = "ff_cold"
+name    = "ff_cold"
 process = "ff"
-vdd = 1.98
-temp = -40
-res = "low"
-cap = "low"
-params = {i_gain_a = 2.3e-3}
+vdd     = 1.98
+temp    = -40
+res     = "low"
+cap     = "low"
+params  = {i_gain_a = 2.3e-3}
 
-# signoff needs a cell; the decks hold kit devices only and do not instantiate it.
+# ------------------------------------------------------------------------------
+# Cell and benches
+# ------------------------------------------------------------------------------
+# Name a cell, as signoff needs: the decks hold kit devices only and do not use it
 [library]
-cells = ["ref_rf_nfet_input"]
-layout = "build/gds/{cell}.gds"
+cells     = ["ref_rf_nfet_input"]
+layout    = "build/gds/{cell}.gds"
 schematic = "build/netlist/{cell}.spice"
 
 [[bench]]
@@ -48,28 +53,31 @@ deck = "tests/cases/cg_stage.sp"
 name = "gain_stage"
 deck = "tests/cases/gain_stage.sp"
 
-# The analog kind needs rows; these gate nothing.
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+# Give the analog kind the rows it needs: these gate nothing
 [[spec]]
-name = "cg_s11"
-figure = "cg_stage.s11_max_db"
-min = -60
-max = 0
+name    = "cg_s11"
+figure  = "cg_stage.s11_max_db"
+min     = -60
+max     = 0
 stretch = true
-unit = "dB"
-about = "printed only: worst in-band |S11| of the input stage at 2 mA, compared with the hand model by the test"
+unit    = "dB"
+about   = "printed only: worst in-band |S11| of the input stage at 2 mA, compared with the hand model by the test"
 
 [[spec]]
-name = "cg_nf"
-figure = "cg_stage.nf_4g_db"
-min = 0
+name    = "cg_nf"
+figure  = "cg_stage.nf_4g_db"
+min     = 0
 stretch = true
-unit = "dB"
-about = "printed only: NF of the input stage at 4 GHz from a 290 K source, compared with the hand model by the test"
+unit    = "dB"
+about   = "printed only: NF of the input stage at 4 GHz from a 290 K source, compared with the hand model by the test"
 
 [[spec]]
-name = "gain_stage_gain"
-figure = "gain_stage.av_4g_db"
-min = 0
+name    = "gain_stage_gain"
+figure  = "gain_stage.av_4g_db"
+min     = 0
 stretch = true
-unit = "dB"
-about = "printed only: voltage gain of one cascoded gain stage at 4 GHz, compared with the hand model by the test"
+unit    = "dB"
+about   = "printed only: voltage gain of one cascoded gain stage at 4 GHz, compared with the hand model by the test"
