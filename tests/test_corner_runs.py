@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from aubra.sizing import devices, passives
+from aubra.sizing import devices, passives, runs
 from conftest import CASES, ROOT
 
 # A line that would load models on its own: .lib of any file, or an include of the kit's
@@ -45,13 +45,12 @@ def test_no_deck_or_template_loads_models_itself():
 # The commands the table generators run
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("module, call, bench, error", [
-    (devices,  devices.run_corner,   "characterise", devices.DeviceDataError),
-    (passives, passives._run_corner, "passives",     passives.PassivesDataError),
+@pytest.mark.parametrize("call, bench, error", [
+    (devices.run_corner,   "characterise", devices.DeviceDataError),
+    (passives._run_corner, "passives",     passives.PassivesDataError),
 ])
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_device_tables_are_made_through_signoff_sim(monkeypatch, module, call, bench, error,
-                                                    corner):
+def test_device_tables_are_made_through_signoff_sim(monkeypatch, call, bench, error, corner):
     """Each run is one `signoff sim` of the bench on the schematic at the corner, from the
     project's root; a failed run is refused."""
     ran = []
@@ -59,8 +58,8 @@ def test_device_tables_are_made_through_signoff_sim(monkeypatch, module, call, b
     def fake(cmd, **kwargs):
         ran.append((cmd, kwargs))
         return subprocess.CompletedProcess(cmd, 1, stdout="", stderr="refused by the test")
-    monkeypatch.setattr(module.subprocess, "run", fake)
-    monkeypatch.setattr(module.shutil, "which", lambda name: f"/usr/bin/{name}")
+    monkeypatch.setattr(runs.subprocess, "run", fake)
+    monkeypatch.setattr(runs.shutil, "which", lambda name: f"/usr/bin/{name}")
     with pytest.raises(error, match="refused by the test"):
         call(corner)
     assert [cmd for cmd, _ in ran] == [

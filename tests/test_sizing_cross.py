@@ -6,21 +6,20 @@ from __future__ import annotations
 
 import math
 import re
-import shutil
-import time
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from aubra.bench import parse_figures
+from aubra.bench import check_temperature, parse_figures
 from aubra.sizing import passives
 from aubra.sizing.cascade import GainStage
 from aubra.sizing.devices import device_at, load_table
+from aubra.sizing.runs import signoff_sim
 from aubra.sizing.input_stage import (CGStage, band, cg_response, degenerated_source,
                                       input_impedance, noise_factor_cg, rc_load, s11_versus_gm)
-from conftest import CASES, ROOT, run
+from conftest import CASES, ROOT
 
 CONFIG          = "tests/cases/sizing_cross.toml"
 CG_DECK         = CASES / "cg_stage.sp"
@@ -70,23 +69,11 @@ def _corner_temps() -> dict[str, float]:
 def sim(bench: str, corner: str, names: list[str]) -> tuple[dict[str, float], float]:
     """The named figures from the fresh ngspice log of one signoff sim on the schematic, and
     its wall time in s."""
-    if shutil.which("signoff") is None:
-        raise AssertionError("signoff is not on PATH: the cross-check cannot run")
-    start = time.time()
-    proc = run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic"])
-    seconds = time.time() - start
-    where = re.search(r"runs in (\S+)$", proc.stdout, re.MULTILINE)
-    assert where, f"signoff sim printed no run folder:\n{proc.stdout}"
+    done = signoff_sim(CONFIG, bench, corner)
     # Read the log, not signoff's summary line: it shortens long lists
-    log = ROOT / where.group(1) / bench / corner / "run.log"
-    assert log.is_file() and log.stat().st_mtime >= start - 1, f"no fresh {log}"
-    text = log.read_text()
-    temps = set(re.findall(r"Doing analysis at TEMP\s*=\s*(\S+)", text))
-    assert temps, f"{log}: ngspice printed no analysis temperature"
-    want = _corner_temps()[corner]
-    assert all(math.isclose(float(t), want, abs_tol=1e-6) for t in temps), \
-        f"{log}: ngspice ran at {temps} C, the corner {corner} is at {want} C"
-    return parse_figures(text, names), seconds
+    text = done.fresh("run.log").read_text()
+    check_temperature(text, _corner_temps()[corner])
+    return parse_figures(text, names), done.seconds
 
 
 def vertex(x, y) -> float:

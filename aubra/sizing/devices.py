@@ -7,10 +7,7 @@ from __future__ import annotations
 import argparse
 import math
 import re
-import shutil
-import subprocess
 import sys
-import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from ..bench.characterise import COLUMNS, CSV_NAME
+from .runs import RunError, output_problem, replace_checked, signoff_sim
 
 ROOT    = Path(__file__).resolve().parents[2]
 DEFAULT = ROOT / "tests" / "cases" / "nfet_01v8_characterisation.csv"
@@ -218,23 +216,17 @@ def _corners_of_config() -> dict[str, dict]:
 def run_corner(corner: str) -> tuple[list[dict], float]:
     """One signoff sim of the characterise bench at a corner: its rows, checked against the
     count signoff printed and the corner's temperature and supply, and the wall time in s."""
-    if shutil.which("signoff") is None:
-        raise DeviceDataError("signoff is not on PATH")
     config = _corners_of_config()
     if corner not in config:
         raise DeviceDataError(f"corner {corner!r} is not in {CONFIG}")
-    start = time.time()
-    proc = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--schematic"],
-                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    seconds = time.time() - start
-    said = re.search(rf"^{BENCH} {corner}: rows=(\d+)\b", proc.stdout, re.MULTILINE)
-    runs = re.search(r"runs in (\S+)$", proc.stdout, re.MULTILINE)
-    if proc.returncode != 0 or not said or not runs:
-        raise DeviceDataError(f"signoff sim {CONFIG} {BENCH} at {corner} did not give its rows "
-                              f"(exit {proc.returncode}):\n{proc.stdout}{proc.stderr}")
-    csv_path = ROOT / runs.group(1) / BENCH / corner / CSV_NAME
-    if not csv_path.is_file() or csv_path.stat().st_mtime < start:
-        raise DeviceDataError(f"signoff sim at {corner} left no fresh {csv_path}")
+    try:
+        run = signoff_sim(CONFIG, BENCH, corner)
+        said = re.search(rf"^{BENCH} {corner}: rows=(\d+)\b", run.stdout, re.MULTILINE)
+        if not said:
+            raise RunError(f"{' '.join(run.command)} printed no rows=:\n{run.stdout}")
+        csv_path = run.fresh(CSV_NAME)
+    except RunError as e:
+        raise DeviceDataError(str(e)) from None
     rows = read_rows(csv_path)
     if len(rows) != int(said.group(1)):
         raise DeviceDataError(f"{csv_path}: {len(rows)} rows, signoff printed rows="
@@ -244,21 +236,11 @@ def run_corner(corner: str) -> tuple[list[dict], float]:
         if (r["corner"], r["temp_c"], r["vdd_v"]) != (corner, float(c["temp"]), float(c["vdd"])):
             raise DeviceDataError(f"{csv_path}: a row at {r['corner']}, {r['temp_c']:g} C, "
                                   f"{r['vdd_v']:g} V, not {corner} as {CONFIG} sets it")
-    return rows, seconds
+    return rows, run.seconds
 
 
 def _line(r: dict) -> str:
     return ",".join(r[k] if k in _TEXT else f"{r[k]:.6g}" for k in COLUMNS)
-
-
-def output_problem(path: Path) -> str | None:
-    """Why the table cannot be written at path, or None."""
-    path = Path(path)
-    if path.is_dir():
-        return f"{path} is a folder, not a file"
-    if not path.parent.is_dir():
-        return f"{path} is in a folder that does not exist"
-    return None
 
 
 def write_table(path: Path = DEFAULT) -> dict[str, tuple[int, float]]:
@@ -273,14 +255,8 @@ def write_table(path: Path = DEFAULT) -> dict[str, tuple[int, float]]:
         got, seconds = run_corner(corner)
         rows += got
         done[corner] = (len(got), seconds)
-    fresh = path.with_name(path.name + ".new")
-    fresh.write_text("\n".join([HEADER, ",".join(COLUMNS)] + [_line(r) for r in rows]) + "\n")
-    try:
-        load_table(fresh)
-    except DeviceDataError:
-        fresh.unlink()
-        raise
-    fresh.replace(path)
+    text = "\n".join([HEADER, ",".join(COLUMNS)] + [_line(r) for r in rows]) + "\n"
+    replace_checked(path, text, load_table)
     return done
 
 

@@ -12,7 +12,7 @@ from . import bias
 from .cascade import (GainStage, available_gain, class_a_output_1db_dbm, friis,
                       stage_noise_factor)
 from .devices import device_at
-from .input_stage import (CGStage, K_B, SizingError, Z0_OHM, band, cg_response,
+from .input_stage import (CGStage, SizingError, Z0_OHM, band, cg_response,
                           degenerated_source, noise_factor_cg, s11_db)
 
 CORNERS   = {"tt": (1.8, 27.0), "ss_hot": (1.62, 125.0), "ff_cold": (1.98, -40.0)}

@@ -7,16 +7,13 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import re
-import shutil
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..bench import BenchError
 from ..bench.passives import read_table
+from .runs import RunError, output_problem, replace_checked, signoff_sim
 
 ROOT         = Path(__file__).resolve().parents[2]
 DEFAULT      = ROOT / "tests" / "cases" / "passives_characterisation.csv"
@@ -103,18 +100,13 @@ def load_table(path: Path = DEFAULT) -> PassivesTable:
 
 def _run_corner(corner: str) -> list[dict]:
     """One signoff sim of the passives bench at a corner: its rows at KEPT_TEMPS_C."""
-    if shutil.which("signoff") is None:
-        raise PassivesDataError("signoff is not on PATH")
-    start = time.time()
-    proc = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--schematic"],
-                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    runs = re.search(r"runs in (\S+)$", proc.stdout, re.MULTILINE)
-    if proc.returncode != 0 or f"{BENCH} {corner}:" not in proc.stdout or not runs:
-        raise PassivesDataError(f"signoff sim {CONFIG} {BENCH} at {corner} failed "
-                                f"(exit {proc.returncode}):\n{proc.stdout}{proc.stderr}")
-    dat = ROOT / runs.group(1) / BENCH / corner / DAT_NAME
-    if not dat.is_file() or dat.stat().st_mtime < start:
-        raise PassivesDataError(f"signoff sim at {corner} left no fresh {dat}")
+    try:
+        run = signoff_sim(CONFIG, BENCH, corner)
+        if f"{BENCH} {corner}:" not in run.stdout:
+            raise RunError(f"{' '.join(run.command)} printed no figures:\n{run.stdout}")
+        dat = run.fresh(DAT_NAME)
+    except RunError as e:
+        raise PassivesDataError(str(e)) from None
     names = COLUMNS[2:]
     try:
         table = read_table(dat, names)
@@ -130,16 +122,6 @@ def _run_corner(corner: str) -> list[dict]:
     return out
 
 
-def output_problem(path: Path) -> str | None:
-    """Why the table cannot be written at path, or None."""
-    path = Path(path)
-    if path.is_dir():
-        return f"{path} is a folder, not a file"
-    if not path.parent.is_dir():
-        return f"{path} is in a folder that does not exist"
-    return None
-
-
 def write_table(path: Path = DEFAULT) -> Path:
     path = Path(path)
     # refuse the output before any simulation
@@ -147,20 +129,11 @@ def write_table(path: Path = DEFAULT) -> Path:
     if problem:
         raise PassivesDataError(problem)
     rows = [r for c in CORNERS for r in _run_corner(c)]
-    fresh = path.with_name(path.name + ".new")
-    with open(fresh, "w", newline="") as fh:
-        fh.write(HEADER + "\n")
-        w = csv.writer(fh, lineterminator="\n")
-        w.writerow(COLUMNS)
-        for r in rows:
-            w.writerow([r["corner"], f"{r['temp_c']:g}"] + [f"{r[k]:.6g}" for k in COLUMNS[2:]])
-    # read back before it replaces the old table
-    try:
-        load_table(fresh)
-    except PassivesDataError:
-        fresh.unlink()
-        raise
-    fresh.replace(path)
+    lines = [HEADER, ",".join(COLUMNS)]
+    for r in rows:
+        lines.append(",".join([r["corner"], f"{r['temp_c']:g}"]
+                              + [f"{r[k]:.6g}" for k in COLUMNS[2:]]))
+    replace_checked(path, "\n".join(lines) + "\n", load_table)
     return path
 
 

@@ -11,7 +11,7 @@ import numpy as np
 
 from .devices import DeviceDataError
 from .input_stage import SizingError
-from .lna_model import CORNERS, LnaSizing, evaluate
+from .lna_model import LnaSizing, evaluate
 
 # limits of the binding rows, repeated only to judge predictions
 S21_MIN_DB   = 12.0

@@ -1,0 +1,80 @@
+# ==============================================================================
+# aubra/sizing/runs.py
+# signoff sim runs and the tables written from them
+# ==============================================================================
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+ROOT     = Path(__file__).resolve().parents[2]
+_RUNS_IN = re.compile(r"runs in (\S+)$", re.MULTILINE)
+
+
+class RunError(RuntimeError):
+    """A signoff sim run that did not give what it promised."""
+
+
+@dataclass(frozen=True)
+class Run:
+    command: list[str]
+    stdout:  str
+    folder:  Path       # the bench's own folder at the corner
+    start:   float
+    seconds: float
+
+    def fresh(self, name: str) -> Path:
+        """A file the run wrote in its folder; an older one is a stale run's."""
+        path = self.folder / name
+        if not path.is_file() or path.stat().st_mtime < self.start - 1:
+            raise RunError(f"{' '.join(self.command)} left no fresh {path}")
+        return path
+
+
+def signoff_sim(config: str, bench: str, corner: str, schematic: bool = True) -> Run:
+    if shutil.which("signoff") is None:
+        raise RunError("signoff is not on PATH")
+    command = ["signoff", "sim", config, bench, "--corner", corner]
+    if schematic:
+        command.append("--schematic")
+    start = time.time()
+    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    seconds = time.time() - start
+    where = _RUNS_IN.search(proc.stdout)
+    if proc.returncode != 0 or not where:
+        raise RunError(f"{' '.join(command)} failed (exit {proc.returncode}):\n"
+                       f"{proc.stdout}{proc.stderr}")
+    return Run(command, proc.stdout, ROOT / where.group(1) / bench / corner, start, seconds)
+
+
+# ------------------------------------------------------------------------------
+# Table files
+# ------------------------------------------------------------------------------
+
+def output_problem(path: Path) -> str | None:
+    """Why a table cannot be written at path, or None."""
+    path = Path(path)
+    if path.is_dir():
+        return f"{path} is a folder, not a file"
+    if not path.parent.is_dir():
+        return f"{path} is in a folder that does not exist"
+    return None
+
+
+def replace_checked(path: Path, text: str, check: Callable[[Path], object]) -> None:
+    """Write text beside path, and let it replace path only once check reads it back."""
+    path = Path(path)
+    fresh = path.with_name(path.name + ".new")
+    fresh.write_text(text)
+    try:
+        check(fresh)
+    except BaseException:
+        fresh.unlink()
+        raise
+    fresh.replace(path)
