@@ -106,7 +106,8 @@ def test_output_stage_compression_at_five_milliamps_into_fifty_ohms():
 
 def _rows(**kw):
     rows = {"s21_min_db": 15.0, "s11_max_db": -10.0, "nf_max_db": 6.0, "p1db_min_dbm": -20.0,
-            "idd_max_ma": 10.0, "headroom_min_v": 0.3, "s21_ripple_max_db": 1.0}
+            "idd_max_ma": 10.0, "headroom_min_v": 0.3, "gate_margin_min_v": 0.2,
+            "s21_ripple_max_db": 1.0}
     rows.update(kw)
     return rows
 
@@ -118,6 +119,7 @@ def _rows(**kw):
     ("p1db_min_dbm",   -25.01, -24.99, "p1db"),
     ("idd_max_ma",     15.01,  14.99,  "idd"),
     ("headroom_min_v", -0.001, 0.001,  "headroom"),
+    ("gate_margin_min_v", -0.001, 0.001, "gates"),
 ])
 def test_each_limit_judged_just_either_side(key, bad, good, row):
     assert search.failing(_rows(**{key: bad})) == [row]
@@ -130,13 +132,14 @@ def test_each_limit_judged_just_either_side(key, bad, good, row):
     ("p1db_min_dbm",      -26.0,  "p1db",       1.0, 2.0),     # 1 dB under -25, 2 under -24
     ("idd_max_ma",        15.5,   "idd",        1.0, 3.0),     # 0.5 and 1.5 mA over, per 0.5 mA
     ("headroom_min_v",    -0.025, "headroom",   0.5, 2.5),     # 25 and 125 mV short, per 50 mV
+    ("gate_margin_min_v", -0.030, "gates",      0.6, 0.6),     # 30 mV past, no margin either way
     ("nf_max_db",         7.0,    "nf",         0.5, None),    # the search never counts NF
     ("s21_ripple_max_db", 4.5,    "s21_ripple", None, 1.5),    # a target only, 1.5 dB over 3
 ])
 def test_each_violation_has_its_weight(key, value, row, weight, weight_on_targets):
     for targets, expected in ((False, weight), (True, weight_on_targets)):
         got = search.violations(_rows(**{key: value}), targets=targets)
-        names = ({"s21", "s11", "p1db", "idd", "headroom"}
+        names = ({"s21", "s11", "p1db", "idd", "headroom", "gates"}
                  | ({"s21_ripple"} if targets else {"nf"}))
         assert set(got) == names
         want = {k: 0.0 for k in names}
@@ -160,25 +163,27 @@ def test_window_edges_just_either_side_of_minus_eight():
 # ------------------------------------------------------------------------------
 
 def _per(values):
-    """Fake per-corner predictions: values maps corner -> (s21, s11, nf, p1db, idd, headroom)."""
+    """Fake per-corner predictions: values maps corner -> (s21, s11, nf, p1db, idd, headroom,
+    gate margin)."""
     out = {}
-    for c, (s21, s11, nf, p1, idd, hr) in values.items():
+    for c, (s21, s11, nf, p1, idd, hr, gate) in values.items():
         ripple = 2.0 if s21 < 12 else 1.0      # the worse corner has the larger ripple too
         out[c] = {"s21_db": np.array([s21 + ripple, s21]), "s11_db": np.array([s11, s11 - 1]),
                   "nf_db": np.array([nf - 1, nf]), "p1db_dbm": p1, "idd_ma": idd,
-                  "headroom_v": {"a": hr, "b": hr + 1}}
+                  "headroom_v": {"a": hr, "b": hr + 1},
+                  "gate_margin_v": {"a": gate + 1, "b": gate}}
     return out
 
 
 @pytest.mark.parametrize("first_worse", [True, False])
 def test_worst_rows_picks_the_worst_corner_in_either_order(first_worse):
-    bad = (11.0, -7.0, 8.0, -30.0, 16.0, -0.1)
-    good = (14.0, -9.0, 5.0, -20.0, 9.0, 0.4)
+    bad = (11.0, -7.0, 8.0, -30.0, 16.0, -0.1, -0.05)
+    good = (14.0, -9.0, 5.0, -20.0, 9.0, 0.4, 0.3)
     per = _per({"tt": bad, "ss_hot": good} if first_worse else {"tt": good, "ss_hot": bad})
     rows = search.worst_rows(per)
     assert rows == {"s21_min_db": 11.0, "s11_max_db": -7.0, "nf_max_db": 8.0,
                     "p1db_min_dbm": -30.0, "idd_max_ma": 16.0, "headroom_min_v": -0.1,
-                    "s21_ripple_max_db": 2.0}
+                    "gate_margin_min_v": -0.05, "s21_ripple_max_db": 2.0}
 
 
 def test_worst_rows_of_nothing_is_an_error():

@@ -17,7 +17,8 @@ import numpy as np
 
 from . import bias, devices as devices_mod, passives as passives_mod, search
 from .input_stage import K_B, SizingError, band, cg_response, s11_db, scaled_stages, s11_versus_gm
-from .lna_model import CORNERS, L_RF_UM, LnaSizing, evaluate, reference
+from .lna_model import (CORNERS, L_RF_UM, MIM_BOTTOM, MIRROR_VDSAT_V, LnaSizing, evaluate,
+                        reference)
 
 ROOT      = Path(__file__).resolve().parents[2]
 CHOSEN    = Path(__file__).with_name("chosen.toml")
@@ -196,6 +197,14 @@ def table_run(path: Path) -> tuple[str, str]:
     return m.group(1), _listed(m.group(2).split(", "))
 
 
+PARTS = (("m1", "M1 channel"), ("mcs", "Mcs channel"), ("rdeg", "Rdeg"), ("rl1", "Rl1"),
+         ("rb2", "stage 2 gate-bias resistor"), ("m2", "M2 channel"), ("m2c", "M2 cascode"),
+         ("rl2", "Rl2"), ("rb3", "output stage gate-bias resistor"), ("m3", "M3 channel"),
+         ("m3c", "M3 cascode"), ("rl3", "Rl3"))
+GATES = (("m1", "M1"), ("mcs", "Mcs"), ("m2", "M2"), ("m2c", "M2 cascode"), ("m3", "M3"),
+         ("m3c", "M3 cascode"))
+
+
 def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, runs, version) -> str:
     L = []
 
@@ -216,6 +225,10 @@ def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, runs, version) -
     para(f"Every figure on this page comes from one run, `{COMMAND}`, with search seed "
          f"{SEARCH['seed']} and {SEARCH['samples']} draws.",
          "It is the sizing module's hand analysis, not a simulation of the whole circuit.",
+         "Its small-signal model is one nodal network of the whole chain. It holds the divider "
+         "that each coupling capacitor forms with the next stage's input, the output coupling "
+         f"capacitor, each MiM's bottom plate at {MIM_BOTTOM * 1e3:g} fF per pF, and every "
+         "device at its own Vsb.",
          f"The run reads the device table made by `{devices_run}` at {devices_at}, and the "
          f"passives table made by `{passives_run}` at {passives_at}.",
          f"{version} supplied the model header of those corner runs.")
@@ -224,6 +237,9 @@ def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, runs, version) -
          f"{search.S11_TARGET_DB:g} dB, P1dB of at least {search.P1DB_TARGET_DBM:g} dBm, idd of "
          f"at most {search.IDD_TARGET_MA:g} mA and headroom of at least "
          f"{search.HEADROOM_MIN_V * 1e3:g} mV.",
+         "It rejects a sizing wherever a gate voltage lies beyond what its bias circuit can make. "
+         f"A gate from a pfet mirror into a diode must sit {MIRROR_VDSAT_V:g} V under vdd, and a "
+         "gate pulled up through a resistor at most at vdd.",
          f"It also holds the in-band S21 ripple to {search.S21_RIPPLE_TARGET_DB:g} dB, which is "
          "not a row but keeps the gain flat.",
          "Among the sizings that hold all of these, it keeps the one with the lowest NF at "
@@ -284,6 +300,15 @@ def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, runs, version) -
     row("idd, LNA and bias, mA", "<= 15", lambda r: _fmt(r["idd_ma"]))
     row("s21 at 4 GHz, dB", "", lambda r: _fmt(r["s21_4g_db"]))
     L.append("")
+    missed = search.failing(search.worst_rows(per))
+    names = {"s21": "s21", "s11": "s11", "p1db": "p1db", "idd": "idd", "nf": "nf",
+             "headroom": "headroom (a device out of saturation)",
+             "gates": "gate voltages (a gate beyond its bias circuit)"}
+    if missed:
+        para("At their limits, with no margin, the run predicts that these fail: "
+             + _listed([names[k] for k in missed]) + ".")
+    else:
+        para("At their limits, with no margin, the run predicts that every row holds.")
     nf_ss = float(per["ss_hot"]["nf_db"].max())
     if nf_ss <= search.NF_MAX_DB:
         para(f"The best sizing found meets the {search.NF_MAX_DB:g} dB limit of the nf row at "
@@ -303,13 +328,17 @@ def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, runs, version) -
 
     L.append("## 5. Noise factor by term")
     L.append("")
-    para("Each term below is its share of the noise factor, highest in band, as a ratio to the "
-         "source's own noise, which counts 1.")
-    L.append("| term | tt | ss_hot | ff_cold |")
+    para("Each part's share of the noise factor is given at the frequency where NF is highest "
+         "at that corner, as a ratio to the source's own noise, which counts 1.",
+         "Each share is the part's noise at the output over the source's, through the whole "
+         "chain.")
+    L.append("| part | tt | ss_hot | ff_cold |")
     L.append("|---|---|---|---|")
-    for k in ("m1", "current_source", "load"):
-        L.append(f"| {k} | " + " | ".join(_fmt(per[c]['nf_shares'][k]) for c in ORDER) + " |")
-    L.append("| stages after the input (Friis) | " + " | ".join(
+    L.append("| frequency of the highest NF, GHz | " + " | ".join(
+        _fmt(per[c]["nf_worst_hz"] / 1e9, 1) for c in ORDER) + " |")
+    for k, name in PARTS:
+        L.append(f"| {name} | " + " | ".join(_fmt(per[c]['nf_shares'][k]) for c in ORDER) + " |")
+    L.append("| all parts after the input stage | " + " | ".join(
         _fmt(per[c]['nf_following']) for c in ORDER) + " |")
     L.append("")
     gamma = {c: per[c]["devices"]["m1"]["sid"]
@@ -339,7 +368,17 @@ def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, runs, version) -
     para("The headroom of a stack is the least saturation margin of its devices.",
          "A device's margin is its Vds less 2 Id/gm, taken as at least 0.1 V, at the drain "
          "voltages that the bias sets.",
-         "ss_hot is the 1.62 V corner.")
+         "ss_hot is the 1.62 V corner.",
+         "A pole is taken from its node's impedance at 4 GHz as one resistor and capacitor.")
+    para("The bias block must make the gate voltages below, each with its device at its own Vsb.",
+         "The margin is the gate's distance under what its bias circuit can make.",
+         f"M1's gate is {'pulled up to vdd through a resistor' if sz.m1_gate == 'pullup' else 'made by a mirror'}.")
+    L.append("| gate | tt, V | ss_hot, V | ff_cold, V | least margin, mV |")
+    L.append("|---|---|---|---|---|")
+    for k, name in GATES:
+        L.append(f"| {name} | " + " | ".join(f"{per[c]['gates_v'][k]:.3f}" for c in ORDER)
+                 + f" | {min(per[c]['gate_margin_v'][k] for c in ORDER) * 1e3:.0f} |")
+    L.append("")
 
     L.append("## 7. S11 against gm")
     L.append("")

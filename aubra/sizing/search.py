@@ -39,12 +39,13 @@ SCALE = {
     "p1db":       1.0,     # dB
     "idd":        0.5,     # mA
     "headroom":   0.05,    # V
+    "gates":      0.05,    # V
     "s21_ripple": 1.0,     # dB
     "nf":         1.0,     # dB
 }
 
 # ranges searched, (low, high, kind); CHOICES one of a list
-CHOICES = {"mcs_l_um": (0.15, 0.5)}
+CHOICES = {"mcs_l_um": (0.15, 0.5), "m1_gate": ("mirror", "pullup")}
 RANGES = {
     "m1_fingers":  (12,     48,     "int"),
     "i1_a":        (1.2e-3, 4.0e-3, "log"),
@@ -84,8 +85,8 @@ def predict(sz: LnaSizing, devices, passives, points: int = 18) -> dict:
 
 
 def worst_rows(per: dict) -> dict:
-    """Each row at its worst corner and frequency: the least S21, P1dB and headroom, the
-    greatest S11, NF, idd and in-band S21 ripple."""
+    """Each row at its worst corner and frequency: the least S21, P1dB, headroom and gate
+    margin, the greatest S11, NF, idd and in-band S21 ripple."""
     if not per:
         raise SizingError("no corner to take a worst from")
     return {
@@ -95,6 +96,7 @@ def worst_rows(per: dict) -> dict:
         "p1db_min_dbm": min(float(per[c]["p1db_dbm"]) for c in per),
         "idd_max_ma": max(float(per[c]["idd_ma"]) for c in per),
         "headroom_min_v": min(min(per[c]["headroom_v"].values()) for c in per),
+        "gate_margin_min_v": min(min(per[c]["gate_margin_v"].values()) for c in per),
         "s21_ripple_max_db": max(float(np.max(per[c]["s21_db"]) - np.min(per[c]["s21_db"]))
                                  for c in per),
     }
@@ -114,6 +116,8 @@ def violations(rows: dict, targets: bool = False) -> dict:
         "p1db":     max(0.0, p1db - rows["p1db_min_dbm"]) / SCALE["p1db"],
         "idd":      max(0.0, rows["idd_max_ma"] - idd) / SCALE["idd"],
         "headroom": max(0.0, headroom - rows["headroom_min_v"]) / SCALE["headroom"],
+        # a gate its bias circuit cannot make: no margin, the ceiling is physical
+        "gates":    max(0.0, -rows["gate_margin_min_v"]) / SCALE["gates"],
     }
     if targets:
         out["s21_ripple"] = (max(0.0, rows["s21_ripple_max_db"] - S21_RIPPLE_TARGET_DB)

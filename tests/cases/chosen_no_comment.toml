@@ -14,6 +14,7 @@ mcs_fingers = 16
 rdeg_ohm    = 142.7639284407992
 rdeg_family = "high_po"
 vds_cs_v    = 0.25
+m1_gate     = "mirror"
 cin_f       = 5e-12
 c_s1_wire_f = 3e-14
 m2_fingers  = 28
@@ -28,6 +29,7 @@ load_family = "high_po"
 rb_ohm      = 20000.0
 rb_family   = "xhigh_po"
 cc_f        = 2e-12
+cout_f      = 5e-12
 c_wire_f    = 2e-14
 vx_v        = 0.3864696916266999
 i_bias_a    = 0.0005
