@@ -6,9 +6,6 @@ from __future__ import annotations
 
 import math
 import re
-import shutil
-import subprocess
-import time
 import tomllib
 from pathlib import Path
 
@@ -17,7 +14,8 @@ import pytest
 from aubra.bench import check_temperature, parse_figures
 from aubra.sizing import bias, devices, passives
 from aubra.sizing.lna_model import LnaSizing, evaluate
-from aubra.sizing.runs import Run, RunError
+from aubra.sizing.lna_model import LEG_MIN_UM, resistor_at
+from aubra.sizing.runs import signoff_sim
 from conftest import CASES, ROOT
 
 CONFIG  = "tests/cases/lna_chain.toml"
@@ -36,7 +34,6 @@ S21_DB         = 1.0
 S21_DEG        = 25.0
 NF_DB          = 0.5
 GATE_V         = 0.025
-LEG_MIN_UM     = 1.0
 
 SIZING_INTEGERS = ("m1_fingers", "mcs_fingers", "m2_fingers", "m3_fingers")
 SIZING_FLOATS   = ("mcs_l_um", "rl1_ohm", "rdeg_ohm", "vds_cs_v", "cin_f", "c_s1_wire_f",
@@ -67,7 +64,6 @@ _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "m
            "g": 1e9}
 _PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(?:([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)"
                     r"(meg|[fpnumkg])?|\{[^{}]+\})\s*$", re.IGNORECASE)
-_RUNS_IN = re.compile(r"runs in (\S+)$", re.MULTILINE)
 
 
 # ------------------------------------------------------------------------------
@@ -171,23 +167,11 @@ def phasor(db: float, degrees: float) -> complex:
 def chain_sim(corner: str, out: Path) -> tuple[dict[str, float], float]:
     """The deck's figures from the fresh ngspice log of one signoff sim on the schematic into
     out, and its wall time in s."""
-    if shutil.which("signoff") is None:
-        raise RunError("signoff is not on PATH")
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--schematic",
-               "--out", str(out)]
-    start = time.time()
-    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    seconds = time.time() - start
-    where = _RUNS_IN.search(proc.stdout)
-    if proc.returncode != 0 or not where:
-        raise RunError(f"{' '.join(command)} failed (exit {proc.returncode}):\n"
-                       f"{proc.stdout}{proc.stderr}")
-    run = Run(command, proc.stdout, ROOT / where.group(1) / BENCH / corner, start, seconds)
+    done = signoff_sim(CONFIG, BENCH, corner, out=out)
     # Read the log, not signoff's summary line: it shortens long lists
-    text = run.fresh("run.log").read_text()
+    text = done.fresh("run.log").read_text()
     check_temperature(text, corner_temps()[corner])
-    return parse_figures(text, NAMES), seconds
+    return parse_figures(text, NAMES), done.seconds
 
 
 @pytest.fixture(scope="module")
@@ -239,6 +223,14 @@ def test_the_decks_heads_and_sheets_are_the_tables_at_tt(params):
 def test_every_resistor_leg_is_at_least_1_um(params):
     for name, family in deck_families(DECK).items():
         assert leg_um(params, name, family) >= LEG_MIN_UM, name
+
+
+def test_the_decks_legs_are_the_hand_models(params):
+    table = passives.load_table()
+    for name, family in deck_families(DECK).items():
+        legs, length = table.legs(family, params[f"{name}_ohm"], LEG_MIN_UM)
+        assert (params[f"{name}_legs"], leg_um(params, name, family)) == \
+            pytest.approx((legs, length), rel=1e-4), name
 
 
 def test_the_deck_reader_refuses_a_garbled_param(tmp_path):
@@ -305,6 +297,16 @@ def test_the_decks_resistors_match_their_values_at_tt(chain, params):
     f = chain["tt"]
     for name in RESISTORS:
         assert f[f"r_{name}_ohm"] == pytest.approx(params[f"{name}_ohm"], rel=RESISTANCE_REL), name
+
+
+@pytest.mark.signoff
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hand_resistances_at_each_corner_within_1_percent(chain, params, corner):
+    """Heads and body skew apart: scaling a whole leg by the sheet alone misses by 2 to 3 %."""
+    table = passives.load_table()
+    for name, family in deck_families(DECK).items():
+        hand = resistor_at(table, corner, params[f"{name}_ohm"], family)
+        assert hand == pytest.approx(chain[corner][f"r_{name}_ohm"], rel=0.01), name
 
 
 @pytest.mark.signoff

@@ -26,6 +26,8 @@ MIM_BOTTOM     = 8.5e-3
 # A gate made by a pfet mirror into a diode sits this far under vdd at least
 MIRROR_VDSAT_V = 0.20
 GATE_BIASES    = ("mirror", "pullup")
+# Draw each resistor as parallel legs of this least length: a short leg is mostly heads
+LEG_MIN_UM     = 1.0
 NODES          = ("pad", "s1", "cs", "d1", "g2", "x2", "d2", "g3", "x3", "d3", "out")
 INPUT_PARTS    = ("source", "m1", "mcs", "rdeg", "rl1")
 
@@ -79,9 +81,8 @@ class LnaSizing:
 # Parts at a corner
 # ------------------------------------------------------------------------------
 
-def _res(passives, corner, value_tt, family):
-    temp = CORNERS[corner][1]
-    return value_tt * passives.sheet_ohm(corner, temp, family) / passives.sheet_ohm("tt", 27.0, family)
+def resistor_at(passives, corner, value_tt, family):
+    return passives.resistance(corner, CORNERS[corner][1], family, value_tt, LEG_MIN_UM)
 
 
 def _dev(devices, corner, l_um, fingers, i_a, vds_v, vsb_v=0.0):
@@ -133,11 +134,11 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
     f = band(points)
     cur = {k: getattr(sz, f"i{k}_a") * bias.mixed(passives, corner, getattr(sz, f"mix{k}"))
            for k in (1, 2, 3)}
-    rl1 = _res(passives, corner, sz.rl1_ohm, sz.rl1_family)
-    rl2 = _res(passives, corner, sz.rl2_ohm, sz.load_family)
-    rl3 = _res(passives, corner, sz.rl3_ohm, sz.load_family)
-    rdeg = _res(passives, corner, sz.rdeg_ohm, sz.rdeg_family)
-    rb = _res(passives, corner, sz.rb_ohm, sz.rb_family)
+    rl1 = resistor_at(passives, corner, sz.rl1_ohm, sz.rl1_family)
+    rl2 = resistor_at(passives, corner, sz.rl2_ohm, sz.load_family)
+    rl3 = resistor_at(passives, corner, sz.rl3_ohm, sz.load_family)
+    rdeg = resistor_at(passives, corner, sz.rdeg_ohm, sz.rdeg_family)
+    rb = resistor_at(passives, corner, sz.rb_ohm, sz.rb_family)
 
     # input stack: vdd, Rl1, M1, Mcs, Rdeg, each device at its own Vsb
     v_d1 = vdd - cur[1] * rl1

@@ -9,6 +9,7 @@ import csv
 import math
 import sys
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 from ..bench import BenchError
@@ -43,8 +44,13 @@ class PassivesDataError(ValueError):
 class PassivesTable:
     rows: tuple      # of dicts, one per (corner, temperature)
 
+    @cached_property
+    def _by_point(self) -> dict:
+        return {(r["corner"], round(r["temp_c"], 6)): r for r in reversed(self.rows)}
+
     def at(self, corner: str, temp_c: float) -> dict:
-        found = [r for r in self.rows if r["corner"] == corner and abs(r["temp_c"] - temp_c) < 1e-6]
+        found = [self._by_point[(corner, round(temp_c, 6))]] \
+            if (corner, round(temp_c, 6)) in self._by_point else []
         if not found:
             known = sorted({r["corner"] for r in self.rows})
             if corner not in known:
@@ -62,6 +68,30 @@ class PassivesTable:
         r = self.at(corner, temp_c)
         lo, hi = (r[f"r_{family}_l{l}_ohm"] for l in LENGTHS_UM)
         return (hi - lo) / ((LENGTHS_UM[1] - LENGTHS_UM[0]) / WIDTH_UM)
+
+    def head_ohm(self, corner: str, temp_c: float, family: str) -> float:
+        """Both heads of one resistor of WIDTH_UM, ohms: the short length less its body."""
+        r = self.at(corner, temp_c)
+        return (r[f"r_{family}_l{LENGTHS_UM[0]}_ohm"]
+                - self.sheet_ohm(corner, temp_c, family) * LENGTHS_UM[0] / WIDTH_UM)
+
+    def legs(self, family: str, ohm_tt: float, leg_min_um: float) -> tuple[int, float]:
+        """(legs, leg length in um) of a resistor of ohm_tt at tt, 27 C, drawn as the fewest
+        parallel legs of WIDTH_UM that are each at least leg_min_um long."""
+        head = self.head_ohm("tt", 27.0, family)
+        sheet = self.sheet_ohm("tt", 27.0, family)
+        if not ohm_tt > 0:
+            raise PassivesDataError(f"a resistor of {ohm_tt} ohm cannot be drawn")
+        legs = max(1, math.ceil((head + sheet * leg_min_um / WIDTH_UM) / ohm_tt))
+        return legs, (ohm_tt * legs - head) * WIDTH_UM / sheet
+
+    def resistance(self, corner: str, temp_c: float, family: str, ohm_tt: float,
+                   leg_min_um: float) -> float:
+        """The resistor of ohm_tt at tt, drawn as legs, at another corner and temperature:
+        its heads and its body each take their own skew."""
+        legs, length = self.legs(family, ohm_tt, leg_min_um)
+        return (self.head_ohm(corner, temp_c, family)
+                + self.sheet_ohm(corner, temp_c, family) * length / WIDTH_UM) / legs
 
 
 def load_table(path: Path = DEFAULT) -> PassivesTable:

@@ -36,12 +36,16 @@ class Run:
         return path
 
 
-def signoff_sim(config: str, bench: str, corner: str, schematic: bool = True) -> Run:
+def signoff_sim(config: str, bench: str, corner: str, schematic: bool = True,
+                out: Path | None = None) -> Run:
+    """out: a run folder of the caller's own, so that two workers never share one."""
     if shutil.which("signoff") is None:
         raise RunError("signoff is not on PATH")
     command = ["signoff", "sim", config, bench, "--corner", corner]
     if schematic:
         command.append("--schematic")
+    if out is not None:
+        command += ["--out", str(out)]
     start = time.time()
     proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
@@ -50,7 +54,8 @@ def signoff_sim(config: str, bench: str, corner: str, schematic: bool = True) ->
     if proc.returncode != 0 or not where:
         raise RunError(f"{' '.join(command)} failed (exit {proc.returncode}):\n"
                        f"{proc.stdout}{proc.stderr}")
-    return Run(command, proc.stdout, ROOT / where.group(1) / bench / corner, start, seconds)
+    return Run(command, proc.stdout, (ROOT / where.group(1)).resolve() / bench / corner, start,
+               seconds)
 
 
 # ------------------------------------------------------------------------------
