@@ -84,6 +84,21 @@ def test_table_is_written_whole_with_nothing_beside_it(tmp_path):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["t.csv"]
 
 
+def test_deck_holds_each_body_below_its_source_at_ac_ground():
+    text = characterise.deck("header.spice", "cell.spice", "bench_nfet", 4)
+    for k in (1, 2, 3):
+        assert f"\nXM{k} d{k} g{k} s{k} b{k} sky130_fd_pr__nfet_01v8 " in text
+        assert f"\nVs{k} ns{k} 0 dc 0 ac 0\n" in text
+        assert f"\nVb{k} b{k} 0 dc 0 ac 0\n" in text
+        assert f"\n  alter vb{k} dc = -$vsb\n" in text
+        assert f"alter vb{k} acmag" not in text
+    assert "\nforeach vsb 0.00 0.25 0.50 0.75 1.00\n" in text
+    assert " vsb_v=$vsb vds_v=$vds vgs_v=$vgs " in text
+    # the library cell is checked at Vsb 0, its body on ground
+    check = text[text.index("Library cell against"):]
+    assert "\nalter vb1 dc = -0.00\n" in check and characterise.SUMMARY_AT[1] == 0.0
+
+
 def test_counts_the_fingers_of_a_cell():
     assert characterise.cell_fingers(CELL, "bench_nfet") == 4
 
@@ -306,9 +321,11 @@ def test_characterise_summary_is_its_table_at_the_summary_point(built):
         next(handle)
         rows = list(csv.DictReader(handle))
     at = [row for row in rows
-          if (float(row["l_um"]), float(row["vds_v"]), float(row["vgs_v"])) == (0.15, 0.45, 0.7)]
+          if (float(row["l_um"]), float(row["vsb_v"]), float(row["vds_v"]),
+              float(row["vgs_v"])) == (0.15, 0.0, 0.45, 0.7)]
     assert len(at) == 1
-    assert printed["rows"] == len(rows) == 255
+    assert printed["rows"] == len(rows) == 1275
+    assert sorted({float(row["vsb_v"]) for row in rows}) == [0.0, 0.25, 0.5, 0.75, 1.0]
     assert printed["id_ua_l0p15_vgs0p7"] == pytest.approx(float(at[0]["id_a"]) * 1e6, rel=1e-4)
     assert printed["gm_ms_l0p15_vgs0p7"] == pytest.approx(float(at[0]["gm_s"]) * 1e3, rel=1e-4)
     assert printed["cgg_ff_l0p15_vgs0p7"] == pytest.approx(float(at[0]["cgg_f"]) * 1e15,

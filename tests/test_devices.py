@@ -5,19 +5,24 @@
 from __future__ import annotations
 
 import math
+import re
 import sys
 
 import numpy as np
 import pytest
 
 from aubra.bench import BenchError
-from aubra.bench.characterise import L_UM, ROW_KEYS, VDS_V, VGS_V, parse_rows
+from aubra.bench.characterise import L_UM, ROW_KEYS, VDS_V, VGS_V, VSB_V, parse_rows
 from aubra.sizing import devices
 from aubra.sizing.devices import (CORNERS, DEFAULT, DeviceDataError, device_at, load_table,
                                   read_rows, run_corner)
 from conftest import CASES, run
 
-K_B = 1.380649e-23    # J/K
+K_B    = 1.380649e-23    # J/K
+ZERO   = VSB_V.index(0.0)
+# Hold body-effect figures above 10 nA/um: below about 1 nA/um gmb sits at a floor of a few
+# nS, below zero at Vsb > 0, and no longer follows the body
+DENSITY_FLOOR = 1e-8    # A per um
 
 # ------------------------------------------------------------------------------
 # The committed table
@@ -36,7 +41,10 @@ def test_table_is_the_generated_fixture(table):
         assert table.lengths(corner) == sorted(L_UM)
         for l_um in L_UM:
             g = table.grids[(corner, l_um)]
+            assert list(g.vsb_v) == list(VSB_V)
             assert list(g.vds_v) == list(VDS_V) and np.allclose(g.vgs_v, VGS_V)
+            for values in g.values.values():
+                assert values.shape == (len(VSB_V), len(VDS_V), len(VGS_V))
 
 
 def test_corners_carry_their_temperature_and_supply(table):
@@ -53,19 +61,33 @@ def test_gm_rises_with_current_in_saturation(table, corner, l_um):
         # Vds 1.4 V mobility degradation makes gm fall at ff_cold, L 0.15 um
         keep = g.vgs_v <= 0.9 + 1e-9
         if vds >= 0.7:
-            assert np.all(np.diff(g.values["gm_s"][i][keep]) > 0), (corner, l_um, vds)
+            assert np.all(np.diff(g.values["gm_s"][ZERO, i][keep]) > 0), (corner, l_um, vds)
+
+
+@pytest.mark.parametrize("l_um", L_UM)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_gm_rises_with_current_in_saturation_under_body_bias(table, corner, l_um):
+    g = table.grids[(corner, l_um)]
+    for j, vsb in enumerate(g.vsb_v):
+        for i, vds in enumerate(g.vds_v):
+            keep = (g.vgs_v <= 0.9 + 1e-9) & (g.values["id_a"][j, i] / g.w_um >= DENSITY_FLOOR)
+            if vds >= 0.7:
+                assert np.count_nonzero(keep) >= 4, (corner, l_um, vsb, vds)
+                gm = g.values["gm_s"][j, i][keep]
+                assert np.all(np.diff(gm) > 0), (corner, l_um, vsb, vds)
 
 
 @pytest.mark.parametrize("l_um", L_UM)
 def test_strong_inversion_current_lowest_at_ss_hot(table, l_um):
     # Above the zero-temperature-coefficient point mobility rules: ss_hot < tt < ff_cold.
     # Below it (Vgs under about 0.8 V here) the threshold's fall with heat rules instead, and
-    # ss_hot carries the most current, so only Vgs >= 0.9 V is held to the order.
+    # ss_hot carries the most current, so only Vgs >= 0.9 V is held to the order. Body bias
+    # lifts the threshold and that point with it, so the order is held at Vsb 0.
     ids = {c: table.grids[(c, l_um)].values["id_a"] for c in CORNERS}
     strong = np.asarray(VGS_V) >= 0.9
-    assert np.all(ids["ss_hot"][:, strong] < ids["tt"][:, strong])
-    assert np.all(ids["tt"][:, strong] < ids["ff_cold"][:, strong])
-    assert np.all(ids["ss_hot"][:, 0] > ids["tt"][:, 0])     # and the weak end the other way
+    assert np.all(ids["ss_hot"][ZERO][:, strong] < ids["tt"][ZERO][:, strong])
+    assert np.all(ids["tt"][ZERO][:, strong] < ids["ff_cold"][ZERO][:, strong])
+    assert np.all(ids["ss_hot"][..., 0] > ids["tt"][..., 0])    # and the weak end the other way
 
 
 @pytest.mark.parametrize("l_um, ua_per_um", [
@@ -92,48 +114,109 @@ def test_drain_noise_is_channel_noise(table):
     # tt, L 0.15 um, Vds 0.45 V, Vgs 0.7 V: sid / (4 k T gm), the effective gamma, between the
     # long-channel 2/3 and a few (short-channel excess noise)
     g = table.grids[("tt", 0.15)]
-    i, j = VDS_V.index(0.45), VGS_V.index(0.7)
-    gamma = g.values["sid_a2_hz"][i, j] / (4 * K_B * (27 + 273.15) * g.values["gm_s"][i, j])
+    at = (ZERO, VDS_V.index(0.45), VGS_V.index(0.7))
+    gamma = g.values["sid_a2_hz"][at] / (4 * K_B * (27 + 273.15) * g.values["gm_s"][at])
     assert 0.67 < gamma < 3
+
+
+# ------------------------------------------------------------------------------
+# Body effect
+# ------------------------------------------------------------------------------
+
+def _densities(g, i):
+    """Twelve current densities (A per um) inside every Vsb row at Vds index i, from
+    DENSITY_FLOOR up."""
+    ids = g.values["id_a"][:, i, :] / g.w_um
+    return np.geomspace(max(ids[:, 0].max(), DENSITY_FLOOR), ids[:, -1].min(), 12)
+
+
+@pytest.mark.parametrize("l_um", L_UM)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_body_bias_raises_vgs_and_lowers_gmb_over_gm(table, corner, l_um):
+    g = table.grids[(corner, l_um)]
+    for i, vds in enumerate(g.vds_v):
+        for density in _densities(g, i):
+            sweep = [device_at(table, corner, l_um, g.w_um, density * g.w_um, vds, vsb)
+                     for vsb in VSB_V]
+            where = (corner, l_um, vds, density)
+            assert np.all(np.diff([d.vgs_v for d in sweep]) > 0), where
+            assert np.all(np.diff([d.gmb_s / d.gm_s for d in sweep]) < 0), where
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_vgs_slope_with_vsb_is_gmb_over_gm(table, corner):
+    """At constant Id, gm dVgs + gmb dVbs = 0 with Vbs = -Vsb, so dVgs/dVsb = gmb/gm: the
+    slope of the op's Vgs against the mean of the AC gmb/gm at its ends, within 25 %."""
+    sweep = [device_at(table, corner, 0.15, 4, 5e-6 * 4, 0.45, vsb) for vsb in VSB_V]
+    for a, b in zip(sweep, sweep[1:]):
+        slope = (b.vgs_v - a.vgs_v) / (b.vsb_v - a.vsb_v)
+        ratio = (a.gmb_s / a.gm_s + b.gmb_s / b.gm_s) / 2
+        assert slope == pytest.approx(ratio, rel=0.25), (a.vsb_v, b.vsb_v)
 
 
 # ------------------------------------------------------------------------------
 # Interpolation
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner, l_um, i, j", [
-    ("tt",      0.15, 1, 7),
-    ("ss_hot",  0.5,  2, 10),
-    ("ff_cold", 1.0,  3, 12),
-    ("tt",      0.15, 0, 16),
+@pytest.mark.parametrize("corner, l_um, s, i, j", [
+    ("tt",      0.15, 0, 1, 7),
+    ("ss_hot",  0.5,  0, 2, 10),
+    ("ff_cold", 1.0,  0, 3, 12),
+    ("tt",      0.15, 0, 0, 16),
+    ("tt",      0.15, 1, 1, 9),
+    ("ss_hot",  0.15, 2, 4, 16),
+    ("ff_cold", 0.5,  3, 0, 14),
+    ("tt",      1.0,  4, 2, 11),
 ])
-def test_exact_at_a_grid_point(table, corner, l_um, i, j):
+def test_exact_at_a_grid_point(table, corner, l_um, s, i, j):
     g = table.grids[(corner, l_um)]
     w_um = 96.0
     k = w_um / g.w_um
-    d = device_at(table, corner, l_um, w_um, g.values["id_a"][i, j] * k, g.vds_v[i])
+    d = device_at(table, corner, l_um, w_um, g.values["id_a"][s, i, j] * k, g.vds_v[i],
+                  g.vsb_v[s])
+    assert (d.vds_v, d.vsb_v) == (g.vds_v[i], g.vsb_v[s])
     assert d.vgs_v == pytest.approx(g.vgs_v[j], rel=1e-9)
     for key in ("gm_s", "gmb_s", "gds_s", "cgg_f", "cgs_f", "cgd_f", "csb_f", "cdb_f", "css_f",
                 "cdd_f", "sid_a2_hz"):
-        assert getattr(d, key) == pytest.approx(g.values[key][i, j] * k, rel=1e-9), key
+        assert getattr(d, key) == pytest.approx(g.values[key][s, i, j] * k, rel=1e-9), key
+
+
+def test_vsb_defaults_to_zero(table):
+    assert device_at(table, "tt", 0.15, 4, 40e-6, 0.6) == \
+        device_at(table, "tt", 0.15, 4, 40e-6, 0.6, 0.0)
 
 
 def test_monotone_between_grid_points(table):
     g = table.grids[("tt", 0.15)]
     i = VDS_V.index(0.7)
-    lo, hi = g.values["id_a"][i, 8], g.values["id_a"][i, 9]           # Vgs 0.75 to 0.80 V
+    lo, hi = g.values["id_a"][ZERO, i, 8], g.values["id_a"][ZERO, i, 9]    # Vgs 0.75 to 0.80 V
     sweep = [device_at(table, "tt", 0.15, 4, a, 0.7)
              for a in np.geomspace(lo, hi, 12)]
     for key in ("vgs_v", "gm_s", "cgg_f"):
         v = [getattr(d, key) for d in sweep]
         assert np.all(np.diff(v) > 0), key
         ends = (g.vgs_v[8], g.vgs_v[9]) if key == "vgs_v" else \
-            (g.values[key][i, 8], g.values[key][i, 9])
+            (g.values[key][ZERO, i, 8], g.values[key][ZERO, i, 9])
         assert (v[0], v[-1]) == pytest.approx(ends, rel=1e-9), key
     # along Vds, between the 0.45 and 0.7 V rows, at one current density
     vds = np.linspace(0.45, 0.7, 6)
     vgs = [device_at(table, "tt", 0.15, 4, 40e-6, v).vgs_v for v in vds]
     assert np.all(np.diff(vgs) < 0)           # more drain voltage, less gate for the current
+
+
+@pytest.mark.parametrize("vds_v", [0.45, 0.6])
+def test_monotone_between_vsb_grid_points(table, vds_v):
+    vsb = np.linspace(0.25, 0.5, 6)
+    sweep = [device_at(table, "tt", 0.15, 4, 20e-6, vds_v, v) for v in vsb]
+    vgs = [d.vgs_v for d in sweep]
+    gmb = [d.gmb_s for d in sweep]
+    assert np.all(np.diff(vgs) > 0) and np.all(np.diff(gmb) < 0)
+    ends = [device_at(table, "tt", 0.15, 4, 20e-6, vds_v, v) for v in (0.25, 0.5)]
+    assert (vgs[0], vgs[-1]) == pytest.approx([d.vgs_v for d in ends], rel=1e-12)
+    # linear along Vsb: the midpoint is the mean of the ends
+    middle = device_at(table, "tt", 0.15, 4, 20e-6, vds_v, 0.375)
+    assert middle.vgs_v == pytest.approx((vgs[0] + vgs[-1]) / 2, rel=1e-12)
+    assert middle.gmb_s == pytest.approx((gmb[0] + gmb[-1]) / 2, rel=1e-12)
 
 
 def test_width_scales_every_value(table):
@@ -150,7 +233,7 @@ def test_width_scales_every_value(table):
 
 @pytest.mark.parametrize("name, words", [
     ("nfet_garbled.csv",    r":5: id_a '3\.33295e-O8' is not a number"),
-    ("nfet_short_row.csv",  r":4: 18 fields, not 19"),
+    ("nfet_short_row.csv",  r":4: 19 fields, not 20"),
     ("nfet_no_comment.csv", r":1: the first line is not the '# \.\.\.' comment"),
 ])
 def test_bad_files_are_refused(name, words):
@@ -167,32 +250,78 @@ def test_a_hole_in_the_grid_is_refused(tmp_path):
     lines = DEFAULT.read_text().splitlines()
     hole = tmp_path / "hole.csv"
     hole.write_text("\n".join(lines[:40] + lines[41:]) + "\n")
-    with pytest.raises(DeviceDataError, match="do not fill a Vds x Vgs grid"):
+    with pytest.raises(DeviceDataError, match=r"tt L 0\.15 um: the 84 rows at Vsb 0 V do not "
+                                              r"fill a Vds x Vgs grid of 5 x 17"):
         load_table(hole)
 
 
-def test_a_non_finite_value_is_refused(tmp_path):
+def _without(rows, corner, l_um, vsb_v):
+    """The CSV lines but those at the corner, L and Vsb (None for any corner or L)."""
+    def dropped(line):
+        f = line.split(",")
+        return ((corner is None or f[0] == corner) and (l_um is None or float(f[3]) == l_um)
+                and float(f[4]) == vsb_v)
+    return [line for line in rows if not dropped(line)]
+
+
+@pytest.mark.parametrize("corner, l_um, vsb_v, axis", [
+    ("tt",      0.15, 0.5, "0, 0.25, 0.75, 1"),
+    ("ff_cold", 1.0,  0.5, "0, 0.25, 0.75, 1"),
+    (None,      None, 0.5, "0, 0.25, 0.75, 1"),
+    ("tt",      0.15, 1.0, "0, 0.25, 0.5, 0.75"),
+    ("tt",      0.15, 0.0, "0.25, 0.5, 0.75, 1"),
+])
+def test_a_hole_in_the_vsb_axis_is_refused(tmp_path, corner, l_um, vsb_v, axis):
+    lines = DEFAULT.read_text().splitlines()
+    bad = tmp_path / "hole.csv"
+    bad.write_text("\n".join(lines[:2] + _without(lines[2:], corner, l_um, vsb_v)) + "\n")
+    with pytest.raises(DeviceDataError, match=rf"L \d\.?\d* um: Vsb axis {re.escape(axis)} V is "
+                                              r"not the bench's 0, 0\.25, 0\.5, 0\.75, 1 V"):
+        load_table(bad)
+
+
+@pytest.mark.parametrize("column, value, words", [
+    (9, "nan",  r":11: gm_s 'nan' is not finite"),
+    (4, "0.2S", r":11: vsb_v '0\.2S' is not a number"),
+    (4, "",     r":11: vsb_v '' is not a number"),
+    (4, "inf",  r":11: vsb_v 'inf' is not finite"),
+    (4, "0.3",  r"tt L 0\.15 um: the 84 rows at Vsb 0 V do not fill a Vds x Vgs grid"),
+])
+def test_a_garbled_or_non_finite_value_is_refused(tmp_path, column, value, words):
     lines = DEFAULT.read_text().splitlines()
     f = lines[10].split(",")
-    f[8] = "nan"
-    bad = tmp_path / "nan.csv"
+    f[column] = value
+    bad = tmp_path / "bad.csv"
     bad.write_text("\n".join(lines[:10] + [",".join(f)] + lines[11:]) + "\n")
-    with pytest.raises(DeviceDataError, match=r":11: gm_s 'nan' is not finite"):
+    with pytest.raises(DeviceDataError, match=words):
         load_table(bad)
 
 
 @pytest.mark.parametrize("args, words", [
-    (("nocorner", 0.15, 96, 2e-3,  0.6), "corner 'nocorner' is not in"),
-    (("tt",       0.18, 96, 2e-3,  0.6), r"L 0\.18 um is not characterised at tt"),
-    (("tt",       0.15, 96, 2e-3,  1.5), r"Vds 1\.5 V is outside the characterised 0\.25 to 1\.4 V"),
-    (("tt",       0.15, 96, 2e-3,  0.2), r"Vds 0\.2 V is outside"),
-    (("tt",       0.15, 4,  2e-3,  0.6), r"500 uA/um .* is outside the characterised"),
-    (("tt",       0.15, 96, 1e-12, 0.6), r"uA/um .* is outside the characterised"),
-    (("tt",       0.15, 0,  2e-3,  0.6), "must be positive"),
+    (("nocorner", 0.15, 96, 2e-3,  0.6,  0.0),      "corner 'nocorner' is not in"),
+    (("tt",       0.18, 96, 2e-3,  0.6,  0.0),      r"L 0\.18 um is not characterised at tt"),
+    (("tt",       0.15, 96, 2e-3,  1.5,  0.0),      r"Vds 1\.5 V is outside the characterised 0\.25 to 1\.4 V"),
+    (("tt",       0.15, 96, 2e-3,  0.2,  0.0),      r"Vds 0\.2 V is outside"),
+    (("tt",       0.15, 4,  2e-3,  0.6,  0.0),      r"500 uA/um .* is outside the characterised"),
+    (("tt",       0.15, 96, 1e-12, 0.6,  0.0),      r"uA/um .* is outside the characterised"),
+    (("tt",       0.15, 0,  2e-3,  0.6,  0.0),      "must be positive"),
+    (("tt",       0.15, 96, 2e-3,  0.6,  -0.01),    r"Vsb -0\.01 V is outside the characterised 0 to 1 V"),
+    (("tt",       0.15, 96, 2e-3,  0.6,  1.01),     r"Vsb 1\.01 V is outside the characterised 0 to 1 V"),
+    (("tt",       0.15, 96, 2e-3,  0.6,  math.nan), r"Vsb nan V is outside"),
+    (("tt",       0.15, 4,  4e-4,  0.45, 0.5),      r"100 uA/um .* 8\.675e-05 to 99\.91 uA/um at Vsb 0\.5 V, Vds 0\.45 V"),
+    (("tt",       0.15, 4,  4e-4,  0.45, 0.6),      r"100 uA/um .* at Vsb 0\.5 V, Vds 0\.45 V"),
+    (("tt",       0.15, 4,  2e-9,  0.45, 0.0),      r"0\.0005 uA/um .* 0\.00102 to 127\.9 uA/um at Vsb 0 V"),
+    (("tt",       0.15, 4,  2e-9,  0.45, 0.1),      r"0\.0005 uA/um .* at Vsb 0 V, Vds 0\.45 V"),
 ])
 def test_requests_off_the_table_are_refused(table, args, words):
     with pytest.raises(DeviceDataError, match=words):
         device_at(table, *args)
+
+
+@pytest.mark.parametrize("density, vsb_v", [(100e-6, 0.25), (5e-10, 0.25)])
+def test_densities_refused_at_one_vsb_are_taken_at_another(table, density, vsb_v):
+    d = device_at(table, "tt", 0.15, 4, density * 4, 0.45, vsb_v)
+    assert d.id_a == density * 4 and d.vsb_v == vsb_v
 
 
 # ------------------------------------------------------------------------------
@@ -202,11 +331,12 @@ def test_requests_off_the_table_are_refused(table, args, words):
 def _rows_text(drop=None, edit=None):
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
     for l_um in L_UM:
-        for vds in VDS_V:
-            for vgs in VGS_V:
-                values = {k: 1e-6 for k in ROW_KEYS}
-                values.update(l_um=l_um, vds_v=vds, vgs_v=vgs)
-                lines.append("row " + " ".join(f"{k}={v:g}" for k, v in values.items()))
+        for vsb in VSB_V:
+            for vds in VDS_V:
+                for vgs in VGS_V:
+                    values = {k: 1e-6 for k in ROW_KEYS}
+                    values.update(l_um=l_um, vsb_v=vsb, vds_v=vds, vgs_v=vgs)
+                    lines.append("row " + " ".join(f"{k}={v:g}" for k, v in values.items()))
     if drop is not None:
         del lines[drop]
     if edit is not None:
@@ -215,20 +345,28 @@ def _rows_text(drop=None, edit=None):
 
 
 def test_bench_takes_every_row():
-    assert len(parse_rows(_rows_text(), 27.0)) == len(L_UM) * len(VDS_V) * len(VGS_V)
+    rows = parse_rows(_rows_text(), 27.0)
+    assert len(rows) == len(L_UM) * len(VSB_V) * len(VDS_V) * len(VGS_V) == 1275
+    assert {r["vsb_v"] for r in rows} == set(VSB_V)
 
 
 @pytest.mark.parametrize("kwargs, temp_c, words", [
-    ({"drop": 5},                                   27.0,  "1 of 255 rows missing"),
+    ({"drop": 5},                                   27.0,  "1 of 1275 rows missing, the first at L 0.15 um, Vsb 0.0 V, Vds 0.25"),
+    ({"drop": -1},                                  27.0,  "first at L 1.0 um, Vsb 1.0 V, Vds 1.4 V, Vgs 1.15 V"),
     ({"edit": (3, ("gm_s=1e-06", "gm_s=1e-O6"))},   27.0,  "gm_s is garbled"),
     ({"edit": (3, ("gm_s=1e-06", "gm_s=nan"))},     27.0,  "gm_s is not finite"),
     ({"edit": (3, (" gm_s=1e-06", ""))},            27.0,  "row lacks gm_s"),
-    ({"edit": (3, ("vgs_v=0.45", "vgs_v=0.35"))},   27.0,  "row printed twice"),
+    ({"edit": (3, ("vgs_v=0.45", "vgs_v=0.35"))},   27.0,  "row printed twice: L 0.15 um, Vsb 0.0 V"),
+    ({"edit": (3, ("vsb_v=0 ", "vsb_v=O "))},       27.0,  "vsb_v is garbled"),
+    ({"edit": (3, (" vsb_v=0 ", " "))},             27.0,  "row lacks vsb_v"),
+    ({"edit": (3, ("vsb_v=0 ", "vsb_v=0.3 "))},     27.0,  "row off the grid (L 0.15 um, Vsb 0.3 V"),
+    ({"edit": (3, ("vsb_v=0 ", "vsb_v=1.25 "))},    27.0,  "row off the grid (L 0.15 um, Vsb 1.25 V"),
+    ({"edit": (3, ("vsb_v=0 ", "vsb_v=0.25 "))},    27.0,  "row printed twice: L 0.15 um, Vsb 0.25 V"),
     ({},                                            125.0, "ngspice ran at 27.000000 C, the corner is at 125.0 C"),
     ({"drop": 0},                                   27.0,  "no analysis temperature"),
 ])
 def test_bench_refuses_missing_garbled_or_wrong_rows(kwargs, temp_c, words):
-    with pytest.raises(BenchError, match=words):
+    with pytest.raises(BenchError, match=re.escape(words)):
         parse_rows(_rows_text(**kwargs), temp_c)
 
 

@@ -26,19 +26,21 @@ W_UM       = 4.0
 SD_UM      = 0.28
 AD_UM2     = round(W_UM * SD_UM / 2, 6)
 PD_UM      = round(W_UM + SD_UM, 6)
+VSB_V      = (0.0, 0.25, 0.5, 0.75, 1.0)    # source above body, as the input and cascodes see
 VDS_V      = (0.25, 0.45, 0.70, 1.00, 1.40)
 VGS_V      = tuple(round(0.35 + 0.05 * i, 2) for i in range(17))     # 0.35 to 1.15 V
 F_Y_HZ     = 1e9
 F_NOISE_HZ = 4e9
-GRID       = [(l_um, vds, vgs) for l_um in L_UM for vds in VDS_V for vgs in VGS_V]
+GRID       = [(l_um, vsb, vds, vgs)
+              for l_um in L_UM for vsb in VSB_V for vds in VDS_V for vgs in VGS_V]
 
-ROW_KEYS = ("l_um", "vds_v", "vgs_v", "id_a", "gm_s", "gmb_s", "gds_s", "cgg_f", "cgs_f",
-            "cgd_f", "csb_f", "cdb_f", "css_f", "cdd_f", "sid_a2_hz")
-COLUMNS  = ("corner", "temp_c", "vdd_v", "l_um", "w_um") + ROW_KEYS[1:]
+ROW_KEYS = ("l_um", "vsb_v", "vds_v", "vgs_v", "id_a", "gm_s", "gmb_s", "gds_s", "cgg_f",
+            "cgs_f", "cgd_f", "csb_f", "cdb_f", "css_f", "cdd_f", "sid_a2_hz")
+COLUMNS  = ("corner", "temp_c", "vdd_v", "l_um", "vsb_v", "w_um") + ROW_KEYS[2:]
 CSV_NAME = "characterise.csv"
 
 # summary point, where the library cell is checked
-SUMMARY_AT   = (0.15, 0.45, 0.70)      # L um, Vds V, Vgs V
+SUMMARY_AT   = (0.15, 0.0, 0.45, 0.70)      # L um, Vsb V, Vds V, Vgs V
 SUMMARY      = {
     "id_ua_l0p15_vgs0p7":  ("id_a",  1e6),
     "gm_ms_l0p15_vgs0p7":  ("gm_s",  1e3),
@@ -105,17 +107,23 @@ def spice_number(x: float) -> str:
 
 def deck(header: str, netlist: str, cell: str, fingers: int) -> str:
     devices = [SimpleNamespace(k=k + 1, l_um=l_um) for k, l_um in enumerate(L_UM)]
-    l_um, vds_v, vgs_v = SUMMARY_AT
-    check = SimpleNamespace(k=L_UM.index(l_um) + 1, l_um=l_um, vds_v=f"{vds_v:.2f}",
-                            vgs_v=f"{vgs_v:.2f}")
+    l_um, vsb_v, vds_v, vgs_v = SUMMARY_AT
+    check = SimpleNamespace(k=L_UM.index(l_um) + 1, l_um=l_um, vsb_v=f"{vsb_v:.2f}",
+                            vds_v=f"{vds_v:.2f}", vgs_v=f"{vgs_v:.2f}")
     return render("bench_characterise.sp.j2", header=header, netlist=netlist, cell=cell,
                   cell_fingers=fingers, check=check, devices=devices, w_um=W_UM,
                   sd_um=SD_UM, ad_um2=AD_UM2, pd_um=PD_UM,
-                  vds_list=[f"{v:.2f}" for v in VDS_V], vgs_list=[f"{v:.2f}" for v in VGS_V],
+                  vsb_list=[f"{v:.2f}" for v in VSB_V], vds_list=[f"{v:.2f}" for v in VDS_V],
+                  vgs_list=[f"{v:.2f}" for v in VGS_V],
                   f_y_hz=spice_number(F_Y_HZ), f_noise_hz=spice_number(F_NOISE_HZ))
 
 
 _ROW = re.compile(r"^row\s+(.*)$", re.MULTILINE)
+
+
+def describe(point: tuple) -> str:
+    l_um, vsb, vds, vgs = point
+    return f"L {l_um} um, Vsb {vsb} V, Vds {vds} V, Vgs {vgs} V"
 
 
 def parse_rows(text: str, temp_c: float) -> list[dict[str, float]]:
@@ -139,19 +147,16 @@ def parse_rows(text: str, temp_c: float) -> list[dict[str, float]]:
         missing = [key for key in ROW_KEYS if key not in row]
         if missing:
             raise BenchError(f"row lacks {', '.join(missing)}: {line!r}")
-        point = (row["l_um"], row["vds_v"], row["vgs_v"])
+        point = (row["l_um"], row["vsb_v"], row["vds_v"], row["vgs_v"])
         if point not in GRID:
-            raise BenchError(f"row off the grid (L {point[0]} um, Vds {point[1]} V, "
-                             f"Vgs {point[2]} V): {line!r}")
+            raise BenchError(f"row off the grid ({describe(point)}): {line!r}")
         if point in rows:
-            raise BenchError(f"row printed twice: L {point[0]} um, Vds {point[1]} V, "
-                             f"Vgs {point[2]} V")
+            raise BenchError(f"row printed twice: {describe(point)}")
         rows[point] = row
     missing = [point for point in GRID if point not in rows]
     if missing:
-        l_um, vds, vgs = missing[0]
         raise BenchError(f"{len(missing)} of {len(GRID)} rows missing, the first at "
-                         f"L {l_um} um, Vds {vds} V, Vgs {vgs} V")
+                         f"{describe(missing[0])}")
     return [rows[point] for point in GRID]
 
 
@@ -174,8 +179,8 @@ def write_csv(path: Path, rows: list[dict[str, float]], env: dict) -> None:
              f"{env['SIGNOFF_CORNER']}; do not edit", ",".join(COLUMNS)]
     for row in rows:
         fixed = [env["SIGNOFF_CORNER"], f"{env['SIGNOFF_TEMP']:g}", f"{env['SIGNOFF_VDD']:g}",
-                 f"{row['l_um']:g}", f"{W_UM:g}"]
-        lines.append(",".join(fixed + [f"{row[key]:.6g}" for key in ROW_KEYS[1:]]))
+                 f"{row['l_um']:g}", f"{row['vsb_v']:g}", f"{W_UM:g}"]
+        lines.append(",".join(fixed + [f"{row[key]:.6g}" for key in ROW_KEYS[2:]]))
     # Write beside the table, then rename: a failed write leaves no half table
     fresh = path.with_name(path.name + ".new")
     try:

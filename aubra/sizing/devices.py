@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..bench.characterise import COLUMNS, CSV_NAME
+from ..bench.characterise import COLUMNS, CSV_NAME, VDS_V, VGS_V, VSB_V
 from .runs import RunError, output_problem, replace_checked, signoff_sim
 
 ROOT    = Path(__file__).resolve().parents[2]
@@ -41,15 +41,16 @@ class DeviceDataError(ValueError):
 
 @dataclass(frozen=True)
 class Grid:
-    """One corner and length: every value on the Vds x Vgs grid, for one unit finger."""
+    """One corner and length: every value on the Vsb x Vds x Vgs grid, for one unit finger."""
     corner: str
     temp_c: float
     vdd_v:  float
     l_um:   float
     w_um:   float
+    vsb_v:  np.ndarray                 # (k,)
     vds_v:  np.ndarray                 # (n,)
     vgs_v:  np.ndarray                 # (m,)
-    values: dict[str, np.ndarray]      # each (n, m)
+    values: dict[str, np.ndarray]      # each (k, n, m)
 
 
 @dataclass(frozen=True)
@@ -67,12 +68,13 @@ class Table:
 
 @dataclass(frozen=True)
 class Device:
-    """A device of total width w_um at a drain current and Vds, from the table."""
+    """A device of total width w_um at a drain current, Vds and Vsb, from the table."""
     corner:    str
     l_um:      float
     w_um:      float
     id_a:      float
     vds_v:     float
+    vsb_v:     float
     vgs_v:     float
     gm_s:      float
     gmb_s:     float
@@ -132,21 +134,35 @@ def _grid(path: Path, rows: list[dict]) -> Grid:
     for key in ("temp_c", "vdd_v", "w_um"):
         if len({r[key] for r in rows}) != 1:
             raise DeviceDataError(f"{where}: {key} differs between rows")
+    vsb = np.array(sorted({r["vsb_v"] for r in rows}))
     vds = np.array(sorted({r["vds_v"] for r in rows}))
     vgs = np.array(sorted({r["vgs_v"] for r in rows}))
-    at = {(r["vds_v"], r["vgs_v"]): r for r in rows}
+    at = {(r["vsb_v"], r["vds_v"], r["vgs_v"]): r for r in rows}
     if len(at) != len(rows):
-        raise DeviceDataError(f"{where}: a (Vds, Vgs) point appears twice")
-    if len(rows) != len(vds) * len(vgs) or len(vds) < 2 or len(vgs) < 2:
-        raise DeviceDataError(f"{where}: {len(rows)} rows do not fill a Vds x Vgs grid of "
-                              f"{len(vds)} x {len(vgs)}")
-    values = {k: np.array([[at[(d, g)][k] for g in vgs] for d in vds]) for k in SCALED}
-    for d, ids in zip(vds, values["id_a"]):
-        if not np.all(ids > 0) or not np.all(np.diff(ids) > 0):
-            raise DeviceDataError(f"{where}: drain current not positive and rising with Vgs "
-                                  f"at Vds {d:g} V")
+        raise DeviceDataError(f"{where}: a (Vsb, Vds, Vgs) point appears twice")
+    for s in vsb:
+        plane = sum(1 for r in rows if r["vsb_v"] == s)
+        if plane != len(vds) * len(vgs):
+            raise DeviceDataError(f"{where}: the {plane} rows at Vsb {s:g} V do not fill a "
+                                  f"Vds x Vgs grid of {len(vds)} x {len(vgs)}")
+    # Hold each axis to the bench's: a plane missing whole passes the count above
+    for name, axis, bench in (("Vsb", vsb, VSB_V), ("Vds", vds, VDS_V), ("Vgs", vgs, VGS_V)):
+        if len(axis) != len(bench) or not np.allclose(axis, bench, rtol=0, atol=1e-9):
+            raise DeviceDataError(f"{where}: {name} axis {_volts(axis)} V is not the "
+                                  f"bench's {_volts(bench)} V")
+    values = {k: np.array([[[at[(s, d, g)][k] for g in vgs] for d in vds] for s in vsb])
+              for k in SCALED}
+    for s, plane in zip(vsb, values["id_a"]):
+        for d, ids in zip(vds, plane):
+            if not np.all(ids > 0) or not np.all(np.diff(ids) > 0):
+                raise DeviceDataError(f"{where}: drain current not positive and rising with "
+                                      f"Vgs at Vsb {s:g} V, Vds {d:g} V")
     return Grid(first["corner"], first["temp_c"], first["vdd_v"], first["l_um"],
-                first["w_um"], vds, vgs, values)
+                first["w_um"], vsb, vds, vgs, values)
+
+
+def _volts(axis) -> str:
+    return ", ".join(f"{v:g}" for v in axis)
 
 
 def load_table(path: Path = DEFAULT) -> Table:
@@ -163,10 +179,18 @@ def load_table(path: Path = DEFAULT) -> Table:
 # A device from the table
 # ------------------------------------------------------------------------------
 
+def _bracket(axis: np.ndarray, x: float) -> tuple[int, int, float]:
+    """The grid points either side of x on axis, and x's fraction of the way between them."""
+    i1 = min(int(np.searchsorted(axis, x)), len(axis) - 1)
+    i0 = i1 if axis[i1] == x else i1 - 1
+    t = 0.0 if i0 == i1 else float((x - axis[i0]) / (axis[i1] - axis[i0]))
+    return i0, i1, t
+
+
 def device_at(table: Table, corner: str, l_um: float, w_um: float, id_a: float,
-              vds_v: float) -> Device:
-    """A device of total width w_um (um) at drain current id_a (A) and vds_v (V): linear in
-    log(Id per um) along Vgs, linear along Vds, never extrapolated."""
+              vds_v: float, vsb_v: float = 0.0) -> Device:
+    """A device of total width w_um (um) at drain current id_a (A), vds_v and vsb_v (V):
+    linear in log(Id per um) along Vgs, bilinear along Vds and Vsb, never extrapolated."""
     if corner not in table.corners:
         raise DeviceDataError(f"corner {corner!r} is not in {table.path.name} "
                               f"(it holds {', '.join(table.corners)})")
@@ -182,26 +206,32 @@ def device_at(table: Table, corner: str, l_um: float, w_um: float, id_a: float,
     if not lo <= vds_v <= hi:
         raise DeviceDataError(f"Vds {vds_v} V is outside the characterised {lo:g} to {hi:g} V "
                               f"({corner}, L {l_um:g} um)")
-    i1 = min(int(np.searchsorted(g.vds_v, vds_v)), len(g.vds_v) - 1)
-    i0 = i1 if g.vds_v[i1] == vds_v else i1 - 1
+    lo, hi = g.vsb_v[0], g.vsb_v[-1]
+    if not lo <= vsb_v <= hi:
+        raise DeviceDataError(f"Vsb {vsb_v} V is outside the characterised {lo:g} to {hi:g} V "
+                              f"({corner}, L {l_um:g} um)")
+    j0, j1, s = _bracket(g.vsb_v, vsb_v)
+    i0, i1, t = _bracket(g.vds_v, vds_v)
     density = id_a / w_um                                   # A per um
-    per_um = {}
-    for i in sorted({i0, i1}):
-        ids = g.values["id_a"][i] / g.w_um
+    weights = {}
+    for j, weight_vsb in ((j0, 1 - s), (j1, s)):
+        for i, weight_vds in ((i0, 1 - t), (i1, t)):
+            weights[(j, i)] = weights.get((j, i), 0.0) + weight_vsb * weight_vds
+    mixed = dict.fromkeys(list(SCALED) + ["vgs_v"], 0.0)
+    for (j, i), weight in sorted(weights.items()):
+        ids = g.values["id_a"][j, i] / g.w_um
         if not ids[0] <= density <= ids[-1]:
             raise DeviceDataError(
                 f"{density * 1e6:.4g} uA/um ({id_a:g} A in {w_um:g} um) is outside the "
-                f"characterised {ids[0] * 1e6:.4g} to {ids[-1] * 1e6:.4g} uA/um at Vds "
-                f"{g.vds_v[i]:g} V ({corner}, L {l_um:g} um)")
+                f"characterised {ids[0] * 1e6:.4g} to {ids[-1] * 1e6:.4g} uA/um at Vsb "
+                f"{g.vsb_v[j]:g} V, Vds {g.vds_v[i]:g} V ({corner}, L {l_um:g} um)")
         x, x0 = np.log(ids), math.log(density)
-        point = {k: float(np.interp(x0, x, g.values[k][i] / g.w_um)) for k in SCALED}
-        point["vgs_v"] = float(np.interp(x0, x, g.vgs_v))
-        per_um[i] = point
-    t = 0.0 if i0 == i1 else float((vds_v - g.vds_v[i0]) / (g.vds_v[i1] - g.vds_v[i0]))
-    mixed = {k: (1 - t) * per_um[i0][k] + t * per_um[i1][k] for k in per_um[i0]}
+        for k in SCALED:
+            mixed[k] += weight * float(np.interp(x0, x, g.values[k][j, i] / g.w_um))
+        mixed["vgs_v"] += weight * float(np.interp(x0, x, g.vgs_v))
     scaled = {k: mixed[k] * w_um for k in SCALED if k != "id_a"}
     return Device(corner=corner, l_um=g.l_um, w_um=w_um, id_a=id_a, vds_v=vds_v,
-                  vgs_v=mixed["vgs_v"], **scaled)
+                  vsb_v=vsb_v, vgs_v=mixed["vgs_v"], **scaled)
 
 
 # ------------------------------------------------------------------------------
