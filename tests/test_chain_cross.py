@@ -312,8 +312,8 @@ def test_hand_resistances_at_each_corner_within_1_percent(chain, params, corner)
 @pytest.mark.signoff
 @pytest.mark.parametrize("corner", CORNERS)
 def test_hand_s21_at_4ghz_within_1_db_and_25_degrees(chain, hand, corner):
-    """A doubled S21 is 6 dB off. A conjugated one moves the phase by twice its angle of -86 to
-    -114 degrees, 132 to 172 degrees apart once wrapped, past 25."""
+    """A doubled S21 is 6 dB off. A conjugated one moves the phase by twice its angle of -96 to
+    -128 degrees, 104 to 168 degrees apart once wrapped, past 25."""
     f, h = chain[corner], hand[corner]
     s_sim = phasor(f["s21_4g_db"], f["s21_4g_deg"])
     s_hand = phasor(h["s21_4g_db"], h["s21_4g_deg"])
@@ -328,8 +328,8 @@ def test_hand_s21_at_4ghz_within_1_db_and_25_degrees(chain, hand, corner):
 @pytest.mark.signoff
 @pytest.mark.parametrize("corner", CORNERS)
 def test_hand_nf_at_4ghz_within_half_a_db(chain, hand, corner):
-    """The chain's excess noise F - 1 is 3.4 to 5.9 here: doubled it moves NF 2.5 to 2.7 dB,
-    halved 2.1 to 2.4 dB, both past 0.5."""
+    """The chain's excess noise F - 1 is 3.5 to 6.3 here: doubled it moves NF 2.5 to 2.7 dB,
+    halved 2.1 to 2.5 dB, both past 0.5."""
     nf_sim, nf_hand = chain[corner]["nf_4g_db"], hand[corner]["nf_4g_db"]
     excess = 10 ** (nf_hand / 10) - 1
     print(f"NF at 4 GHz, {corner}: hand {nf_hand:.2f} dB, ngspice {nf_sim:.2f} dB")

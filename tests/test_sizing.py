@@ -353,7 +353,7 @@ def test_chosen_sizing_refuses_a_value_of_the_wrong_kind(tmp_path, field, text, 
 def test_chosen_sizing_takes_a_whole_number_where_a_float_is_needed(tmp_path):
     sz = budget.load_chosen(_chosen_with(tmp_path, "rl2_ohm", "80"))
     assert sz.rl2_ohm == 80.0 and type(sz.rl2_ohm) is float
-    assert sz == budget.load_chosen()
+    assert sz == budget.load_chosen().with_(rl2_ohm=80.0)
 
 
 def test_chosen_sizing_refuses_an_lna_that_is_not_a_table(tmp_path):
@@ -463,16 +463,25 @@ def test_refine_takes_the_downward_step_of_exactly_one_over_the_factor(monkeypat
 
 def test_capacitance_allowance_brings_s11_to_the_limit():
     st = _stage(gm=18e-3)
-    extra = budget.capacitance_allowance(st, "s1")
     f = band()
     from aubra.sizing.input_stage import s11_db
     worst = lambda c: float(np.max(s11_db(cg_response(f, st.with_(c_s=st.c_s + c))["z_pad"])))
+    extra = budget.capacitance_allowance(worst)
     assert 0 < extra < 2e-12
     assert worst(extra) <= -8.0 < worst(extra + 1e-15)
-    # a stage that already misses -8 dB has no allowance
-    assert budget.capacitance_allowance(st.with_(c_s=st.c_s + extra + 50e-15), "s1") == 0.0
+    # a stage that already misses -8 dB has no allowance, one that never does all of 2 pF
+    assert budget.capacitance_allowance(lambda c: worst(c + extra + 50e-15)) == 0.0
+    assert budget.capacitance_allowance(lambda c: -20.0) == 2e-12
+
+
+def test_the_chain_allowance_is_asked_at_s1_or_d1_only(pas):
+    from aubra.sizing import devices
+    r = evaluate(budget.load_chosen(), "tt", devices.load_table(), pas)
     with pytest.raises(SizingError, match="node 'x1'"):
-        budget.capacitance_allowance(st, "x1")
+        budget.chain_worst_s11(budget.load_chosen(), r["point"], "x1")
+    worst = budget.chain_worst_s11(budget.load_chosen(), r["point"], "s1")
+    assert worst(0.0) == pytest.approx(float(np.max(r["s11_db"])), abs=1e-9)
+    assert worst(100e-15) > worst(0.0)
 
 
 @pytest.mark.parametrize("family, nominal_ohm", [
@@ -492,7 +501,7 @@ def test_headroom_is_the_least_saturation_margin_of_a_stack(pas):
     from aubra.sizing import devices
     from aubra.sizing.lna_model import vdsat
     devs = devices.load_table()
-    sz = budget.load_chosen().with_(vds_cs_v=0.26)
+    sz = budget.load_chosen().with_(vds_cs_v=0.26, m1_gate="mirror")
     r = evaluate(sz, "ss_hot", devs, pas)
     i1 = r["currents_a"][1]
     margin_cs = 0.26 - vdsat(r["devices"]["mcs"], i1)

@@ -134,8 +134,12 @@ def cg_stage(table, corner: str, fingers: int, id1_a: float, vds1_v: float, id_c
     at s1, with the deck's passives."""
     p = deck_params(CG_DECK)
     finger_um = p["w_finger"]
-    m1 = device_at(table, corner, L_UM, fingers * finger_um, id1_a, vds1_v)
-    mcs = device_at(table, corner, L_UM, p["nf_cs"] * finger_um, id_cs_a, vds_cs_v)
+    # each device at its own Vsb: Mcs's source on Rdeg, M1's on s1
+    v_cs = id_cs_a * p["rdeg"]
+    m1 = device_at(table, corner, L_UM, fingers * finger_um, id1_a, vds1_v,
+                   vsb_v=v_cs + vds_cs_v)
+    mcs = device_at(table, corner, L_UM, p["nf_cs"] * finger_um, id_cs_a, vds_cs_v,
+                    vsb_v=v_cs)
     g_s, s_s = degenerated_source(mcs.gm_s, mcs.gds_s, mcs.sid_a2_hz, p["rdeg"], temp_k)
     return CGStage(gm=m1.gm_s, gmb=m1.gmb_s, gds=m1.gds_s, cgs=m1.cgs_f,
                    csb=m1.css_f - m1.cgs_f, cgd=m1.cgd_f, cdb=m1.cdd_f - m1.cgd_f,
@@ -171,7 +175,7 @@ def gain_stage(table, corner: str, g: dict) -> GainStage:
     p = deck_params(GAIN_DECK)
     w_um = p["nf2"] * p["w_finger"]
     m2 = device_at(table, corner, L_UM, w_um, g["id2_a"], g["vx_v"])
-    m2c = device_at(table, corner, L_UM, w_um, g["id2_a"], g["vds2c_v"])
+    m2c = device_at(table, corner, L_UM, w_um, g["id2_a"], g["vds2c_v"], vsb_v=g["vx_v"])
     return GainStage(gm=m2.gm_s, gm_c=m2c.gm_s, cgs=m2.cgs_f, cgd=m2.cgd_f, sid=m2.sid_a2_hz,
                      r_load=load_ohm(corner), c_load=m2c.cdd_f + p["c_next"],
                      temp_k=_corner_temps()[corner] + 273.15, gds=m2.gds_s,

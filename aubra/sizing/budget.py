@@ -16,9 +16,9 @@ from pathlib import Path
 import numpy as np
 
 from . import bias, devices as devices_mod, passives as passives_mod, search
-from .input_stage import K_B, SizingError, band, cg_response, s11_db, scaled_stages, s11_versus_gm
-from .lna_model import (CORNERS, L_RF_UM, MIM_BOTTOM, MIRROR_VDSAT_V, LnaSizing, evaluate,
-                        reference)
+from .input_stage import K_B, SizingError, band, gm_window
+from .lna_model import (CORNERS, L_RF_UM, MIM_BOTTOM, MIRROR_VDSAT_V, LnaSizing, chain,
+                        evaluate, input_match_db, reference)
 
 ROOT      = Path(__file__).resolve().parents[2]
 CHOSEN    = Path(__file__).with_name("chosen.toml")
@@ -112,26 +112,30 @@ def load_chosen(path: Path | None = None) -> LnaSizing:
 # ------------------------------------------------------------------------------
 
 def s11_study(sz: LnaSizing, devs, pas, points: int = 61) -> dict:
-    """Fig. 5 at each corner: the input device widened or narrowed at the chosen current
-    density, gm from a quarter to three times the chosen one."""
+    """Fig. 5 at each corner on the whole chain: the input device widened or narrowed at the
+    chosen current density, gm from a quarter to three times the chosen one."""
     out = {}
     for c in ORDER:
-        st = evaluate(sz, c, devs, pas)["stage"]
-        gms = np.linspace(0.25, 3.0, points) * st.gm
-        out[c] = s11_versus_gm(band(), scaled_stages(st, gms))
+        r = evaluate(sz, c, devs, pas)
+        scales = np.linspace(0.25, 3.0, points)
+        worst = [np.max(input_match_db(chain(sz, r["point"], m1_scale=k), band()))
+                 for k in scales]
+        out[c] = gm_window(scales * r["gm1_ms"] * 1e-3, worst)
     return out
 
 
-def capacitance_allowance(st, node: str, limit_db: float = -8.0, steps: int = 40) -> float:
-    """Extra capacitance at s1 or d1, F, that brings the highest in-band |S11| to limit_db,
-    bisected over steps between 0 and 2 pF; 0 where S11 already misses, 2 pF where that keeps it."""
+def chain_worst_s11(sz: LnaSizing, point: dict, node: str):
+    """The whole chain's highest in-band |S11|, dB, against extra capacitance at node, F."""
     if node not in ("s1", "d1"):
         raise SizingError(f"no allowance is computed at node {node!r}")
     f = band()
+    return lambda c: float(np.max(input_match_db(chain(sz, point, extra_f={node: c}), f)))
 
-    def worst(c):
-        s = st.with_(c_s=st.c_s + c) if node == "s1" else st.with_(c_d=st.c_d + c)
-        return float(np.max(s11_db(cg_response(f, s)["z_pad"])))
+
+def capacitance_allowance(worst, limit_db: float = -8.0, steps: int = 40) -> float:
+    """Extra capacitance, F, that brings worst(c), the highest in-band |S11| in dB, to
+    limit_db, bisected over steps between 0 and 2 pF; 0 where S11 already misses, 2 pF where
+    that keeps it."""
     lo, hi = 0.0, 2e-12
     if worst(lo) > limit_db:
         return 0.0
@@ -295,7 +299,7 @@ def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, runs, version) -
     row("s21, highest in band, dB", "", lambda r: _fmt(r["s21_db"].max()))
     row("s11, highest in band, dB", "<= -8", lambda r: _fmt(r["s11_db"].max()))
     row("nf, highest in band, dB", "<= 6.5", lambda r: _fmt(r["nf_db"].max()))
-    row("nf of the input stage alone, dB", "", lambda r: _fmt(r["nf_cg_db"].max()))
+    row("nf with the later stages noiseless, dB", "", lambda r: _fmt(r["nf_cg_db"].max()))
     row("p1db, input-referred, dBm", ">= -25", lambda r: _fmt(r["p1db_dbm"], 1))
     row("idd, LNA and bias, mA", "<= 15", lambda r: _fmt(r["idd_ma"]))
     row("s21 at 4 GHz, dB", "", lambda r: _fmt(r["s21_4g_db"]))
@@ -400,9 +404,10 @@ def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, runs, version) -
     para("The allowance at a node is the extra capacitance that brings the highest in-band "
          "|S11| to -8 dB.",
          "It comes on top of what the model already holds there.",
-         f"At s1 that is Cgs and Csb of M1, the drain of Mcs and {sz.c_s1_wire_f * 1e15:.0f} fF "
+         f"At s1 that is M1's source, the drain of Mcs and {sz.c_s1_wire_f * 1e15:.0f} fF "
          "of wiring.",
-         f"At d1 it is M1's drain, stage 2's input and {sz.c_wire_f * 1e15:.0f} fF of wiring.",
+         f"At d1 it is M1's drain, stage 2's input through Cc, Cc's bottom plate and "
+         f"{sz.c_wire_f * 1e15:.0f} fF of wiring.",
          "The layout's extracted capacitance at each node beyond the model's must stay under the "
          "least of the three corners.")
     L.append("| node | tt, fF | ss_hot, fF | ff_cold, fF |")
@@ -411,7 +416,7 @@ def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, runs, version) -
     for node in ("s1", "d1"):
         cells = []
         for c in ORDER:
-            a = capacitance_allowance(per[c]["stage"], node)
+            a = capacitance_allowance(chain_worst_s11(sz, per[c]["point"], node))
             cells.append("over 2000" if a >= 2e-12 else f"{a * 1e15:.0f}")
             open_d1 = open_d1 and (node != "d1" or a >= 2e-12)
         L.append(f"| {node} | " + " | ".join(cells) + " |")

@@ -182,10 +182,16 @@ def s11_versus_gm(f, stages, limit_db: float = -8.0) -> dict:
     """Highest in-band |S11| over stages in rising gm, the optimum gm, and the window's edges
     where it meets limit_db (as window_edges gives them)."""
     stages = list(stages)
-    gms = np.array([s.gm for s in stages], dtype=float)
-    if len(gms) < 3 or np.any(np.diff(gms) <= 0):
-        raise SizingError("the gm sweep needs at least three stages in rising gm")
-    worst = np.array([np.max(s11_db(cg_response(f, s)["z_pad"])) for s in stages])
+    return gm_window([s.gm for s in stages],
+                     [np.max(s11_db(cg_response(f, s)["z_pad"])) for s in stages], limit_db)
+
+
+def gm_window(gms, worst, limit_db: float = -8.0) -> dict:
+    """The optimum and the -8 dB window's edges of a sweep of highest in-band |S11| (worst,
+    dB) against gm (S, rising)."""
+    gms, worst = np.asarray(gms, dtype=float), np.asarray(worst, dtype=float)
+    if len(gms) < 3 or np.any(np.diff(gms) <= 0) or len(worst) != len(gms):
+        raise SizingError("the gm sweep needs at least three points in rising gm")
     best = int(np.argmin(worst))
     lo, hi = window_edges(gms, worst, limit_db)
     return {"gm_s": gms, "s11_max_db": worst, "gm_opt_s": float(gms[best]),

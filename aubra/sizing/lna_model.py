@@ -9,10 +9,9 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import bias
-from .cascade import GainStage, class_a_output_1db_dbm
+from .cascade import class_a_output_1db_dbm
 from .devices import device_at
-from .input_stage import (CGStage, SizingError, T0_K, Z0_OHM, band, degenerated_source,
-                          s11_db)
+from .input_stage import SizingError, T0_K, Z0_OHM, band, s11_db
 from .network import Network
 
 CORNERS   = {"tt": (1.8, 27.0), "ss_hot": (1.62, 125.0), "ff_cold": (1.98, -40.0)}
@@ -122,6 +121,48 @@ def _check(sz: LnaSizing) -> None:
 
 
 # ------------------------------------------------------------------------------
+# Small-signal chain
+# ------------------------------------------------------------------------------
+
+def chain(sz: LnaSizing, point: dict, m1_scale: float = 1.0,
+          extra_f: dict[str, float] | None = None) -> Network:
+    """The whole chain at one bias point; m1_scale widens M1 at its current density (every
+    value of it scaled), extra_f adds capacitance at named nodes."""
+    temp_k, devs, r = point["temp_k"], point["devices"], point["resistors"]
+    m1 = {k: (v if k == "vgs" else v * m1_scale) for k, v in devs["m1"].items()}
+    net = Network(list(NODES))
+    net.resistor("source", "pad", "0", Z0_OHM, T0_K)
+    net.capacitor("pad", "0", CPAD_F + MIM_BOTTOM * sz.cin_f)
+    net.capacitor("pad", "s1", sz.cin_f)
+    net.capacitor("s1", "0", sz.c_s1_wire_f)
+    net.mos("mcs", "s1", "0", "cs", devs["mcs"])
+    net.resistor("rdeg", "cs", "0", r["rdeg"], temp_k)
+    net.mos("m1", "d1", "0", "s1", m1)
+    for k, (d, g, x) in enumerate((("d1", "g2", "x2"), ("d2", "g3", "x3")), start=1):
+        net.resistor(f"rl{k}", d, "0", r[f"rl{k}"], temp_k)
+        net.capacitor(d, "0", sz.c_wire_f + MIM_BOTTOM * sz.cc_f)
+        net.capacitor(d, g, sz.cc_f)
+        net.resistor(f"rb{k + 1}", g, "0", r["rb"], temp_k)
+        net.mos(f"m{k + 1}", x, g, "0", devs[f"m{k + 1}"])
+        net.mos(f"m{k + 1}c", f"d{k + 1}", "0", x, devs[f"m{k + 1}c"])
+    net.resistor("rl3", "d3", "0", r["rl3"], temp_k)
+    net.capacitor("d3", "0", sz.c_wire_f)
+    net.capacitor("d3", "out", sz.cout_f)
+    net.capacitor("out", "0", CPAD_F + MIM_BOTTOM * sz.cout_f)
+    net.resistor("port", "out", "0", Z0_OHM, None)
+    for node, c in (extra_f or {}).items():
+        net.capacitor(node, "0", c)
+    return net
+
+
+def input_match_db(net: Network, f) -> np.ndarray:
+    """|S11| in dB at the pad with the output port in place."""
+    z = net.impedances(f)
+    pad = net.index["pad"]
+    return s11_db(1 / (1 / z[:, pad, pad] - 1 / Z0_OHM))
+
+
+# ------------------------------------------------------------------------------
 # The LNA at one corner
 # ------------------------------------------------------------------------------
 
@@ -168,31 +209,12 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
         ceiling["m1"] = vdd
 
     # small-signal chain
-    net = Network(list(NODES))
-    net.resistor("source", "pad", "0", Z0_OHM, T0_K)
-    net.capacitor("pad", "0", CPAD_F + MIM_BOTTOM * sz.cin_f)
-    net.capacitor("pad", "s1", sz.cin_f)
-    net.capacitor("s1", "0", sz.c_s1_wire_f)
-    net.mos("mcs", "s1", "0", "cs", mcs)
-    net.resistor("rdeg", "cs", "0", rdeg, temp_k)
-    net.mos("m1", "d1", "0", "s1", m1)
-    for k, (d, g, x, rl) in enumerate((("d1", "g2", "x2", rl1), ("d2", "g3", "x3", rl2)), start=1):
-        net.resistor(f"rl{k}", d, "0", rl, temp_k)
-        net.capacitor(d, "0", sz.c_wire_f + MIM_BOTTOM * sz.cc_f)
-        net.capacitor(d, g, sz.cc_f)
-        net.resistor(f"rb{k + 1}", g, "0", rb, temp_k)
-        net.mos(f"m{k + 1}", x, g, "0", devs[f"m{k + 1}"])
-        net.mos(f"m{k + 1}c", f"d{k + 1}", "0", x, devs[f"m{k + 1}c"])
-    net.resistor("rl3", "d3", "0", rl3, temp_k)
-    net.capacitor("d3", "0", sz.c_wire_f)
-    net.capacitor("d3", "out", sz.cout_f)
-    net.capacitor("out", "0", CPAD_F + MIM_BOTTOM * sz.cout_f)
-    net.resistor("port", "out", "0", Z0_OHM, None)
-
+    point = {"temp_k": temp_k, "devices": devs,
+             "resistors": {"rl1": rl1, "rl2": rl2, "rl3": rl3, "rdeg": rdeg, "rb": rb}}
+    net = chain(sz, point)
     z = net.impedances(f)
     pad, out = net.index["pad"], net.index["out"]
     s21 = 2 * z[:, out, pad] / Z0_OHM
-    z_pad = 1 / (1 / z[:, pad, pad] - 1 / Z0_OHM)
     noise = net.output_noise(z, "out")
     shares = {k: v / noise["source"] for k, v in noise.items()}
     f_total = sum(shares.values())
@@ -238,21 +260,9 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
         zn = z4[0, net.index[node], net.index[node]]
         poles[node] = 4.0 * zn.real / -zn.imag
 
-    # the input stage alone, for the S11 study and the allowances
-    g2 = GainStage(gm=m2["gm"], gm_c=m2c["gm"], cgs=m2["cgs"], cgd=m2["cgd"], sid=m2["sid"],
-                   r_load=rl2, c_load=m2c["cdd"], temp_k=temp_k)
-    g_s, s_s = degenerated_source(mcs["gm"], mcs["gds"], mcs["sid"], rdeg, temp_k)
-    # Put all of M1's Css at s1 and its Cdd at d1, not csb and cdb: the model's charges are
-    # not reciprocal
-    stage = CGStage(gm=m1["gm"], gmb=m1["gmb"], gds=m1["gds"], cgs=m1["cgs"],
-                    csb=m1["css"] - m1["cgs"], cgd=m1["cgd"], cdb=m1["cdd"] - m1["cgd"],
-                    sid=m1["sid"], c_s=mcs["cdd"] + sz.c_s1_wire_f, g_s=g_s, s_s=s_s, rl=rl1,
-                    c_d=_series(g2.input_capacitance(), sz.cc_f) + sz.c_wire_f
-                    + MIM_BOTTOM * sz.cc_f, r_b=rb, cin=sz.cin_f,
-                    cpad=CPAD_F + MIM_BOTTOM * sz.cin_f, temp_k=temp_k)
     return {
         "corner": corner, "f_hz": f, "currents_a": cur,
-        "s21_db": 20 * np.log10(np.abs(s21)), "s11_db": s11_db(z_pad),
+        "s21_db": 20 * np.log10(np.abs(s21)), "s11_db": input_match_db(net, f),
         "nf_db": 10 * np.log10(f_total), "nf_cg_db": 10 * np.log10(f_input),
         "nf_shares": {k: float(v[worst]) for k, v in shares.items() if k != "source"},
         "nf_following": float(np.max(f_total - f_input)),
@@ -266,7 +276,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
         "nodes_v": {"s1": v_s1, "cs": v_cs, "d1": v_d1, "x2": sz.vx_v, "d2": v_d2,
                     "x3": sz.vx_v, "d3": v_d3},
         "gm1_ms": m1["gm"] * 1e3, "gm2_ms": m2["gm"] * 1e3, "gm3_ms": m3["gm"] * 1e3,
-        "poles_ghz": poles, "stage": stage, "devices": devs,
+        "poles_ghz": poles, "point": point, "devices": devs,
     }
 
 
@@ -282,10 +292,6 @@ def reference(passives) -> "bias.Reference":
     ref = bias.reference_weight(passives)
     _REFERENCE.append((passives, ref))
     return ref
-
-
-def _series(c1, c2):
-    return c1 * c2 / (c1 + c2)
 
 
 def _amp_dbm(p_dbm):

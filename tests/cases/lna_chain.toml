@@ -16,7 +16,7 @@ name    = "tt"
 process = "tt"
 vdd     = 1.8
 temp    = 27
-params  = {i1_a = 2.43634e-3, i2_a = 3.76833e-3, i3_a = 6.25572e-3}
+params  = {i1_a = 1.96457e-3, i2_a = 3.10230e-3, i3_a = 5.85797e-3}
 
 [[corner]]
 name    = "ss_hot"
@@ -25,7 +25,7 @@ vdd     = 1.62
 temp    = 125
 res     = "high"
 cap     = "high"
-params  = {i1_a = 2.98379e-3, i2_a = 5.56064e-3, i3_a = 5.00984e-3}
+params  = {i1_a = 2.56988e-3, i2_a = 3.56984e-3, i3_a = 4.27063e-3}
 
 [[corner]]
 name    = "ff_cold"
@@ -34,7 +34,7 @@ vdd     = 1.98
 temp    = -40
 res     = "low"
 cap     = "low"
-params  = {i1_a = 2.07760e-3, i2_a = 2.37099e-3, i3_a = 7.69705e-3}
+params  = {i1_a = 1.52930e-3, i2_a = 2.85002e-3, i3_a = 7.58247e-3}
 
 # ------------------------------------------------------------------------------
 # Cell and bench

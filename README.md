@@ -19,10 +19,10 @@ On a fresh machine, from the project's root:
 `make signoff` runs the sign-off stage alone. The sizing module's generated files are remade
 by hand, not by `make`:
 
-    python3 -m aubra.sizing.devices --write    # nfet table, three signoff sim runs (about 8 s)
+    python3 -m aubra.sizing.devices --write    # nfet table, three signoff sim runs (about 25 s)
     python3 -m aubra.sizing.passives --write   # resistors and pnp table (about 3 s)
     python3 -m aubra.sizing.budget --write     # the search, aubra/sizing/chosen.toml and the
-                                               # budget page in doc/sizing/ (about 40 s)
+                                               # budget page in doc/sizing/ (about 60 s)
 
 ## 1. What is built
 
@@ -35,9 +35,12 @@ Two primitives are built. Sign-off judges each through reference cells, listed i
 | `guard_ring` | closed p-tap or n-tap ring, contacted all round on tap, li and met1 | inner box, kind, width |
 
 The sizing module (`aubra/sizing/`) holds the hand analysis of the LNA. It covers the input
-impedance, S11 and noise factor of the common-gate stage, the Friis cascade of the gain
-stages and the S11-against-gm study. Its device values come from one-transistor and passives
-runs through `signoff sim`, kept as tables in `tests/cases/`. Its corner budget is one sizing
+impedance, S11 and noise factor of the common-gate stage, the gain stages, and the whole chain
+as one nodal network with its coupling dividers, output capacitor and MiM bottom plates. Every
+device is read at its own Vsb, and every gate voltage that the bias block must make is held
+inside what its circuit can make. Its device values come from one-transistor and passives runs
+through `signoff sim`, kept as tables in `tests/cases/`. The tests hold the hand model to
+ngspice on the same circuits, stage by stage and as a whole chain at all three corners. Its corner budget is one sizing
 chosen by a fixed-seed search, with its predicted rows at the three corners, the bias weights
 and the predictions for the planted faults (*Corner budget of the front end*).
 

@@ -3,9 +3,9 @@
 
 ## 1. Run
 
-Every figure on this page comes from one run, `python3 -m aubra.sizing.budget --write`, with search seed 130 and 16000 draws. It is the sizing module's hand analysis, not a simulation of the whole circuit. The run reads the device table made by `signoff sim signoff/devices.toml characterise --schematic` at tt, ss_hot and ff_cold, and the passives table made by `signoff sim signoff/devices.toml passives --schematic` at tt, ss_hot and ff_cold. signoff 1.6c supplied the model header of those corner runs.
+Every figure on this page comes from one run, `python3 -m aubra.sizing.budget --write`, with search seed 130 and 16000 draws. It is the sizing module's hand analysis, not a simulation of the whole circuit. Its small-signal model is one nodal network of the whole chain. It holds the divider that each coupling capacitor forms with the next stage's input, the output coupling capacitor, each MiM's bottom plate at 8.5 fF per pF, and every device at its own Vsb. The run reads the device table made by `signoff sim signoff/devices.toml characterise --schematic` at tt, ss_hot and ff_cold, and the passives table made by `signoff sim signoff/devices.toml passives --schematic` at tt, ss_hot and ff_cold. signoff 1.6c supplied the model header of those corner runs.
 
-The search holds every binding row of section 4 with a margin at every corner. It asks for S21 of at least 13 dB, S11 of at most -8.5 dB, P1dB of at least -24 dBm, idd of at most 14 mA and headroom of at least 100 mV. It also holds the in-band S21 ripple to 3 dB, which is not a row but keeps the gain flat. Among the sizings that hold all of these, it keeps the one with the lowest NF at ss_hot. It evaluated 20908 sizings.
+The search holds every binding row of section 4 with a margin at every corner. It asks for S21 of at least 13 dB, S11 of at most -8.5 dB, P1dB of at least -24 dBm, idd of at most 14 mA and headroom of at least 100 mV. It rejects a sizing wherever a gate voltage lies beyond what its bias circuit can make. A gate from a pfet mirror into a diode must sit 0.2 V under vdd, and a gate pulled up through a resistor at most at vdd. It also holds the in-band S21 ripple to 3 dB, which is not a row but keeps the gain flat. Among the sizings that hold all of these, it keeps the one with the lowest NF at ss_hot. It evaluated 21196 sizings.
 
 ## 2. Sizing
 
@@ -13,32 +13,34 @@ The run chose this sizing at tt. Currents are in A, resistors in ohms at tt, cap
 
 | parameter | value |
 |---|---|
-| m1_fingers | 21 |
-| i1_a | 0.002436 |
-| mix1 | 1.135 |
-| rl1_ohm | 143.6 |
+| m1_fingers | 27 |
+| i1_a | 0.001965 |
+| mix1 | 1.306 |
+| rl1_ohm | 145.6 |
 | rl1_family | high_po |
 | mcs_l_um | 0.15 |
-| mcs_fingers | 16 |
-| rdeg_ohm | 72.17 |
+| mcs_fingers | 18 |
+| rdeg_ohm | 32.14 |
 | rdeg_family | high_po |
-| vds_cs_v | 0.45 |
+| vds_cs_v | 0.399 |
+| m1_gate | mirror |
 | cin_f | 5e-12 |
 | c_s1_wire_f | 3e-14 |
-| m2_fingers | 36 |
-| i2_a | 0.003768 |
-| mix2 | 1.649 |
-| rl2_ohm | 80 |
-| m3_fingers | 28 |
-| i3_a | 0.006256 |
-| mix3 | 0.267 |
-| rl3_ohm | 97.35 |
+| m2_fingers | 24 |
+| i2_a | 0.003102 |
+| mix2 | 0.9837 |
+| rl2_ohm | 142.9 |
+| m3_fingers | 30 |
+| i3_a | 0.005858 |
+| mix3 | 0.1199 |
+| rl3_ohm | 141.9 |
 | load_family | high_po |
 | rb_ohm | 2e+04 |
 | rb_family | xhigh_po |
 | cc_f | 2e-12 |
+| cout_f | 5e-12 |
 | c_wire_f | 2e-14 |
-| vx_v | 0.5378 |
+| vx_v | 0.4416 |
 | i_bias_a | 0.0005 |
 
 Devices are sky130_fd_pr__nfet_01v8 fingers of 4 um. M1, the gain stages and their cascodes are at L 0.15 um, and each cascode is as wide as its input device. Mcs is at L 0.15 um. Rl1 is res_high_po, Rdeg res_high_po, the gain stages' loads res_high_po and their gate-bias resistors res_xhigh_po.
@@ -50,11 +52,11 @@ The reference is 0.410 PTAT, from delta VBE of the pnp_05v5 1:8 pair over res_xh
 | stage | PTAT weight | current at ss_hot / tt | at ff_cold / tt |
 |---|---|---|---|
 | reference | 0.410 | 0.871 | 1.168 |
-| input stage | 1.135 | 1.225 | 0.853 |
-| stage 2 | 1.649 | 1.476 | 0.629 |
-| output stage | 0.267 | 0.801 | 1.230 |
+| input stage | 1.306 | 1.308 | 0.778 |
+| stage 2 | 0.984 | 1.151 | 0.919 |
+| output stage | 0.120 | 0.729 | 1.294 |
 
-A weight above 1 takes the CTAT current away from a multiple of the PTAT current, in a mirror leg that sinks it. Here that is the input stage and stage 2, whose currents must rise faster with temperature than PTAT alone gives.
+A weight above 1 takes the CTAT current away from a multiple of the PTAT current, in a mirror leg that sinks it. Here that is the input stage, whose currents must rise faster with temperature than PTAT alone gives.
 
 ## 4. Predicted rows
 
@@ -62,16 +64,18 @@ The run predicts these rows at each corner. The highest in-band S21 shows the ga
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| s21, lowest in band, dB | >= 12 | 15.42 | 14.98 | 14.39 |
-| s21, highest in band, dB |  | 17.71 | 17.96 | 16.06 |
-| s11, highest in band, dB | <= -8 | -10.33 | -9.81 | -9.53 |
-| nf, highest in band, dB | <= 6.5 | 7.06 | 8.16 | 6.21 |
-| nf of the input stage alone, dB |  | 5.93 | 6.93 | 4.98 |
-| p1db, input-referred, dBm | >= -25 | -22.2 | -23.8 | -20.5 |
-| idd, LNA and bias, mA | <= 15 | 12.96 | 13.99 | 12.73 |
-| s21 at 4 GHz, dB |  | 16.55 | 16.43 | 15.24 |
+| s21, lowest in band, dB | >= 12 | 14.81 | 13.01 | 16.28 |
+| s21, highest in band, dB |  | 18.09 | 16.94 | 18.92 |
+| s11, highest in band, dB | <= -8 | -9.48 | -9.32 | -9.23 |
+| nf, highest in band, dB | <= 6.5 | 7.79 | 9.01 | 6.65 |
+| nf with the later stages noiseless, dB |  | 6.42 | 7.50 | 5.42 |
+| p1db, input-referred, dBm | >= -25 | -22.1 | -23.0 | -21.5 |
+| idd, LNA and bias, mA | <= 15 | 11.42 | 10.85 | 12.55 |
+| s21 at 4 GHz, dB |  | 16.40 | 14.89 | 17.58 |
 
-The best sizing found does not meet the 6.5 dB limit of the nf row at ss_hot, with 8.16 dB predicted. *Attempts on the nf row, attempt 1* records the analysis.
+At their limits, with no margin, the run predicts that these fail: nf.
+
+The best sizing found does not meet the 6.5 dB limit of the nf row at ss_hot, with 9.01 dB predicted. *Attempts on the nf row, attempt 1* records the analysis.
 
 S12 is not predicted. The two cascodes and the common-gate input leave no direct path in this model, and the sp bench measures it.
 
@@ -83,16 +87,26 @@ The bias block's reference at each corner's own temperature is predicted as foll
 
 ## 5. Noise factor by term
 
-Each term below is its share of the noise factor, highest in band, as a ratio to the source's own noise, which counts 1.
+Each part's share of the noise factor is given at the frequency where NF is highest at that corner, as a ratio to the source's own noise, which counts 1. Each share is the part's noise at the output over the source's, through the whole chain.
 
-| term | tt | ss_hot | ff_cold |
+| part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| m1 | 1.21 | 1.91 | 0.72 |
-| current_source | 0.57 | 0.67 | 0.50 |
-| load | 1.15 | 1.37 | 0.94 |
-| stages after the input (Friis) | 1.17 | 1.61 | 1.03 |
+| frequency of the highest NF, GHz | 4.8 | 4.8 | 4.8 |
+| M1 channel | 1.32 | 2.15 | 0.80 |
+| Mcs channel | 0.57 | 0.69 | 0.46 |
+| Rdeg | 0.31 | 0.40 | 0.24 |
+| Rl1 | 1.19 | 1.38 | 0.99 |
+| stage 2 gate-bias resistor | 0.01 | 0.01 | 0.01 |
+| M2 channel | 1.15 | 1.58 | 0.81 |
+| M2 cascode | 0.05 | 0.10 | 0.03 |
+| Rl2 | 0.23 | 0.28 | 0.18 |
+| output stage gate-bias resistor | 0.00 | 0.00 | 0.00 |
+| M3 channel | 0.16 | 0.29 | 0.09 |
+| M3 cascode | 0.01 | 0.02 | 0.00 |
+| Rl3 | 0.02 | 0.04 | 0.01 |
+| all parts after the input stage | 1.63 | 2.33 | 1.14 |
 
-Internal sources are at the corner's temperature, 398 K at ss_hot, and the source is at 290 K. M1's share is its channel noise as the device table gives it. Its sid / 4kTgm is 1.57 at tt, 1.80 at ss_hot and 1.41 at ff_cold.
+Internal sources are at the corner's temperature, 398 K at ss_hot, and the source is at 290 K. M1's share is its channel noise as the device table gives it. Its sid / 4kTgm is 1.40 at tt, 1.68 at ss_hot and 1.19 at ff_cold.
 
 ## 6. Currents, gm and headroom
 
@@ -100,20 +114,31 @@ Each stage's current and gm, each stack's headroom and each node's pole are as f
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| input stage current, mA | 2.44 | 2.98 | 2.08 |
-| stage 2 current, mA | 3.77 | 5.56 | 2.37 |
-| output stage current, mA | 6.26 | 5.01 | 7.70 |
-| gm1, mS | 23.1 | 20.2 | 27.8 |
-| gm2, mS | 36.5 | 37.4 | 32.6 |
-| gm3, mS | 38.8 | 30.7 | 49.8 |
-| headroom of the input stack, mV | 195 | 103 | 249 |
-| headroom of the stage 2 stack, mV | 332 | 240 | 392 |
-| headroom of the output stack, mV | 215 | 169 | 229 |
-| pole at d1, GHz | 8.41 | 8.30 | 9.03 |
-| pole at d2, GHz | 8.58 | 6.82 | 10.60 |
-| pole at d3, GHz | 26.52 | 23.97 | 29.41 |
+| input stage current, mA | 1.96 | 2.57 | 1.53 |
+| stage 2 current, mA | 3.10 | 3.57 | 2.85 |
+| output stage current, mA | 5.86 | 4.27 | 7.58 |
+| gm1, mS | 23.6 | 22.9 | 27.4 |
+| gm2, mS | 26.6 | 24.1 | 29.7 |
+| gm3, mS | 39.1 | 29.7 | 50.8 |
+| headroom of the input stack, mV | 184 | 103 | 234 |
+| headroom of the stage 2 stack, mV | 209 | 146 | 249 |
+| headroom of the output stack, mV | 142 | 154 | 143 |
+| pole at d1, GHz | 5.31 | 4.52 | 6.23 |
+| pole at d2, GHz | 4.53 | 3.89 | 5.33 |
+| pole at d3, GHz | 11.73 | 11.17 | 12.44 |
 
-The headroom of a stack is the least saturation margin of its devices. A device's margin is its Vds less 2 Id/gm, taken as at least 0.1 V, at the drain voltages that the bias sets. ss_hot is the 1.62 V corner.
+The headroom of a stack is the least saturation margin of its devices. A device's margin is its Vds less 2 Id/gm, taken as at least 0.1 V, at the drain voltages that the bias sets. ss_hot is the 1.62 V corner. A pole is taken from its node's impedance at 4 GHz as one resistor and capacitor.
+
+The bias block must make the gate voltages below, each with its device at its own Vsb. The margin is the gate's distance under what its bias circuit can make. M1's gate is made by a mirror.
+
+| gate | tt, V | ss_hot, V | ff_cold, V | least margin, mV |
+|---|---|---|---|---|
+| M1 | 1.319 | 1.419 | 1.226 | 1 |
+| Mcs | 0.945 | 1.028 | 0.872 | 392 |
+| M2 | 0.887 | 0.918 | 0.848 | 502 |
+| M2 cascode | 1.359 | 1.420 | 1.284 | 0 |
+| M3 | 0.941 | 0.911 | 0.939 | 509 |
+| M3 cascode | 1.438 | 1.420 | 1.411 | 0 |
 
 ## 7. S11 against gm
 
@@ -121,17 +146,17 @@ This study follows Fig. 5 of *A Novel CMOS Low-Noise Amplifier Design for 3.1- t
 
 | corner | optimum gm, mS | S11 there, dB | lowest gm at -8 dB, mS | highest gm at -8 dB, mS | chosen gm1, mS |
 |---|---|---|---|---|---|
-| tt | 16.3 | -11.56 | 8.4 | 32.5 | 23.1 |
-| ss_hot | 15.3 | -10.39 | 8.6 | 28.3 | 20.2 |
-| ff_cold | 15.9 | -12.23 | 7.9 | 34.4 | 27.8 |
+| tt | 16.7 | -10.35 | 9.4 | 30.8 | 23.6 |
+| ss_hot | 16.2 | -10.12 | 9.4 | 29.3 | 22.9 |
+| ff_cold | 16.9 | -11.02 | 8.8 | 33.4 | 27.4 |
 
 ## 8. Input capacitance allowance
 
-The allowance at a node is the extra capacitance that brings the highest in-band |S11| to -8 dB. It comes on top of what the model already holds there. At s1 that is Cgs and Csb of M1, the drain of Mcs and 30 fF of wiring. At d1 it is M1's drain, stage 2's input and 20 fF of wiring. The layout's extracted capacitance at each node beyond the model's must stay under the least of the three corners.
+The allowance at a node is the extra capacitance that brings the highest in-band |S11| to -8 dB. It comes on top of what the model already holds there. At s1 that is M1's source, the drain of Mcs and 30 fF of wiring. At d1 it is M1's drain, stage 2's input through Cc, Cc's bottom plate and 20 fF of wiring. The layout's extracted capacitance at each node beyond the model's must stay under the least of the three corners.
 
 | node | tt, fF | ss_hot, fF | ff_cold, fF |
 |---|---|---|---|
-| s1 | 188 | 132 | 167 |
+| s1 | 125 | 112 | 128 |
 | d1 | over 2000 | over 2000 | over 2000 |
 
 At d1 S11 does not set the allowance. The load reaches the input only through (ZL + ro) / (1 + gm ro), and a lower ZL lowers Zin towards 1/gm. The pole at d1 and S21 at ss_hot set it there.
@@ -140,13 +165,13 @@ At d1 S11 does not set the allowance. The load reaches the input only through (Z
 
 ### 9.1 Input device at half width
 
-The input device goes from 21 to 10 fingers, and Mcs holds its current. Each cell gives the row with the chosen sizing, then with the fault.
+The input device goes from 27 to 13 fingers, and Mcs holds its current. Each cell gives the row with the chosen sizing, then with the fault.
 
 | corner | gm1, mS | S11 max, dB | NF max, dB | S21 min, dB |
 |---|---|---|---|---|
-| tt | 23.1 to 14.8 | -10.33 to -11.60 | 7.06 to 8.17 | 15.42 to 14.09 |
-| ss_hot | 20.2 to 11.3 | -9.81 to -8.78 | 8.16 to 9.51 | 14.98 to 13.06 |
-| ff_cold | 27.8 to 18.7 | -9.53 to -12.20 | 6.21 to 7.18 | 14.39 to 13.23 |
+| tt | 23.6 to 16.7 | -9.48 to -10.70 | 7.79 to 8.62 | 14.81 to 13.92 |
+| ss_hot | 22.9 to 15.0 | -9.32 to -10.22 | 9.01 to 9.97 | 13.01 to 11.91 |
+| ff_cold | 27.4 to 20.4 | -9.23 to -11.09 | 6.65 to 7.38 | 16.28 to 15.52 |
 
 With the fault, S11 stays at or under -8 dB at every corner. NF is above 6.5 dB at tt, ss_hot and ff_cold.
 
