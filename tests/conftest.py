@@ -4,14 +4,20 @@
 # ==============================================================================
 from __future__ import annotations
 
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+           "g": 1e9}
+_PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(?:([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)"
+                    r"(meg|[fpnumkg])?|\{[^{}]+\})\s*$", re.IGNORECASE)
 
 
 def run(cmd: list[str], cwd: Path = ROOT, check: bool = True) -> subprocess.CompletedProcess:
@@ -42,3 +48,19 @@ def extracted_devices(path: Path) -> list[dict]:
         devices.append({"d": tok[1], "g": tok[2], "s": tok[3], "b": tok[4], "model": tok[5],
                         "w": float(params["w"]), "l": float(params["l"])})
     return devices
+
+
+def deck_params(path: Path) -> dict[str, float]:
+    """The deck's numeric .param lines; a line in braces is an expression and is passed over,
+    any other form is refused."""
+    out = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        m = _PARAM.match(line.strip())
+        if not m:
+            raise AssertionError(f"{Path(path).name}: a .param line the test cannot read: {line!r}")
+        name, number, suffix = m.groups()
+        if number is not None:
+            out[name.lower()] = float(number) * (_SUFFIX[suffix.lower()] if suffix else 1.0)
+    return out

@@ -16,7 +16,7 @@ from aubra.sizing import bias, devices, passives
 from aubra.sizing.lna_model import LnaSizing, evaluate
 from aubra.sizing.lna_model import LEG_MIN_UM, resistor_at
 from aubra.sizing.runs import signoff_sim
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, deck_params
 
 CONFIG  = "tests/cases/lna_chain.toml"
 DECK    = CASES / "lna_chain.sp"
@@ -60,31 +60,9 @@ NAMES = (["id1_a", "id_cs_a", "id2_a", "id3_a", "vs1_v", "vs_cs_v", "vd1_v", "vx
           "s11_max_db", "nf_4g_db"]
          + list(GATES.values()) + [f"r_{name}_ohm" for name in RESISTORS])
 
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
-           "g": 1e9}
-_PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(?:([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)"
-                    r"(meg|[fpnumkg])?|\{[^{}]+\})\s*$", re.IGNORECASE)
-
-
 # ------------------------------------------------------------------------------
 # The deck and its configuration
 # ------------------------------------------------------------------------------
-
-def deck_params(path: Path) -> dict[str, float]:
-    """The deck's numeric .param lines; a line in braces is an expression and is passed over,
-    any other form is refused."""
-    out = {}
-    for line in Path(path).read_text().splitlines():
-        if not line.lower().startswith(".param"):
-            continue
-        m = _PARAM.match(line.strip())
-        if not m:
-            raise AssertionError(f"{Path(path).name}: a .param line the test cannot read: {line!r}")
-        name, number, suffix = m.groups()
-        if number is not None:
-            out[name.lower()] = float(number) * (_SUFFIX[suffix.lower()] if suffix else 1.0)
-    return out
-
 
 def deck_families(path: Path) -> dict[str, str]:
     """Each resistor's kit family, from its instances' lines; all of one resistor's agree."""

@@ -205,3 +205,12 @@ def test_the_chain_rebuilt_from_its_point_gives_the_same_match(tables):
         # a wider M1 at its current density takes more gm and a larger input conductance
         wider = lna_model.input_match_db(lna_model.chain(sz, r["point"], m1_scale=3.0), r["f_hz"])
         assert np.max(wider) > np.max(r["s11_db"]), corner
+
+
+def test_the_noise_shares_are_taken_at_the_highest_nf(tables):
+    devs, pas = tables
+    for corner in CORNERS:
+        r = evaluate(budget.load_chosen(), corner, devs, pas)
+        total = 1 + sum(r["nf_shares"].values())
+        assert 10 * math.log10(total) == pytest.approx(float(np.max(r["nf_db"])), abs=1e-9)
+        assert r["nf_worst_hz"] == r["f_hz"][int(np.argmax(r["nf_db"]))]

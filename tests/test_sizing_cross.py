@@ -19,7 +19,7 @@ from aubra.sizing.devices import device_at, load_table
 from aubra.sizing.runs import signoff_sim
 from aubra.sizing.input_stage import (CGStage, band, cg_response, degenerated_source,
                                       input_impedance, noise_factor_cg, rc_load, s11_versus_gm)
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, deck_params
 
 CONFIG          = "tests/cases/sizing_cross.toml"
 CG_DECK         = CASES / "cg_stage.sp"
@@ -40,26 +40,6 @@ GAIN_DB    = 1.0
 # Hold the gain stage's phase too: the dB figure cannot see the sense of the gain or of its
 # load pole (the hand model leaves out the cascode node, about 10 degrees at 4 GHz)
 GAIN_DEG   = 20.0
-
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
-           "g": 1e9}
-_PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)"
-                    r"(meg|[fpnumkg])?\s*$", re.IGNORECASE)
-
-
-def deck_params(path: Path) -> dict[str, float]:
-    """The deck's numeric .param lines, so that the hand model takes the deck's own values."""
-    out = {}
-    for line in path.read_text().splitlines():
-        if not line.lower().startswith(".param"):
-            continue
-        m = _PARAM.match(line.strip())
-        if not m:
-            raise AssertionError(f"{path.name}: a .param line the test cannot read: {line!r}")
-        name, number, suffix = m.groups()
-        out[name.lower()] = float(number) * (_SUFFIX[suffix.lower()] if suffix else 1.0)
-    return out
-
 
 def _corner_temps() -> dict[str, float]:
     with open(ROOT / CONFIG, "rb") as fh:
