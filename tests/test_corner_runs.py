@@ -6,12 +6,13 @@ from __future__ import annotations
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from aubra.sizing import devices, passives, runs
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run
 
 # A line that would load models on its own: .lib of any file, or an include of the kit's
 # model tree.
@@ -65,3 +66,35 @@ def test_device_tables_are_made_through_signoff_sim(monkeypatch, call, bench, er
     assert [cmd for cmd, _ in ran] == [
         ["signoff", "sim", "signoff/devices.toml", bench, "--corner", corner, "--schematic"]]
     assert Path(ran[0][1]["cwd"]) == ROOT
+
+
+@pytest.mark.parametrize("module, runner, error", [
+    (devices,  "run_corner",  devices.DeviceDataError),
+    (passives, "_run_corner", passives.PassivesDataError),
+])
+@pytest.mark.parametrize("where, words", [
+    ("absent/x.csv", "is in a folder that does not exist"),
+    ("folder",       "is a folder, not a file"),
+])
+def test_a_table_generator_refuses_an_output_it_cannot_write_before_any_run(
+        tmp_path, monkeypatch, capsys, module, runner, error, where, words):
+    def no_run(corner):
+        raise AssertionError(f"a simulation ran at {corner}")
+    monkeypatch.setattr(module, runner, no_run)
+    (tmp_path / "folder").mkdir()
+    out = tmp_path / where
+    before = sorted(tmp_path.rglob("*"))
+    assert module.main(["--write", "--out", str(out)]) == 1
+    assert capsys.readouterr().err == f"{module.__name__}: --out {out} {words}\n"
+    with pytest.raises(error, match=words):
+        module.write_table(out)
+    assert sorted(tmp_path.rglob("*")) == before
+
+
+@pytest.mark.parametrize("module", ["aubra.sizing.devices", "aubra.sizing.passives"])
+def test_a_table_generator_into_an_absent_folder_exits_1_with_one_line(tmp_path, module):
+    out = tmp_path / "absent" / "x.csv"
+    proc = run([sys.executable, "-m", module, "--write", "--out", str(out)], check=False)
+    assert proc.returncode == 1
+    assert proc.stderr == f"{module}: --out {out} is in a folder that does not exist\n"
+    assert proc.stdout == "" and not out.parent.exists()

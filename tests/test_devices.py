@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import math
 import re
-import sys
 
 import numpy as np
 import pytest
@@ -16,7 +15,7 @@ from aubra.bench.characterise import L_UM, ROW_KEYS, VDS_V, VGS_V, VSB_V, parse_
 from aubra.sizing import devices
 from aubra.sizing.devices import (CORNERS, DEFAULT, DeviceDataError, device_at, load_table,
                                   read_rows, run_corner)
-from conftest import CASES, run
+from conftest import CASES
 
 K_B    = 1.380649e-23    # J/K
 ZERO   = VSB_V.index(0.0)
@@ -395,34 +394,6 @@ def test_write_table_keeps_the_old_table_when_the_new_does_not_load(tmp_path, mo
         devices.write_table(out)
     assert out.read_text() == "the old table\n"
     assert sorted(p.name for p in tmp_path.iterdir()) == ["table.csv"]
-
-
-@pytest.mark.parametrize("where, words", [
-    ("absent/x.csv", "is in a folder that does not exist"),
-    ("folder",       "is a folder, not a file"),
-])
-def test_write_refuses_an_output_it_cannot_write_before_any_run(tmp_path, monkeypatch, capsys,
-                                                                 where, words):
-    def no_run(corner):
-        raise AssertionError(f"a simulation ran at {corner}")
-    monkeypatch.setattr(devices, "run_corner", no_run)
-    (tmp_path / "folder").mkdir()
-    out = tmp_path / where
-    before = sorted(tmp_path.rglob("*"))
-    assert devices.main(["--write", "--out", str(out)]) == 1
-    assert capsys.readouterr().err == f"aubra.sizing.devices: --out {out} {words}\n"
-    with pytest.raises(DeviceDataError, match=words):
-        devices.write_table(out)
-    assert sorted(tmp_path.rglob("*")) == before
-
-
-def test_write_into_an_absent_folder_exits_1_with_one_line(tmp_path):
-    out = tmp_path / "absent" / "x.csv"
-    proc = run([sys.executable, "-m", "aubra.sizing.devices", "--write", "--out", str(out)],
-               check=False)
-    assert proc.returncode == 1
-    assert proc.stderr == f"aubra.sizing.devices: --out {out} is in a folder that does not exist\n"
-    assert proc.stdout == "" and not out.parent.exists()
 
 
 # ------------------------------------------------------------------------------

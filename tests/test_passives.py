@@ -5,13 +5,11 @@
 from __future__ import annotations
 
 import math
-import sys
 
 import pytest
 
 from aubra.sizing import passives
 from aubra.sizing.passives import DEFAULT, KEPT_TEMPS_C, PassivesDataError, load_table
-from conftest import run
 
 
 def _fixture_rows(corner):
@@ -41,34 +39,6 @@ def test_write_table_keeps_the_old_table_when_the_new_does_not_load(tmp_path, mo
         passives.write_table(out)
     assert out.read_text() == "the old table\n"
     assert sorted(p.name for p in tmp_path.iterdir()) == ["table.csv"]
-
-
-@pytest.mark.parametrize("where, words", [
-    ("absent/x.csv", "is in a folder that does not exist"),
-    ("folder",       "is a folder, not a file"),
-])
-def test_write_refuses_an_output_it_cannot_write_before_any_run(tmp_path, monkeypatch, capsys,
-                                                                 where, words):
-    def no_run(corner):
-        raise AssertionError(f"a simulation ran at {corner}")
-    monkeypatch.setattr(passives, "_run_corner", no_run)
-    (tmp_path / "folder").mkdir()
-    out = tmp_path / where
-    before = sorted(tmp_path.rglob("*"))
-    assert passives.main(["--write", "--out", str(out)]) == 1
-    assert capsys.readouterr().err == f"aubra.sizing.passives: --out {out} {words}\n"
-    with pytest.raises(PassivesDataError, match=words):
-        passives.write_table(out)
-    assert sorted(tmp_path.rglob("*")) == before
-
-
-def test_write_into_an_absent_folder_exits_1_with_one_line(tmp_path):
-    out = tmp_path / "absent" / "x.csv"
-    proc = run([sys.executable, "-m", "aubra.sizing.passives", "--write", "--out", str(out)],
-               check=False)
-    assert proc.returncode == 1
-    assert proc.stderr == f"aubra.sizing.passives: --out {out} is in a folder that does not exist\n"
-    assert proc.stdout == "" and not out.parent.exists()
 
 
 # ------------------------------------------------------------------------------
