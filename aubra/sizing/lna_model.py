@@ -18,17 +18,22 @@ CORNERS   = {"tt": (1.8, 27.0), "ss_hot": (1.62, 125.0), "ff_cold": (1.98, -40.0
 FINGER_UM = 4.0
 L_RF_UM   = 0.15
 CPAD_F    = 100e-15
-VDS_MIN_V = 0.25        # the device table's lowest Vds
+VDS_MIN_V = 0.05        # the device table's lowest Vds
 VDS_MAX_V = 1.40        # and its highest
 # Bottom plate to substrate per farad of MiM, metal3 in Magic's extraction rules
 MIM_BOTTOM     = 8.5e-3
 # A gate made by a pfet mirror into a diode sits this far under vdd at least
 MIRROR_VDSAT_V = 0.20
 GATE_BIASES    = ("mirror", "pullup")
+TOPOLOGIES     = ("plain", "boosted")
+MODELS         = {"standard": "nfet_01v8", "lvt": "nfet_01v8_lvt"}
 # Draw each resistor as parallel legs of this least length: a short leg is mostly heads
 LEG_MIN_UM     = 1.0
+# Clip a stage at this share of its DC current or swing: a soft clip has lost about 1 dB
+CLIP           = 0.8
 NODES          = ("pad", "s1", "cs", "d1", "g2", "x2", "d2", "g3", "x3", "d3", "out")
-INPUT_PARTS    = ("source", "m1", "mcs", "rdeg", "rl1")
+BOOSTER_NODES  = ("g1", "gb", "xb", "db")
+INPUT_PARTS    = ("source", "m1", "mcs", "rdeg", "rl1", "mb", "mbc", "rlb", "rbb", "rbg")
 
 
 # ------------------------------------------------------------------------------
@@ -37,43 +42,62 @@ INPUT_PARTS    = ("source", "m1", "mcs", "rdeg", "rl1")
 
 @dataclass(frozen=True)
 class LnaSizing:
-    """One sizing of the front end at tt. Currents in A, resistors in ohms at tt (their
-    family's sheet scales them at other corners), capacitors in F."""
-    # input stage; each stage's current at a corner is its tt current times its mix there
-    m1_fingers:  int   = 24
-    i1_a:        float = 2.0e-3
-    mix1:        float = 1.0          # PTAT weight of the input stage's current
-    rl1_ohm:     float = 300.0
-    rl1_family:  str   = "high_po"
-    mcs_l_um:    float = 0.5
-    mcs_fingers: int   = 16
-    rdeg_ohm:    float = 150.0
-    rdeg_family: str   = "high_po"
-    vds_cs_v:    float = 0.30         # Mcs drain-source voltage, held by M1's gate bias
-    m1_gate:     str   = "mirror"     # M1's gate from a mirror, or pulled up to vdd
-    cin_f:       float = 5e-12
-    c_s1_wire_f: float = 30e-15       # wiring and Cin's bottom plate at s1
+    """One sizing of the front end at tt. Currents in A, resistors in ohms at tt, capacitors
+    in F; each stage's current at a corner is its tt current times its PTAT/CTAT mix there."""
+    topology:        str   = "plain"       # plain common gate, or gm-boosted
+    # input stage
+    m1_fingers:      int   = 24
+    m1_l_um:         float = 0.15
+    m1_flavour:      str   = "standard"    # nfet_01v8, or lvt for nfet_01v8_lvt
+    i1_a:            float = 2.0e-3
+    mix1:            float = 1.0           # PTAT weight of the input stage's current
+    rl1_ohm:         float = 300.0
+    rl1_family:      str   = "high_po"
+    mcs_l_um:        float = 0.5
+    mcs_fingers:     int   = 16
+    rdeg_ohm:        float = 150.0
+    rdeg_family:     str   = "high_po"
+    vds_cs_v:        float = 0.30          # Mcs drain-source voltage, held by M1's gate bias
+    m1_gate:         str   = "mirror"      # M1's gate from a mirror, or pulled up to vdd
+    cin_f:           float = 5e-12
+    c_route_f:       float = 20e-15        # shielded input route at the pad
+    c_s1_wire_f:     float = 30e-15        # wiring at s1
+    # booster: cascoded common source from s1 to M1's gate
+    mb_fingers:      int   = 40
+    ib_a:            float = 4.0e-3
+    mixb:            float = 1.0
+    rlb_ohm:         float = 200.0
+    vxb_v:           float = 0.45          # the booster's cascode node
+    booster_flavour: str   = "standard"    # the booster and its cascode
+    cbi_f:           float = 1e-12         # s1 to the booster's gate
+    cbo_f:           float = 2e-12         # the booster's drain to M1's gate
+    rbg_ohm:         float = 20e3          # M1's gate-bias resistor
     # gain stages, cascoded common source: stage 2 and the output stage 3
-    m2_fingers:  int   = 16
-    i2_a:        float = 2.5e-3
-    mix2:        float = 1.0
-    rl2_ohm:     float = 300.0
-    m3_fingers:  int   = 24
-    i3_a:        float = 5.0e-3
-    mix3:        float = 1.0
-    rl3_ohm:     float = 150.0
-    load_family: str   = "high_po"
-    rb_ohm:      float = 20e3         # gate-bias resistors of the gain stages
-    rb_family:   str   = "xhigh_po"
-    cc_f:        float = 2e-12        # interstage coupling
-    cout_f:      float = 5e-12        # output coupling
-    c_wire_f:    float = 20e-15       # wiring at each of d1, d2, d3
-    vx_v:        float = 0.45         # the cascode node, drain of a stage's input device
+    m2_fingers:      int   = 16
+    i2_a:            float = 2.5e-3
+    mix2:            float = 1.0
+    rl2_ohm:         float = 300.0
+    m3_fingers:      int   = 24
+    i3_a:            float = 5.0e-3
+    mix3:            float = 1.0
+    rl3_ohm:         float = 150.0
+    cascode_flavour: str   = "standard"    # the gain stages' cascodes
+    load_family:     str   = "high_po"
+    rb_ohm:          float = 20e3          # gate-bias resistors of the gain stages and booster
+    rb_family:       str   = "xhigh_po"
+    cc_f:            float = 2e-12         # interstage coupling
+    cout_f:          float = 5e-12         # output coupling
+    c_wire_f:        float = 20e-15        # wiring at each drain and at M1's gate
+    vx_v:            float = 0.45          # the cascode node, drain of a stage's input device
     # bias block's own supply current (core, CTAT branch, mirror references)
-    i_bias_a:    float = 0.5e-3
+    i_bias_a:        float = 0.5e-3
 
     def with_(self, **kw) -> "LnaSizing":
         return replace(self, **kw)
+
+    @property
+    def boosted(self) -> bool:
+        return self.topology == "boosted"
 
 
 # ------------------------------------------------------------------------------
@@ -84,14 +108,14 @@ def resistor_at(passives, corner, value_tt, family):
     return passives.resistance(corner, CORNERS[corner][1], family, value_tt, LEG_MIN_UM)
 
 
-def _dev(devices, corner, l_um, fingers, i_a, vds_v, vsb_v=0.0):
+def _dev(devices, corner, l_um, fingers, i_a, vds_v, vsb_v=0.0, flavour="standard"):
     if vds_v < VDS_MIN_V:
         raise SizingError(f"Vds {vds_v:.3f} V at {corner} is under the table's {VDS_MIN_V} V: "
                           "no headroom")
     # Cap Vds at the table's top, 1.4 V (a cascode at ff_cold goes past it): saturation
     # values barely move above it
     d = device_at(devices, corner, l_um, fingers * FINGER_UM, i_a, min(vds_v, VDS_MAX_V),
-                  vsb_v=vsb_v)
+                  vsb_v=vsb_v, model=MODELS[flavour])
     return {"gm": d.gm_s, "gmb": d.gmb_s, "gds": d.gds_s, "cgg": d.cgg_f, "cgs": d.cgs_f,
             "cgd": d.cgd_f, "csb": d.csb_f, "cdb": d.cdb_f, "css": d.css_f, "cdd": d.cdd_f,
             "sid": d.sid_a2_hz, "vgs": d.vgs_v}
@@ -106,7 +130,8 @@ def pulled_up_source(devices, corner, sz, i1, v_d1, vdd, steps=40):
     """s1 and M1 with M1's gate at vdd: s1 = vdd - Vgs1, Vgs1 at M1's own Vds and Vsb."""
     v_s1 = vdd - 0.7
     for _ in range(steps):
-        m1 = _dev(devices, corner, L_RF_UM, sz.m1_fingers, i1, v_d1 - v_s1, v_s1)
+        m1 = _dev(devices, corner, sz.m1_l_um, sz.m1_fingers, i1, v_d1 - v_s1, v_s1,
+                  sz.m1_flavour)
         settled = vdd - m1["vgs"]
         if abs(settled - v_s1) < 1e-6:
             return settled, m1
@@ -116,8 +141,11 @@ def pulled_up_source(devices, corner, sz, i1, v_d1, vdd, steps=40):
 
 
 def _check(sz: LnaSizing) -> None:
-    if sz.m1_gate not in GATE_BIASES:
-        raise SizingError(f"m1_gate {sz.m1_gate!r} is not one of {', '.join(GATE_BIASES)}")
+    for name, allowed in (("m1_gate", GATE_BIASES), ("topology", TOPOLOGIES),
+                          ("m1_flavour", MODELS), ("booster_flavour", MODELS),
+                          ("cascode_flavour", MODELS)):
+        if getattr(sz, name) not in allowed:
+            raise SizingError(f"{name} {getattr(sz, name)!r} is not one of {', '.join(allowed)}")
 
 
 # ------------------------------------------------------------------------------
@@ -130,14 +158,28 @@ def chain(sz: LnaSizing, point: dict, m1_scale: float = 1.0,
     value of it scaled), extra_f adds capacitance at named nodes."""
     temp_k, devs, r = point["temp_k"], point["devices"], point["resistors"]
     m1 = {k: (v if k == "vgs" else v * m1_scale) for k, v in devs["m1"].items()}
-    net = Network(list(NODES))
+    net = Network(list(NODES) + (list(BOOSTER_NODES) if sz.boosted else []))
     net.resistor("source", "pad", "0", Z0_OHM, T0_K)
-    net.capacitor("pad", "0", CPAD_F + MIM_BOTTOM * sz.cin_f)
+    net.capacitor("pad", "0", CPAD_F + MIM_BOTTOM * sz.cin_f + sz.c_route_f)
     net.capacitor("pad", "s1", sz.cin_f)
     net.capacitor("s1", "0", sz.c_s1_wire_f)
     net.mos("mcs", "s1", "0", "cs", devs["mcs"])
     net.resistor("rdeg", "cs", "0", r["rdeg"], temp_k)
-    net.mos("m1", "d1", "0", "s1", m1)
+    if sz.boosted:
+        # booster: s1 through Cbi to its gate, its cascoded drain through Cbo to M1's gate
+        net.mos("m1", "d1", "g1", "s1", m1)
+        net.capacitor("s1", "gb", sz.cbi_f)
+        net.capacitor("gb", "0", MIM_BOTTOM * sz.cbi_f)
+        net.resistor("rbb", "gb", "0", r["rb"], temp_k)
+        net.mos("mb", "xb", "gb", "0", devs["mb"])
+        net.mos("mbc", "db", "0", "xb", devs["mbc"])
+        net.resistor("rlb", "db", "0", r["rlb"], temp_k)
+        net.capacitor("db", "0", sz.c_wire_f + MIM_BOTTOM * sz.cbo_f)
+        net.capacitor("db", "g1", sz.cbo_f)
+        net.resistor("rbg", "g1", "0", r["rbg"], temp_k)
+        net.capacitor("g1", "0", sz.c_wire_f)
+    else:
+        net.mos("m1", "d1", "0", "s1", m1)
     for k, (d, g, x) in enumerate((("d1", "g2", "x2"), ("d2", "g3", "x3")), start=1):
         net.resistor(f"rl{k}", d, "0", r[f"rl{k}"], temp_k)
         net.capacitor(d, "0", sz.c_wire_f + MIM_BOTTOM * sz.cc_f)
@@ -155,62 +197,111 @@ def chain(sz: LnaSizing, point: dict, m1_scale: float = 1.0,
     return net
 
 
-def input_match_db(net: Network, f) -> np.ndarray:
-    """|S11| in dB at the pad with the output port in place."""
-    z = net.impedances(f)
+def input_match_db(net: Network, f, z=None) -> np.ndarray:
+    """|S11| in dB at the pad with the output port in place; z: the network's impedances at
+    f, where already solved."""
+    z = net.impedances(f) if z is None else z
     pad = net.index["pad"]
     return s11_db(1 / (1 / z[:, pad, pad] - 1 / Z0_OHM))
+
+
+def amplifier_admittance(sz: LnaSizing, net: Network, f, z=None) -> np.ndarray:
+    """The admittance into s1 on the amplifier's side, S: the whole node's, less the branch
+    through Cin to the pad and the source."""
+    w = 2 * np.pi * np.asarray(f, dtype=float).reshape(-1)
+    s1 = net.index["s1"]
+    z = net.impedances(f) if z is None else z
+    y_pad = 1 / Z0_OHM + 1j * w * (CPAD_F + MIM_BOTTOM * sz.cin_f + sz.c_route_f)
+    y_branch = 1 / (1 / (1j * w * sz.cin_f) + 1 / y_pad)
+    return 1 / z[:, s1, s1] - y_branch
+
+
+# ------------------------------------------------------------------------------
+# Bias
+# ------------------------------------------------------------------------------
+
+def currents(sz: LnaSizing, corner: str, passives) -> dict:
+    names = {1: ("i1_a", "mix1"), 2: ("i2_a", "mix2"), 3: ("i3_a", "mix3")}
+    if sz.boosted:
+        names["b"] = ("ib_a", "mixb")
+    return {k: getattr(sz, i) * bias.mixed(passives, corner, getattr(sz, m))
+            for k, (i, m) in names.items()}
+
+
+def input_stack(sz, corner, devices, i1, rl1, rdeg, vdd, v_s1=None):
+    """(v_s1, M1, Mcs, M1's gate) of the input stack at current i1; v_s1 given holds s1 there,
+    else the gate bias sets it."""
+    v_d1 = vdd - i1 * rl1
+    v_cs = i1 * rdeg
+    if v_s1 is None and sz.m1_gate == "pullup":
+        v_s1, m1 = pulled_up_source(devices, corner, sz, i1, v_d1, vdd)
+    else:
+        v_s1 = v_cs + sz.vds_cs_v if v_s1 is None else v_s1
+        m1 = _dev(devices, corner, sz.m1_l_um, sz.m1_fingers, i1, v_d1 - v_s1, v_s1,
+                  sz.m1_flavour)
+    mcs = _dev(devices, corner, sz.mcs_l_um, sz.mcs_fingers, i1, v_s1 - v_cs, v_cs)
+    return v_s1, m1, mcs, v_s1 + m1["vgs"]
 
 
 # ------------------------------------------------------------------------------
 # The LNA at one corner
 # ------------------------------------------------------------------------------
 
-def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) -> dict:
+def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
+             input_bias: tuple[float, float] | None = None) -> dict:
     """Every predicted figure of one sizing at one corner; SizingError where a device leaves
-    the table (no headroom, or a Vsb past its axis)."""
+    the table. input_bias (i1, v_s1) holds the input stack there, as a held bias makes it."""
     _check(sz)
     vdd, temp_c = CORNERS[corner]
     temp_k = temp_c + 273.15
     f = band(points)
-    cur = {k: getattr(sz, f"i{k}_a") * bias.mixed(passives, corner, getattr(sz, f"mix{k}"))
-           for k in (1, 2, 3)}
-    rl1 = resistor_at(passives, corner, sz.rl1_ohm, sz.rl1_family)
-    rl2 = resistor_at(passives, corner, sz.rl2_ohm, sz.load_family)
-    rl3 = resistor_at(passives, corner, sz.rl3_ohm, sz.load_family)
-    rdeg = resistor_at(passives, corner, sz.rdeg_ohm, sz.rdeg_family)
-    rb = resistor_at(passives, corner, sz.rb_ohm, sz.rb_family)
+    cur = currents(sz, corner, passives)
+    res = {name: resistor_at(passives, corner, getattr(sz, f"{name}_ohm"), family)
+           for name, family in (("rl1", sz.rl1_family), ("rl2", sz.load_family),
+                                ("rl3", sz.load_family), ("rdeg", sz.rdeg_family),
+                                ("rb", sz.rb_family), ("rlb", sz.load_family),
+                                ("rbg", sz.rb_family))}
+    if input_bias is not None:
+        cur[1] = input_bias[0]
 
     # input stack: vdd, Rl1, M1, Mcs, Rdeg, each device at its own Vsb
-    v_d1 = vdd - cur[1] * rl1
-    v_cs = cur[1] * rdeg
-    if sz.m1_gate == "mirror":
-        v_s1 = v_cs + sz.vds_cs_v
-        m1 = _dev(devices, corner, L_RF_UM, sz.m1_fingers, cur[1], v_d1 - v_s1, v_s1)
-        vg1 = v_s1 + m1["vgs"]
-    else:
-        v_s1, m1 = pulled_up_source(devices, corner, sz, cur[1], v_d1, vdd)
+    v_d1 = vdd - cur[1] * res["rl1"]
+    v_cs = cur[1] * res["rdeg"]
+    v_s1, m1, mcs, vg1 = input_stack(sz, corner, devices, cur[1], res["rl1"], res["rdeg"], vdd,
+                                     None if input_bias is None else input_bias[1])
+    if sz.m1_gate == "pullup":
         vg1 = vdd
-    mcs = _dev(devices, corner, sz.mcs_l_um, sz.mcs_fingers, cur[1], v_s1 - v_cs, v_cs)
-    # gain stages: input device at vx, cascode from vx to the drain
-    v_d2 = vdd - cur[2] * rl2
-    v_d3 = vdd - cur[3] * rl3
-    m2 = _dev(devices, corner, L_RF_UM, sz.m2_fingers, cur[2], sz.vx_v)
-    m2c = _dev(devices, corner, L_RF_UM, sz.m2_fingers, cur[2], v_d2 - sz.vx_v, sz.vx_v)
-    m3 = _dev(devices, corner, L_RF_UM, sz.m3_fingers, cur[3], sz.vx_v)
-    m3c = _dev(devices, corner, L_RF_UM, sz.m3_fingers, cur[3], v_d3 - sz.vx_v, sz.vx_v)
-    devs = {"m1": m1, "mcs": mcs, "m2": m2, "m2c": m2c, "m3": m3, "m3c": m3c}
-
-    # gate voltages the bias block must make
-    gates = {"m1": vg1, "mcs": v_cs + mcs["vgs"], "m2": m2["vgs"], "m2c": sz.vx_v + m2c["vgs"],
-             "m3": m3["vgs"], "m3c": sz.vx_v + m3c["vgs"]}
+    # gain stages and booster: input device at its cascode node, cascode to the drain
+    v_d2 = vdd - cur[2] * res["rl2"]
+    v_d3 = vdd - cur[3] * res["rl3"]
+    cf = sz.cascode_flavour
+    devs = {"m1": m1, "mcs": mcs,
+            "m2": _dev(devices, corner, L_RF_UM, sz.m2_fingers, cur[2], sz.vx_v),
+            "m2c": _dev(devices, corner, L_RF_UM, sz.m2_fingers, cur[2], v_d2 - sz.vx_v,
+                        sz.vx_v, cf),
+            "m3": _dev(devices, corner, L_RF_UM, sz.m3_fingers, cur[3], sz.vx_v),
+            "m3c": _dev(devices, corner, L_RF_UM, sz.m3_fingers, cur[3], v_d3 - sz.vx_v,
+                        sz.vx_v, cf)}
+    nodes = {"s1": v_s1, "cs": v_cs, "d1": v_d1, "x2": sz.vx_v, "d2": v_d2, "x3": sz.vx_v,
+             "d3": v_d3}
+    gates = {"m1": vg1, "mcs": v_cs + mcs["vgs"], "m2": devs["m2"]["vgs"],
+             "m2c": sz.vx_v + devs["m2c"]["vgs"], "m3": devs["m3"]["vgs"],
+             "m3c": sz.vx_v + devs["m3c"]["vgs"]}
+    if sz.boosted:
+        v_db = vdd - cur["b"] * res["rlb"]
+        bf = sz.booster_flavour
+        devs["mb"] = _dev(devices, corner, L_RF_UM, sz.mb_fingers, cur["b"], sz.vxb_v, 0.0, bf)
+        devs["mbc"] = _dev(devices, corner, L_RF_UM, sz.mb_fingers, cur["b"], v_db - sz.vxb_v,
+                           sz.vxb_v, bf)
+        nodes.update(xb=sz.vxb_v, db=v_db)
+        gates.update(mb=devs["mb"]["vgs"], mbc=sz.vxb_v + devs["mbc"]["vgs"])
+    # gate voltages the bias block must make, and what its circuits can make
     ceiling = {k: vdd - MIRROR_VDSAT_V for k in gates}
     if sz.m1_gate == "pullup":
         ceiling["m1"] = vdd
 
     # small-signal chain
-    point = {"temp_k": temp_k, "devices": devs,
-             "resistors": {"rl1": rl1, "rl2": rl2, "rl3": rl3, "rdeg": rdeg, "rb": rb}}
+    point = {"temp_k": temp_k, "devices": devs, "resistors": res}
     net = chain(sz, point)
     z = net.impedances(f)
     pad, out = net.index["pad"], net.index["out"]
@@ -218,41 +309,54 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
     noise = net.output_noise(z, "out")
     shares = {k: v / noise["source"] for k, v in noise.items()}
     f_total = sum(shares.values())
-    f_input = sum(shares[k] for k in INPUT_PARTS)
+    f_input = sum(shares[k] for k in INPUT_PARTS if k in shares)
     worst = int(np.argmax(f_total))
 
     # at 4 GHz: S21 with its phase, NF, and the transfers that refer each clip to the input
-    z4 = net.impedances([4e9])
+    f4 = np.array([4e9])
+    z4 = net.impedances(f4)
     noise4 = net.output_noise(z4, "out")
     s21_4g = complex(2 * z4[0, out, pad] / Z0_OHM)
     nf_4g = 10 * np.log10(sum(noise4.values())[0] / noise4["source"][0])
 
     def transfer(node):
-        return abs(z4[0, net.index[node], pad]) / Z0_OHM
+        return z4[0, net.index[node], pad] / Z0_OHM if node != "0" else 0.0
 
     def load(node):
         return abs(z4[0, net.index[node], net.index[node]])
 
+    # booster gain and the input conductance it makes
+    g1 = "g1" if sz.boosted else "0"
+    boost = -transfer(g1) / transfer("s1") if sz.boosted else 0.0
+    g_in = float(amplifier_admittance(sz, net, f4, z4)[0].real)
+
     # compression: each stage's clip, as an EMF amplitude
     swing1 = v_d1 - v_s1 - vdsat(m1, cur[1])
-    swing2 = v_d2 - sz.vx_v - vdsat(m2c, cur[2])
-    swing3 = v_d3 - sz.vx_v - vdsat(m3c, cur[3])
+    swing2 = v_d2 - sz.vx_v - vdsat(devs["m2c"], cur[2])
+    swing3 = v_d3 - sz.vx_v - vdsat(devs["m3c"], cur[3])
+    # M1's signal current, which Mcs's fixed current must carry
+    i_m1 = abs(m1["gm"] * (transfer(g1) - transfer("s1")) - m1["gmb"] * transfer("s1")
+               + m1["gds"] * (transfer("d1") - transfer("s1")))
     p_out3 = class_a_output_1db_dbm(cur[3], load("d3"), swing3)
     clip = {
-        "stage1": 0.8 * min(cur[1] * load("d1"), swing1) / transfer("d1"),
-        "stage2": 0.8 * min(cur[2] * load("d2"), swing2) / transfer("d2"),
-        "stage3": _amp_dbm(p_out3) / transfer("d3"),
+        "input_current": CLIP * cur[1] / i_m1,
+        "stage1": CLIP * min(cur[1] * load("d1"), swing1) / abs(transfer("d1")),
+        "stage2": CLIP * min(cur[2] * load("d2"), swing2) / abs(transfer("d2")),
+        "stage3": _amp_dbm(p_out3) / abs(transfer("d3")),
     }
+    headroom = {
+        "input": min(swing1, v_s1 - v_cs - vdsat(mcs, cur[1])),
+        "stage2": min(sz.vx_v - vdsat(devs["m2"], cur[2]), swing2),
+        "stage3": min(sz.vx_v - vdsat(devs["m3"], cur[3]), swing3),
+    }
+    if sz.boosted:
+        swing_b = nodes["db"] - sz.vxb_v - vdsat(devs["mbc"], cur["b"])
+        clip["booster"] = CLIP * min(cur["b"] * load("db"), swing_b) / abs(transfer("db"))
+        headroom["booster"] = min(sz.vxb_v - vdsat(devs["mb"], cur["b"]), swing_b)
     # available input power of an EMF amplitude e from 50 ohm: e^2 / (8 * 50)
     p1db = {k: 10 * np.log10(e ** 2 / (8 * Z0_OHM) / 1e-3) for k, e in clip.items()}
     ref = reference(passives)
-    idd = cur[1] + cur[2] + cur[3] + sz.i_bias_a * bias.mixed(passives, corner, ref.weight_ptat)
-    # Take each stack's least saturation margin: a sum would hide a device in triode
-    headroom = {
-        "input": min(swing1, v_s1 - v_cs - vdsat(mcs, cur[1])),
-        "stage2": min(sz.vx_v - vdsat(m2, cur[2]), swing2),
-        "stage3": min(sz.vx_v - vdsat(m3, cur[3]), swing3),
-    }
+    idd = sum(cur.values()) + sz.i_bias_a * bias.mixed(passives, corner, ref.weight_ptat)
     # Take each node's pole from its driving-point impedance at 4 GHz as one R || C:
     # R / (1 + j f / fp) gives fp = f Re Z / -Im Z
     poles = {}
@@ -262,7 +366,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
 
     return {
         "corner": corner, "f_hz": f, "currents_a": cur,
-        "s21_db": 20 * np.log10(np.abs(s21)), "s11_db": input_match_db(net, f),
+        "s21_db": 20 * np.log10(np.abs(s21)), "s11_db": input_match_db(net, f, z),
         "nf_db": 10 * np.log10(f_total), "nf_cg_db": 10 * np.log10(f_input),
         "nf_shares": {k: float(v[worst]) for k, v in shares.items() if k != "source"},
         "nf_following": float(np.max(f_total - f_input)),
@@ -271,11 +375,14 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18) ->
         "s21_4g_db": float(20 * np.log10(abs(s21_4g))),
         "s21_4g_deg": float(np.degrees(np.angle(s21_4g))),
         "nf_4g_db": float(nf_4g),
+        "zs1_4g_ohm": complex(z4[0, net.index["s1"], net.index["s1"]]),
+        "boost_4g": complex(boost), "g_in_4g_ms": g_in * 1e3,
         "idd_ma": idd * 1e3, "headroom_v": headroom,
         "gates_v": gates, "gate_margin_v": {k: ceiling[k] - gates[k] for k in gates},
-        "nodes_v": {"s1": v_s1, "cs": v_cs, "d1": v_d1, "x2": sz.vx_v, "d2": v_d2,
-                    "x3": sz.vx_v, "d3": v_d3},
-        "gm1_ms": m1["gm"] * 1e3, "gm2_ms": m2["gm"] * 1e3, "gm3_ms": m3["gm"] * 1e3,
+        "nodes_v": nodes,
+        "gm1_ms": m1["gm"] * 1e3, "gm2_ms": devs["m2"]["gm"] * 1e3,
+        "gm3_ms": devs["m3"]["gm"] * 1e3,
+        "gmb_ms": devs["mb"]["gm"] * 1e3 if sz.boosted else 0.0,
         "poles_ghz": poles, "point": point, "devices": devs,
     }
 

@@ -90,16 +90,21 @@ class Network:
     # Solution
     # ------------------------------------------------------------------------------
 
+    def matrices(self) -> tuple[np.ndarray, np.ndarray]:
+        """(G, C): Y = G + jwC."""
+        n = len(self.nodes)
+        g, c = np.zeros((n, n)), np.zeros((n, n))
+        for row, column, gv, cv in self._stamps:
+            if row is not None and column is not None:
+                g[row, column] += gv
+                c[row, column] += cv
+        return g, c
+
     def admittances(self, f) -> np.ndarray:
         """Y[k, i, j] at each frequency f[k]."""
         w = 2 * np.pi * np.asarray(f, dtype=float).reshape(-1)
-        n = len(self.nodes)
-        y = np.zeros((len(w), n, n), dtype=complex)
-        for row, column, g, c in self._stamps:
-            if row is None or column is None:
-                continue
-            y[:, row, column] += g + 1j * w * c
-        return y
+        g, c = self.matrices()
+        return g[None, :, :] + 1j * w[:, None, None] * c[None, :, :]
 
     def impedances(self, f) -> np.ndarray:
         """Z[k, i, j]: voltage at node i for 1 A into node j, at each frequency f[k]."""

@@ -8,6 +8,7 @@ import math
 from dataclasses import asdict, fields
 
 import numpy as np
+from scipy.optimize import differential_evolution, minimize
 
 from .devices import DeviceDataError
 from .input_stage import SizingError
@@ -40,30 +41,60 @@ SCALE = {
     "idd":        0.5,     # mA
     "headroom":   0.05,    # V
     "gates":      0.05,    # V
+    "m1_current": 0.05,    # mA
     "s21_ripple": 1.0,     # dB
     "nf":         1.0,     # dB
 }
 
-# ranges searched, (low, high, kind); CHOICES one of a list
-CHOICES = {"mcs_l_um": (0.15, 0.5), "m1_gate": ("mirror", "pullup")}
-RANGES = {
-    "m1_fingers":  (12,     48,     "int"),
-    "i1_a":        (1.2e-3, 4.0e-3, "log"),
-    "mix1":        (0.0,    2.0,    "lin"),
-    "rl1_ohm":     (100.0,  600.0,  "log"),
-    "mcs_fingers": (16,     128,    "int"),
-    "rdeg_ohm":    (25.0,   400.0,  "log"),
-    "vds_cs_v":    (0.25,   0.45,   "lin"),
-    "m2_fingers":  (6,      40,     "int"),
-    "i2_a":        (1.0e-3, 5.0e-3, "log"),
-    "mix2":        (0.0,    2.0,    "lin"),
-    "rl2_ohm":     (80.0,   500.0,  "log"),
-    "m3_fingers":  (8,      48,     "int"),
-    "i3_a":        (2.0e-3, 8.0e-3, "log"),
-    "mix3":        (0.0,    2.0,    "lin"),
-    "rl3_ohm":     (40.0,   400.0,  "log"),
-    "vx_v":        (0.30,   0.55,   "lin"),
+# Hold M1's DC current at ff_cold well above the signal current of a matched input at
+# -25 dBm (0.36 mA peak), which Mcs's fixed current must carry
+M1_CURRENT_MIN_FF_MA = 0.55
+
+# Ranges searched, (low, high, kind): each bound is a physical limit (the supply, the table's
+# current densities, idd, a MiM's area), never a guess; CHOICES one of a list
+CHOICES = {
+    "mcs_l_um":        (0.15, 0.5, 1.0),
+    "m1_gate":         ("mirror", "pullup"),
+    "m1_l_um":         (0.15, 0.25),
+    "m1_flavour":      ("standard", "lvt"),
+    "booster_flavour": ("standard", "lvt"),
+    "cascode_flavour": ("standard", "lvt"),
 }
+RANGES = {
+    "m1_fingers":  (2,       48,      "int"),
+    "i1_a":        (0.3e-3,  4.0e-3,  "log"),
+    "mix1":        (0.0,     2.0,     "lin"),
+    "rl1_ohm":     (50.0,    2000.0,  "log"),
+    "mcs_fingers": (2,       200,     "int"),
+    "rdeg_ohm":    (10.0,    1000.0,  "log"),
+    "vds_cs_v":    (0.10,    0.80,    "lin"),
+    "mb_fingers":  (4,       100,     "int"),
+    "ib_a":        (0.5e-3,  8.0e-3,  "log"),
+    "mixb":        (0.0,     2.0,     "lin"),
+    "rlb_ohm":     (50.0,    2000.0,  "log"),
+    "vxb_v":       (0.15,    0.90,    "lin"),
+    "cbi_f":       (0.2e-12, 5e-12,   "log"),
+    "cbo_f":       (0.2e-12, 5e-12,   "log"),
+    "rbg_ohm":     (2e3,     100e3,   "log"),
+    "m2_fingers":  (2,       60,      "int"),
+    "i2_a":        (0.5e-3,  8.0e-3,  "log"),
+    "mix2":        (0.0,     2.0,     "lin"),
+    "rl2_ohm":     (40.0,    2000.0,  "log"),
+    "m3_fingers":  (2,       60,      "int"),
+    "i3_a":        (1.0e-3,  10.0e-3, "log"),
+    "mix3":        (0.0,     2.0,     "lin"),
+    "rl3_ohm":     (40.0,    2000.0,  "log"),
+    "vx_v":        (0.15,    0.90,    "lin"),
+    "cc_f":        (0.5e-12, 5e-12,   "log"),
+    "cout_f":      (1e-12,   10e-12,  "log"),
+}
+BOOSTER_ONLY = ("mb_fingers", "ib_a", "mixb", "rlb_ohm", "vxb_v", "cbi_f", "cbo_f", "rbg_ohm",
+                "booster_flavour")
+# Name a parameter on its range's edge within this share of the range
+EDGE = 0.01
+# Weigh a unit of violation as this many dB of NF: a sizing that holds every row wins
+PENALTY_DB  = 10.0
+INFEASIBLE  = 1e3
 
 # ------------------------------------------------------------------------------
 # Judging a sizing
@@ -81,7 +112,8 @@ def predict(sz: LnaSizing, devices, passives, points: int = 18) -> dict:
     rows = worst_rows(per)
     v = sum(violations(rows, targets=True).values())
     return {"violation": v, "rows": rows, "corners": per,
-            "nf_ss_hot_db": float(per["ss_hot"]["nf_db"].max())}
+            "nf_ss_hot_db": float(per["ss_hot"]["nf_db"].max()),
+            "nf_max_db": rows["nf_max_db"]}
 
 
 def worst_rows(per: dict) -> dict:
@@ -97,6 +129,8 @@ def worst_rows(per: dict) -> dict:
         "idd_max_ma": max(float(per[c]["idd_ma"]) for c in per),
         "headroom_min_v": min(min(per[c]["headroom_v"].values()) for c in per),
         "gate_margin_min_v": min(min(per[c]["gate_margin_v"].values()) for c in per),
+        "m1_current_ff_cold_ma": (per["ff_cold"]["currents_a"][1] * 1e3 if "ff_cold" in per
+                                  else math.inf),
         "s21_ripple_max_db": max(float(np.max(per[c]["s21_db"]) - np.min(per[c]["s21_db"]))
                                  for c in per),
     }
@@ -118,6 +152,8 @@ def violations(rows: dict, targets: bool = False) -> dict:
         "headroom": max(0.0, headroom - rows["headroom_min_v"]) / SCALE["headroom"],
         # a gate its bias circuit cannot make: no margin, the ceiling is physical
         "gates":    max(0.0, -rows["gate_margin_min_v"]) / SCALE["gates"],
+        "m1_current": (max(0.0, M1_CURRENT_MIN_FF_MA - rows["m1_current_ff_cold_ma"])
+                       / SCALE["m1_current"]),
     }
     if targets:
         out["s21_ripple"] = (max(0.0, rows["s21_ripple_max_db"] - S21_RIPPLE_TARGET_DB)
@@ -133,94 +169,110 @@ def failing(rows: dict) -> list[str]:
 
 
 def score(p: dict) -> tuple:
-    """Lower is better: violations first, then NF at ss_hot."""
+    """Lower is better: violations first, then the highest NF over the corners."""
     if math.isinf(p["violation"]):
         return (math.inf, math.inf)
-    return (round(p["violation"], 6), p["nf_ss_hot_db"])
+    return (round(p["violation"], 6), p["nf_max_db"])
+
+
+def objective(p: dict) -> float:
+    """One number for the optimisers: the highest NF, dB, plus PENALTY_DB per unit of
+    violation; INFEASIBLE where a device leaves the table."""
+    if math.isinf(p["violation"]):
+        return INFEASIBLE
+    return p["nf_max_db"] + PENALTY_DB * p["violation"]
 
 
 # ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
 
-def _draw(rng, name):
-    if name in CHOICES:
-        return CHOICES[name][int(rng.integers(0, len(CHOICES[name])))]
-    lo, hi, kind = RANGES[name]
-    if kind == "int":
-        return int(rng.integers(lo, hi + 1))
-    if kind == "log":
-        return float(math.exp(rng.uniform(math.log(lo), math.log(hi))))
-    return float(rng.uniform(lo, hi))
+def space(topology: str) -> tuple[list[str], list[str]]:
+    """(ranged names, choice names) searched for a topology."""
+    if topology not in ("plain", "boosted"):
+        raise SizingError(f"no search space for topology {topology!r}")
+    keep = (lambda n: True) if topology == "boosted" else (lambda n: n not in BOOSTER_ONLY)
+    return [n for n in RANGES if keep(n)], [n for n in CHOICES if keep(n)]
 
 
-def _step(value, name, factor):
-    """value moved by factor: an int by at least 1, a log range times factor, a linear range
-    by (factor - 1) / 2 of its span; held inside the range."""
-    lo, hi, kind = RANGES[name]
-    if kind == "int":
-        new = int(round(value * factor)) if factor != 1 else value
-        new = new if new != value else value + (1 if factor > 1 else -1)
-    elif kind == "log":
-        new = value * factor
-    else:
-        new = value + (hi - lo) * (factor - 1) / 2
-    return min(max(new, lo), hi)
+def decode(u, ranged: list[str], chosen: list[str], base: LnaSizing) -> LnaSizing:
+    """The sizing at unit coordinates u: ranged names first, then choices."""
+    u = np.clip(np.asarray(u, dtype=float), 0.0, 1.0)
+    if len(u) != len(ranged) + len(chosen):
+        raise SizingError(f"{len(u)} coordinates for {len(ranged) + len(chosen)} parameters")
+    values = {}
+    for x, name in zip(u, ranged):
+        lo, hi, kind = RANGES[name]
+        if kind == "int":
+            values[name] = int(round(lo + x * (hi - lo)))
+        elif kind == "log":
+            values[name] = float(math.exp(math.log(lo) + x * (math.log(hi) - math.log(lo))))
+        else:
+            values[name] = float(lo + x * (hi - lo))
+    for x, name in zip(u[len(ranged):], chosen):
+        options = CHOICES[name]
+        values[name] = options[min(int(x * len(options)), len(options) - 1)]
+    return base.with_(**values)
 
 
-def refine(best: LnaSizing, best_p: dict, devices, passives, rounds: int, points: int):
-    """(best, its prediction, sizings evaluated) after rounds of steps of each parameter up and
-    down, then each choice; the factor's excess over 1 halves after a round without gain."""
-    tried = 0
-    factor = 1.25
-    for _ in range(rounds):
-        improved = False
-        for name in RANGES:
-            for f in (factor, 1 / factor):
-                cand = best.with_(**{name: _step(getattr(best, name), name, f)})
-                p = predict(cand, devices, passives, points)
-                tried += 1
-                if score(p) < score(best_p):
-                    best, best_p, improved = cand, p, True
-        for name, options in CHOICES.items():
-            for o in options:
-                cand = best.with_(**{name: o})
-                p = predict(cand, devices, passives, points)
-                tried += 1
-                if score(p) < score(best_p):
-                    best, best_p, improved = cand, p, True
-        if not improved:
-            factor = 1 + (factor - 1) / 2
-    return best, best_p, tried
+def encode(sz: LnaSizing, ranged: list[str], chosen: list[str]) -> np.ndarray:
+    """Unit coordinates of a sizing, the inverse of decode at its grid points."""
+    u = []
+    for name in ranged:
+        lo, hi, kind = RANGES[name]
+        v = getattr(sz, name)
+        u.append((math.log(v) - math.log(lo)) / (math.log(hi) - math.log(lo)) if kind == "log"
+                 else (v - lo) / (hi - lo))
+    for name in chosen:
+        options = CHOICES[name]
+        u.append((options.index(getattr(sz, name)) + 0.5) / len(options))
+    return np.clip(np.array(u, dtype=float), 0.0, 1.0)
 
 
-def search(devices, passives, samples: int = 3000, keep: int = 6, rounds: int = 10,
-           seed: int = 130, points: int = 12) -> tuple[LnaSizing, dict, dict]:
-    """(sizing, its prediction on the 18-point band, log of counts): fixed-seed draws, the keep
-    best refined, the best of those."""
-    rng = np.random.default_rng(seed)
-    base = LnaSizing()
-    drawn = []
-    for _ in range(samples):
-        cand = base.with_(**{k: _draw(rng, k) for k in (*RANGES, *CHOICES)})
-        drawn.append((score(predict(cand, devices, passives, points)), len(drawn), cand))
-    drawn.sort(key=lambda x: (x[0], x[1]))
-    tried = samples
-    results = []
-    for sc, _, cand in drawn[:keep]:
-        if math.isinf(sc[0]):
-            break
-        best, best_p, n = refine(cand, predict(cand, devices, passives, points), devices,
-                                 passives, rounds, points)
-        tried += n + 1
-        results.append((score(best_p), len(results), best))
-    if not results:
-        raise SizingError(f"no drawn sizing of {samples} kept every device on the table")
-    results.sort(key=lambda x: (x[0], x[1]))
-    best = results[0][2]
+def edges(sz: LnaSizing, ranged: list[str]) -> list[str]:
+    """The ranged parameters that sit within EDGE of either end of their range."""
+    u = encode(sz, ranged, [])
+    return [name for name, x in zip(ranged, u) if x < EDGE or x > 1 - EDGE]
+
+
+def search(devices, passives, topology: str = "boosted", seed: int = 130, popsize: int = 8,
+           generations: int = 100, polish_evaluations: int = 2000,
+           points: int = 12) -> tuple[LnaSizing, dict, dict]:
+    """(sizing, its prediction on the 18-point band, log): scipy's differential evolution
+    from a fixed seed over the ranges and choices, then Powell's method over the ranged
+    parameters with the whole numbers and choices held. Counts, never seconds, end both."""
+    base = LnaSizing(topology=topology)
+    ranged, chosen = space(topology)
+    evaluated = [0]
+
+    def cost(u):
+        evaluated[0] += 1
+        return objective(predict(decode(u, ranged, chosen, base), devices, passives, points))
+
+    found = differential_evolution(cost, [(0.0, 1.0)] * (len(ranged) + len(chosen)), seed=seed,
+                                   popsize=popsize, maxiter=generations, tol=0.0, atol=0.0,
+                                   polish=False, init="latinhypercube", updating="deferred")
+    best_u = np.array(found.x)
+    held = [i for i, name in enumerate(ranged) if RANGES[name][2] != "int"]
+
+    def polish_cost(x):
+        u = best_u.copy()
+        u[held] = x
+        return cost(u)
+
+    polished = minimize(polish_cost, best_u[held], method="Powell",
+                        bounds=[(0.0, 1.0)] * len(held),
+                        options={"maxfev": polish_evaluations, "xtol": 1e-4, "ftol": 1e-6})
+    if polished.fun < found.fun:
+        best_u[held] = polished.x
+    best = decode(best_u, ranged, chosen, base)
     final = predict(best, devices, passives, 18)
-    return best, final, {"evaluated": tried, "samples": samples, "keep": keep,
-                         "rounds": rounds, "seed": seed}
+    if math.isinf(final["violation"]):
+        raise SizingError(f"no sizing of {evaluated[0]} evaluated kept every device on the "
+                          f"table: {final['reason']}")
+    return best, final, {"evaluated": evaluated[0], "seed": seed, "popsize": popsize,
+                         "generations": generations, "polish": polish_evaluations,
+                         "edges": edges(best, ranged), "topology": topology}
 
 
 def as_dict(sz: LnaSizing) -> dict:
