@@ -1,6 +1,6 @@
 # ==============================================================================
 # aubra/bench/characterise.py
-# Table of one nfet_01v8 finger over bias
+# Table of unit nfet fingers over bias
 # ==============================================================================
 from __future__ import annotations
 
@@ -13,34 +13,43 @@ from types import SimpleNamespace
 from ..netlist import render
 from . import BenchError, check_temperature, parse_figures, run_ngspice
 
-HELP = "table of one nfet_01v8 finger over bias, and a library cell against it"
+HELP = ("table of unit nfet_01v8 and nfet_01v8_lvt fingers over bias, and a library cell "
+        "against it")
 
 # ------------------------------------------------------------------------------
 # Grid
 # ------------------------------------------------------------------------------
 
-MODEL      = "sky130_fd_pr__nfet_01v8"
-L_UM       = (0.15, 0.5, 1.0)          # input and gain devices, then current sources
+KIT_PREFIX = "sky130_fd_pr__"
+MODEL      = KIT_PREFIX + "nfet_01v8"      # the library cell's
+LENGTHS_UM = {
+    "nfet_01v8":     (0.15, 0.25, 0.5, 1.0),    # input and gain devices, then current sources
+    "nfet_01v8_lvt": (0.15,),                   # booster and its cascode
+}
+DEVICES    = [(model, l_um) for model, lengths in LENGTHS_UM.items() for l_um in lengths]
 W_UM       = 4.0
 # Give each side half of a 0.28 um diffusion shared with the next gate, as a finger has it
 SD_UM      = 0.28
 AD_UM2     = round(W_UM * SD_UM / 2, 6)
 PD_UM      = round(W_UM + SD_UM, 6)
 VSB_V      = (0.0, 0.25, 0.5, 0.75, 1.0)    # source above body, as the input and cascodes see
-VDS_V      = (0.25, 0.45, 0.70, 1.00, 1.40)
+# Start Vds at 0.05 V: a DC solve follows a current source into triode
+VDS_V      = (0.05, 0.10, 0.15, 0.25, 0.45, 0.70, 1.00, 1.40)
 VGS_V      = tuple(round(0.35 + 0.05 * i, 2) for i in range(17))     # 0.35 to 1.15 V
 F_Y_HZ     = 1e9
 F_NOISE_HZ = 4e9
-GRID       = [(l_um, vsb, vds, vgs)
-              for l_um in L_UM for vsb in VSB_V for vds in VDS_V for vgs in VGS_V]
+GRID       = [(model, l_um, vsb, vds, vgs)
+              for model, l_um in DEVICES for vsb in VSB_V for vds in VDS_V for vgs in VGS_V]
+ON_GRID    = frozenset(GRID)
 
-ROW_KEYS = ("l_um", "vsb_v", "vds_v", "vgs_v", "id_a", "gm_s", "gmb_s", "gds_s", "cgg_f",
-            "cgs_f", "cgd_f", "csb_f", "cdb_f", "css_f", "cdd_f", "sid_a2_hz")
-COLUMNS  = ("corner", "temp_c", "vdd_v", "l_um", "vsb_v", "w_um") + ROW_KEYS[2:]
+ROW_KEYS = ("model", "l_um", "vsb_v", "vds_v", "vgs_v", "id_a", "gm_s", "gmb_s", "gds_s",
+            "cgg_f", "cgs_f", "cgd_f", "csb_f", "cdb_f", "css_f", "cdd_f", "sid_a2_hz")
+COLUMNS  = ("corner", "model", "temp_c", "vdd_v", "l_um", "vsb_v", "w_um") + ROW_KEYS[3:]
 CSV_NAME = "characterise.csv"
+DIGITS   = 6                           # significant digits of each value in the table
 
 # summary point, where the library cell is checked
-SUMMARY_AT   = (0.15, 0.0, 0.45, 0.70)      # L um, Vsb V, Vds V, Vgs V
+SUMMARY_AT   = ("nfet_01v8", 0.15, 0.0, 0.45, 0.70)     # model, L um, Vsb V, Vds V, Vgs V
 SUMMARY      = {
     "id_ua_l0p15_vgs0p7":  ("id_a",  1e6),
     "gm_ms_l0p15_vgs0p7":  ("gm_s",  1e3),
@@ -87,9 +96,9 @@ def cell_fingers(netlist: Path, cell: str) -> int:
             w_um, l_um = float(values["w"]), float(values["l"])
         except (KeyError, ValueError):
             raise BenchError(f"{cell}: no readable w and l in {' '.join(fields)!r}") from None
-        if not (math.isclose(w_um, W_UM) and math.isclose(l_um, SUMMARY_AT[0])):
+        if not (math.isclose(w_um, W_UM) and math.isclose(l_um, SUMMARY_AT[1])):
             raise BenchError(f"{cell}: finger {fields[0]} is W {w_um} um L {l_um} um, not the "
-                             f"unit {W_UM:g} um x {SUMMARY_AT[0]} um")
+                             f"unit {W_UM:g} um x {SUMMARY_AT[1]} um")
         fingers += 1
     if not fingers:
         raise BenchError(f"{cell} in {netlist} has no {MODEL} finger with its gate on G")
@@ -106,10 +115,11 @@ def spice_number(x: float) -> str:
 
 
 def deck(header: str, netlist: str, cell: str, fingers: int) -> str:
-    devices = [SimpleNamespace(k=k + 1, l_um=l_um) for k, l_um in enumerate(L_UM)]
-    l_um, vsb_v, vds_v, vgs_v = SUMMARY_AT
-    check = SimpleNamespace(k=L_UM.index(l_um) + 1, l_um=l_um, vsb_v=f"{vsb_v:.2f}",
-                            vds_v=f"{vds_v:.2f}", vgs_v=f"{vgs_v:.2f}")
+    devices = [SimpleNamespace(k=k + 1, model=model, kit_model=KIT_PREFIX + model, l_um=l_um)
+               for k, (model, l_um) in enumerate(DEVICES)]
+    model, l_um, vsb_v, vds_v, vgs_v = SUMMARY_AT
+    check = SimpleNamespace(k=DEVICES.index((model, l_um)) + 1, model=model, l_um=l_um,
+                            vsb_v=f"{vsb_v:.2f}", vds_v=f"{vds_v:.2f}", vgs_v=f"{vgs_v:.2f}")
     return render("bench_characterise.sp.j2", header=header, netlist=netlist, cell=cell,
                   cell_fingers=fingers, check=check, devices=devices, w_um=W_UM,
                   sd_um=SD_UM, ad_um2=AD_UM2, pd_um=PD_UM,
@@ -122,21 +132,27 @@ _ROW = re.compile(r"^row\s+(.*)$", re.MULTILINE)
 
 
 def describe(point: tuple) -> str:
-    l_um, vsb, vds, vgs = point
-    return f"L {l_um} um, Vsb {vsb} V, Vds {vds} V, Vgs {vgs} V"
+    model, l_um, vsb, vds, vgs = point
+    return f"{model} L {l_um} um, Vsb {vsb} V, Vds {vds} V, Vgs {vgs} V"
 
 
-def parse_rows(text: str, temp_c: float) -> list[dict[str, float]]:
+def parse_rows(text: str, temp_c: float) -> list[dict]:
     """Every row of the grid, exactly once, each value finite, ngspice at temp_c."""
     check_temperature(text, temp_c)
-    rows: dict[tuple, dict[str, float]] = {}
+    rows: dict[tuple, dict] = {}
     for match in _ROW.finditer(text):
         line = match.group(0).strip()
-        row: dict[str, float] = {}
+        row: dict = {}
         for field in match.group(1).split():
             key, sep, raw = field.partition("=")
             if not sep or key not in ROW_KEYS or key in row:
                 raise BenchError(f"row garbled at {field!r}: {line!r}")
+            if key == "model":
+                if raw not in LENGTHS_UM:
+                    raise BenchError(f"row model {raw!r} is not one the bench characterises: "
+                                     f"{line!r}")
+                row[key] = raw
+                continue
             try:
                 value = float(raw)
             except ValueError:
@@ -147,8 +163,8 @@ def parse_rows(text: str, temp_c: float) -> list[dict[str, float]]:
         missing = [key for key in ROW_KEYS if key not in row]
         if missing:
             raise BenchError(f"row lacks {', '.join(missing)}: {line!r}")
-        point = (row["l_um"], row["vsb_v"], row["vds_v"], row["vgs_v"])
-        if point not in GRID:
+        point = (row["model"], row["l_um"], row["vsb_v"], row["vds_v"], row["vgs_v"])
+        if point not in ON_GRID:
             raise BenchError(f"row off the grid ({describe(point)}): {line!r}")
         if point in rows:
             raise BenchError(f"row printed twice: {describe(point)}")
@@ -174,13 +190,13 @@ def table_path(run_dir: Path, name: str) -> Path:
     return path
 
 
-def write_csv(path: Path, rows: list[dict[str, float]], env: dict) -> None:
+def write_csv(path: Path, rows: list[dict], env: dict) -> None:
     lines = [f"# generated by python3 -m aubra.bench characterise under signoff, corner "
              f"{env['SIGNOFF_CORNER']}; do not edit", ",".join(COLUMNS)]
     for row in rows:
-        fixed = [env["SIGNOFF_CORNER"], f"{env['SIGNOFF_TEMP']:g}", f"{env['SIGNOFF_VDD']:g}",
-                 f"{row['l_um']:g}", f"{row['vsb_v']:g}", f"{W_UM:g}"]
-        lines.append(",".join(fixed + [f"{row[key]:.6g}" for key in ROW_KEYS[2:]]))
+        fixed = [env["SIGNOFF_CORNER"], row["model"], f"{env['SIGNOFF_TEMP']:g}",
+                 f"{env['SIGNOFF_VDD']:g}", f"{row['l_um']:g}", f"{row['vsb_v']:g}", f"{W_UM:g}"]
+        lines.append(",".join(fixed + [f"{row[key]:.{DIGITS}g}" for key in ROW_KEYS[3:]]))
     # Write beside the table, then rename: a failed write leaves no half table
     fresh = path.with_name(path.name + ".new")
     try:
