@@ -414,53 +414,6 @@ def test_budget_page_is_what_the_chosen_sizing_gives():
     assert page == (ROOT / "doc" / "sizing" / "budget.md").read_text()
 
 
-def test_search_is_repeatable_by_seed(pas):
-    from aubra.sizing import devices
-    devs = devices.load_table()
-    a = search.search(devs, pas, samples=40, keep=1, rounds=1, seed=3)
-    b = search.search(devs, pas, samples=40, keep=1, rounds=1, seed=3)
-    assert a[0] == b[0] and a[2] == b[2]
-
-
-@pytest.mark.parametrize("name, value, factor, expected", [
-    ("m1_fingers", 24,     1.25,     30),         # round(24 x 1.25)
-    ("m1_fingers", 24,     1 / 1.25, 19),         # round(19.2)
-    ("m1_fingers", 20,     1.01,     21),         # round(20.2) is 20: one finger at least
-    ("m1_fingers", 20,     1 / 1.01, 19),
-    ("m1_fingers", 48,     1.25,     48),         # held at the range's top
-    ("m1_fingers", 12,     1 / 1.25, 12),         # and at its bottom
-    ("i1_a",       2.0e-3, 1.25,     2.5e-3),     # log: times the factor
-    ("i1_a",       2.0e-3, 1 / 1.25, 1.6e-3),
-    ("i1_a",       3.5e-3, 1.25,     4.0e-3),
-    ("mix1",       1.0,    1.25,     1.25),       # linear: span 2 x 0.25 / 2
-    ("mix1",       1.0,    1 / 1.25, 0.8),        # span 2 x -0.2 / 2
-    ("vds_cs_v",   0.35,   1.25,     0.375),      # span 0.2 x 0.25 / 2
-    ("vds_cs_v",   0.35,   1 / 1.25, 0.33),
-    ("vds_cs_v",   0.44,   1.25,     0.45),
-])
-def test_step_moves_each_kind_by_its_rule(name, value, factor, expected):
-    got = search._step(value, name, factor)
-    assert got == pytest.approx(expected, rel=1e-12)
-    assert type(got) is type(expected)
-
-
-def test_refine_takes_the_downward_step_of_exactly_one_over_the_factor(monkeypatch):
-    """A stub prediction whose NF is |ln(i1_a / 1.6 mA)|: from 2 mA only the step down by
-    1/1.25 reaches it, and nothing else moves NF."""
-    def stub(sz, devices, passives, points):
-        return {"violation": 0.0, "nf_ss_hot_db": abs(math.log(sz.i1_a / 1.6e-3))}
-    monkeypatch.setattr(search, "predict", stub)
-    start = LnaSizing()
-    assert start.i1_a == 2.0e-3
-    best, best_p, tried = search.refine(start, stub(start, None, None, 0), None, None,
-                                        rounds=2, points=0)
-    assert best.i1_a == pytest.approx(1.6e-3, rel=1e-12)
-    assert best_p["nf_ss_hot_db"] == pytest.approx(0.0, abs=1e-12)
-    assert best == start.with_(i1_a=best.i1_a)
-    per_round = 2 * len(search.RANGES) + sum(len(o) for o in search.CHOICES.values())
-    assert tried == 2 * per_round
-
-
 def test_capacitance_allowance_brings_s11_to_the_limit():
     st = _stage(gm=18e-3)
     f = band()

@@ -13,12 +13,16 @@ from .devices import DeviceDataError
 from .input_stage import SizingError
 from .lna_model import CORNERS, FINGER_UM, MODELS, VDS_MAX_V, VDS_MIN_V, device_at
 
-DENSITIES_A_PER_UM = np.geomspace(1e-9, 3e-4, 48)
+DENSITIES_A_PER_UM = np.geomspace(1e-9, 3e-4, 96)
 VGS_STEPS          = 40
 
 
 class UnderTable(SizingError):
     """A drain voltage under the table's lowest: the device is deeper in triode than it holds."""
+
+
+class AboveTable(SizingError):
+    """A gate voltage above the table's highest current at the device's Vds and Vsb."""
 
 
 def current_at(devices, corner, l_um, fingers, vgs_v, vds_v, vsb_v, flavour="standard"):
@@ -44,19 +48,22 @@ def current_at(devices, corner, l_um, fingers, vgs_v, vds_v, vsb_v, flavour="sta
     if vgs_v < vgs[0]:
         return 0.0
     if vgs_v > vgs[-1]:
-        raise SizingError(f"Vgs {vgs_v:.3f} V lies above the table's {vgs[-1]:.3f} V at "
+        raise AboveTable(f"Vgs {vgs_v:.3f} V lies above the table's {vgs[-1]:.3f} V at "
                           f"{corner}")
     return float(math.exp(np.interp(vgs_v, vgs, log_i)))
 
 
 def _self_consistent(current_of, i_max):
     """The current i with i = current_of(i), current_of falling in i, between 1 nA and i_max.
-    A current that would take the device under the table counts as one it cannot carry."""
+    A current that would take the device under the table counts as one it cannot carry, one
+    whose gate lies above the table as one it carries with room to spare."""
     def gap(i):
         try:
             return current_of(i) - i
         except UnderTable:
             return -i
+        except AboveTable:
+            return 1.0
     lo, hi = 1e-9, i_max
     if gap(lo) < 0:
         raise SizingError("the stack carries no current")

@@ -235,12 +235,48 @@ def edges(sz: LnaSizing, ranged: list[str]) -> list[str]:
     return [name for name, x in zip(ranged, u) if x < EDGE or x > 1 - EDGE]
 
 
-def search(devices, passives, topology: str = "boosted", seed: int = 130, popsize: int = 8,
-           generations: int = 100, polish_evaluations: int = 2000,
+def polish(u, ranged: list[str], chosen: list[str], cost, rounds: int, evaluations: int):
+    """(u, its cost) after rounds of: Nelder-Mead over the continuous parameters with the rest
+    held, then each whole number one step up and down, then each choice in turn."""
+    u = np.array(u, dtype=float)
+    best = cost(u)
+    continuous = [i for i, name in enumerate(ranged) if RANGES[name][2] != "int"]
+    whole = [i for i, name in enumerate(ranged) if RANGES[name][2] == "int"]
+    for _ in range(rounds):
+        def partial(x):
+            trial = u.copy()
+            trial[continuous] = x
+            return cost(trial)
+        found = minimize(partial, u[continuous], method="Nelder-Mead",
+                         bounds=[(0.0, 1.0)] * len(continuous),
+                         options={"maxfev": evaluations, "xatol": 1e-6, "fatol": 1e-7,
+                                  "adaptive": True})
+        if found.fun < best:
+            u[continuous], best = found.x, found.fun
+        for i in whole:
+            lo, hi, _ = RANGES[ranged[i]]
+            for step in (1 / (hi - lo), -1 / (hi - lo)):
+                trial = u.copy()
+                trial[i] = min(max(trial[i] + step, 0.0), 1.0)
+                c = cost(trial)
+                if c < best:
+                    u, best = trial, c
+        for j, name in enumerate(chosen):
+            for k in range(len(CHOICES[name])):
+                trial = u.copy()
+                trial[len(ranged) + j] = (k + 0.5) / len(CHOICES[name])
+                c = cost(trial)
+                if c < best:
+                    u, best = trial, c
+    return u, best
+
+
+def search(devices, passives, topology: str = "boosted", seed: int = 130, popsize: int = 12,
+           generations: int = 300, polish_rounds: int = 3, polish_evaluations: int = 4000,
            points: int = 12) -> tuple[LnaSizing, dict, dict]:
     """(sizing, its prediction on the 18-point band, log): scipy's differential evolution
-    from a fixed seed over the ranges and choices, then Powell's method over the ranged
-    parameters with the whole numbers and choices held. Counts, never seconds, end both."""
+    from a fixed seed over the ranges and choices, then polish. Counts, never seconds, end
+    both."""
     base = LnaSizing(topology=topology)
     ranged, chosen = space(topology)
     evaluated = [0]
@@ -252,27 +288,16 @@ def search(devices, passives, topology: str = "boosted", seed: int = 130, popsiz
     found = differential_evolution(cost, [(0.0, 1.0)] * (len(ranged) + len(chosen)), seed=seed,
                                    popsize=popsize, maxiter=generations, tol=0.0, atol=0.0,
                                    polish=False, init="latinhypercube", updating="deferred")
-    best_u = np.array(found.x)
-    held = [i for i, name in enumerate(ranged) if RANGES[name][2] != "int"]
-
-    def polish_cost(x):
-        u = best_u.copy()
-        u[held] = x
-        return cost(u)
-
-    polished = minimize(polish_cost, best_u[held], method="Powell",
-                        bounds=[(0.0, 1.0)] * len(held),
-                        options={"maxfev": polish_evaluations, "xtol": 1e-4, "ftol": 1e-6})
-    if polished.fun < found.fun:
-        best_u[held] = polished.x
+    best_u, _ = polish(found.x, ranged, chosen, cost, polish_rounds, polish_evaluations)
     best = decode(best_u, ranged, chosen, base)
     final = predict(best, devices, passives, 18)
     if math.isinf(final["violation"]):
         raise SizingError(f"no sizing of {evaluated[0]} evaluated kept every device on the "
                           f"table: {final['reason']}")
     return best, final, {"evaluated": evaluated[0], "seed": seed, "popsize": popsize,
-                         "generations": generations, "polish": polish_evaluations,
-                         "edges": edges(best, ranged), "topology": topology}
+                         "generations": generations, "polish_rounds": polish_rounds,
+                         "polish": polish_evaluations, "edges": edges(best, ranged),
+                         "topology": topology}
 
 
 def as_dict(sz: LnaSizing) -> dict:
