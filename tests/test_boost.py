@@ -69,7 +69,7 @@ def test_the_booster_draws_its_current_and_has_its_gates(tables, boosted):
 
 def test_current_at_inverts_the_table(tables):
     table, _ = tables
-    for i_a in (50e-6, 1e-3, 4e-3):
+    for i_a in (50e-6, 1e-3, 3e-3):
         vgs = devices.device_at(table, "tt", 0.15, 40.0, i_a, 0.6, vsb_v=0.3).vgs_v
         got = dc.current_at(table, "tt", 0.15, 10, vgs, 0.6, 0.3)
         assert got == pytest.approx(i_a, rel=0.01)

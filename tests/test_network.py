@@ -191,7 +191,8 @@ def test_m1s_gate_takes_the_body_effect(tables):
     r = evaluate(sz, "ss_hot", devs, pas)
     i1, v_s1 = r["currents_a"][1], r["nodes_v"]["s1"]
     vds = r["nodes_v"]["d1"] - v_s1
-    at_zero = devices.device_at(devs, "ss_hot", 0.15, sz.m1_fingers * 4.0, i1, vds).vgs_v
+    at_zero = devices.device_at(devs, "ss_hot", sz.m1_l_um, sz.m1_fingers * 4.0, i1, vds,
+                                model=lna_model.MODELS[sz.m1_flavour]).vgs_v
     assert r["devices"]["m1"]["vgs"] > at_zero + 0.05
 
 

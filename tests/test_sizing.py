@@ -107,7 +107,7 @@ def test_output_stage_compression_at_five_milliamps_into_fifty_ohms():
 def _rows(**kw):
     rows = {"s21_min_db": 15.0, "s11_max_db": -10.0, "nf_max_db": 6.0, "p1db_min_dbm": -20.0,
             "idd_max_ma": 10.0, "headroom_min_v": 0.3, "gate_margin_min_v": 0.2,
-            "s21_ripple_max_db": 1.0}
+            "m1_current_ff_cold_ma": 1.0, "s21_ripple_max_db": 1.0}
     rows.update(kw)
     return rows
 
@@ -139,7 +139,7 @@ def test_each_limit_judged_just_either_side(key, bad, good, row):
 def test_each_violation_has_its_weight(key, value, row, weight, weight_on_targets):
     for targets, expected in ((False, weight), (True, weight_on_targets)):
         got = search.violations(_rows(**{key: value}), targets=targets)
-        names = ({"s21", "s11", "p1db", "idd", "headroom", "gates"}
+        names = ({"s21", "s11", "p1db", "idd", "headroom", "gates", "m1_current"}
                  | ({"s21_ripple"} if targets else {"nf"}))
         assert set(got) == names
         want = {k: 0.0 for k in names}
@@ -183,7 +183,8 @@ def test_worst_rows_picks_the_worst_corner_in_either_order(first_worse):
     rows = search.worst_rows(per)
     assert rows == {"s21_min_db": 11.0, "s11_max_db": -7.0, "nf_max_db": 8.0,
                     "p1db_min_dbm": -30.0, "idd_max_ma": 16.0, "headroom_min_v": -0.1,
-                    "gate_margin_min_v": -0.05, "s21_ripple_max_db": 2.0}
+                    "gate_margin_min_v": -0.05, "m1_current_ff_cold_ma": math.inf,
+                    "s21_ripple_max_db": 2.0}
 
 
 def test_worst_rows_of_nothing_is_an_error():

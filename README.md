@@ -19,10 +19,10 @@ On a fresh machine, from the project's root:
 `make signoff` runs the sign-off stage alone. The sizing module's generated files are remade
 by hand, not by `make`:
 
-    python3 -m aubra.sizing.devices --write    # nfet table, three signoff sim runs (about 25 s)
+    python3 -m aubra.sizing.devices --write    # nfet tables, three signoff sim runs (about 45 s)
     python3 -m aubra.sizing.passives --write   # resistors and pnp table (about 3 s)
     python3 -m aubra.sizing.budget --write     # the search, aubra/sizing/chosen.toml and the
-                                               # budget page in doc/sizing/ (about 60 s)
+                                               # budget page in doc/sizing/ (about 11 min)
 
 ## 1. What is built
 
@@ -41,14 +41,16 @@ device is read at its own Vsb, and every gate voltage that the bias block must m
 inside what its circuit can make. Its device values come from one-transistor and passives runs
 through `signoff sim`, kept as tables in `tests/cases/`. The tests hold the hand model to
 ngspice on the same circuits, stage by stage and as a whole chain at all three corners. Its corner budget is one sizing
-chosen by a fixed-seed search, with its predicted rows at the three corners, the bias weights
-and the predictions for the planted faults (*Corner budget of the front end*).
+of the gm-boosted common-gate input, chosen by scipy's differential evolution from a fixed seed
+and polished, with its predicted rows at the three corners, the bias weights and the
+predictions for the planted faults (*Corner budget of the front end*).
 
 ## 2. What stays open
 
 Every row, cell, bench, check, fault and view not yet built or met is listed in
 `signoff/pending`, which `make check` prints on every run. The budget predicts that the nf row
-is not met at ss_hot (*Attempts on the nf row, attempt 1*). The design review's findings and
+is not met at ss_hot, by the plain common-gate input (*Attempts on the nf row, attempt 1*) and
+by the gm-boosted one (*Attempts on the nf row, attempt 2*). The design review's findings and
 the state of each are in the review table (*Design review of the front end*).
 
 ## 3. What the project needs

@@ -14,8 +14,9 @@ the budget searched again. The corrected figure stands.
 ## 2. Corrected figure
 
 Unless a sentence names another run, each figure in this section and the next comes from the
-budget run that *Corner budget of the front end*, section 1, names. That run is
-`python3 -m aubra.sizing.budget --write` with search seed 130 and 16000 draws. It reads the
+budget run of the plain topology committed as 6d9523c, whose *Corner budget of the front end*
+is the version of that commit. That run is `python3 -m aubra.sizing.budget --write` with
+search seed 130 and 16000 draws of the random search then in use. It reads the
 device table with its body-bias axis and the passives table that `signoff sim` made at tt,
 ss_hot and ff_cold. Its small-signal model is one network of the whole chain, with the
 coupling dividers, the output capacitor, the MiM bottom plates and each device at its own Vsb.
@@ -45,8 +46,8 @@ beside the hand model's at 4 GHz.
 
 ## 3. Noise terms at ss_hot
 
-At ss_hot NF is highest at 4.8 GHz. The terms there come from section 5 of *Corner budget of
-the front end*, each as a share of the noise factor with the source counting 1.
+At ss_hot NF is highest at 4.8 GHz. The terms there come from section 5 of that version of
+*Corner budget of the front end*, each as a share of the noise factor with the source counting 1.
 
 | part | share | why it is this large |
 |---|---|---|
@@ -76,8 +77,8 @@ stage alone. Three things moved it.
 
 ## 5. Why no sizing of this topology reaches 6.5 dB
 
-1. **S11 caps gm1.** The upper edge of the -8 dB window is 29.3 mS at ss_hot (*Corner budget
-   of the front end*, section 7). M1's share falls roughly as 1 / gm1, so at that edge it would
+1. **S11 caps gm1.** The upper edge of the -8 dB window is 29.3 mS at ss_hot (section 7 of
+   that version of *Corner budget of the front end*). M1's share falls roughly as 1 / gm1, so at that edge it would
    still be about 1.7 (2.15 x 22.9 / 29.3).
 2. **1.62 V at ss_hot caps the input stack.** M1's gate cannot rise past 1.42 V, so s1, Rdeg and
    Mcs share what lies under it. A larger Rdeg or Rl1 lowers their shares only by lowering I1,
@@ -89,7 +90,11 @@ stage alone. Three things moved it.
 
 ## 6. What stays open
 
-The row stays open on signoff's pending list (`lna:spec:nf*`). Attempt 2 is a revised input
-stage, the gm-boosted common-gate input, searched by the sizing module and checked on the
-schematic by the noise bench. If it and attempt 3 also fail, the three records go to the
-lock's `out_of_reach` for the row.
+The row stays open on signoff's pending list (`lna:spec:nf*`). Attempt 2 revises the input
+stage to the gm-boosted common-gate input (*Attempts on the nf row, attempt 2*). If it and
+attempt 3 also fail, the three records go to the lock's `out_of_reach` for the row.
+
+The corrected figure of this attempt was searched with the random search that preceded
+scipy's optimisers. The sizing module no longer holds that search. The budget page now
+describes the boosted sizing, so the figures of sections 2 to 5 above are kept here as the
+record of this attempt, with the commit of the page they come from.
