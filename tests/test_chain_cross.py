@@ -297,7 +297,8 @@ class Runs:
         key = (deck.bench, corner)
         if key not in self.done:
             try:
-                figures, seconds = chain_sim(deck, corner, self.folders.mktemp(f"{deck.bench}_{corner}"))
+                out = self.folders.mktemp(f"{deck.bench}_{corner}")
+                figures, seconds = chain_sim(deck, corner, out)
                 print(f"{deck.bench} {corner}: signoff sim {seconds:.1f} s")
                 self.done[key] = figures
             except Exception as e:
