@@ -1,0 +1,264 @@
+# ==============================================================================
+# aubra/blocks/lna.py
+# One sizing source of the LNA core
+# ==============================================================================
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from functools import lru_cache
+
+from ..sizing import bias
+from ..sizing.budget import load_chosen
+from ..sizing.devices import load_table as load_devices
+from ..sizing.input_stage import SizingError
+from ..sizing.lna_model import (CORNERS, FINGER_UM, LEG_MIN_UM, MODELS, LnaSizing, _dev,
+                                evaluate, resistor_at)
+from ..sizing.passives import WIDTH_UM
+from ..sizing.passives import load_table as load_passives
+
+PORTS      = ("rfin", "rfout", "vdd", "vss", "pd", "ibias_input", "ibias_source",
+              "ibias_booster", "ibias_cascode", "ibias_stage2", "ibias_output")
+BIAS_PORTS = PORTS[5:]
+ORDER      = ("tt", "ss_hot", "ff_cold")
+
+# Give each finger side half of a 0.28 um diffusion shared with the next gate, as the
+# device table does
+DIFFUSION_UM = 0.14
+SWITCH       = dict(w_um=1.0, l_um=0.15)
+
+# Take the MiM's area and edge capacitance and its width bias from the kit's typical values
+MIM_AREA_F_PER_UM2 = 2.00e-15
+MIM_EDGE_F_PER_UM  = 0.19e-15
+MIM_WIDTH_BIAS_UM  = -0.025
+MIM_SIDE_MAX_UM    = 30.0
+
+# Run the voltage-setting branches (M1's gate, the cascode gates) at this current at tt
+SETTING_CURRENT_A  = 50e-6
+BYPASS_GATE_F      = 2e-12      # direct gates: current source and cascodes
+BYPASS_FED_F       = 1e-12      # gates fed through a poly resistor
+
+
+class BlockError(ValueError):
+    """A sizing that the block cannot be drawn from."""
+
+
+# ------------------------------------------------------------------------------
+# Parts
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Mos:
+    model:   str        # the kit's name less sky130_fd_pr__
+    l_um:    float
+    w_um:    float      # per finger
+    fingers: int
+
+    @property
+    def diffusion_um2(self) -> float:
+        return DIFFUSION_UM * self.w_um
+
+    @property
+    def diffusion_edge_um(self) -> float:
+        return self.w_um + 2 * DIFFUSION_UM
+
+
+@dataclass(frozen=True)
+class Resistor:
+    family:    str
+    ohm:       float    # at tt, 27 C
+    legs:      int      # in parallel
+    length_um: float    # of each leg
+    width_um:  float = WIDTH_UM
+
+
+@dataclass(frozen=True)
+class Mim:
+    farad:   float      # at tt
+    units:   int        # equal squares in parallel
+    side_um: float
+
+
+@dataclass(frozen=True)
+class BiasInput:
+    port:      str
+    current_a: float    # sourced into the port at tt
+    mix:       float    # PTAT weight of the bias block's mix
+
+
+@dataclass(frozen=True)
+class LnaCore:
+    sizing:    LnaSizing
+    mos:       dict     # name -> Mos
+    resistors: dict     # name -> Resistor
+    mims:      dict     # name -> Mim
+    inputs:    dict     # port -> BiasInput
+
+    def current_at(self, port: str, corner: str) -> float:
+        """The current the bias block sources into port at corner, A."""
+        if port not in self.inputs:
+            raise BlockError(f"{port!r} is not a bias input of lna_core "
+                             f"({', '.join(self.inputs)})")
+        if corner not in CORNERS:
+            raise BlockError(f"corner {corner!r} has no bias mix ({', '.join(CORNERS)})")
+        i = self.inputs[port]
+        return i.current_a * bias.mixed(_passives(), corner, i.mix)
+
+    def currents_at(self, corner: str) -> dict[str, float]:
+        return {port: self.current_at(port, corner) for port in self.inputs}
+
+
+# ------------------------------------------------------------------------------
+# Drawing rules of the parts
+# ------------------------------------------------------------------------------
+
+def resistor(family: str, ohm: float) -> Resistor:
+    if not (math.isfinite(ohm) and ohm > 0):
+        raise BlockError(f"a {family} resistor of {ohm} ohm cannot be drawn")
+    legs, length = _passives().legs(family, ohm, LEG_MIN_UM)
+    return Resistor(family, ohm, legs, length)
+
+
+def mim_unit_f(side_um: float) -> float:
+    side = side_um + MIM_WIDTH_BIAS_UM
+    return MIM_AREA_F_PER_UM2 * side * side + MIM_EDGE_F_PER_UM * 4 * side
+
+
+def mim(farad: float) -> Mim:
+    """The fewest equal squares of at most MIM_SIDE_MAX_UM that make farad at tt."""
+    if not (math.isfinite(farad) and farad > 0):
+        raise BlockError(f"a MiM of {farad} F cannot be drawn")
+    units = math.ceil(farad / mim_unit_f(MIM_SIDE_MAX_UM))
+    per_unit = farad / units
+    # area a s^2 + edge b s = per unit, for the drawn side s less its bias
+    a, b = MIM_AREA_F_PER_UM2, 4 * MIM_EDGE_F_PER_UM
+    side = (-b + math.sqrt(b * b + 4 * a * per_unit)) / (2 * a) - MIM_WIDTH_BIAS_UM
+    return Mim(farad, units, round(side, 3))
+
+
+def finger(flavour: str, fingers: int = 1, l_um: float = 0.15) -> Mos:
+    return Mos(MODELS[flavour], l_um, FINGER_UM, fingers)
+
+
+# ------------------------------------------------------------------------------
+# Bias branches
+# ------------------------------------------------------------------------------
+
+def _diode_vgs(devices, corner, flavour, i_a, vsb_v):
+    """Gate voltage of one diode-connected finger at i_a, its drain at its gate."""
+    vgs = 0.8
+    for _ in range(20):
+        d = _dev(devices, corner, 0.15, 1, i_a, vgs, vsb_v, flavour)
+        if abs(d["vgs"] - vgs) < 1e-5:
+            return d["vgs"]
+        vgs = d["vgs"]
+    raise SizingError(f"the diode at {i_a * 1e6:.1f} uA did not settle at {corner}")
+
+
+def _setting_branch(targets, flavour, family, devices, passives, drop_v=None):
+    """(mix, R to vss) of a branch that sources SETTING_CURRENT_A through a diode-connected
+    finger into a resistor, so that its gate meets targets (corner to gate voltage); drop_v
+    maps a corner to the drain's drop under the gate (the cascode branch's shift)."""
+    mix = bias.reference_weight(passives).weight_ptat
+    for _ in range(4):
+        low = {}
+        for c, gate in targets.items():
+            i = SETTING_CURRENT_A * bias.mixed(passives, c, mix)
+            source = max(gate - 0.8, 0.05)
+            for _ in range(20):
+                vgs = _diode_vgs(devices, c, flavour, i, source) if drop_v is None else \
+                    _dev(devices, c, 0.15, 1, i, gate - drop_v[c] - source, source, flavour)["vgs"]
+                if abs(gate - vgs - source) < 1e-6:
+                    break
+                source = gate - vgs
+            low[c] = source
+        r_tt = low["tt"] / SETTING_CURRENT_A
+        # each corner's current relative to tt that holds its low node, across its resistor
+        want = {c: low[c] / (r_tt * _resistance_ratio(passives, c, family, r_tt)) /
+                SETTING_CURRENT_A for c in targets}
+        mix, _ = bias.best_mix(passives, want)
+    return mix, r_tt
+
+
+def _resistance_ratio(passives, corner, family, ohm_tt):
+    return resistor_at(passives, corner, ohm_tt, family) / ohm_tt
+
+
+# ------------------------------------------------------------------------------
+# The core
+# ------------------------------------------------------------------------------
+
+def core_from(sz: LnaSizing, devices, passives) -> LnaCore:
+    if not sz.boosted or sz.m1_gate != "mirror":
+        raise BlockError("lna_core draws the boosted input with M1's gate from a mirror; the "
+                         f"sizing is {sz.topology} with M1's gate by {sz.m1_gate}")
+    hand = {c: evaluate(sz, c, devices, passives) for c in ORDER}
+    gates = {c: hand[c]["gates_v"] for c in ORDER}
+    cf, bf, mf = sz.cascode_flavour, sz.booster_flavour, sz.m1_flavour
+    mos = {
+        "m1":  finger(mf, sz.m1_fingers, sz.m1_l_um),
+        "mcs": finger("standard", sz.mcs_fingers, sz.mcs_l_um),
+        "mb":  finger(bf, sz.mb_fingers),
+        "mbc": finger(bf, sz.mb_fingers),
+        "m2":  finger("standard", sz.m2_fingers),
+        "m2c": finger(cf, sz.m2_fingers),
+        "m3":  finger("standard", sz.m3_fingers),
+        "m3c": finger(cf, sz.m3_fingers),
+        # one finger of each, a mirror of it at its own drain voltage
+        "mcs_mirror":         finger("standard", 1, sz.mcs_l_um),
+        "mcs_mirror_cascode": finger(mf, 1, sz.m1_l_um),
+        "mb_mirror":          finger(bf),
+        "mb_mirror_cascode":  finger(bf),
+        "m2_mirror":          finger("standard"),
+        "m2_mirror_cascode":  finger(cf),
+        "m3_mirror":          finger("standard"),
+        "m3_mirror_cascode":  finger(cf),
+        # voltage-setting diodes
+        "m1_gate_diode":      finger(mf, 1, sz.m1_l_um),
+        "cascode_diode":      finger(cf),
+        "switch":             Mos(MODELS["standard"], SWITCH["l_um"], SWITCH["w_um"], 1),
+    }
+    # M1's gate: a diode into a resistor whose top sits at s1
+    gate_mix, gate_ohm = _setting_branch({c: gates[c]["m1"] for c in ORDER}, mf, "high_po",
+                                         devices, passives)
+    # cascode gates: the stages' (mean of M2c and M3c) on top, the booster's a shift below
+    cascode = {c: (gates[c]["m2c"] + gates[c]["m3c"]) / 2 for c in ORDER}
+    shift = {c: cascode[c] - gates[c]["mbc"] for c in ORDER}
+    cascode_mix, cascode_ohm = _setting_branch(cascode, cf, "high_po", devices, passives,
+                                               drop_v=shift)
+    resistors = {
+        "rl1":  resistor(sz.rl1_family, sz.rl1_ohm),
+        "rdeg": resistor(sz.rdeg_family, sz.rdeg_ohm),
+        "rlb":  resistor(sz.load_family, sz.rlb_ohm),
+        "rl2":  resistor(sz.load_family, sz.rl2_ohm),
+        "rl3":  resistor(sz.load_family, sz.rl3_ohm),
+        "rbg":  resistor(sz.rb_family, sz.rbg_ohm),
+        "rb":   resistor(sz.rb_family, sz.rb_ohm),
+        "rdeg_mirror":   resistor(sz.rdeg_family, sz.rdeg_ohm * sz.mcs_fingers),
+        "m1_gate":       resistor("high_po", gate_ohm),
+        "cascode":       resistor("high_po", cascode_ohm),
+        "cascode_shift": resistor("high_po", shift["tt"] / SETTING_CURRENT_A),
+    }
+    mims = {name: mim(f) for name, f in (
+        ("cin", sz.cin_f), ("cbi", sz.cbi_f), ("cbo", sz.cbo_f), ("cc", sz.cc_f),
+        ("cout", sz.cout_f), ("bypass_gate", BYPASS_GATE_F), ("bypass_fed", BYPASS_FED_F))}
+    inputs = [
+        BiasInput("ibias_input",   SETTING_CURRENT_A,               gate_mix),
+        BiasInput("ibias_source",  sz.i1_a / sz.mcs_fingers,        sz.mix1),
+        BiasInput("ibias_booster", sz.ib_a / sz.mb_fingers,         sz.mixb),
+        BiasInput("ibias_cascode", SETTING_CURRENT_A,               cascode_mix),
+        BiasInput("ibias_stage2",  sz.i2_a / sz.m2_fingers,         sz.mix2),
+        BiasInput("ibias_output",  sz.i3_a / sz.m3_fingers,         sz.mix3),
+    ]
+    return LnaCore(sz, mos, resistors, mims, {i.port: i for i in inputs})
+
+
+@lru_cache(maxsize=1)
+def _passives():
+    return load_passives()
+
+
+@lru_cache(maxsize=1)
+def core() -> LnaCore:
+    """The core of the chosen sizing."""
+    return core_from(load_chosen(), load_devices(), _passives())
