@@ -1,6 +1,6 @@
 # ==============================================================================
 # aubra/build.py
-# Build every reference cell's layout and netlist
+# Build the reference cells and the blocks' schematics
 # ==============================================================================
 from __future__ import annotations
 
@@ -8,9 +8,18 @@ import argparse
 import sys
 from pathlib import Path
 
+from .blocks.lna import BlockError, core
 from .layout.geometry import LayoutError
+from .netlist import lna_core_netlist
+from .sizing.budget import BudgetError
+from .sizing.devices import DeviceDataError
+from .sizing.input_stage import SizingError
+from .sizing.passives import PassivesDataError
 from .layout.magic import FOLDERS, MagicError, blocking_file, write_cell
 from .reference import REFERENCES
+
+# Schematics of the blocks, drawn from their sizing sources; their layouts come later
+BLOCKS = ("lna_core",)
 
 
 class BuildError(ValueError):
@@ -26,42 +35,55 @@ def check_folder(out: Path) -> None:
         raise BuildError(f"--build {out} needs {blocker} as a folder, but it is a file")
 
 
-def build(names: list[str], out: Path) -> list[tuple[str, str, float, float]]:
-    """Build the named reference cells (all if none) into out; return each one's name,
-    primitive, width and height in um."""
+def block_netlist(name: str) -> str:
+    return {"lna_core": lambda: lna_core_netlist(core())}[name]()
+
+
+def build(names: list[str], out: Path) -> list[tuple[str, str]]:
+    """Build the named reference cells and block schematics (all if none) into out; return
+    each one's name and a line on what was built."""
     known = {r.name: r for r in REFERENCES}
-    unknown = [n for n in names if n not in known]
+    unknown = [n for n in names if n not in known and n not in BLOCKS]
     if unknown:
-        raise LayoutError(f"no reference cell named {', '.join(unknown)}; known: {', '.join(known)}")
+        raise LayoutError(f"no reference cell or block named {', '.join(unknown)}; known: "
+                          f"{', '.join([*known, *BLOCKS])}")
     check_folder(out)
     rows = []
     (out / "netlist").mkdir(parents=True, exist_ok=True)
-    for ref in (known[n] for n in names) if names else REFERENCES:
+    for ref in (known[n] for n in names if n in known) if names else REFERENCES:
         cell, spice = ref.build()
         write_cell(cell, out, origin=f" ({ref.primitive} reference)")
         (out / "netlist" / f"{cell.name}.spice").write_text(spice)
         box = cell.bbox
-        rows.append((cell.name, ref.primitive, box.width / 1000, box.height / 1000))
+        rows.append((cell.name, f"{ref.primitive:12s} {box.width / 1000:8.3f} um x "
+                                f"{box.height / 1000:8.3f} um"))
+    for name in (n for n in names if n in BLOCKS) if names else BLOCKS:
+        spice = block_netlist(name)
+        (out / "netlist" / f"{name}.spice").write_text(spice)
+        devices = sum(1 for line in spice.splitlines() if line.startswith("X"))
+        rows.append((name, f"{'schematic':12s} {devices} device lines"))
     return rows
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m aubra.build",
                                  description="Build the reference cells' layouts and netlists")
-    ap.add_argument("cells", nargs="*", help="reference cells to build (default: all)")
+    ap.add_argument("cells", nargs="*",
+                    help="reference cells and block schematics to build (default: all)")
     ap.add_argument("--build", default="build", help="build folder (default: build)")
     args = ap.parse_args(argv)
     try:
         rows = build(args.cells, Path(args.build))
-    except (LayoutError, MagicError, BuildError) as e:
+    except (LayoutError, MagicError, BuildError, BlockError, SizingError, BudgetError,
+            DeviceDataError, PassivesDataError) as e:
         print(f"aubra.build: {e}", file=sys.stderr)
         return 1
     except OSError as e:
         where = f" {e.filename}" if e.filename else ""
         print(f"aubra.build: cannot write{where}: {e.strerror or e}", file=sys.stderr)
         return 1
-    for name, prim, w, h in rows:
-        print(f"{name:24s} {prim:12s} {w:8.3f} um x {h:8.3f} um")
+    for name, line in rows:
+        print(f"{name:24s} {line}")
     return 0
 
 

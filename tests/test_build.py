@@ -48,7 +48,7 @@ def test_a_file_where_the_build_needs_a_folder_is_refused(blocker, folder, words
 def test_an_unknown_cell_is_refused_before_anything_is_written(tmp_path, capsys):
     assert main(["--build", str(tmp_path / "build"), "ref_rf_nfet_min", "nocell"]) == 1
     err = capsys.readouterr().err
-    assert err.startswith("aubra.build: no reference cell named nocell; known: ref_rf_nfet_input")
+    assert err.startswith("aubra.build: no reference cell or block named nocell; known: ref_rf_nfet_input")
     assert err.count("\n") == 1
     assert not (tmp_path / "build").exists()
 

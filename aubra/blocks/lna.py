@@ -32,6 +32,10 @@ MIM_AREA_F_PER_UM2 = 2.00e-15
 MIM_EDGE_F_PER_UM  = 0.19e-15
 MIM_WIDTH_BIAS_UM  = -0.025
 MIM_SIDE_MAX_UM    = 30.0
+# and at each corner's cap skew: (area F/um^2, edge F/um)
+MIM_AT_CORNER      = {"tt":      (2.000e-15, 0.19e-15),
+                      "ss_hot":  (2.231e-15, 0.35e-15),
+                      "ff_cold": (1.778e-15, 0.03e-15)}
 
 # Run the voltage-setting branches (M1's gate, the cascode gates) at this current at tt
 SETTING_CURRENT_A  = 50e-6
@@ -119,9 +123,16 @@ def resistor(family: str, ohm: float) -> Resistor:
     return Resistor(family, ohm, legs, length)
 
 
-def mim_unit_f(side_um: float) -> float:
+def mim_unit_f(side_um: float, corner: str = "tt") -> float:
+    area, edge = MIM_AT_CORNER[corner]
     side = side_um + MIM_WIDTH_BIAS_UM
-    return MIM_AREA_F_PER_UM2 * side * side + MIM_EDGE_F_PER_UM * 4 * side
+    return area * side * side + edge * 4 * side
+
+
+def mim_at(c: Mim, corner: str) -> float:
+    if corner not in MIM_AT_CORNER:
+        raise BlockError(f"corner {corner!r} has no MiM skew ({', '.join(MIM_AT_CORNER)})")
+    return c.units * mim_unit_f(c.side_um, corner)
 
 
 def mim(farad: float) -> Mim:
@@ -251,6 +262,24 @@ def core_from(sz: LnaSizing, devices, passives) -> LnaCore:
         BiasInput("ibias_output",  sz.i3_a / sz.m3_fingers,         sz.mix3),
     ]
     return LnaCore(sz, mos, resistors, mims, {i.port: i for i in inputs})
+
+
+# ------------------------------------------------------------------------------
+# Hand model of the schematic
+# ------------------------------------------------------------------------------
+
+def drawn_sizing(c: LnaCore, corner: str) -> LnaSizing:
+    """The sizing as the schematic draws it at corner: no wiring, each MiM at its kit value."""
+    m = c.mims
+    return c.sizing.with_(c_route_f=0.0, c_s1_wire_f=0.0, c_wire_f=0.0,
+                          cin_f=mim_at(m["cin"], corner), cbi_f=mim_at(m["cbi"], corner),
+                          cbo_f=mim_at(m["cbo"], corner), cc_f=mim_at(m["cc"], corner),
+                          cout_f=mim_at(m["cout"], corner))
+
+
+def schematic_hand(c: LnaCore, corner: str, devices, passives) -> dict:
+    """The hand model of the schematic at corner: drawn as drawn_sizing, no bottom plates."""
+    return evaluate(drawn_sizing(c, corner), corner, devices, passives, bottom_plate=0.0)
 
 
 @lru_cache(maxsize=1)

@@ -153,14 +153,15 @@ def _check(sz: LnaSizing) -> None:
 # ------------------------------------------------------------------------------
 
 def chain(sz: LnaSizing, point: dict, m1_scale: float = 1.0,
-          extra_f: dict[str, float] | None = None) -> Network:
+          extra_f: dict[str, float] | None = None, bottom_plate: float = MIM_BOTTOM) -> Network:
     """The whole chain at one bias point; m1_scale widens M1 at its current density (every
-    value of it scaled), extra_f adds capacitance at named nodes."""
+    value of it scaled), extra_f adds capacitance at named nodes, bottom_plate is each MiM's
+    bottom plate to substrate per farad."""
     temp_k, devs, r = point["temp_k"], point["devices"], point["resistors"]
     m1 = {k: (v if k == "vgs" else v * m1_scale) for k, v in devs["m1"].items()}
     net = Network(list(NODES) + (list(BOOSTER_NODES) if sz.boosted else []))
     net.resistor("source", "pad", "0", Z0_OHM, T0_K)
-    net.capacitor("pad", "0", CPAD_F + MIM_BOTTOM * sz.cin_f + sz.c_route_f)
+    net.capacitor("pad", "0", CPAD_F + bottom_plate * sz.cin_f + sz.c_route_f)
     net.capacitor("pad", "s1", sz.cin_f)
     net.capacitor("s1", "0", sz.c_s1_wire_f)
     net.mos("mcs", "s1", "0", "cs", devs["mcs"])
@@ -169,12 +170,12 @@ def chain(sz: LnaSizing, point: dict, m1_scale: float = 1.0,
         # booster: s1 through Cbi to its gate, its cascoded drain through Cbo to M1's gate
         net.mos("m1", "d1", "g1", "s1", m1)
         net.capacitor("s1", "gb", sz.cbi_f)
-        net.capacitor("gb", "0", MIM_BOTTOM * sz.cbi_f)
+        net.capacitor("gb", "0", bottom_plate * sz.cbi_f)
         net.resistor("rbb", "gb", "0", r["rb"], temp_k)
         net.mos("mb", "xb", "gb", "0", devs["mb"])
         net.mos("mbc", "db", "0", "xb", devs["mbc"])
         net.resistor("rlb", "db", "0", r["rlb"], temp_k)
-        net.capacitor("db", "0", sz.c_wire_f + MIM_BOTTOM * sz.cbo_f)
+        net.capacitor("db", "0", sz.c_wire_f + bottom_plate * sz.cbo_f)
         net.capacitor("db", "g1", sz.cbo_f)
         net.resistor("rbg", "g1", "0", r["rbg"], temp_k)
         net.capacitor("g1", "0", sz.c_wire_f)
@@ -182,7 +183,7 @@ def chain(sz: LnaSizing, point: dict, m1_scale: float = 1.0,
         net.mos("m1", "d1", "0", "s1", m1)
     for k, (d, g, x) in enumerate((("d1", "g2", "x2"), ("d2", "g3", "x3")), start=1):
         net.resistor(f"rl{k}", d, "0", r[f"rl{k}"], temp_k)
-        net.capacitor(d, "0", sz.c_wire_f + MIM_BOTTOM * sz.cc_f)
+        net.capacitor(d, "0", sz.c_wire_f + bottom_plate * sz.cc_f)
         net.capacitor(d, g, sz.cc_f)
         net.resistor(f"rb{k + 1}", g, "0", r["rb"], temp_k)
         net.mos(f"m{k + 1}", x, g, "0", devs[f"m{k + 1}"])
@@ -190,7 +191,7 @@ def chain(sz: LnaSizing, point: dict, m1_scale: float = 1.0,
     net.resistor("rl3", "d3", "0", r["rl3"], temp_k)
     net.capacitor("d3", "0", sz.c_wire_f)
     net.capacitor("d3", "out", sz.cout_f)
-    net.capacitor("out", "0", CPAD_F + MIM_BOTTOM * sz.cout_f)
+    net.capacitor("out", "0", CPAD_F + bottom_plate * sz.cout_f)
     net.resistor("port", "out", "0", Z0_OHM, None)
     for node, c in (extra_f or {}).items():
         net.capacitor(node, "0", c)
@@ -205,13 +206,14 @@ def input_match_db(net: Network, f, z=None) -> np.ndarray:
     return s11_db(1 / (1 / z[:, pad, pad] - 1 / Z0_OHM))
 
 
-def amplifier_admittance(sz: LnaSizing, net: Network, f, z=None) -> np.ndarray:
+def amplifier_admittance(sz: LnaSizing, net: Network, f, z=None,
+                         bottom_plate: float = MIM_BOTTOM) -> np.ndarray:
     """The admittance into s1 on the amplifier's side, S: the whole node's, less the branch
     through Cin to the pad and the source."""
     w = 2 * np.pi * np.asarray(f, dtype=float).reshape(-1)
     s1 = net.index["s1"]
     z = net.impedances(f) if z is None else z
-    y_pad = 1 / Z0_OHM + 1j * w * (CPAD_F + MIM_BOTTOM * sz.cin_f + sz.c_route_f)
+    y_pad = 1 / Z0_OHM + 1j * w * (CPAD_F + bottom_plate * sz.cin_f + sz.c_route_f)
     y_branch = 1 / (1 / (1j * w * sz.cin_f) + 1 / y_pad)
     return 1 / z[:, s1, s1] - y_branch
 
@@ -248,9 +250,11 @@ def input_stack(sz, corner, devices, i1, rl1, rdeg, vdd, v_s1=None):
 # ------------------------------------------------------------------------------
 
 def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
-             input_bias: tuple[float, float] | None = None) -> dict:
+             input_bias: tuple[float, float] | None = None,
+             bottom_plate: float = MIM_BOTTOM) -> dict:
     """Every predicted figure of one sizing at one corner; SizingError where a device leaves
-    the table. input_bias (i1, v_s1) holds the input stack there, as a held bias makes it."""
+    the table. input_bias (i1, v_s1) holds the input stack there, as a held bias makes it;
+    bottom_plate is each MiM's bottom plate per farad (0 for a schematic)."""
     _check(sz)
     vdd, temp_c = CORNERS[corner]
     temp_k = temp_c + 273.15
@@ -302,7 +306,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
 
     # small-signal chain
     point = {"temp_k": temp_k, "devices": devs, "resistors": res}
-    net = chain(sz, point)
+    net = chain(sz, point, bottom_plate=bottom_plate)
     z = net.impedances(f)
     pad, out = net.index["pad"], net.index["out"]
     s21 = 2 * z[:, out, pad] / Z0_OHM
@@ -328,7 +332,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
     # booster gain and the input conductance it makes
     g1 = "g1" if sz.boosted else "0"
     boost = -transfer(g1) / transfer("s1") if sz.boosted else 0.0
-    g_in = float(amplifier_admittance(sz, net, f4, z4)[0].real)
+    g_in = float(amplifier_admittance(sz, net, f4, z4, bottom_plate)[0].real)
 
     # compression: each stage's clip, as an EMF amplitude
     swing1 = v_d1 - v_s1 - vdsat(m1, cur[1])
