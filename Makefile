@@ -7,15 +7,23 @@ PYTHON          ?= python3
 SIGNOFF_CONFIGS  = signoff/primitives.toml
 PENDING          = echo; echo "== open items (signoff/pending) =="; cat signoff/pending
 
-.PHONY: all install build unit signoff signoff-runs report-tests check
+.PHONY: all install build schematic schematic-page unit signoff signoff-runs report-tests check
 
-all: install build
+all: install build schematic
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
 
 build:
 	$(PYTHON) -m aubra.build
+
+# LNA core's sp and noise benches on its schematic at tt, printed
+schematic: build
+	$(PYTHON) -m aubra.blocks.schematic
+
+# the same at three corners, written to doc/lna/schematic.md
+schematic-page: build
+	$(PYTHON) -m aubra.blocks.schematic --write
 
 unit:
 	$(PYTHON) -m pytest -m "not reports" tests

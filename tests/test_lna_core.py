@@ -202,3 +202,18 @@ def test_the_hand_model_of_the_schematic_drops_the_wiring_and_takes_the_kit_mims
     assert (drawn.c_route_f, drawn.c_s1_wire_f, drawn.c_wire_f) == (0.0, 0.0, 0.0)
     assert drawn.cin_f > c.sizing.cin_f
     assert lna.drawn_sizing(c, "ff_cold").cin_f < c.sizing.cin_f
+
+
+# ------------------------------------------------------------------------------
+# Power down
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_pd_high_turns_the_core_off_even_with_its_inputs_fed(corner, built, tmp_path):
+    """The limit on idd_off is 10 uA for the core and the bias block together: hold the core
+    to a tenth of it."""
+    from aubra.bench import parse_figures
+    from aubra.sizing.runs import signoff_sim
+    run = signoff_sim("tests/cases/lna_core_off.toml", "lna_core_off", corner, out=tmp_path)
+    text = run.fresh("run.log").read_text()
+    assert parse_figures(text, ["core_off_ua"])["core_off_ua"] < 1.0

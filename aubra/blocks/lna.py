@@ -25,7 +25,7 @@ ORDER      = ("tt", "ss_hot", "ff_cold")
 # Give each finger side half of a 0.28 um diffusion shared with the next gate, as the
 # device table does
 DIFFUSION_UM = 0.14
-SWITCH       = dict(w_um=1.0, l_um=0.15)
+SWITCH       = dict(w_um=4.0, l_um=0.15)
 
 # Take the MiM's area and edge capacitance and its width bias from the kit's typical values
 MIM_AREA_F_PER_UM2 = 2.00e-15

@@ -1,0 +1,261 @@
+# ==============================================================================
+# aubra/blocks/schematic.py
+# LNA core's figures on its schematic at the corners
+# ==============================================================================
+from __future__ import annotations
+
+import argparse
+import csv
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..bench import BenchError, parse_figures
+from ..sizing import devices as devices_mod
+from ..sizing import passives as passives_mod
+from ..sizing.budget import BudgetError, signoff_version
+from ..sizing.lna_model import evaluate
+from ..sizing.runs import ROOT, RunError, signoff_sim
+from .lna import BlockError, core, schematic_hand
+
+CONFIG    = "signoff/lna.toml"
+LIMITS    = ROOT / "signoff" / "lna.limits.toml"
+PAGE      = ROOT / "doc" / "lna" / "schematic.md"
+RUNS      = ROOT / "build" / "lna_schematic"
+ORDER     = ("tt", "ss_hot", "ff_cold")
+COMMAND   = "python3 -m aubra.blocks.schematic --write"
+FIGURES   = {"sp":    ["s21_min_db", "s11_max_db", "s12_max_db", "s21_4g_db", "mu_min", "idd_ma"],
+             "noise": ["nf_max_db", "nf_4g_db"]}
+SHARES    = "noise_shares.csv"
+# (bench, figure, words, key of the hand model's figure or None)
+ROWS      = (("sp",    "s21_min_db", "lowest S21 in band, dB",         "s21_min"),
+             ("sp",    "s11_max_db", "highest S11 in band, dB",        "s11_max"),
+             ("noise", "nf_max_db",  "highest NF in band, dB",         "nf_max"),
+             ("sp",    "s12_max_db", "highest S12 in band, dB",        None),
+             ("sp",    "mu_min",     "least mu, 0.1 to 20 GHz",        None),
+             ("sp",    "idd_ma",     "supply current, mA",             "idd"),
+             ("sp",    "s21_4g_db",  "S21 at 4 GHz, dB",               "s21_4g"),
+             ("noise", "nf_4g_db",   "NF at 4 GHz, dB",                "nf_4g"))
+
+
+class SchematicError(RuntimeError):
+    """A schematic run that gave no figure, or a page that cannot be written."""
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class BenchRun:
+    bench:   str
+    corner:  str
+    command: str
+    seconds: float
+    figures: dict
+    folder:  Path
+
+
+def read_figures(folder: Path, bench: str) -> dict[str, float]:
+    """The figures a bench printed into its run.log in folder."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise SchematicError(f"{log} does not exist: the {bench} bench left no log")
+    try:
+        return parse_figures(log.read_text(), FIGURES[bench])
+    except BenchError as e:
+        raise SchematicError(f"{log}: {e}") from None
+
+
+def run_bench(bench: str, corner: str, runs: Path = RUNS) -> BenchRun:
+    """One bench at one corner on the schematic, in a run folder of its own."""
+    try:
+        run = signoff_sim(CONFIG, bench, corner, schematic=True, out=runs / f"{bench}_{corner}")
+    except RunError as e:
+        raise SchematicError(str(e)) from None
+    return BenchRun(bench, corner, " ".join(run.command[:-2]), run.seconds,
+                    read_figures(run.folder, bench), run.folder)
+
+
+def read_shares(folder: Path) -> list[tuple[str, float]]:
+    """(device, added noise factor) rows of the noise bench's share table, largest first."""
+    path = Path(folder) / SHARES
+    if not path.is_file():
+        raise SchematicError(f"{path} does not exist: the noise bench wrote no share table")
+    lines = [ln for ln in path.read_text().splitlines() if ln and not ln.startswith("#")]
+    rows = []
+    try:
+        for row in csv.DictReader(lines):
+            rows.append((row["device"], float(row["added_noise_factor"])))
+    except (KeyError, ValueError, TypeError) as e:
+        raise SchematicError(f"{path}: garbled share table ({e})") from None
+    if not rows:
+        raise SchematicError(f"{path}: the share table holds no device")
+    return sorted(rows, key=lambda r: -r[1])
+
+
+# ------------------------------------------------------------------------------
+# Hand figures and limits
+# ------------------------------------------------------------------------------
+
+def hand_figures(r: dict) -> dict[str, float]:
+    return {"s21_min": float(np.min(r["s21_db"])), "s11_max": float(np.max(r["s11_db"])),
+            "nf_max": float(np.max(r["nf_db"])), "idd": float(r["idd_ma"]),
+            "s21_4g": float(r["s21_4g_db"]), "nf_4g": float(r["nf_4g_db"])}
+
+
+def limits(path: Path = LIMITS) -> dict[str, tuple[float | None, float | None]]:
+    """Figure (BENCH.NAME) to (min, max) of each binding row of the specification."""
+    try:
+        spec = tomllib.loads(Path(path).read_text())["spec"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as e:
+        raise SchematicError(f"{path}: no specification rows ({e})") from None
+    return {row["figure"]: (row.get("min"), row.get("max"))
+            for row in spec if not row.get("stretch")}
+
+
+def verdict(value: float, bound: tuple[float | None, float | None]) -> str:
+    low, high = bound
+    if low is not None and value < low:
+        return "misses"
+    if high is not None and value > high:
+        return "misses"
+    return "holds"
+
+
+def _limit_words(bound) -> str:
+    low, high = bound
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def corner_table(corner: str, runs: dict, hand: dict, budget: dict, bounds: dict) -> list[str]:
+    lines = ["| figure | limit | schematic | hand model of the schematic | corner budget | "
+             "on the schematic |", "|---|---|---|---|---|---|"]
+    for bench, name, words, key in ROWS:
+        value = runs[(bench, corner)].figures[name]
+        bound = bounds.get(f"{bench}.{name}")
+        lines.append("| " + " | ".join([
+            words, _limit_words(bound) if bound else "none",
+            f"{value:.2f}",
+            f"{hand[corner][key]:.2f}" if key else "not modelled",
+            f"{budget[corner][key]:.2f}" if key else "not modelled",
+            verdict(value, bound) if bound else "printed only"]) + " |")
+    return lines
+
+
+def tt_summary(runs: dict, hand: dict, bounds: dict) -> str:
+    """The tt table that make prints."""
+    lines = [f"{'figure':34s} {'limit':>14s} {'schematic':>10s} {'hand':>8s}"]
+    for bench, name, words, key in ROWS:
+        value = runs[(bench, "tt")].figures[name]
+        bound = bounds.get(f"{bench}.{name}")
+        lines.append(f"{words:34s} {_limit_words(bound) if bound else '':>14s} {value:10.2f} "
+                     f"{hand['tt'][key] if key else float('nan'):8.2f}")
+    return "\n".join(lines)
+
+
+def _commit() -> str:
+    try:
+        out = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, text=True,
+                             capture_output=True, check=True, stdin=subprocess.DEVNULL).stdout
+    except (OSError, subprocess.CalledProcessError) as e:
+        raise SchematicError(f"git describe failed: {e}") from None
+    return out.strip()
+
+
+def page(runs: dict, hand: dict, budget: dict, bounds: dict, shares: list, currents: dict,
+         version: str, commit: str) -> str:
+    worst = max(ORDER, key=lambda c: runs[("noise", c)].figures["nf_max_db"])
+    out = [f"<!-- generated by {COMMAND}; do not edit -->",
+           "# LNA core on its schematic", "",
+           "## 1. Runs", "",
+           f"Every simulated figure on this page comes from `signoff sim {CONFIG} BENCH --corner "
+           f"C --schematic`, one run for each bench and corner, at commit {commit} with "
+           f"{version}. The cell is `lna_core` as `python3 -m aubra.build` writes it. The bench "
+           "feeds the six bias inputs from ideal current sources at the currents that the "
+           "sizing's mixes give at the corner, until the bias block exists, so the supply "
+           "current holds those inputs but not the bias block's own core.", "",
+           "Beside each simulated figure stand two hand figures. The hand model of the "
+           "schematic is the sizing module's whole-chain model with the schematic's parts, "
+           "each MiM at its kit value at the corner, no wiring and no MiM bottom plate. The "
+           "corner budget is the same model with the wiring allowances and bottom plates "
+           "that the layout is expected to add, as *Corner budget of the front end* gives it. "
+           "Neither models S12 or mu. The hand supply current holds 0.5 mA for the bias block "
+           "in place of the six inputs.", ""]
+    for k, corner in enumerate(ORDER, start=2):
+        out += [f"## {k}. Figures at {corner}", "",
+                f"The table gives each figure at {corner} against its limit.", ""]
+        out += corner_table(corner, runs, hand, budget, bounds) + [""]
+    out += ["## 5. Noise shares", "",
+            f"The noise bench writes each device's added noise factor at the band's worst "
+            f"point. At {worst}, the corner of the highest NF, the largest shares are these.", "",
+            "| device | added noise factor |", "|---|---|"]
+    out += [f"| {name} | {value:.4f} |" for name, value in shares[:10]] + [""]
+    out += ["## 6. Bias inputs", "",
+            "The bench sources these currents into the bias inputs, in uA.", "",
+            "| input | " + " | ".join(ORDER) + " |", "|---|" + "---|" * len(ORDER)]
+    for port in currents[ORDER[0]]:
+        out.append(f"| {port} | " + " | ".join(f"{currents[c][port] * 1e6:.1f}" for c in ORDER)
+                   + " |")
+    out += ["", "## 7. Run times", "",
+            "Each run's wall time, in seconds, on one core, is given below.", "",
+            "| bench | " + " | ".join(ORDER) + " |", "|---|" + "---|" * len(ORDER)]
+    for bench in FIGURES:
+        out.append(f"| {bench} | " + " | ".join(f"{runs[(bench, c)].seconds:.1f}"
+                                                 for c in ORDER) + " |")
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def collect(corners, runs_folder: Path = RUNS) -> tuple[dict, dict, dict]:
+    c = core()
+    devices, passives = devices_mod.load_table(), passives_mod.load_table()
+    runs = {(bench, corner): run_bench(bench, corner, runs_folder)
+            for corner in corners for bench in FIGURES}
+    hand = {corner: hand_figures(schematic_hand(c, corner, devices, passives))
+            for corner in corners}
+    budget = {corner: hand_figures(evaluate(c.sizing, corner, devices, passives))
+              for corner in corners}
+    return runs, hand, budget
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m aubra.blocks.schematic",
+                                 description="Run the LNA core's sp and noise benches on its "
+                                             "schematic and print or write its figures.")
+    ap.add_argument("--write", action="store_true",
+                    help=f"run tt, ss_hot and ff_cold and write {PAGE.relative_to(ROOT)}")
+    args = ap.parse_args(argv)
+    corners = ORDER if args.write else ("tt",)
+    try:
+        runs, hand, budget = collect(corners)
+        bounds = limits()
+        if not args.write:
+            print(tt_summary(runs, hand, bounds))
+            return 0
+        worst = max(ORDER, key=lambda c: runs[("noise", c)].figures["nf_max_db"])
+        shares = read_shares(runs[("noise", worst)].folder)
+        currents = {c: core().currents_at(c) for c in ORDER}
+        PAGE.parent.mkdir(parents=True, exist_ok=True)
+        PAGE.write_text(page(runs, hand, budget, bounds, shares, currents, signoff_version(),
+                             _commit()))
+    except (SchematicError, BlockError, BudgetError, OSError) as e:
+        print(f"aubra.blocks.schematic: {e}", file=sys.stderr)
+        return 1
+    print(f"wrote {PAGE.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
