@@ -217,3 +217,79 @@ def test_pd_high_turns_the_core_off_even_with_its_inputs_fed(corner, built, tmp_
     run = signoff_sim("tests/cases/lna_core_off.toml", "lna_core_off", corner, out=tmp_path)
     text = run.fresh("run.log").read_text()
     assert parse_figures(text, ["core_off_ua"])["core_off_ua"] < 1.0
+
+
+# ------------------------------------------------------------------------------
+# Mirrors
+# ------------------------------------------------------------------------------
+# Hold each cascode node to half the budget's 100 mV headroom target
+NODE_DRIFT_V   = 0.050
+CURRENT_SPREAD = 0.05
+STAGES         = {"m1_ma": 1, "mb_ma": "b", "m2_ma": 2, "m3_ma": 3}
+MIRROR_MISSES  = {("ff_cold", "m2_ma"): "7.2 % high: the replica's cascode works at 0.28 V "
+                                        "against the stage's 1.24 V, and its DIBL moves x2",
+                  ("ff_cold", "mb_ma"): "12.1 % high: the booster replica's cascode works at "
+                                        "0.17 V, near triode, against the booster's 1.28 V"}
+NODE_MISSES    = {("ss_hot", "xb_v"):   "58 mV under vxb: the cascode branch's shift is set at "
+                                        "tt and the booster's density moves apart at corners",
+                  ("ff_cold", "xb_v"):  "52 mV over vxb, for the same reason"}
+
+
+@pytest.fixture(scope="module")
+def mirror_runs(built, tmp_path_factory):
+    from aubra.bench import parse_figures
+    from aubra.sizing.runs import signoff_sim
+    names = [*STAGES, "vds_cs_v", "xb_v", "x2_v", "x3_v", "m1_gate_v"]
+    found = {}
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        run = signoff_sim("tests/cases/lna_core_bias.toml", "lna_core_bias", corner,
+                          out=tmp_path_factory.mktemp(f"mirror_{corner}"))
+        found[corner] = parse_figures(run.fresh("run.log").read_text(), names)
+    return found
+
+
+def test_the_mirror_deck_feeds_the_sizing_source_currents():
+    import tomllib
+    from conftest import CASES
+    config = tomllib.loads((CASES / "lna_core_bias.toml").read_text())
+    for corner in config["corner"]:
+        want = core().currents_at(corner["name"])
+        for port, value in want.items():
+            assert corner["params"][port.replace("ibias_", "i_")] == pytest.approx(value,
+                                                                                   rel=1e-5)
+
+
+def _cases(misses, names):
+    return [pytest.param(c, n, marks=pytest.mark.xfail(reason=misses[(c, n)], strict=True))
+            if (c, n) in misses else (c, n)
+            for c in ("tt", "ss_hot", "ff_cold") for n in names]
+
+
+@pytest.mark.parametrize("corner, stage", _cases(MIRROR_MISSES, STAGES))
+def test_each_mirror_holds_its_stage_current_within_5_percent(corner, stage, mirror_runs, tables):
+    from aubra.sizing.lna_model import currents
+    want = currents(core().sizing, corner, tables[1])[STAGES[stage]] * 1e3
+    assert abs(mirror_runs[corner][stage] / want - 1) < CURRENT_SPREAD
+
+
+@pytest.mark.parametrize("corner, node", _cases(NODE_MISSES, ["xb_v", "x2_v", "x3_v"]))
+def test_each_cascode_node_sits_within_50mv_of_the_sizing(corner, node, mirror_runs):
+    sz = core().sizing
+    want = sz.vxb_v if node == "xb_v" else sz.vx_v
+    assert abs(mirror_runs[corner][node] - want) < NODE_DRIFT_V
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_the_gate_branch_holds_mcs_vds_within_25mv(corner, mirror_runs):
+    assert mirror_runs[corner]["vds_cs_v"] == pytest.approx(core().sizing.vds_cs_v, abs=0.025)
+
+
+@pytest.mark.parametrize("corner", [
+    "tt",
+    pytest.param("ss_hot", marks=pytest.mark.xfail(
+        strict=True, reason="M1's gate reads 1.430 V, 10 mV over vdd less 0.2 V: the budget "
+                            "left it 2 mV under its ceiling")),
+    "ff_cold"])
+def test_m1_gate_leaves_the_bias_mirror_its_saturation_voltage(corner, mirror_runs):
+    from aubra.sizing.lna_model import CORNERS, MIRROR_VDSAT_V
+    assert mirror_runs[corner]["m1_gate_v"] <= CORNERS[corner][0] - MIRROR_VDSAT_V
