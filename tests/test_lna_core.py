@@ -293,3 +293,15 @@ def test_the_gate_branch_holds_mcs_vds_within_25mv(corner, mirror_runs):
 def test_m1_gate_leaves_the_bias_mirror_its_saturation_voltage(corner, mirror_runs):
     from aubra.sizing.lna_model import CORNERS, MIRROR_VDSAT_V
     assert mirror_runs[corner]["m1_gate_v"] <= CORNERS[corner][0] - MIRROR_VDSAT_V
+
+
+def test_the_readme_port_table_gives_each_input_at_tt():
+    from conftest import ROOT
+    text = (ROOT / "README.md").read_text()
+    c = core()
+    for port, given in c.inputs.items():
+        row = [ln for ln in text.splitlines() if ln.startswith(f"| {port} |")]
+        assert len(row) == 1, port
+        assert row[0].rstrip(" |").endswith(f"{given.current_a * 1e6:.1f} uA"), port
+    assert [ln.split("|")[1].strip() for ln in text.splitlines()
+            if ln.startswith("| ") and ln.split("|")[1].strip() in PORTS] == list(PORTS)

@@ -11,13 +11,15 @@ devices) with its bias block.
 
 On a fresh machine, from the project's root:
 
-    make          # installs the package, builds every reference cell's layout and netlist
-                  # into build/, and prints a line per cell with its size
+    make          # installs the package, builds every reference cell's layout and netlist and
+                  # the LNA core's schematic into build/, then runs the core's sp and noise
+                  # benches on its schematic at tt and prints its figures beside the hand model
     make check    # the test command: install, build, unit tests, the sign-off stage, then the
                   # tests that read sign-off's reports; prints signoff/pending however it ends
 
-`make signoff` runs the sign-off stage alone. The sizing module's generated files are remade
-by hand, not by `make`:
+`make signoff` runs the sign-off stage alone. `make schematic-page` runs the core's benches on
+its schematic at tt, ss_hot and ff_cold and writes *LNA core on its schematic*
+(`doc/lna/schematic.md`). The sizing module's generated files are remade by hand, not by `make`:
 
     python3 -m aubra.sizing.devices --write    # nfet tables, three signoff sim runs (about 45 s)
     python3 -m aubra.sizing.passives --write   # resistors and pnp table (about 3 s)
@@ -45,7 +47,46 @@ of the gm-boosted common-gate input, chosen by scipy's differential evolution fr
 and polished, with its predicted rows at the three corners, the bias weights and the
 predictions for the planted faults (*Corner budget of the front end*).
 
-## 2. What stays open
+## 2. The LNA core
+
+`lna_core` is the amplifier without its bias block. The gm-boosted common-gate input M1 with
+its booster and its degenerated current source Mcs drives two cascoded common-source stages,
+each AC-coupled by a MiM and loaded by poly resistors. The output stage drives the 50 ohm
+port through a MiM. Every element is a kit device. `aubra/blocks/lna.py` draws every part from
+the chosen sizing, and the schematic template and, later, the layout generator read it there.
+
+Its bias comes in as six currents, one per stage, so that the bias block sets each stage's mix
+of its PTAT and CTAT currents. Each mirror input feeds one finger of its stage, held by a
+finger of the stage's cascode at the stage's own drain voltage, so the stage carries its
+fingers' multiple of the input. Two more inputs set voltages. One sets M1's gate through a
+diode whose source sits where s1 does, and one sets the cascode gates. pd high pulls every bias
+node to vss and turns every current of the core off.
+
+The ports are given in the table below. Each bias input takes a current sourced into it from
+vdd. The current at tt is that of the chosen sizing.
+
+| port | direction | what it carries | at tt |
+|---|---|---|---|
+| rfin | in | RF input, AC-coupled to s1 | 50 ohm port |
+| rfout | out | RF output, AC-coupled from the output stage | 50 ohm port |
+| vdd | supply | 1.8 V | |
+| vss | ground | ground and substrate | |
+| pd | in | power down, high turns the core off | 0 V for on |
+| ibias_input | bias | M1's gate voltage | 50.0 uA |
+| ibias_source | bias | Mcs's current, 6 fingers to one | 143.7 uA |
+| ibias_booster | bias | the booster's current, 41 fingers to one | 85.7 uA |
+| ibias_cascode | bias | the cascode gates of the booster and both stages | 50.0 uA |
+| ibias_stage2 | bias | stage 2's current, 18 fingers to one | 152.6 uA |
+| ibias_output | bias | the output stage's current, 29 fingers to one | 178.4 uA |
+
+Until the bias block exists, the benches feed these inputs from ideal current sources in the
+bench deck, at the currents that the sizing's mixes give at the bench's corner.
+
+The benches `sp` and `noise` run on the core's schematic through `signoff sim signoff/lna.toml
+BENCH --corner C --schematic`. `signoff/lna.toml` is not among the configurations that `make
+check` runs until the layout of `lna` exists.
+
+## 3. What stays open
 
 Every row, cell, bench, check, fault and view not yet built or met is listed in
 `signoff/pending`, which `make check` prints on every run. The budget predicts that the nf row
@@ -53,7 +94,7 @@ is not met at ss_hot, by the plain common-gate input (*Attempts on the nf row, a
 by the gm-boosted one (*Attempts on the nf row, attempt 2*). The design review's findings and
 the state of each are in the review table (*Design review of the front end*).
 
-## 3. What the project needs
+## 4. What the project needs
 
 The project needs the tools below. Only a signoff run whose last line is `SIGNOFF PASS` is
 signed off.
@@ -69,7 +110,7 @@ signed off.
 
 Every Python package is taken by its own name from PyPI.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 The folders hold the parts below.
 
@@ -79,9 +120,10 @@ The folders hold the parts below.
 | `aubra/templates/` | Jinja2 SPICE templates of the primitives and the benches |
 | `aubra/bench/` | command benches for signoff (`python3 -m aubra.bench NAME`) |
 | `aubra/sizing/` | hand analysis, device tables, the search and the corner budget |
+| `aubra/blocks/` | the blocks' sizing sources and the schematic figures of the LNA core |
 | `aubra/reference.py` | the reference cells that sign-off judges |
 | `signoff/` | sign-off configurations, the locked specification copies and the open items |
-| `doc/` | the corner budget, the recorded attempts and the review table |
+| `doc/` | the corner budget, the schematic figures, the recorded attempts and the review table |
 | `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (planted bugs as patches) |
 
 `signoff/devices.toml` only characterises kit devices with sign-off's model header. It judges
