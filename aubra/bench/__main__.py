@@ -8,9 +8,10 @@ import argparse
 import sys
 
 from . import BenchError, corner_env, print_figures
-from . import characterise, device, passives
+from . import characterise, device, noise, passives, sp
 
-BENCHES = {"device": device, "passives": passives, "characterise": characterise}
+BENCHES = {"device": device, "passives": passives, "characterise": characterise, "sp": sp,
+           "noise": noise}
 
 
 def main(argv=None) -> int:
