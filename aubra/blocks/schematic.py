@@ -31,6 +31,7 @@ COMMAND   = "python3 -m aubra.blocks.schematic --write"
 FIGURES   = {"sp":    ["s21_min_db", "s11_max_db", "s12_max_db", "s21_4g_db", "mu_min", "idd_ma"],
              "noise": ["nf_max_db", "nf_4g_db"]}
 SHARES    = "noise_shares.csv"
+SOURCE    = "rsrc"              # the share table's source row, which is no device
 # (bench, figure, words, key of the hand model's figure or None)
 ROWS      = (("sp",    "s21_min_db", "lowest S21 in band, dB",         "s21_min"),
              ("sp",    "s11_max_db", "highest S11 in band, dB",        "s11_max"),
@@ -61,8 +62,8 @@ class BenchRun:
 
 
 def read_figures(folder: Path, bench: str) -> dict[str, float]:
-    """The figures a bench printed into its run.log in folder."""
-    log = Path(folder) / "run.log"
+    """The figures a command bench printed into its command.log in folder."""
+    log = Path(folder) / "command.log"
     if not log.is_file():
         raise SchematicError(f"{log} does not exist: the {bench} bench left no log")
     try:
@@ -74,7 +75,9 @@ def read_figures(folder: Path, bench: str) -> dict[str, float]:
 def run_bench(bench: str, corner: str, runs: Path = RUNS) -> BenchRun:
     """One bench at one corner on the schematic, in a run folder of its own."""
     try:
-        run = signoff_sim(CONFIG, bench, corner, schematic=True, out=runs / f"{bench}_{corner}")
+        # Leave the mismatch row's samples out: this page is of the nominal schematic
+        run = signoff_sim(CONFIG, bench, corner, schematic=True, out=runs / f"{bench}_{corner}",
+                          samples=0)
     except RunError as e:
         raise SchematicError(str(e)) from None
     return BenchRun(bench, corner, " ".join(run.command[:-2]), run.seconds,
@@ -90,8 +93,10 @@ def read_shares(folder: Path) -> list[tuple[str, float]]:
     rows = []
     try:
         for row in csv.DictReader(lines):
-            rows.append((row["device"], float(row["added_noise_factor"])))
-    except (KeyError, ValueError, TypeError) as e:
+            if row["instance"].startswith(SOURCE):
+                continue
+            rows.append((row["instance"], float(row["noise_factor"])))
+    except (KeyError, ValueError, TypeError, AttributeError) as e:
         raise SchematicError(f"{path}: garbled share table ({e})") from None
     if not rows:
         raise SchematicError(f"{path}: the share table holds no device")
@@ -178,7 +183,7 @@ def page(runs: dict, hand: dict, budget: dict, bounds: dict, shares: list, curre
            "# LNA core on its schematic", "",
            "## 1. Runs", "",
            f"Every simulated figure on this page comes from `signoff sim {CONFIG} BENCH --corner "
-           f"C --schematic`, one run for each bench and corner, at commit {commit} with "
+           f"C --schematic --samples 0`, one run for each bench and corner, at commit {commit} with "
            f"{version}. The cell is `lna_core` as `python3 -m aubra.build` writes it. The bench "
            "feeds the six bias inputs from ideal current sources at the currents that the "
            "sizing's mixes give at the corner, until the bias block exists, so the supply "

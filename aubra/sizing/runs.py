@@ -37,13 +37,16 @@ class Run:
 
 
 def signoff_sim(config: str, bench: str, corner: str, schematic: bool = True,
-                out: Path | None = None) -> Run:
-    """out: a run folder of the caller's own, so that two workers never share one."""
+                out: Path | None = None, samples: int | None = None) -> Run:
+    """out: a run folder of the caller's own, so that two workers never share one; samples:
+    the mismatch samples of rows that have any (0 leaves those rows out)."""
     if shutil.which("signoff") is None:
         raise RunError("signoff is not on PATH")
     command = ["signoff", "sim", config, bench, "--corner", corner]
     if schematic:
         command.append("--schematic")
+    if samples is not None:
+        command += ["--samples", str(samples)]
     if out is not None:
         command += ["--out", str(out)]
     start = time.time()
