@@ -129,3 +129,16 @@ def test_the_noise_bench_leaves_its_share_table(tt_runs):
     shares = read_shares(tt_runs["noise"].folder)
     assert len(shares) > 10
     assert all(value >= 0 for _, value in shares)
+
+
+def test_the_stability_table_finds_the_least_mu_of_the_wide_sweep(tt_runs):
+    from aubra.blocks.schematic import stability
+    found = stability(tt_runs["sp"].folder)
+    assert found["mu"] == pytest.approx(tt_runs["sp"].figures["mu_min"], rel=1e-4)
+    assert found["mu_band"] >= found["mu"]
+
+
+def test_a_missing_wide_sweep_is_refused(tmp_path):
+    from aubra.blocks.schematic import stability
+    with pytest.raises(SchematicError):
+        stability(tmp_path)

@@ -91,7 +91,9 @@ check` runs until the layout of `lna` exists.
 Every row, cell, bench, check, fault and view not yet built or met is listed in
 `signoff/pending`, which `make check` prints on every run. The budget predicts that the nf row
 is not met at ss_hot, by the plain common-gate input (*Attempts on the nf row, attempt 1*) and
-by the gm-boosted one (*Attempts on the nf row, attempt 2*). The design review's findings and
+by the gm-boosted one (*Attempts on the nf row, attempt 2*). The gm-boosted core's schematic
+meets it at 6.19 dB, which the budget's layout allowances take to 6.91 dB (*Attempts on the
+nf row, attempt 3*). The design review's findings and
 the state of each are in the review table (*Design review of the front end*).
 
 ## 4. What the project needs
