@@ -172,12 +172,15 @@ def corner_table(corner: str, runs: dict, hand: dict, budget: dict, bounds: dict
 
 def tt_summary(runs: dict, hand: dict, bounds: dict) -> str:
     """The tt table that make prints."""
-    lines = [f"{'figure':34s} {'limit':>14s} {'schematic':>10s} {'hand':>8s}"]
+    lines = ["LNA core on its schematic at tt (signoff sim signoff/lna.toml sp noise "
+             "--schematic)",
+             f"{'figure':34s} {'limit':>14s} {'schematic':>10s} {'hand model':>11s}"]
     for bench, name, words, key in ROWS:
         value = runs[(bench, "tt")].figures[name]
         bound = bounds.get(f"{bench}.{name}")
+        hand_words = f"{hand['tt'][key]:.2f}" if key else "none"
         lines.append(f"{words:34s} {_limit_words(bound) if bound else '':>14s} {value:10.2f} "
-                     f"{hand['tt'][key] if key else float('nan'):8.2f}")
+                     f"{hand_words:>11s}")
     return "\n".join(lines)
 
 
