@@ -3,7 +3,7 @@
 
 ## 1. Runs
 
-Every simulated figure on this page comes from `signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0`, one run for each bench and corner, at commit 038f6e2 with signoff 1.6c. The cell is `lna_core` as `python3 -m aubra.build` writes it. The bench feeds the six bias inputs from ideal current sources at the currents that the sizing's mixes give at the corner, until the bias block exists, so the supply current holds those inputs but not the bias block's own core.
+Every simulated figure on this page comes from `signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0`, one run for each bench and corner, at commit 2ec9b7c with signoff 1.6c. The cell is `lna_core` as `python3 -m aubra.build` writes it. The bench feeds the six bias inputs from ideal current sources at the currents that the sizing's mixes give at the corner, until the bias block exists, so the supply current holds those inputs but not the bias block's own core.
 
 Beside each simulated figure stand two hand figures. The hand model of the schematic is the sizing module's whole-chain model with the schematic's parts, each MiM at its kit value at the corner, no wiring and no MiM bottom plate. The corner budget is the same model with the wiring allowances and bottom plates that the layout is expected to add, as *Corner budget of the front end* gives it. Neither models S12 or mu. The hand supply current holds 0.5 mA for the bias block in place of the six inputs.
 
@@ -17,7 +17,7 @@ The table gives each figure at tt against its limit.
 | highest S11 in band, dB | at most -8 | -8.84 | -8.80 | -8.92 | holds |
 | highest NF in band, dB | at most 6.5 | 5.09 | 5.10 | 5.69 | holds |
 | highest S12 in band, dB | at most -30 | -92.08 | not modelled | not modelled | holds |
-| least mu, 0.1 to 20 GHz | at least 1 | 1.01 | not modelled | not modelled | holds |
+| least mu, 0.1 to 20 GHz | at least 1 | 1.006 | not modelled | not modelled | holds |
 | supply current, mA | at most 15 | 13.20 | 12.79 | 12.79 | holds |
 | S21 at 4 GHz, dB | none | 17.08 | 16.92 | 15.66 | printed only |
 | NF at 4 GHz, dB | none | 4.83 | 4.85 | 5.30 | printed only |
@@ -32,7 +32,7 @@ The table gives each figure at ss_hot against its limit.
 | highest S11 in band, dB | at most -8 | -9.85 | -9.48 | -9.74 | holds |
 | highest NF in band, dB | at most 6.5 | 6.19 | 6.12 | 6.91 | holds |
 | highest S12 in band, dB | at most -30 | -92.83 | not modelled | not modelled | holds |
-| least mu, 0.1 to 20 GHz | at least 1 | 1.01 | not modelled | not modelled | holds |
+| least mu, 0.1 to 20 GHz | at least 1 | 1.008 | not modelled | not modelled | holds |
 | supply current, mA | at most 15 | 14.35 | 14.00 | 14.00 | holds |
 | S21 at 4 GHz, dB | none | 16.45 | 16.35 | 14.50 | printed only |
 | NF at 4 GHz, dB | none | 5.84 | 5.79 | 6.40 | printed only |
@@ -47,7 +47,7 @@ The table gives each figure at ff_cold against its limit.
 | highest S11 in band, dB | at most -8 | -9.81 | -10.07 | -10.00 | holds |
 | highest NF in band, dB | at most 6.5 | 4.63 | 4.76 | 5.23 | holds |
 | highest S12 in band, dB | at most -30 | -89.61 | not modelled | not modelled | holds |
-| least mu, 0.1 to 20 GHz | at least 1 | 1.00 | not modelled | not modelled | holds |
+| least mu, 0.1 to 20 GHz | at least 1 | 1.004 | not modelled | not modelled | holds |
 | supply current, mA | at most 15 | 13.06 | 12.40 | 12.40 | holds |
 | S21 at 4 GHz, dB | none | 16.41 | 15.93 | 15.39 | printed only |
 | NF at 4 GHz, dB | none | 4.42 | 4.54 | 4.88 | printed only |
@@ -69,7 +69,19 @@ The noise bench writes each device's added noise factor at the band's worst poin
 | xrl2 | 0.1222 |
 | xmbc | 0.0752 |
 
-## 6. Bias inputs
+## 6. Stability
+
+The least mu of each corner lies where the table below gives it, beside |S22| there and the least mu in band, from the sp bench's wide sweep.
+
+| corner | least mu | at, GHz | abs S22 there | least mu in band |
+|---|---|---|---|---|
+| tt | 1.0056 | 0.1 | 0.9944 | 1.836 |
+| ss_hot | 1.0084 | 0.1 | 0.9917 | 1.734 |
+| ff_cold | 1.0036 | 0.1 | 0.9964 | 1.902 |
+
+Where S12 is this small, mu is about 1 / abs S22. Its least value therefore lies at the sweep's low end, where Cout leaves the output port nearly unloaded and S22 nearly a lossless reflection, not in band.
+
+## 7. Bias inputs
 
 The bench sources these currents into the bias inputs, in uA.
 
@@ -82,11 +94,11 @@ The bench sources these currents into the bias inputs, in uA.
 | ibias_stage2 | 152.6 | 173.6 | 142.0 |
 | ibias_output | 178.4 | 133.8 | 227.6 |
 
-## 7. Run times
+## 8. Run times
 
-Each run's wall time, in seconds, on one core, is given below.
+Each run's wall time, in seconds, is given below. Each bench runs ngspice once with one thread.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| sp | 4.4 | 4.0 | 4.1 |
-| noise | 3.6 | 3.9 | 3.6 |
+| sp | 2.7 | 2.6 | 2.9 |
+| noise | 2.6 | 2.5 | 2.6 |
