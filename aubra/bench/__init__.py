@@ -139,6 +139,16 @@ def parse_figures(text: str, names: list[str]) -> dict[str, float]:
     return found
 
 
+def write_whole(path: Path, text: str) -> None:
+    """Write text beside path, then rename it there: a failed write leaves no half file."""
+    fresh = path.with_name(path.name + ".new")
+    try:
+        fresh.write_text(text)
+        os.replace(fresh, path)
+    finally:
+        fresh.unlink(missing_ok=True)
+
+
 def print_figures(figures: dict[str, float]) -> None:
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

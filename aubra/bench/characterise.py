@@ -5,13 +5,12 @@
 from __future__ import annotations
 
 import math
-import os
 import re
 from pathlib import Path
 from types import SimpleNamespace
 
 from ..netlist import render
-from . import BenchError, check_temperature, parse_figures, run_ngspice
+from . import BenchError, check_temperature, parse_figures, run_ngspice, write_whole
 
 HELP = ("table of unit nfet_01v8 and nfet_01v8_lvt fingers over bias, and a library cell "
         "against it")
@@ -197,13 +196,7 @@ def write_csv(path: Path, rows: list[dict], env: dict) -> None:
         fixed = [env["SIGNOFF_CORNER"], row["model"], f"{env['SIGNOFF_TEMP']:g}",
                  f"{env['SIGNOFF_VDD']:g}", f"{row['l_um']:g}", f"{row['vsb_v']:g}", f"{W_UM:g}"]
         lines.append(",".join(fixed + [f"{row[key]:.{DIGITS}g}" for key in ROW_KEYS[3:]]))
-    # Write beside the table, then rename: a failed write leaves no half table
-    fresh = path.with_name(path.name + ".new")
-    try:
-        fresh.write_text("\n".join(lines) + "\n")
-        os.replace(fresh, path)
-    finally:
-        fresh.unlink(missing_ok=True)
+    write_whole(path, "\n".join(lines) + "\n")
 
 
 def run(env: dict, args) -> dict[str, float]:

@@ -5,11 +5,10 @@
 from __future__ import annotations
 
 import math
-import os
 from pathlib import Path
 
 from ..netlist import render
-from . import BenchError, parse_figures, run_ngspice
+from . import BenchError, parse_figures, run_ngspice, write_whole
 from .characterise import spice_number
 from .lna import (BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, CENTRE_HZ, REFERENCE_OHM,
                   band_indices, bias_currents, check_increasing, deck_values, ghz,
@@ -212,12 +211,7 @@ def write_shares(path: Path, rows, corner: str, f_hz: float, nf_db: float) -> No
              f"{ghz(f_hz)}, the band's worst noise figure, {nf_db:.4g} dB; do not edit",
              "instance,output_noise_v2_hz,noise_factor"]
     lines += [f"{name},{power:.6g},{factor:.6g}" for name, power, factor in rows]
-    fresh = path.with_name(path.name + ".new")
-    try:
-        fresh.write_text("\n".join(lines) + "\n")
-        os.replace(fresh, path)
-    finally:
-        fresh.unlink(missing_ok=True)
+    write_whole(path, "\n".join(lines) + "\n")
 
 
 def figures(frequencies, columns, temp_k: float) -> tuple[dict[str, float], int]:
