@@ -142,3 +142,13 @@ def test_a_missing_wide_sweep_is_refused(tmp_path):
     from aubra.blocks.schematic import stability
     with pytest.raises(SchematicError):
         stability(tmp_path)
+
+
+@pytest.mark.parametrize("instance, part", [("xmb", "mb"), ("xm1", "m1"), ("xrl1", "rl1"),
+                                            ("xm2", "m2"), ("xmcs", "mcs")])
+def test_each_large_noise_share_is_the_hand_model_within_25_percent(tt_runs, tt_hand, instance,
+                                                                     part):
+    """The bench's row sums all of a device's generators, the hand model's its channel or body
+    alone; 25 % still tells a factor of 2 or two devices swapped."""
+    shares = dict(read_shares(tt_runs["noise"].folder))
+    assert shares[instance] == pytest.approx(tt_hand["nf_shares"][part], rel=0.25)
