@@ -19,7 +19,7 @@ from .layout.magic import FOLDERS, MagicError, blocking_file, write_cell
 from .reference import REFERENCES
 
 # Schematics of the blocks, drawn from their sizing sources; their layouts come later
-BLOCKS = ("lna_core",)
+BLOCKS = {"lna_core": lambda: lna_core_netlist(core())}
 
 
 class BuildError(ValueError):
@@ -33,10 +33,6 @@ def check_folder(out: Path) -> None:
     blocker = blocking_file([out / "netlist", *(out / sub for sub in FOLDERS)])
     if blocker:
         raise BuildError(f"--build {out} needs {blocker} as a folder, but it is a file")
-
-
-def block_netlist(name: str) -> str:
-    return {"lna_core": lambda: lna_core_netlist(core())}[name]()
 
 
 def build(names: list[str], out: Path) -> list[tuple[str, str]]:
@@ -58,7 +54,7 @@ def build(names: list[str], out: Path) -> list[tuple[str, str]]:
         rows.append((cell.name, f"{ref.primitive:12s} {box.width / 1000:8.3f} um x "
                                 f"{box.height / 1000:8.3f} um"))
     for name in (n for n in names if n in BLOCKS) if names else BLOCKS:
-        spice = block_netlist(name)
+        spice = BLOCKS[name]()
         (out / "netlist" / f"{name}.spice").write_text(spice)
         devices = sum(1 for line in spice.splitlines() if line.startswith("X"))
         rows.append((name, f"{'schematic':12s} {devices} device lines"))

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from ..bench import BenchError, parse_figures
+from ..bench import noise, sp
 from ..bench.sp import WIDE_FILE, mu, read_touchstone
 from ..sizing import devices as devices_mod
 from ..sizing import passives as passives_mod
@@ -29,8 +30,7 @@ PAGE      = ROOT / "doc" / "lna" / "schematic.md"
 RUNS      = ROOT / "build" / "lna_schematic"
 ORDER     = ("tt", "ss_hot", "ff_cold")
 COMMAND   = "python3 -m aubra.blocks.schematic --write"
-FIGURES   = {"sp":    ["s21_min_db", "s11_max_db", "s12_max_db", "s21_4g_db", "mu_min", "idd_ma"],
-             "noise": ["nf_max_db", "nf_4g_db"]}
+FIGURES   = {"sp": sp.FIGURES, "noise": noise.FIGURES}
 SHARES    = "noise_shares.csv"
 SOURCE    = "rsrc"              # the share table's source row, which is no device
 # (bench, figure, words, key of the hand model's figure or None)
@@ -56,7 +56,6 @@ class SchematicError(RuntimeError):
 class BenchRun:
     bench:   str
     corner:  str
-    command: str
     seconds: float
     figures: dict
     folder:  Path
@@ -81,8 +80,7 @@ def run_bench(bench: str, corner: str, runs: Path = RUNS) -> BenchRun:
                           samples=0)
     except RunError as e:
         raise SchematicError(str(e)) from None
-    return BenchRun(bench, corner, " ".join(run.command[:-2]), run.seconds,
-                    read_figures(run.folder, bench), run.folder)
+    return BenchRun(bench, corner, run.seconds, read_figures(run.folder, bench), run.folder)
 
 
 def read_shares(folder: Path) -> list[tuple[str, float]]:
