@@ -8,18 +8,21 @@ import argparse
 import sys
 from pathlib import Path
 
-from .blocks.lna import BlockError, core
+from .blocks import lna
+from .blocks.lna import BlockError
 from .layout.geometry import LayoutError
-from .netlist import lna_core_netlist
 from .sizing.budget import BudgetError
 from .sizing.devices import DeviceDataError
 from .sizing.input_stage import SizingError
+from .sizing.lna_model import LimitsError
 from .sizing.passives import PassivesDataError
 from .layout.magic import FOLDERS, MagicError, blocking_file, write_cell
 from .reference import REFERENCES
 
-# Schematics of the blocks, drawn from their sizing sources; their layouts come later
-BLOCKS = {"lna_core": lambda: lna_core_netlist(core())}
+# Schematics of the blocks and the files beside them, drawn from their sizing sources;
+# their layouts come later
+BLOCKS = {"lna_core": lambda: {"lna_core.spice":     lna.netlist(lna.core()),
+                               "lna_core.bias.toml": lna.bias_file(lna.core())}}
 
 
 class BuildError(ValueError):
@@ -54,9 +57,10 @@ def build(names: list[str], out: Path) -> list[tuple[str, str]]:
         rows.append((cell.name, f"{ref.primitive:12s} {box.width / 1000:8.3f} um x "
                                 f"{box.height / 1000:8.3f} um"))
     for name in (n for n in names if n in BLOCKS) if names else BLOCKS:
-        spice = BLOCKS[name]()
-        (out / "netlist" / f"{name}.spice").write_text(spice)
-        devices = sum(1 for line in spice.splitlines() if line.startswith("X"))
+        views = BLOCKS[name]()
+        for file, text in views.items():
+            (out / "netlist" / file).write_text(text)
+        devices = sum(1 for line in views[f"{name}.spice"].splitlines() if line.startswith("X"))
         rows.append((name, f"{'schematic':12s} {devices} device lines"))
     return rows
 
@@ -71,7 +75,7 @@ def main(argv=None) -> int:
     try:
         rows = build(args.cells, Path(args.build))
     except (LayoutError, MagicError, BuildError, BlockError, SizingError, BudgetError,
-            DeviceDataError, PassivesDataError) as e:
+            DeviceDataError, PassivesDataError, LimitsError) as e:
         print(f"aubra.build: {e}", file=sys.stderr)
         return 1
     except OSError as e:

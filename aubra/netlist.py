@@ -35,8 +35,3 @@ def rf_nfet_netlist(cell) -> str:
     """The primitive alone, as .subckt NAME D G S B."""
     return render("rf_nfet.spice.j2", f=device_view(cell), standalone=True)
 
-
-def lna_core_netlist(core) -> str:
-    # Import late: the sizing modules behind the block import this one
-    from .blocks.lna import BIAS_PORTS, PORTS
-    return render("lna_core.spice.j2", core=core, ports=PORTS, bias_ports=BIAS_PORTS)

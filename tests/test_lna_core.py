@@ -13,7 +13,6 @@ import pytest
 from aubra.blocks import lna
 from aubra.blocks.lna import (BIAS_PORTS, MIM_SIDE_MAX_UM, PORTS, BlockError, core, core_from,
                               mim, mim_at, mim_unit_f, resistor)
-from aubra.netlist import lna_core_netlist
 from aubra.sizing import devices as devices_mod
 from aubra.sizing import passives as passives_mod
 from conftest import run
@@ -32,7 +31,7 @@ def tables():
 
 @pytest.fixture(scope="module")
 def netlist() -> str:
-    return lna_core_netlist(core())
+    return lna.netlist(core())
 
 
 def _instances(spice: str) -> list[tuple[str, list[str], str, dict]]:
@@ -101,7 +100,7 @@ def test_a_change_of_a_size_moves_the_netlist_and_the_bias_input(tables):
     devices, passives = tables
     base = core()
     wider = core_from(base.sizing.with_(m2_fingers=base.sizing.m2_fingers + 2), devices, passives)
-    spice = lna_core_netlist(wider)
+    spice = lna.netlist(wider)
     m2 = [params for name, _, _, params in _instances(spice) if name == "Xm2"][0]
     assert int(m2["m"]) == base.sizing.m2_fingers + 2
     assert wider.inputs["ibias_stage2"].current_a == pytest.approx(
@@ -193,7 +192,7 @@ def test_a_sizing_the_core_does_not_draw_is_refused(change, tables):
 def test_the_build_writes_the_core_netlist(tmp_path):
     proc = run([sys.executable, "-m", "aubra.build", "--build", str(tmp_path), "lna_core"])
     assert re.match(r"lna_core\s+schematic\s+\d+ device lines$", proc.stdout.strip())
-    assert (tmp_path / "netlist" / "lna_core.spice").read_text() == lna_core_netlist(core())
+    assert (tmp_path / "netlist" / "lna_core.spice").read_text() == lna.netlist(core())
 
 
 def test_the_hand_model_of_the_schematic_drops_the_wiring_and_takes_the_kit_mims(tables):

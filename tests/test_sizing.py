@@ -415,6 +415,87 @@ def test_budget_page_is_what_the_chosen_sizing_gives():
     assert page == (ROOT / "doc" / "sizing" / "budget.md").read_text()
 
 
+def _searched_on_page(page: str) -> tuple[dict, dict]:
+    """(ranges, choices) as the budget page's section 11 gives them."""
+    m = re.search(r"^## 11\. Search ranges\n(.*?)(?=^## |\Z)", page, re.MULTILINE | re.DOTALL)
+    if not m:
+        raise ValueError("the budget page has no section 11, Search ranges")
+    ranges, choices = {}, {}
+    for line in m.group(1).splitlines():
+        if not line.startswith("| ") or line.startswith("| parameter |"):
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        try:
+            if len(cells) == 4:
+                ranges[cells[0]] = (float(cells[1]), float(cells[2]), cells[3])
+            elif len(cells) == 2:
+                choices[cells[0]] = tuple(cells[1].split(", "))
+            else:
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"the budget page's search row {line!r} is garbled") from None
+    if not ranges or not choices:
+        raise ValueError("the budget page's section 11 has no range or no choice table")
+    return ranges, choices
+
+
+def _unlike_the_code(ranges: dict, choices: dict) -> list[str]:
+    """The names whose range or choices on the page differ from the search's own."""
+    def same_range(shown, code):
+        return shown[2] == code[2] and shown[:2] == pytest.approx(code[:2], rel=1e-9)
+
+    def same_choices(shown, code):
+        return len(shown) == len(code) and all(
+            a == b if isinstance(b, str) else float(a) == pytest.approx(b, rel=1e-9)
+            for a, b in zip(shown, code))
+    out = []
+    for page, code, same in ((ranges, search.RANGES, same_range),
+                             (choices, search.CHOICES, same_choices)):
+        out += [n for n in list(code) + [n for n in page if n not in code]
+                if n not in page or n not in code or not same(page[n], code[n])]
+    return out
+
+
+def test_budget_page_gives_every_search_range_and_choice():
+    page = (ROOT / "doc" / "sizing" / "budget.md").read_text()
+    assert _unlike_the_code(*_searched_on_page(page)) == []
+
+
+@pytest.mark.parametrize("table, name, value, unlike", [
+    ("RANGES",  "rbg_ohm",  (2e3, 200e3, "log"),               ["rbg_ohm"]),
+    ("RANGES",  "rbg_ohm",  (2e3, 100e3 * (1 + 1e-6), "log"),  ["rbg_ohm"]),
+    ("RANGES",  "rbg_ohm",  (2e3, 100e3 * (1 + 1e-12), "log"), []),
+    ("RANGES",  "i1_a",     (0.3e-3 * (1 - 1e-6), 4e-3, "log"), ["i1_a"]),
+    ("RANGES",  "cc_f",     (0.5e-12, 5e-12, "lin"),           ["cc_f"]),
+    ("RANGES",  "rb_ohm",   (5e3, 50e3, "log"),                ["rb_ohm"]),
+    ("CHOICES", "mcs_l_um", (0.15, 0.5),                       ["mcs_l_um"]),
+    ("CHOICES", "mcs_l_um", (0.15, 0.5, 1.01),                 ["mcs_l_um"]),
+    ("CHOICES", "m1_gate",  ("pullup", "mirror"),              ["m1_gate"]),
+])
+def test_a_range_or_choice_changed_in_the_code_differs_from_the_page(monkeypatch, table, name,
+                                                                     value, unlike):
+    page = (ROOT / "doc" / "sizing" / "budget.md").read_text()
+    monkeypatch.setitem(getattr(search, table), name, value)
+    assert _unlike_the_code(*_searched_on_page(page)) == unlike
+
+
+def test_a_page_short_of_a_row_differs_from_the_code():
+    page = (ROOT / "doc" / "sizing" / "budget.md").read_text()
+    row = "| rbg_ohm | 2000 | 100000 | log |\n"
+    assert page.count(row) == 1
+    assert _unlike_the_code(*_searched_on_page(page.replace(row, ""))) == ["rbg_ohm"]
+
+
+def test_a_page_without_its_search_section_or_with_a_garbled_row_is_refused():
+    page = (ROOT / "doc" / "sizing" / "budget.md").read_text()
+    with pytest.raises(ValueError, match="no section 11, Search ranges"):
+        _searched_on_page(page.replace("## 11. Search ranges", "## 11. Ranges"))
+    with pytest.raises(ValueError, match=r"row '\| rbg_ohm \| 2000 \| 100k \| log \|'"):
+        _searched_on_page(page.replace("| rbg_ohm | 2000 | 100000 |", "| rbg_ohm | 2000 | 100k |"))
+    with pytest.raises(ValueError, match="no range or no choice table"):
+        _searched_on_page(page[:page.index("The search picks each parameter")])
+
+
 def test_capacitance_allowance_brings_s11_to_the_limit():
     st = _stage(gm=18e-3)
     f = band()

@@ -149,6 +149,11 @@ def write_whole(path: Path, text: str) -> None:
         fresh.unlink(missing_ok=True)
 
 
+def spice_number(x: float) -> str:
+    """A number as ngspice reads it and a designer writes it: 1e9, not 1e+09."""
+    return f"{x:g}".replace("e+0", "e").replace("e+", "e")
+
+
 def print_figures(figures: dict[str, float]) -> None:
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -10,7 +10,8 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from ..netlist import render
-from . import BenchError, check_temperature, parse_figures, run_ngspice, write_whole
+from . import (BenchError, check_temperature, parse_figures, run_ngspice, spice_number,
+               write_whole)
 
 HELP = ("table of unit nfet_01v8 and nfet_01v8_lvt fingers over bias, and a library cell "
         "against it")
@@ -107,11 +108,6 @@ def cell_fingers(netlist: Path, cell: str) -> int:
 # ------------------------------------------------------------------------------
 # Deck and rows
 # ------------------------------------------------------------------------------
-
-def spice_number(x: float) -> str:
-    """A frequency as ngspice reads it and a designer writes it: 1e9, not 1e+09."""
-    return f"{x:g}".replace("e+0", "e").replace("e+", "e")
-
 
 def deck(header: str, netlist: str, cell: str, fingers: int) -> str:
     devices = [SimpleNamespace(k=k + 1, model=model, kit_model=KIT_PREFIX + model, l_um=l_um)

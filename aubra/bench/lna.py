@@ -6,10 +6,11 @@ from __future__ import annotations
 
 import math
 import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
 
-from ..blocks.lna import BIAS_PORTS, BlockError, core
-from . import BenchError
-from .characterise import spice_number
+from . import BenchError, spice_number
 
 CELL           = "lna_core"
 BAND_START_HZ  = 3.1e9
@@ -18,6 +19,7 @@ BAND_POINTS    = 18           # 0.1 GHz steps
 CENTRE_HZ      = 4.0e9        # the band's tenth point
 MATCH_HZ       = 1e3          # a point within this of a frequency stands at it
 REFERENCE_OHM  = 50.0
+BIAS_FILE      = "build/netlist/lna_core.bias.toml"
 
 
 # ------------------------------------------------------------------------------
@@ -42,13 +44,62 @@ def pad_capacitance(environ=None) -> float:
     return farad
 
 
-def bias_currents(corner: str) -> dict[str, float]:
-    """The current sourced into each bias input of the core at corner, A."""
+@dataclass(frozen=True)
+class BiasInputs:
+    """The core's bias inputs at one corner: port order, the current sourced into each, A,
+    and the voltages its operating point starts from, V, at each port and at inner nets."""
+    ports:    tuple[str, ...]
+    currents: dict[str, float]
+    start:    dict[str, float]
+    inner:    dict[str, float]
+
+
+def add_bias_argument(parser) -> None:
+    parser.add_argument("--bias", default=BIAS_FILE,
+                        help=f"the core's bias inputs by corner, as python3 -m aubra.build "
+                             f"writes them (default {BIAS_FILE})")
+
+
+def _names(data: dict, key: str, path: Path, empty: bool = False) -> list[str]:
+    names = data.get(key)
+    if (not isinstance(names, list) or not (names or empty)
+            or not all(isinstance(n, str) and n for n in names) or len(set(names)) != len(names)):
+        raise BenchError(f"{path} names no list of distinct {key}")
+    return names
+
+
+def _column(at: dict, key: str, names: list[str], corner: str, path: Path) -> dict[str, float]:
+    column = at.get(key)
+    if not isinstance(column, list) or len(column) != len(names):
+        raise BenchError(f"{path}: corner {corner} gives no {key} for each of its "
+                         f"{len(names)} names")
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in column):
+        raise BenchError(f"{path}: corner {corner} has a {key} that is not a number")
+    return dict(zip(names, map(float, column)))
+
+
+def read_bias(path, corner: str, vdd_v: float) -> BiasInputs:
+    """The bias inputs at corner from the file that the build writes beside the netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no bias file {path} (python3 -m aubra.build writes it)")
     try:
-        currents = core().currents_at(corner)
-    except BlockError as error:
-        raise BenchError(f"no bias currents at corner {corner!r}: {error}") from None
-    return check_currents(currents, BIAS_PORTS)
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise BenchError(f"{path} is garbled: {e}") from None
+    ports, nodes = _names(data, "ports", path), _names(data, "nodes", path, empty=True)
+    corners = data.get("corner")
+    at = corners.get(corner) if isinstance(corners, dict) else None
+    if not isinstance(at, dict):
+        raise BenchError(f"{path} holds no bias inputs at corner {corner!r}")
+    currents = check_currents(_column(at, "current_a", ports, corner, path), ports)
+    start = _column(at, "port_v", ports, corner, path)
+    inner = _column(at, "node_v", nodes, corner, path)
+    for name, volt in (start | inner).items():
+        if not (math.isfinite(volt) and 0 <= volt <= vdd_v):
+            raise BenchError(f"{path}: the start of {name} at {corner} is {volt:.6g} V, not "
+                             f"between 0 and vdd ({vdd_v:g} V)")
+    return BiasInputs(tuple(ports), currents, start, inner)
 
 
 def check_currents(currents: dict[str, float], ports) -> dict[str, float]:
@@ -63,12 +114,18 @@ def check_currents(currents: dict[str, float], ports) -> dict[str, float]:
     return {port: currents[port] for port in ports}
 
 
-def deck_values(env: dict, currents: dict[str, float], cpad_f: float) -> dict:
-    """What the core's deck parts need: paths, supply, pad and bias inputs."""
-    currents = check_currents(currents, BIAS_PORTS)
+def deck_values(env: dict, bias: BiasInputs, cpad_f: float) -> dict:
+    """What the core's deck parts need: paths, supply, pad, bias inputs and their start."""
+    currents = check_currents(bias.currents, bias.ports)
     return dict(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], cell=CELL,
                 vdd_v=spice_number(env["SIGNOFF_VDD"]), cpad_f=spice_number(cpad_f),
-                bias=[(port, spice_number(currents[port])) for port in BIAS_PORTS])
+                bias=[(port, spice_number(currents[port])) for port in bias.ports],
+                start=[(port, f"{bias.start[port]:.4f}") for port in bias.ports]
+                + [(f"x1.{net}", f"{volt:.4f}") for net, volt in bias.inner.items()])
+
+
+def bias_inputs(env: dict, args) -> BiasInputs:
+    return read_bias(args.bias, env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"])
 
 
 # ------------------------------------------------------------------------------

@@ -8,11 +8,10 @@ import math
 from pathlib import Path
 
 from ..netlist import render
-from . import BenchError, parse_figures, run_ngspice, write_whole
-from .characterise import spice_number
+from . import BenchError, parse_figures, run_ngspice, spice_number, write_whole
 from .lna import (BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, CENTRE_HZ, REFERENCE_OHM,
-                  band_indices, bias_currents, check_increasing, deck_values, ghz,
-                  pad_capacitance, point_at)
+                  BiasInputs, add_bias_argument, band_indices, bias_inputs, check_increasing,
+                  deck_values, ghz, pad_capacitance, point_at)
 
 HELP    = "noise figure of lna_core from a 50 ohm source at 290 K, and each device's share"
 FIGURES = ["nf_max_db", "nf_4g_db"]
@@ -31,11 +30,11 @@ AGREEMENT     = 1e-4            # relative, between two reckonings of one noise
 
 
 def add_arguments(parser) -> None:
-    pass
+    add_bias_argument(parser)
 
 
-def deck(env: dict, currents: dict[str, float], cpad_f: float) -> str:
-    return render("bench_noise.sp.j2", **deck_values(env, currents, cpad_f),
+def deck(env: dict, bias: BiasInputs, cpad_f: float) -> str:
+    return render("bench_noise.sp.j2", **deck_values(env, bias, cpad_f),
                   reference_ohm=spice_number(REFERENCE_OHM), band_points=BAND_POINTS,
                   band_start_hz=spice_number(BAND_START_HZ),
                   band_stop_hz=spice_number(BAND_STOP_HZ), table=TABLE)
@@ -226,10 +225,10 @@ def figures(frequencies, columns, temp_k: float) -> tuple[dict[str, float], int]
 
 def run(env: dict, args) -> dict[str, float]:
     cpad_f = pad_capacitance()
-    currents = bias_currents(env["SIGNOFF_CORNER"])
+    bias = bias_inputs(env, args)
     run_dir = Path(env["SIGNOFF_DIR"])
     (run_dir / TABLE).unlink(missing_ok=True)
-    text = run_ngspice(deck(env, currents, cpad_f), run_dir, "noise", env["SIGNOFF_TEMP"])
+    text = run_ngspice(deck(env, bias, cpad_f), run_dir, "noise", env["SIGNOFF_TEMP"])
     temp_k = parse_figures(text, ["temp_k"])["temp_k"]
     check_temperature_k(temp_k, env["SIGNOFF_TEMP"])
     frequencies, columns = read_table(run_dir / TABLE)

@@ -11,11 +11,10 @@ import numpy as np
 import skrf
 
 from ..netlist import render
-from . import BenchError, parse_figures, run_ngspice
-from .characterise import spice_number
+from . import BenchError, parse_figures, run_ngspice, spice_number
 from .lna import (BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, CENTRE_HZ, MATCH_HZ,
-                  REFERENCE_OHM, band_indices, bias_currents, check_increasing, deck_values,
-                  ghz, pad_capacitance, point_at)
+                  REFERENCE_OHM, BiasInputs, add_bias_argument, band_indices, bias_inputs,
+                  check_increasing, deck_values, ghz, pad_capacitance, point_at)
 
 HELP    = "S-parameters in band, mu to 20 GHz and supply current of lna_core"
 FIGURES = ["s21_min_db", "s11_max_db", "s12_max_db", "s21_4g_db", "mu_min", "idd_ma"]
@@ -28,11 +27,11 @@ WIDE_FILE     = "sp_wide.s2p"
 
 
 def add_arguments(parser) -> None:
-    pass
+    add_bias_argument(parser)
 
 
-def deck(env: dict, currents: dict[str, float], cpad_f: float) -> str:
-    return render("bench_sp.sp.j2", **deck_values(env, currents, cpad_f),
+def deck(env: dict, bias: BiasInputs, cpad_f: float) -> str:
+    return render("bench_sp.sp.j2", **deck_values(env, bias, cpad_f),
                   reference_ohm=spice_number(REFERENCE_OHM), band_points=BAND_POINTS,
                   band_start_hz=spice_number(BAND_START_HZ),
                   band_stop_hz=spice_number(BAND_STOP_HZ), band_file=BAND_FILE,
@@ -147,11 +146,11 @@ def figures(band: skrf.Network, wide: skrf.Network, idd_ma: float) -> dict[str, 
 
 def run(env: dict, args) -> dict[str, float]:
     cpad_f = pad_capacitance()
-    currents = bias_currents(env["SIGNOFF_CORNER"])
+    bias = bias_inputs(env, args)
     run_dir = Path(env["SIGNOFF_DIR"])
     for name in (BAND_FILE, WIDE_FILE):
         (run_dir / name).unlink(missing_ok=True)
-    text = run_ngspice(deck(env, currents, cpad_f), run_dir, "sp", env["SIGNOFF_TEMP"])
+    text = run_ngspice(deck(env, bias, cpad_f), run_dir, "sp", env["SIGNOFF_TEMP"])
     idd_ma = parse_figures(text, ["idd_ma"])["idd_ma"]
     band = read_touchstone(run_dir / BAND_FILE)
     wide = read_touchstone(run_dir / WIDE_FILE)

@@ -20,7 +20,7 @@ from ..bench.sp import WIDE_FILE, mu, read_touchstone
 from ..sizing import devices as devices_mod
 from ..sizing import passives as passives_mod
 from ..sizing.budget import BudgetError, signoff_version
-from ..sizing.lna_model import evaluate
+from ..sizing.lna_model import LimitsError, evaluate
 from ..sizing.runs import ROOT, RunError, signoff_sim
 from .lna import BlockError, core, schematic_hand
 
@@ -282,7 +282,7 @@ def main(argv=None) -> int:
         PAGE.parent.mkdir(parents=True, exist_ok=True)
         PAGE.write_text(page(runs, hand, budget, bounds, shares, currents, stable,
                              signoff_version(), _commit()))
-    except (SchematicError, BlockError, BudgetError, OSError) as e:
+    except (SchematicError, BlockError, BudgetError, LimitsError, OSError) as e:
         print(f"aubra.blocks.schematic: {e}", file=sys.stderr)
         return 1
     print(f"wrote {PAGE.relative_to(ROOT)}")

@@ -18,8 +18,9 @@ import numpy as np
 from . import bias, devices as devices_mod, passives as passives_mod, search
 from .dc import held_input_bias
 from .input_stage import K_B, SizingError, band, gm_window
-from .lna_model import (CORNERS, L_RF_UM, MIM_BOTTOM, MIRROR_VDSAT_V, MODELS, LnaSizing,
-                        amplifier_admittance, chain, evaluate, input_match_db, reference)
+from .lna_model import (CORNERS, L_RF_UM, MIM_BOTTOM, MIRROR_VDSAT_V, MODELS, LimitsError,
+                        LnaSizing, amplifier_admittance, chain, evaluate, input_match_db,
+                        reference)
 
 ROOT      = Path(__file__).resolve().parents[2]
 CHOSEN    = Path(__file__).with_name("chosen.toml")
@@ -136,7 +137,7 @@ def s11_study(sz: LnaSizing, devs, pas, points: int = 61) -> dict:
         for k in scales:
             net = chain(sz, r["point"], m1_scale=k)
             worst.append(np.max(input_match_db(net, f)))
-            g_in.append(float(amplifier_admittance(sz, net, f4)[0].real))
+            g_in.append(float(amplifier_admittance(sz, r["point"], net, f4)[0].real))
         window = gm_window(g_in, worst)
         best = int(np.argmin(worst))
         window.update(gm1_opt_ms=scales[best] * r["gm1_ms"], chosen_g_in_ms=r["g_in_4g_ms"],
@@ -202,6 +203,11 @@ def fault_predictions(sz: LnaSizing, devs, pas) -> dict:
 
 def _fmt(x, nd=2):
     return f"{x:.{nd}f}"
+
+
+def _precise(x) -> str:
+    """A number as the code holds it, to twelve significant figures."""
+    return f"{x:.12g}"
 
 
 def _listed(items) -> str:
@@ -552,6 +558,24 @@ def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, runs, version) -
     table(("corner", "iref, uA", "iref at 1:1, uA", f"outside {lo:g} to {hi:g} uA"),
           [(c, f"{faults['pnp_ratio_1to1'][c][0]:.1f}", f"{faults['pnp_ratio_1to1'][c][1]:.1f}",
             "yes" if not lo <= faults["pnp_ratio_1to1"][c][1] <= hi else "no") for c in ORDER])
+
+    L.append("## 11. Search ranges")
+    L.append("")
+    para("The search draws each parameter below from its range. Each end is a physical limit, "
+         "such as the supply, the device table's current densities, idd or a MiM's area.",
+         "An int range steps by whole numbers, a log range is even in the logarithm and a lin "
+         "range is even in the value.",
+         "Currents are in A, resistors in ohms at tt, capacitors in F and voltages in V, as "
+         "each name's ending says.",
+         f"The booster's own parameters, {_listed(search.BOOSTER_ONLY)}, enter only the "
+         "boosted topology's search.")
+    table(("parameter", "low", "high", "kind"),
+          [(name, _precise(low), _precise(high), kind)
+           for name, (low, high, kind) in search.RANGES.items()])
+    para("The search picks each parameter below from its choices.")
+    table(("parameter", "choices"),
+          [(name, ", ".join(v if isinstance(v, str) else _precise(v) for v in options))
+           for name, options in search.CHOICES.items()])
     return "\n".join(L).rstrip() + "\n"
 
 
@@ -626,7 +650,7 @@ def main(argv=None) -> int:
             devs, pas = _tables()
             sz = load_chosen()
             out = {"per": {c: evaluate(sz, c, devs, pas) for c in ORDER}}
-    except (BudgetError, SizingError, devices_mod.DeviceDataError,
+    except (BudgetError, SizingError, LimitsError, devices_mod.DeviceDataError,
             passives_mod.PassivesDataError) as e:
         print(f"aubra.sizing.budget: {e}", file=sys.stderr)
         return 1

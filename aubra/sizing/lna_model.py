@@ -4,7 +4,12 @@
 # ==============================================================================
 from __future__ import annotations
 
+import functools
+import math
+import tomllib
+from collections.abc import Mapping
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -13,11 +18,13 @@ from .cascade import class_a_output_1db_dbm
 from .devices import device_at
 from .input_stage import SizingError, T0_K, Z0_OHM, band, s11_db
 from .network import Network
+from .runs import ROOT
 
-CORNERS   = {"tt": (1.8, 27.0), "ss_hot": (1.62, 125.0), "ff_cold": (1.98, -40.0)}
+# Take every corner's vdd, temperature and pad capacitance from the specification, as the
+# benches do
+LIMITS    = ROOT / "signoff" / "lna.limits.toml"
 FINGER_UM = 4.0
 L_RF_UM   = 0.15
-CPAD_F    = 100e-15
 VDS_MIN_V = 0.05        # the device table's lowest Vds
 VDS_MAX_V = 1.40        # and its highest
 # Bottom plate to substrate per farad of MiM, metal3 in Magic's extraction rules
@@ -34,6 +41,86 @@ CLIP           = 0.8
 NODES          = ("pad", "s1", "cs", "d1", "g2", "x2", "d2", "g3", "x3", "d3", "out")
 BOOSTER_NODES  = ("g1", "gb", "xb", "db")
 INPUT_PARTS    = ("source", "m1", "mcs", "rdeg", "rl1", "mb", "mbc", "rlb", "rbb", "rbg")
+
+
+class LimitsError(ValueError):
+    """The specification's limits file is missing or garbled, or a corner lacks a value."""
+
+
+# ------------------------------------------------------------------------------
+# Corners of the specification
+# ------------------------------------------------------------------------------
+
+def _number(path: Path, corner: str, name: str, value, positive: bool = False) -> float:
+    # Refuse true and false by name: a Python bool is an int
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LimitsError(f"{path}: corner {corner!r} has {name} = {value!r}, not a finite number")
+    if positive and value <= 0:
+        raise LimitsError(f"{path}: corner {corner!r} has {name} = {value!r}, not positive")
+    return float(value)
+
+
+@functools.lru_cache(maxsize=8)
+def _read_limits(path: Path, stamp: tuple[int, int]) -> dict[str, tuple[float, float, float]]:
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
+        raise LimitsError(f"{path}: not a limits file ({e})") from None
+    rows = data.get("corner")
+    if not isinstance(rows, list) or not rows or not all(isinstance(r, dict) for r in rows):
+        raise LimitsError(f"{path}: holds no [[corner]] tables")
+    out = {}
+    for k, row in enumerate(rows, start=1):
+        name = row.get("name")
+        if not isinstance(name, str) or not name:
+            raise LimitsError(f"{path}: corner {k} has no name")
+        if name in out:
+            raise LimitsError(f"{path}: corner {name!r} is named twice")
+        for key in ("vdd", "temp"):
+            if key not in row:
+                raise LimitsError(f"{path}: corner {name!r} has no {key}")
+        params = row.get("params", {})
+        if not isinstance(params, dict) or "cpad" not in params:
+            raise LimitsError(f"{path}: corner {name!r} has no cpad in its params")
+        out[name] = (_number(path, name, "vdd", row["vdd"], positive=True),
+                     _number(path, name, "temp", row["temp"]),
+                     _number(path, name, "cpad", params["cpad"], positive=True))
+    return out
+
+
+def _limits() -> dict[str, tuple[float, float, float]]:
+    """(vdd, temp_c, cpad_f) of each corner, read again whenever the file changes."""
+    path = Path(LIMITS)
+    try:
+        st = path.stat()
+    except OSError:
+        raise LimitsError(f"{path} does not exist; the corners come from it") from None
+    return _read_limits(path, (st.st_mtime_ns, st.st_size))
+
+
+class CornerTable(Mapping):
+    """(vdd, temp_c) of each corner of the specification."""
+
+    def __getitem__(self, corner: str) -> tuple[float, float]:
+        vdd, temp_c, _ = _limits()[corner]
+        return vdd, temp_c
+
+    def __iter__(self):
+        return iter(_limits())
+
+    def __len__(self) -> int:
+        return len(_limits())
+
+
+CORNERS = CornerTable()
+
+
+def pad_capacitance(corner: str) -> float:
+    """The pad model's capacitance at a corner, F, the cpad that the benches place."""
+    table = _limits()
+    if corner not in table:
+        raise LimitsError(f"{LIMITS}: no corner {corner!r} ({', '.join(table)})")
+    return table[corner][2]
 
 
 # ------------------------------------------------------------------------------
@@ -157,11 +244,12 @@ def chain(sz: LnaSizing, point: dict, m1_scale: float = 1.0,
     """The whole chain at one bias point; m1_scale widens M1 at its current density (every
     value of it scaled), extra_f adds capacitance at named nodes, bottom_plate is each MiM's
     bottom plate to substrate per farad."""
-    temp_k, devs, r = point["temp_k"], point["devices"], point["resistors"]
+    temp_k, devs, r, cpad = (point["temp_k"], point["devices"], point["resistors"],
+                             point["cpad_f"])
     m1 = {k: (v if k == "vgs" else v * m1_scale) for k, v in devs["m1"].items()}
     net = Network(list(NODES) + (list(BOOSTER_NODES) if sz.boosted else []))
     net.resistor("source", "pad", "0", Z0_OHM, T0_K)
-    net.capacitor("pad", "0", CPAD_F + bottom_plate * sz.cin_f + sz.c_route_f)
+    net.capacitor("pad", "0", cpad + bottom_plate * sz.cin_f + sz.c_route_f)
     net.capacitor("pad", "s1", sz.cin_f)
     net.capacitor("s1", "0", sz.c_s1_wire_f)
     net.mos("mcs", "s1", "0", "cs", devs["mcs"])
@@ -191,7 +279,7 @@ def chain(sz: LnaSizing, point: dict, m1_scale: float = 1.0,
     net.resistor("rl3", "d3", "0", r["rl3"], temp_k)
     net.capacitor("d3", "0", sz.c_wire_f)
     net.capacitor("d3", "out", sz.cout_f)
-    net.capacitor("out", "0", CPAD_F + bottom_plate * sz.cout_f)
+    net.capacitor("out", "0", cpad + bottom_plate * sz.cout_f)
     net.resistor("port", "out", "0", Z0_OHM, None)
     for node, c in (extra_f or {}).items():
         net.capacitor(node, "0", c)
@@ -206,14 +294,14 @@ def input_match_db(net: Network, f, z=None) -> np.ndarray:
     return s11_db(1 / (1 / z[:, pad, pad] - 1 / Z0_OHM))
 
 
-def amplifier_admittance(sz: LnaSizing, net: Network, f, z=None,
+def amplifier_admittance(sz: LnaSizing, point: dict, net: Network, f, z=None,
                          bottom_plate: float = MIM_BOTTOM) -> np.ndarray:
     """The admittance into s1 on the amplifier's side, S: the whole node's, less the branch
-    through Cin to the pad and the source."""
+    through Cin to the pad and the source; point is the one that the chain was built at."""
     w = 2 * np.pi * np.asarray(f, dtype=float).reshape(-1)
     s1 = net.index["s1"]
     z = net.impedances(f) if z is None else z
-    y_pad = 1 / Z0_OHM + 1j * w * (CPAD_F + bottom_plate * sz.cin_f + sz.c_route_f)
+    y_pad = 1 / Z0_OHM + 1j * w * (point["cpad_f"] + bottom_plate * sz.cin_f + sz.c_route_f)
     y_branch = 1 / (1 / (1j * w * sz.cin_f) + 1 / y_pad)
     return 1 / z[:, s1, s1] - y_branch
 
@@ -305,7 +393,8 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
         ceiling["m1"] = vdd
 
     # small-signal chain
-    point = {"temp_k": temp_k, "devices": devs, "resistors": res}
+    point = {"temp_k": temp_k, "devices": devs, "resistors": res,
+             "cpad_f": pad_capacitance(corner)}
     net = chain(sz, point, bottom_plate=bottom_plate)
     z = net.impedances(f)
     pad, out = net.index["pad"], net.index["out"]
@@ -332,7 +421,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
     # booster gain and the input conductance it makes
     g1 = "g1" if sz.boosted else "0"
     boost = -transfer(g1) / transfer("s1") if sz.boosted else 0.0
-    g_in = float(amplifier_admittance(sz, net, f4, z4, bottom_plate)[0].real)
+    g_in = float(amplifier_admittance(sz, point, net, f4, z4, bottom_plate)[0].real)
 
     # compression: each stage's clip, as an EMF amplitude
     swing1 = v_d1 - v_s1 - vdsat(m1, cur[1])

@@ -236,3 +236,47 @@ A 1:1 pair has no delta VBE, so the PTAT branch carries nothing and only the CTA
 | tt | 50.0 | 29.5 | yes |
 | ss_hot | 43.5 | 19.8 | yes |
 | ff_cold | 58.4 | 39.7 | no |
+
+## 11. Search ranges
+
+The search draws each parameter below from its range. Each end is a physical limit, such as the supply, the device table's current densities, idd or a MiM's area. An int range steps by whole numbers, a log range is even in the logarithm and a lin range is even in the value. Currents are in A, resistors in ohms at tt, capacitors in F and voltages in V, as each name's ending says. The booster's own parameters, mb_fingers, ib_a, mixb, rlb_ohm, vxb_v, cbi_f, cbo_f, rbg_ohm and booster_flavour, enter only the boosted topology's search.
+
+| parameter | low | high | kind |
+|---|---|---|---|
+| m1_fingers | 2 | 48 | int |
+| i1_a | 0.0003 | 0.004 | log |
+| mix1 | 0 | 2 | lin |
+| rl1_ohm | 50 | 2000 | log |
+| mcs_fingers | 2 | 200 | int |
+| rdeg_ohm | 10 | 1000 | log |
+| vds_cs_v | 0.1 | 0.8 | lin |
+| mb_fingers | 4 | 100 | int |
+| ib_a | 0.0005 | 0.008 | log |
+| mixb | 0 | 2 | lin |
+| rlb_ohm | 50 | 2000 | log |
+| vxb_v | 0.15 | 0.9 | lin |
+| cbi_f | 2e-13 | 5e-12 | log |
+| cbo_f | 2e-13 | 5e-12 | log |
+| rbg_ohm | 2000 | 100000 | log |
+| m2_fingers | 2 | 60 | int |
+| i2_a | 0.0005 | 0.008 | log |
+| mix2 | 0 | 2 | lin |
+| rl2_ohm | 40 | 2000 | log |
+| m3_fingers | 2 | 60 | int |
+| i3_a | 0.001 | 0.01 | log |
+| mix3 | 0 | 2 | lin |
+| rl3_ohm | 40 | 2000 | log |
+| vx_v | 0.15 | 0.9 | lin |
+| cc_f | 5e-13 | 5e-12 | log |
+| cout_f | 1e-12 | 1e-11 | log |
+
+The search picks each parameter below from its choices.
+
+| parameter | choices |
+|---|---|
+| mcs_l_um | 0.15, 0.5, 1 |
+| m1_gate | mirror, pullup |
+| m1_l_um | 0.15, 0.25 |
+| m1_flavour | standard, lvt |
+| booster_flavour | standard, lvt |
+| cascode_flavour | standard, lvt |
