@@ -426,3 +426,12 @@ def test_doubling_the_discarded_periods_moves_the_gain_by_under_0_05_db(schemati
         (level,) = p1db.read_run(folder, text, discard)
         gains[discard] = level.gain_db()
     assert abs(gains[320] - gains[160]) < 0.05, gains
+
+
+@SIGNOFF
+def test_hand_model_of_the_schematic_is_within_1_db_of_the_bench_at_tt(schematic_runs):
+    from aubra.blocks.lna import _passives, core, schematic_hand
+    from aubra.sizing.devices import load_table
+    _, figures = schematic_runs
+    hand = schematic_hand(core(), "tt", load_table(), _passives())["p1db_dbm"]
+    assert abs(hand - figures["p1db"]["p1db_in_dbm"]) < 1.0

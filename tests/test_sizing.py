@@ -10,8 +10,8 @@ import re
 import numpy as np
 import pytest
 
-from aubra.sizing import bias, budget, passives, search
-from aubra.sizing.cascade import class_a_output_1db_dbm, friis, stage_noise_factor
+from aubra.sizing import bias, budget, lna_model, passives, search
+from aubra.sizing.cascade import friis, stage_noise_factor
 from aubra.sizing.input_stage import (K_B, T0_K, CGStage, SizingError, band, cg_response,
                                       degenerated_source, input_impedance, noise_factor_cg,
                                       rc_load, s11_versus_gm, scaled_stages, window_edges)
@@ -90,14 +90,6 @@ def test_friis():
 def test_friis_refuses_bad_stages(stages, words):
     with pytest.raises(SizingError, match=words):
         friis(stages)
-
-
-def test_output_stage_compression_at_five_milliamps_into_fifty_ohms():
-    """About -3 dBm at 5 mA into 50 ohm: 0.8 x 0.25 V of amplitude is -4 dBm."""
-    assert class_a_output_1db_dbm(5e-3, 50.0, 10.0) == pytest.approx(-3.98, abs=0.01)
-    assert class_a_output_1db_dbm(5e-3, 50.0, 0.1) < class_a_output_1db_dbm(5e-3, 50.0, 1.0)
-    with pytest.raises(SizingError, match="no linear swing"):
-        class_a_output_1db_dbm(5e-3, 50.0, -0.1)
 
 
 # ------------------------------------------------------------------------------
@@ -543,3 +535,49 @@ def test_headroom_is_the_least_saturation_margin_of_a_stack(pas):
     assert margin_cs < 0
     assert r["headroom_v"]["input"] == pytest.approx(margin_cs)
     assert search.failing(search.worst_rows({"ss_hot": r})).count("headroom") == 1
+
+
+# ------------------------------------------------------------------------------
+# Compression of the chain
+# ------------------------------------------------------------------------------
+
+def test_a_sine_clipped_at_1_over_1_26_of_its_amplitude_is_1_db_down():
+    theta = np.linspace(0, 2 * np.pi, 100000, endpoint=False)
+    amplitude = lna_model.ONE_DB_OVER_CLIP
+    clipped = np.clip(amplitude * np.cos(theta), -1.0, 1.0)
+    fundamental = 2 * np.mean(clipped * np.cos(theta))
+    assert 20 * np.log10(fundamental / amplitude) == pytest.approx(-1.0, abs=0.001)
+
+
+@pytest.mark.parametrize("g_in_s, share", [(20e-3, 0.5), (60e-3, 0.25), (1e-9, 1.0)])
+def test_the_match_returns_rs_over_rs_plus_rin_of_a_conductance_loss(g_in_s, share):
+    assert lna_model.match_return(g_in_s) == pytest.approx(share, rel=1e-6)
+
+
+@pytest.mark.parametrize("g_in_s", [0.0, -1e-3, math.nan])
+def test_refuses_an_input_conductance_that_is_not_positive(g_in_s):
+    with pytest.raises(SizingError, match="is not positive"):
+        lna_model.match_return(g_in_s)
+
+
+def test_two_equal_stages_compress_3_db_before_either():
+    assert lna_model.cascade_p1db_dbm({"stage2": -20.0, "stage3": -20.0}, 0.5) == \
+        pytest.approx(-20 - 10 * math.log10(2), abs=1e-9)
+
+
+def test_a_stage_the_match_returns_counts_at_its_share():
+    found = lna_model.cascade_p1db_dbm({"input_current": -20.0, "stage3": -20.0}, 0.5)
+    assert found == pytest.approx(-20 - 10 * math.log10(1.5), abs=1e-9)
+
+
+@pytest.mark.parametrize("stages", [{"stage2": -18.0, "stage3": -21.0},
+                                    {"stage3": -21.0, "stage2": -18.0}])
+def test_the_cascade_lies_under_its_weakest_stage_in_either_order(stages):
+    found = lna_model.cascade_p1db_dbm(stages, 1.0)
+    assert found == pytest.approx(-10 * math.log10(10 ** 1.8 + 10 ** 2.1), abs=1e-9)
+    assert found < -21.0
+
+
+def test_a_chain_of_no_stage_has_no_compression_point():
+    with pytest.raises(SizingError, match="no stage compresses"):
+        lna_model.cascade_p1db_dbm({}, 1.0)

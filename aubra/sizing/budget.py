@@ -400,9 +400,13 @@ def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, runs, version) -
         para(f"The best sizing found does not meet the {search.NF_MAX_DB:g} dB limit of the nf "
              f"row, with {nf_worst:.2f} dB predicted at {worst_corner}.",
              f"*Attempts on the nf row, {attempt}* records the analysis.")
-    para("Each stage's compression is referred to the input as the available power at which it "
-         "clips. The least of them is the P1dB above.")
-    table(("clip, dBm", "tt", "ss_hot", "ff_cold"),
+    para("Each stage's own 1 dB point is referred to the input in the table below. A sine "
+         "clipped at a stage's DC current or swing has lost 1 dB of its fundamental at 1.26 "
+         "times the clip. Each stage's loss in dB grows in proportion to the input power, so "
+         "the P1dB above adds the losses as 1/P1dB = sum of share/P1dB_k. The share is 1 but "
+         "for M1's current and the booster. Their compression lowers the input conductance, "
+         "s1 rises, and only Rin/(Rs + Rin) of their loss reaches the output.")
+    table(("own 1 dB point, dBm", "tt", "ss_hot", "ff_cold"),
           [(name,) + tuple(_fmt(per[c]["p1db_by_stage_dbm"][k], 1) for c in ORDER)
            for k, name in CLIPS if k in per["tt"]["p1db_by_stage_dbm"]])
     para("S12 is not predicted. The cascodes leave no direct path in this model, and the sp "

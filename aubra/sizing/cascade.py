@@ -1,6 +1,6 @@
 # ==============================================================================
 # aubra/sizing/cascade.py
-# Gain stages, their Friis cascade and output compression
+# Gain stages and their Friis cascade
 # ==============================================================================
 from __future__ import annotations
 
@@ -89,17 +89,3 @@ def friis(stages):
 def available_gain(h_emf, r_source, z_out):
     """|h|^2 Rs / Re Zout, h the open-circuit output volts per volt of source EMF."""
     return np.abs(h_emf) ** 2 * r_source / np.real(z_out)
-
-
-# ------------------------------------------------------------------------------
-# Output compression
-# ------------------------------------------------------------------------------
-
-def class_a_output_1db_dbm(i_dc, r_ac, v_swing, z_load=50.0):
-    """Output 1 dB compression into z_load, dBm: the smaller of the current limit i_dc r_ac and
-    the voltage limit v_swing."""
-    # 0.8 of the clipping amplitude: a soft clip has lost about 1 dB there
-    amp = 0.8 * min(i_dc * r_ac, v_swing)
-    if amp <= 0:
-        raise SizingError("the output stage has no linear swing")
-    return 10 * np.log10(amp ** 2 / (2 * z_load) / 1e-3)

@@ -14,7 +14,6 @@ from pathlib import Path
 import numpy as np
 
 from . import bias
-from .cascade import class_a_output_1db_dbm
 from .devices import device_at
 from .input_stage import SizingError, T0_K, Z0_OHM, band, s11_db
 from .network import Network
@@ -36,8 +35,9 @@ TOPOLOGIES     = ("plain", "boosted")
 MODELS         = {"standard": "nfet_01v8", "lvt": "nfet_01v8_lvt"}
 # Draw each resistor as parallel legs of this least length: a short leg is mostly heads
 LEG_MIN_UM     = 1.0
-# Clip a stage at this share of its DC current or swing: a soft clip has lost about 1 dB
-CLIP           = 0.8
+# A sine clipped at c has lost 1 dB of its fundamental at an amplitude of 1.26 c: take each
+# stage's own 1 dB point there, from its DC current or its swing
+ONE_DB_OVER_CLIP = 1.2595
 NODES          = ("pad", "s1", "cs", "d1", "g2", "x2", "d2", "g3", "x3", "d3", "out")
 BOOSTER_NODES  = ("g1", "gb", "xb", "db")
 INPUT_PARTS    = ("source", "m1", "mcs", "rdeg", "rl1", "mb", "mbc", "rlb", "rbb", "rbg")
@@ -430,12 +430,12 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
     # M1's signal current, which Mcs's fixed current must carry
     i_m1 = abs(m1["gm"] * (transfer(g1) - transfer("s1")) - m1["gmb"] * transfer("s1")
                + m1["gds"] * (transfer("d1") - transfer("s1")))
-    p_out3 = class_a_output_1db_dbm(cur[3], load("d3"), swing3)
+    # each stage's own 1 dB point, as an EMF amplitude
     clip = {
-        "input_current": CLIP * cur[1] / i_m1,
-        "stage1": CLIP * min(cur[1] * load("d1"), swing1) / abs(transfer("d1")),
-        "stage2": CLIP * min(cur[2] * load("d2"), swing2) / abs(transfer("d2")),
-        "stage3": _amp_dbm(p_out3) / abs(transfer("d3")),
+        "input_current": ONE_DB_OVER_CLIP * cur[1] / i_m1,
+        "stage1": ONE_DB_OVER_CLIP * swing1 / abs(transfer("d1")),
+        "stage2": ONE_DB_OVER_CLIP * min(cur[2] * load("d2"), swing2) / abs(transfer("d2")),
+        "stage3": ONE_DB_OVER_CLIP * min(cur[3] * load("d3"), swing3) / abs(transfer("d3")),
     }
     headroom = {
         "input": min(swing1, v_s1 - v_cs - vdsat(mcs, cur[1])),
@@ -444,10 +444,12 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
     }
     if sz.boosted:
         swing_b = nodes["db"] - sz.vxb_v - vdsat(devs["mbc"], cur["b"])
-        clip["booster"] = CLIP * min(cur["b"] * load("db"), swing_b) / abs(transfer("db"))
+        clip["booster"] = ONE_DB_OVER_CLIP * min(cur["b"] * load("db"), swing_b) / abs(
+            transfer("db"))
         headroom["booster"] = min(sz.vxb_v - vdsat(devs["mb"], cur["b"]), swing_b)
     # available input power of an EMF amplitude e from 50 ohm: e^2 / (8 * 50)
     p1db = {k: 10 * np.log10(e ** 2 / (8 * Z0_OHM) / 1e-3) for k, e in clip.items()}
+    returned = match_return(g_in)
     ref = reference(passives)
     idd = sum(cur.values()) + sz.i_bias_a * bias.mixed(passives, corner, ref.weight_ptat)
     # Take each node's pole from its driving-point impedance at 4 GHz as one R || C:
@@ -464,7 +466,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
         "nf_shares": {k: float(v[worst]) for k, v in shares.items() if k != "source"},
         "nf_following": float(np.max(f_total - f_input)),
         "nf_worst_hz": float(f[worst]),
-        "p1db_dbm": min(p1db.values()), "p1db_by_stage_dbm": p1db,
+        "p1db_dbm": cascade_p1db_dbm(p1db, returned), "p1db_by_stage_dbm": p1db,
         "s21_4g_db": float(20 * np.log10(abs(s21_4g))),
         "s21_4g_deg": float(np.degrees(np.angle(s21_4g))),
         "nf_4g_db": float(nf_4g),
@@ -478,6 +480,35 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
         "gmb_ms": devs["mb"]["gm"] * 1e3 if sz.boosted else 0.0,
         "poles_ghz": poles, "point": point, "devices": devs,
     }
+
+
+# ------------------------------------------------------------------------------
+# Compression of the chain
+# ------------------------------------------------------------------------------
+
+# Stages whose compression lowers M1's effective transconductance, and so the input
+# conductance: the match returns part of their loss at s1
+MATCHED_STAGES = ("input_current", "booster")
+
+
+def match_return(g_in_s: float) -> float:
+    """The share of a loss of the input conductance that reaches the output, Rin / (Rs + Rin):
+    as the conductance falls, s1 rises by Rs / (Rs + Rin) of the loss."""
+    if not (math.isfinite(g_in_s) and g_in_s > 0):
+        raise SizingError(f"input conductance {g_in_s:.6g} S is not positive")
+    return 1 / (1 + Z0_OHM * g_in_s)
+
+
+def cascade_p1db_dbm(own_dbm: dict, returned: float) -> float:
+    """The chain's 1 dB point from each stage's own, dBm: each stage's loss in dB grows in
+    proportion to the input power, so the losses add as 1/P1dB = sum of share/P1dB_k."""
+    total = 0.0
+    for stage, p_dbm in own_dbm.items():
+        share = returned if stage in MATCHED_STAGES else 1.0
+        total += share * 10 ** (-p_dbm / 10)
+    if not total > 0:
+        raise SizingError("no stage compresses")
+    return float(-10 * np.log10(total))
 
 
 # Hold the table itself: an id() could be reused by another table once this one is freed

@@ -86,7 +86,7 @@ The run predicts these rows at each corner. The highest in-band S21 shows the ga
 | s11, highest in band, dB | <= -8 | -8.92 | -9.74 | -10.00 |
 | nf, highest in band, dB | <= 6.5 | 5.69 | 6.91 | 5.23 |
 | nf with the later stages noiseless, dB |  | 4.96 | 6.05 | 4.51 |
-| p1db, input-referred, dBm | >= -25 | -23.8 | -24.0 | -24.0 |
+| p1db, input-referred, dBm | >= -25 | -23.1 | -23.2 | -22.7 |
 | idd, LNA and bias, mA | <= 15 | 12.79 | 14.00 | 12.40 |
 | s21 at 4 GHz, dB |  | 15.66 | 14.50 | 15.39 |
 | nf at 4 GHz, dB |  | 5.30 | 6.40 | 4.88 |
@@ -95,15 +95,15 @@ At their limits, with no margin, the run predicts that these fail: nf.
 
 The best sizing found does not meet the 6.5 dB limit of the nf row, with 6.91 dB predicted at ss_hot. *Attempts on the nf row, attempt 2* records the analysis.
 
-Each stage's compression is referred to the input as the available power at which it clips. The least of them is the P1dB above.
+Each stage's own 1 dB point is referred to the input in the table below. A sine clipped at a stage's DC current or swing has lost 1 dB of its fundamental at 1.26 times the clip. Each stage's loss in dB grows in proportion to the input power, so the P1dB above adds the losses as 1/P1dB = sum of share/P1dB_k. The share is 1 but for M1's current and the booster. Their compression lowers the input conductance, s1 rises, and only Rin/(Rs + Rin) of their loss reaches the output.
 
-| clip, dBm | tt | ss_hot | ff_cold |
+| own 1 dB point, dBm | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| M1's signal current against its DC current | -21.5 | -20.0 | -21.7 |
-| booster drain swing | -13.7 | -15.6 | -17.1 |
-| d1 swing | -22.1 | -20.7 | -22.6 |
-| d2 swing | -23.8 | -22.2 | -24.0 |
-| output stage | -23.0 | -24.0 | -21.1 |
+| M1's signal current against its DC current | -17.5 | -16.0 | -17.8 |
+| booster drain swing | -9.8 | -11.6 | -13.1 |
+| d1 swing | -6.2 | -13.4 | -1.8 |
+| d2 swing | -19.9 | -18.2 | -20.1 |
+| output stage | -19.1 | -20.1 | -17.2 |
 
 S12 is not predicted. The cascodes leave no direct path in this model, and the sp bench measures it.
 
