@@ -6,12 +6,14 @@ from __future__ import annotations
 
 import pytest
 
+from aubra.bench import lna, p1db, run_ngspice
 from aubra.blocks import schematic
 from aubra.blocks.lna import core, schematic_hand
 from aubra.blocks.schematic import (SchematicError, limits, read_figures, read_shares,
                                     run_bench, verdict)
 from aubra.sizing import devices as devices_mod
 from aubra.sizing import passives as passives_mod
+from conftest import ROOT
 
 SP_LOG = """Doing analysis at TEMP = 27.000000
 s21_min_db = 16.1
@@ -152,3 +154,121 @@ def test_each_large_noise_share_is_the_hand_model_within_25_percent(tt_runs, tt_
     alone; 25 % still tells a factor of 2 or two devices swapped."""
     shares = dict(read_shares(tt_runs["noise"].folder))
     assert shares[instance] == pytest.approx(tt_hand["nf_shares"][part], rel=0.25)
+
+
+# ------------------------------------------------------------------------------
+# Compression on the schematic at tt
+# ------------------------------------------------------------------------------
+
+def test_small_signal_gain_of_the_transient_is_the_sp_benchs_s21_at_4_ghz(tt_runs):
+    assert abs(tt_runs["p1db"].figures["gain_db"] - tt_runs["sp"].figures["s21_4g_db"]) < 0.3
+    assert tt_runs["p1db"].figures["transients"] <= p1db.MAX_TRANSIENTS
+
+
+def test_hand_model_of_the_schematic_p1db_is_the_bench_within_1_db(tt_runs, tt_hand):
+    assert tt_runs["p1db"].figures["p1db_in_dbm"] == pytest.approx(tt_hand["p1db_dbm"],
+                                                                    abs=1.0)
+
+
+def test_doubling_the_discarded_periods_moves_the_gain_by_under_0_05_db(tt_runs, tmp_path,
+                                                                         monkeypatch):
+    """One level near the 1 dB point at tt, once after 160 periods and once after 320."""
+    run = tt_runs["p1db"].folder
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(run.parents[2] / "spice"))
+    env = {"SIGNOFF_HEADER": str(run / "header.spice"),
+           "SIGNOFF_NETLIST": str(run / "cells.spice"), "SIGNOFF_VDD": 1.8}
+    bias = lna.read_bias(ROOT / lna.BIAS_FILE, "tt", 1.8)
+    gains = {}
+    for discard in (p1db.DISCARD_PERIODS, 2 * p1db.DISCARD_PERIODS):
+        folder = tmp_path / str(discard)
+        folder.mkdir()
+        deck = p1db.deck(env, bias, 100e-15, levels=(-23.5, -20.0), discard=discard,
+                         max_runs=1)
+        text = run_ngspice(deck, folder, "p1db", 27.0)
+        (level,) = p1db.read_run(folder, text, discard)
+        gains[discard] = level.gain_db()
+    assert abs(gains[2 * p1db.DISCARD_PERIODS] - gains[p1db.DISCARD_PERIODS]) < 0.05, gains
+
+
+# ------------------------------------------------------------------------------
+# Rows over mismatch samples
+# ------------------------------------------------------------------------------
+
+VALUES_HEAD = "row,where,value,unit,netlist\n"
+
+
+def _values(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES_HEAD + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_the_sampled_rows_come_from_the_specification_and_the_projects_own():
+    rows = schematic.sampled_rows()
+    assert rows["gain_spread"] == {"bound": (None, 0.1667), "statistic": "sigma",
+                                   "corners": None, "stretch": True, "samples": 30}
+    assert rows["s21_mismatch"]["bound"] == (12, None)
+    assert rows["s21_mismatch"]["corners"] == ["ff_cold"]
+    assert rows["s11_mismatch"]["bound"] == (None, -8)
+
+
+def test_a_missing_sampled_row_is_refused(tmp_path):
+    with pytest.raises(SchematicError, match="no sampled row named s21_mismatch, s11_mismatch"):
+        schematic.sampled_rows((schematic.LIMITS,))
+
+
+def _rows(samples=3):
+    return {"gain_spread":  {"bound": (None, 0.1667), "statistic": "sigma", "corners": None,
+                             "stretch": True, "samples": 30},
+            "s21_mismatch": {"bound": (12, None), "statistic": None, "corners": ["ff_cold"],
+                             "stretch": False, "samples": samples},
+            "s11_mismatch": {"bound": (None, -8), "statistic": None, "corners": ["ff_cold"],
+                             "stretch": False, "samples": samples}}
+
+
+@pytest.mark.parametrize("s21, s11", [((14.5, 12.0, 16.0), (-9.0, -8.0, -10.0)),
+                                      ((16.0, 12.0, 14.5), (-10.0, -8.0, -9.0))])
+def test_mismatch_takes_the_worst_sample_in_either_order(tmp_path, s21, s11):
+    lines = ['gain_spread,"tt, sigma of 30 samples",0.1667,dB,schematic']
+    lines += [f"s21_mismatch,ff_cold sample {k},{v},dB,schematic" for k, v in
+              enumerate(s21, start=1)]
+    lines += [f"s11_mismatch,ff_cold sample {k},{v},dB,schematic" for k, v in
+              enumerate(s11, start=1)]
+    found = schematic.mismatch(schematic.read_values(_values(tmp_path, lines)), _rows())
+    assert [(row[0], row[3], row[4], row[6]) for row in found] == [
+        ("gain_spread", "tt, sigma of 30 samples", 0.1667, "holds (stretch)"),
+        ("s21_mismatch", "ff_cold sample 2", 12.0, "holds"),
+        ("s11_mismatch", "ff_cold sample 2", -8.0, "holds")]
+
+
+def test_mismatch_finds_a_sample_just_past_its_limit(tmp_path):
+    lines = ['gain_spread,"tt, sigma of 30 samples",0.1668,dB,schematic',
+             "s21_mismatch,ff_cold sample 1,11.999,dB,schematic",
+             "s21_mismatch,ff_cold sample 2,15,dB,schematic",
+             "s11_mismatch,ff_cold sample 1,-9,dB,schematic",
+             "s11_mismatch,ff_cold sample 2,-7.999,dB,schematic"]
+    found = schematic.mismatch(schematic.read_values(_values(tmp_path, lines)), _rows(2))
+    assert [row[6] for row in found] == ["misses (stretch)", "misses", "misses"]
+
+
+def test_mismatch_refuses_a_row_short_of_its_samples(tmp_path):
+    lines = ['gain_spread,"tt, sigma of 30 samples",0.1,dB,schematic',
+             "s21_mismatch,ff_cold sample 1,15,dB,schematic",
+             "s11_mismatch,ff_cold sample 1,-9,dB,schematic"]
+    with pytest.raises(SchematicError, match="s21_mismatch gives 1 samples, not 30"):
+        schematic.mismatch(schematic.read_values(_values(tmp_path, lines)), _rows(30))
+
+
+@pytest.mark.parametrize("text, words", [
+    (None,                                         "signoff wrote no values"),
+    (VALUES_HEAD,                                  "holds no value"),
+    (VALUES_HEAD + "s21,tt,lots,dB,schematic\n",   "garbled values"),
+    (VALUES_HEAD + "s21,tt,nan,dB,schematic\n",    "garbled values"),
+    ("row,where\ns21,tt\n",                         "garbled values"),
+])
+def test_a_missing_empty_or_garbled_values_file_is_refused(tmp_path, text, words):
+    path = tmp_path / "values.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SchematicError, match=words):
+        schematic.read_values(path)

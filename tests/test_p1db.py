@@ -8,14 +8,12 @@ import math
 import os
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from aubra.bench import BenchError, lna, p1db, run_ngspice
+from aubra.bench import BenchError, lna, p1db
 from aubra.bench.__main__ import main
 from aubra.bench.lna import BiasInputs
 from conftest import CASES, ROOT
@@ -30,7 +28,6 @@ LINEAR      = CASES / "lna_core_ideal_linear.spice"
 TONE_HZ     = 4e9
 CPAD_F      = 1e-13
 NGSPICE     = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-SIGNOFF     = pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is not on PATH")
 
 
 # ------------------------------------------------------------------------------
@@ -373,65 +370,3 @@ def test_p1db_command_refuses_a_stale_waveform_file(signoff_env, monkeypatch, ca
     monkeypatch.setattr(p1db, "run_ngspice", run)
     assert main(["p1db"]) == 1
     assert capsys.readouterr().err == "aubra.bench p1db: ngspice wrote no p1db_1.dat\n"
-
-
-# ------------------------------------------------------------------------------
-# The core's schematic at tt
-# ------------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def schematic_runs(tmp_path_factory):
-    """The p1db and sp benches on the core's schematic at tt, each through signoff sim."""
-    subprocess.run([sys.executable, "-m", "aubra.build", "lna_core"], cwd=ROOT, check=True,
-                   capture_output=True)
-    out = tmp_path_factory.mktemp("schematic")
-    figures = {}
-    for bench in ("p1db", "sp"):
-        proc = subprocess.run(["signoff", "sim", "signoff/lna.toml", bench, "--corner", "tt",
-                               "--schematic", "--samples", "0", "--out", str(out / bench)],
-                              cwd=ROOT, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL)
-        assert proc.returncode == 0, proc.stdout + proc.stderr
-        log = (out / bench / "spec" / bench / "tt" / "command.log").read_text()
-        figures[bench] = {name: float(value) for name, value in
-                          re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE)}
-    return out, figures
-
-
-@SIGNOFF
-def test_small_signal_gain_of_the_transient_is_the_sp_benchs_s21_at_4_ghz(schematic_runs):
-    _, figures = schematic_runs
-    assert abs(figures["p1db"]["gain_db"] - figures["sp"]["s21_4g_db"]) < 0.3
-    assert figures["p1db"]["transients"] <= p1db.MAX_TRANSIENTS
-
-
-@SIGNOFF
-def test_doubling_the_discarded_periods_moves_the_gain_by_under_0_05_db(schematic_runs,
-                                                                         tmp_path,
-                                                                         monkeypatch):
-    """One level near the 1 dB point at tt, once after 160 periods and once after 320."""
-    out, _ = schematic_runs
-    run = out / "p1db" / "spec" / "p1db" / "tt"
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(out / "p1db" / "spice"))
-    env = {"SIGNOFF_HEADER": str(run / "header.spice"),
-           "SIGNOFF_NETLIST": str(run / "cells.spice"), "SIGNOFF_VDD": 1.8}
-    bias = lna.read_bias(ROOT / lna.BIAS_FILE, "tt", 1.8)
-    gains = {}
-    for discard in (p1db.DISCARD_PERIODS, 2 * p1db.DISCARD_PERIODS):
-        folder = tmp_path / str(discard)
-        folder.mkdir()
-        deck = p1db.deck(env, bias, CPAD_F, levels=(-23.5, -20.0), discard=discard,
-                         max_runs=1)
-        text = run_ngspice(deck, folder, "p1db", 27.0)
-        (level,) = p1db.read_run(folder, text, discard)
-        gains[discard] = level.gain_db()
-    assert abs(gains[320] - gains[160]) < 0.05, gains
-
-
-@SIGNOFF
-def test_hand_model_of_the_schematic_is_within_1_db_of_the_bench_at_tt(schematic_runs):
-    from aubra.blocks.lna import _passives, core, schematic_hand
-    from aubra.sizing.devices import load_table
-    _, figures = schematic_runs
-    hand = schematic_hand(core(), "tt", load_table(), _passives())["p1db_dbm"]
-    assert abs(hand - figures["p1db"]["p1db_in_dbm"]) < 1.0

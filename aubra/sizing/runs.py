@@ -36,13 +36,14 @@ class Run:
         return path
 
 
-def signoff_sim(config: str, bench: str, corner: str, schematic: bool = True,
+def signoff_sim(config: str, bench: str, corner: str | None, schematic: bool = True,
                 out: Path | None = None, samples: int | None = None) -> Run:
-    """out: a run folder of the caller's own, so that two workers never share one; samples:
-    the mismatch samples of rows that have any (0 leaves those rows out)."""
+    """corner: None runs each row at its own corners, and the run's folder is the bench's; out:
+    a run folder of the caller's own, so that two workers never share one; samples: the
+    mismatch samples of rows that have any (0 leaves those rows out)."""
     if shutil.which("signoff") is None:
         raise RunError("signoff is not on PATH")
-    command = ["signoff", "sim", config, bench, "--corner", corner]
+    command = ["signoff", "sim", config, bench] + (["--corner", corner] if corner else [])
     if schematic:
         command.append("--schematic")
     if samples is not None:
@@ -57,8 +58,8 @@ def signoff_sim(config: str, bench: str, corner: str, schematic: bool = True,
     if proc.returncode != 0 or not where:
         raise RunError(f"{' '.join(command)} failed (exit {proc.returncode}):\n"
                        f"{proc.stdout}{proc.stderr}")
-    return Run(command, proc.stdout, (ROOT / where.group(1)).resolve() / bench / corner, start,
-               seconds)
+    folder = (ROOT / where.group(1)).resolve() / bench
+    return Run(command, proc.stdout, folder / corner if corner else folder, start, seconds)
 
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 
 ## 1. Runs
 
-Every simulated figure on this page comes from `signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0`, one run for each bench and corner, at commit 2ec9b7c with signoff 1.6c. The cell is `lna_core` as `python3 -m aubra.build` writes it. The bench feeds the six bias inputs from ideal current sources at the currents that the sizing's mixes give at the corner, until the bias block exists, so the supply current holds those inputs but not the bias block's own core.
+Every simulated figure on this page comes from `signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0`, one run for each bench and corner, at commit a703d65-dirty with signoff 1.6c. The figures over mismatch samples come from one run of `signoff sim signoff/lna.toml sp --schematic`, each row at its own corner. The cell is `lna_core` as `python3 -m aubra.build` writes it. The bench feeds the six bias inputs from ideal current sources at the currents that the sizing's mixes give at the corner, until the bias block exists, so the supply current holds those inputs but not the bias block's own core.
 
 Beside each simulated figure stand two hand figures. The hand model of the schematic is the sizing module's whole-chain model with the schematic's parts, each MiM at its kit value at the corner, no wiring and no MiM bottom plate. The corner budget is the same model with the wiring allowances and bottom plates that the layout is expected to add, as *Corner budget of the front end* gives it. Neither models S12 or mu. The hand supply current holds 0.5 mA for the bias block in place of the six inputs.
 
@@ -21,6 +21,7 @@ The table gives each figure at tt against its limit.
 | supply current, mA | at most 15 | 13.20 | 12.79 | 12.79 | holds |
 | S21 at 4 GHz, dB | none | 17.08 | 16.92 | 15.66 | printed only |
 | NF at 4 GHz, dB | none | 4.83 | 4.85 | 5.30 | printed only |
+| input P1dB at 4 GHz, dBm | at least -25 | -23.46 | -24.12 | -23.14 | holds |
 
 ## 3. Figures at ss_hot
 
@@ -30,12 +31,13 @@ The table gives each figure at ss_hot against its limit.
 |---|---|---|---|---|---|
 | lowest S21 in band, dB | at least 12 | 15.21 | 15.11 | 13.06 | holds |
 | highest S11 in band, dB | at most -8 | -9.85 | -9.48 | -9.74 | holds |
-| highest NF in band, dB | at most 6.5 | 6.19 | 6.12 | 6.91 | holds |
+| highest NF in band, dB | at most 6.5 | 6.20 | 6.12 | 6.91 | holds |
 | highest S12 in band, dB | at most -30 | -92.83 | not modelled | not modelled | holds |
 | least mu, 0.1 to 20 GHz | at least 1 | 1.008 | not modelled | not modelled | holds |
 | supply current, mA | at most 15 | 14.35 | 14.00 | 14.00 | holds |
-| S21 at 4 GHz, dB | none | 16.45 | 16.35 | 14.50 | printed only |
-| NF at 4 GHz, dB | none | 5.84 | 5.79 | 6.40 | printed only |
+| S21 at 4 GHz, dB | none | 16.44 | 16.35 | 14.50 | printed only |
+| NF at 4 GHz, dB | none | 5.85 | 5.79 | 6.40 | printed only |
+| input P1dB at 4 GHz, dBm | at least -25 | -24.22 | -24.59 | -23.24 | holds |
 
 ## 4. Figures at ff_cold
 
@@ -51,25 +53,66 @@ The table gives each figure at ff_cold against its limit.
 | supply current, mA | at most 15 | 13.06 | 12.40 | 12.40 | holds |
 | S21 at 4 GHz, dB | none | 16.41 | 15.93 | 15.39 | printed only |
 | NF at 4 GHz, dB | none | 4.42 | 4.54 | 4.88 | printed only |
+| input P1dB at 4 GHz, dBm | at least -25 | -21.84 | -23.30 | -22.71 | holds |
 
-## 5. Noise shares
+## 5. Plots
+
+The plots below come from the same runs. Each names its run and its corners.
+
+![S21, S11 and S12 in band](schematic_sparameters.png)
+![NF in band](schematic_nf.png)
+![mu from 0.1 to 20 GHz](schematic_mu.png)
+![gain against input power at 4 GHz](schematic_p1db.png)
+
+## 6. Compression
+
+The p1db bench drives rfin with one 4 GHz tone from 50 ohm at coarse levels, then bisects near the 1 dB point, 8 transients at most in one ngspice run. Each transient discards 160 periods while the bias settles and takes the fundamental over the next 8. The table gives the input P1dB at each corner with its margin to the limit, the stage whose gain has fallen most there, and the lowest level's gain beside the sp bench's S21 at 4 GHz.
+
+| corner | bench, dBm | hand model of the schematic, dBm | corner budget, dBm | margin to the limit, dB | limiting stage | small-signal gain, dB | S21 at 4 GHz, dB |
+|---|---|---|---|---|---|---|---|
+| tt | -23.46 | -24.12 | -23.14 | 1.54 | stage3 | 17.06 | 17.08 |
+| ss_hot | -24.22 | -24.59 | -23.24 | 0.78 | stage3 | 16.42 | 16.44 |
+| ff_cold | -21.84 | -23.30 | -22.71 | 3.16 | stage1 | 16.40 | 16.41 |
+
+Each stage's gain drop at the 1 dB point is given below in dB. The drops add to 1 dB. A negative drop is a gain that rises, as at the input, where s1 rises as M1's transconductance falls.
+
+| stage | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| source EMF to s1, the input match | -0.22 | -0.15 | -0.30 |
+| s1 to d1, the common-gate stage | 0.36 | 0.25 | 0.51 |
+| d1 to d2, stage 2 | 0.39 | 0.35 | 0.42 |
+| d2 to rfout, the output stage | 0.48 | 0.55 | 0.36 |
+
+The hand model takes each stage's own 1 dB point at 1.26 times the amplitude at which it clips, where a clipped sine has lost 1 dB of its fundamental, and adds the stages' losses in power. The match returns part of the loss of M1's current and of the booster. *Corner budget of the front end* gives the stages' own points.
+
+## 7. Mismatch
+
+Each row over fixed-seed mismatch samples is given below with its worst figure. A statistic's row gives its one value.
+
+| row | statistic | samples | where | figure | limit | on the schematic |
+|---|---|---|---|---|---|---|
+| gain_spread | sigma | 30 | tt, sigma of 30 samples | 0.433 | at most 0.1667 | misses (stretch) |
+| s21_mismatch | every sample | 30 | ff_cold sample 13 | 14.54 | at least 12 | holds |
+| s11_mismatch | every sample | 30 | ff_cold sample 18 | -9.022 | at most -8 | holds |
+
+## 8. Noise shares
 
 The noise bench writes each device's added noise factor at the band's worst point. At ss_hot, the corner of the highest NF, the largest shares are these.
 
 | device | added noise factor |
 |---|---|
-| xmb | 1.1790 |
-| xm1 | 0.5326 |
-| xrl1 | 0.3061 |
-| xm2 | 0.2525 |
+| xmb | 1.1802 |
+| xm1 | 0.5332 |
+| xrl1 | 0.3062 |
+| xm2 | 0.2527 |
 | xmcs | 0.1860 |
-| xm3 | 0.1682 |
-| xrlb | 0.1466 |
+| xm3 | 0.1683 |
+| xrlb | 0.1468 |
 | xrdeg | 0.1404 |
 | xrl2 | 0.1222 |
-| xmbc | 0.0752 |
+| xmbc | 0.0753 |
 
-## 6. Stability
+## 9. Stability
 
 The least mu of each corner lies where the table below gives it, beside |S22| there and the least mu in band, from the sp bench's wide sweep.
 
@@ -81,7 +124,7 @@ The least mu of each corner lies where the table below gives it, beside |S22| th
 
 Where S12 is this small, mu is about 1 / abs S22. Its least value therefore lies at the sweep's low end, where Cout leaves the output port nearly unloaded and S22 nearly a lossless reflection, not in band.
 
-## 7. Bias inputs
+## 10. Bias inputs
 
 The bench sources these currents into the bias inputs, in uA.
 
@@ -94,11 +137,13 @@ The bench sources these currents into the bias inputs, in uA.
 | ibias_stage2 | 152.6 | 173.6 | 142.0 |
 | ibias_output | 178.4 | 133.8 | 227.6 |
 
-## 8. Run times
+## 11. Run times
 
-Each run's wall time, in seconds, is given below. Each bench runs ngspice once with one thread.
+Each run's wall time, in seconds, is given below. Each bench runs ngspice once with one thread. The p1db bench's time is that of all its transients, whose count the last row gives.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| sp | 2.7 | 2.6 | 2.9 |
-| noise | 2.6 | 2.5 | 2.6 |
+| sp | 1.6 | 1.0 | 1.1 |
+| noise | 1.1 | 1.3 | 1.1 |
+| p1db | 12.8 | 12.1 | 11.3 |
+| p1db transients | 8 | 8 | 8 |
