@@ -12,14 +12,15 @@ devices) with its bias block.
 On a fresh machine, from the project's root:
 
     make          # installs the package, builds every reference cell's layout and netlist and
-                  # the LNA core's schematic into build/, then runs the core's sp and noise
-                  # benches on its schematic at tt and prints its figures beside the hand model
+                  # the LNA core's schematic into build/, then runs the core's sp, noise and
+                  # p1db benches on its schematic at tt and prints its figures beside the hand
+                  # model
     make check    # the test command: install, build, unit tests, the sign-off stage, then the
                   # tests that read sign-off's reports; prints signoff/pending however it ends
 
 `make signoff` runs the sign-off stage alone. `make schematic-page` runs the core's benches on
-its schematic at tt, ss_hot and ff_cold and writes *LNA core on its schematic*
-(`doc/lna/schematic.md`). The sizing module's generated files are remade by hand, not by `make`:
+its schematic at tt, ss_hot and ff_cold, and the sp bench over its rows' mismatch samples, and
+writes *LNA core on its schematic* (`doc/lna/schematic.md`) with its plots (about 1 min). The sizing module's generated files are remade by hand, not by `make`:
 
     python3 -m aubra.sizing.devices --write    # nfet tables, three signoff sim runs (about 45 s)
     python3 -m aubra.sizing.passives --write   # resistors and pnp table (about 3 s)
@@ -80,11 +81,26 @@ vdd. The current at tt is that of the chosen sizing.
 | ibias_output | bias | the output stage's current, 29 fingers to one | 178.4 uA |
 
 Until the bias block exists, the benches feed these inputs from ideal current sources in the
-bench deck, at the currents that the sizing's mixes give at the bench's corner.
+bench deck, at the currents that the sizing's mixes give at the bench's corner. The build
+writes those currents beside the netlist (`build/netlist/lna_core.bias.toml`), with the hand
+model's voltage at each bias input and at fourteen signal nets, from which each bench deck
+starts its operating point. From 0 V the operating point needs gmin stepping, which ran away in
+one mismatch sample (review table, row D2).
 
-The benches `sp` and `noise` run on the core's schematic through `signoff sim signoff/lna.toml
-BENCH --corner C --schematic`. `signoff/lna.toml` is not among the configurations that `make
-check` runs until the layout of `lna` exists.
+The benches below run on the core's schematic through `signoff sim signoff/lna.toml BENCH
+--corner C --schematic`. Each takes `--bias FILE`. `signoff/lna.toml` is not among the
+configurations that `make check` runs until the layout of `lna` exists.
+
+| bench | what it runs | figures |
+|---|---|---|
+| `sp` | operating point, then S-parameters from 3.1 to 4.8 GHz and from 0.1 to 20 GHz | s21_min_db, s11_max_db, s12_max_db, s21_4g_db, mu_min, idd_ma |
+| `noise` | .noise from a 50 ohm source, referred to 290 K | nf_max_db, nf_4g_db |
+| `p1db` | one 4 GHz tone at coarse levels, then bisection, 8 transients at most in one ngspice run | p1db_in_dbm, gain_db, p1db_out_dbm, each stage's gain drop at the 1 dB point |
+
+The p1db bench discards 160 periods while the bias settles and takes the fundamental over the
+next 8. It exits non-zero where the gain has not fallen 1 dB by its last level. Its figures at
+three corners, the rows over mismatch samples and the plots are in *LNA core on its
+schematic*.
 
 ## 3. What stays open
 
@@ -93,8 +109,9 @@ Every row, cell, bench, check, fault and view not yet built or met is listed in
 is not met at ss_hot, by the plain common-gate input (*Attempts on the nf row, attempt 1*) and
 by the gm-boosted one (*Attempts on the nf row, attempt 2*). The gm-boosted core's schematic
 meets it at 6.19 dB, which the budget's layout allowances take to 6.91 dB (*Attempts on the
-nf row, attempt 3*). The design review's findings and
-the state of each are in the review table (*Design review of the front end*).
+nf row, attempt 3*). On the schematic the gain spreads over mismatch samples with a sigma of
+0.43 dB at tt, against the gain_spread stretch row's 0.1667 dB. The design review's findings
+and the state of each are in the review table (*Design review of the front end*).
 
 ## 4. What the project needs
 
