@@ -3,7 +3,7 @@
 
 ## 1. Runs
 
-Every simulated figure on this page comes from `signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0`, one run for each bench and corner, at commit a703d65-dirty with signoff 1.6c. The figures over mismatch samples come from one run of `signoff sim signoff/lna.toml sp --schematic`, each row at its own corner. The cell is `lna_core` as `python3 -m aubra.build` writes it. The bench feeds the six bias inputs from ideal current sources at the currents that the sizing's mixes give at the corner, until the bias block exists, so the supply current holds those inputs but not the bias block's own core.
+Every simulated figure on this page comes from `signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0`, one run for each bench and corner, at commit 32c688c with signoff 1.6c. The figures over mismatch samples come from one run of `signoff sim signoff/lna.toml sp --schematic`, each row at its own corner. The cell is `lna_core` as `python3 -m aubra.build` writes it. The bench feeds the six bias inputs from ideal current sources at the currents that the sizing's mixes give at the corner, until the bias block exists, so the supply current holds those inputs but not the bias block's own core.
 
 Beside each simulated figure stand two hand figures. The hand model of the schematic is the sizing module's whole-chain model with the schematic's parts, each MiM at its kit value at the corner, no wiring and no MiM bottom plate. The corner budget is the same model with the wiring allowances and bottom plates that the layout is expected to add, as *Corner budget of the front end* gives it. Neither models S12 or mu. The hand supply current holds 0.5 mA for the bias block in place of the six inputs.
 
@@ -70,9 +70,9 @@ The p1db bench drives rfin with one 4 GHz tone from 50 ohm at coarse levels, the
 
 | corner | bench, dBm | hand model of the schematic, dBm | corner budget, dBm | margin to the limit, dB | limiting stage | small-signal gain, dB | S21 at 4 GHz, dB |
 |---|---|---|---|---|---|---|---|
-| tt | -23.46 | -24.12 | -23.14 | 1.54 | stage3 | 17.06 | 17.08 |
-| ss_hot | -24.22 | -24.59 | -23.24 | 0.78 | stage3 | 16.42 | 16.44 |
-| ff_cold | -21.84 | -23.30 | -22.71 | 3.16 | stage1 | 16.40 | 16.41 |
+| tt | -23.46 | -24.12 | -23.14 | 1.54 | the output stage | 17.06 | 17.08 |
+| ss_hot | -24.22 | -24.59 | -23.24 | 0.78 | the output stage | 16.42 | 16.44 |
+| ff_cold | -21.84 | -23.30 | -22.71 | 3.16 | the common-gate stage | 16.40 | 16.41 |
 
 Each stage's gain drop at the 1 dB point is given below in dB. The drops add to 1 dB. A negative drop is a gain that rises, as at the input, where s1 rises as M1's transconductance falls.
 
@@ -143,7 +143,7 @@ Each run's wall time, in seconds, is given below. Each bench runs ngspice once w
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| sp | 1.6 | 1.0 | 1.1 |
-| noise | 1.1 | 1.3 | 1.1 |
-| p1db | 12.8 | 12.1 | 11.3 |
+| sp | 1.2 | 1.3 | 1.4 |
+| noise | 1.4 | 1.5 | 1.1 |
+| p1db | 14.8 | 12.9 | 12.5 |
 | p1db transients | 8 | 8 | 8 |
