@@ -139,6 +139,30 @@ def parse_figures(text: str, names: list[str]) -> dict[str, float]:
     return found
 
 
+def read_wrdata(path: Path, head_check) -> tuple[list[str], list[list[float]]]:
+    """The header of vector names and the rows of a table that ngspice's wrdata wrote with
+    wr_vecnames; head_check raises unless the header is the one expected."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines()
+             if line.strip()]
+    if not lines:
+        raise BenchError(f"{path.name} is empty")
+    head = lines[0]
+    head_check(head)
+    rows = []
+    for fields in lines[1:]:
+        if len(fields) != len(head):
+            raise BenchError(f"{path.name}: a row of {len(fields)} columns under {len(head)} "
+                             f"names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path.name}: garbled row {' '.join(fields)[:80]!r}") from None
+    return head, rows
+
+
 def write_whole(path: Path, text: str) -> None:
     """Write text beside path, then rename it there: a failed write leaves no half file."""
     fresh = path.with_name(path.name + ".new")

@@ -8,7 +8,8 @@ import math
 from pathlib import Path
 
 from ..netlist import render
-from . import BenchError, parse_figures, run_ngspice, spice_number, write_whole
+from . import (BenchError, parse_figures, read_wrdata, run_ngspice, spice_number,
+               write_whole)
 from .lna import (BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, CENTRE_HZ, REFERENCE_OHM,
                   BiasInputs, add_bias_argument, band_indices, bias_inputs, check_increasing,
                   deck_values, ghz, pad_capacitance, point_at)
@@ -47,29 +48,16 @@ def deck(env: dict, bias: BiasInputs, cpad_f: float) -> str:
 def read_table(path: Path) -> tuple[list[float], dict[str, list[float]]]:
     """wrdata's table of the noise1 plot: frequencies, then each vector by name, V/sqrt(Hz)."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no {path.name}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines()
-             if line.strip()]
-    if not lines:
-        raise BenchError(f"{path.name} is empty")
-    head = lines[0]
-    if head[0] != SCALE:
-        raise BenchError(f"{path.name} has no header line of vector names")
-    rows = []
-    for fields in lines[1:]:
-        if len(fields) != len(head):
-            raise BenchError(f"{path.name}: a row of {len(fields)} columns under {len(head)} "
-                             f"names")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path.name}: garbled row {' '.join(fields)[:80]!r}") from None
+
+    def check(head):
+        if head[0] != SCALE:
+            raise BenchError(f"{path.name} has no header line of vector names")
+    head, rows = read_wrdata(path, check)
+    for values in rows:
         for name, value in zip(head, values):
             if not math.isfinite(value):
                 raise BenchError(f"{path.name}: {name} is {value} at "
                                  f"{ghz(values[0])}, not finite")
-        rows.append(values)
     if not rows:
         raise BenchError(f"{path.name} holds no frequency point")
     frequencies = [row[0] for row in rows]

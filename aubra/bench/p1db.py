@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from ..netlist import render
-from . import BenchError, parse_figures, run_ngspice, spice_number
+from . import BenchError, parse_figures, read_wrdata, run_ngspice, spice_number
 from .lna import (REFERENCE_OHM, BiasInputs, add_bias_argument, bias_inputs, deck_values,
                   pad_capacitance)
 
@@ -131,24 +131,12 @@ def fundamental(samples: np.ndarray, time: np.ndarray) -> float:
 def read_waveform(path: Path, discard: int = DISCARD_PERIODS) -> dict[str, float]:
     """The fundamental of each probe in one level's wrdata file, over the kept periods."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no {path.name}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines()
-             if line.strip()]
-    if not lines:
-        raise BenchError(f"{path.name} is empty")
     head = ["time"] + [vector for _, vector in PROBES]
-    if lines[0] != head:
-        raise BenchError(f"{path.name} has no header line {' '.join(head)}")
-    values = []
-    for fields in lines[1:]:
-        if len(fields) != len(head):
-            raise BenchError(f"{path.name}: a row of {len(fields)} columns under {len(head)} "
-                             f"names")
-        try:
-            values.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path.name}: garbled row {' '.join(fields)[:80]!r}") from None
+
+    def check(found):
+        if found != head:
+            raise BenchError(f"{path.name} has no header line {' '.join(head)}")
+    _, values = read_wrdata(path, check)
     rows = np.array(values).reshape(len(values), len(head))
     step, start, _ = timing(discard)
     points = KEEP_PERIODS * POINTS_PER_PERIOD
