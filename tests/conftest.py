@@ -4,6 +4,7 @@
 # ==============================================================================
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 import sys
@@ -33,6 +34,29 @@ def built() -> Path:
     """Every reference cell built into the project's build/ folder, where signoff reads it."""
     run([sys.executable, "-m", "aubra.build"])
     return ROOT / "build"
+
+
+def ideal_core_env(tmp_path: Path, monkeypatch, netlist: Path) -> Path:
+    """The variables signoff sets at tt for a command bench of the LNA core on netlist, a
+    header of .temp alone, and a bias file without inner nets; returns the run folder."""
+    from aubra.bench import lna
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(name)
+    for name, value in {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                        "SIGNOFF_DIR": str(run_dir), "SIGNOFF_CORNER": "tt",
+                        "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_CPAD": "1e-13"}.items():
+        monkeypatch.setenv(name, value)
+    bias = tmp_path / "bias.toml"
+    bias.write_text((CASES / "lna_core_bias_inputs.toml").read_text()
+                    .replace('nodes = ["s1", "d1"]', "nodes = []")
+                    .replace("node_v    = [0.53, 1.47]", "node_v    = []"))
+    monkeypatch.setattr(lna, "BIAS_FILE", str(bias))
+    return run_dir
 
 
 def extracted_devices(path: Path) -> list[dict]:

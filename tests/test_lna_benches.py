@@ -20,7 +20,7 @@ from aubra.bench import BenchError
 from aubra.bench import lna, noise, sp
 from aubra.bench.__main__ import main
 from aubra.bench.lna import BiasInputs
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, ideal_core_env
 
 BOLTZMANN  = 1.380649e-23
 BAND       = [3.1e9 + k * 1e8 for k in range(18)]
@@ -699,23 +699,7 @@ def _names(folder: Path) -> list[str]:
 
 @pytest.fixture
 def signoff_env(tmp_path, monkeypatch):
-    """The variables signoff sets at tt, a header of .temp alone, and the currents given."""
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
-    run_dir = tmp_path / "run"
-    run_dir.mkdir()
-    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
-        monkeypatch.delenv(name)
-    for name, value in {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(IDEAL_BACK),
-                        "SIGNOFF_DIR": str(run_dir), "SIGNOFF_CORNER": "tt",
-                        "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-                        "SIGNOFF_CPAD": "1e-13"}.items():
-        monkeypatch.setenv(name, value)
-    bias = tmp_path / "bias.toml"
-    bias.write_text(BIAS_FILE.read_text().replace('nodes = ["s1", "d1"]', "nodes = []")
-                    .replace("node_v    = [0.53, 1.47]", "node_v    = []"))
-    monkeypatch.setattr(lna, "BIAS_FILE", str(bias))
-    return run_dir
+    return ideal_core_env(tmp_path, monkeypatch, IDEAL_BACK)
 
 
 def _ideal_s(frequencies, reverse_s: float) -> np.ndarray:

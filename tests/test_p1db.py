@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 import math
-import os
 import re
 import shutil
 from pathlib import Path
@@ -13,10 +12,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aubra.bench import BenchError, lna, p1db
+from aubra.bench import BenchError, p1db
 from aubra.bench.__main__ import main
 from aubra.bench.lna import BiasInputs
-from conftest import CASES, ROOT
+from conftest import CASES, ideal_core_env
 
 CURRENTS    = {"ibias_input":   50e-6, "ibias_source":  143.65e-6, "ibias_booster": 85e-6,
                "ibias_cascode": 50e-6, "ibias_stage2":  152.6e-6,  "ibias_output":  178.4e-6}
@@ -300,23 +299,7 @@ def test_the_limiting_stage_has_the_largest_drop(drops, stage):
 
 @pytest.fixture
 def signoff_env(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
-    run_dir = tmp_path / "run"
-    run_dir.mkdir()
-    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
-        monkeypatch.delenv(name)
-    for name, value in {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(COMPRESSING),
-                        "SIGNOFF_DIR": str(run_dir), "SIGNOFF_CORNER": "tt",
-                        "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-                        "SIGNOFF_CPAD": str(CPAD_F)}.items():
-        monkeypatch.setenv(name, value)
-    bias = tmp_path / "bias.toml"
-    bias.write_text((CASES / "lna_core_bias_inputs.toml").read_text()
-                    .replace('nodes = ["s1", "d1"]', "nodes = []")
-                    .replace("node_v    = [0.53, 1.47]", "node_v    = []"))
-    monkeypatch.setattr(lna, "BIAS_FILE", str(bias))
-    return run_dir
+    return ideal_core_env(tmp_path, monkeypatch, COMPRESSING)
 
 
 def _tanh_1db_amplitude(clip_v: float) -> float:
