@@ -112,14 +112,17 @@ class Level:
     level_dbm:  float                 # available power of the source, from its fundamental
     amplitudes: dict                  # probe -> fundamental amplitude, V
 
-    def gain_db(self, into: str = "rfout", source: str = "src", words: str = "gain") -> float:
-        value = 20 * math.log10(self.amplitudes[into] / self.amplitudes[source]) \
-            if self.amplitudes[into] > 0 and self.amplitudes[source] > 0 else -math.inf
-        if into == "rfout" and source == "src":
-            value += 20 * math.log10(2)
+    def ratio_db(self, into: str, source: str, words: str) -> float:
+        """The fundamental at into over that at source, dB."""
+        a, b = self.amplitudes[into], self.amplitudes[source]
+        value = 20 * math.log10(a / b) if a > 0 and b > 0 else -math.inf
         if not math.isfinite(value):
             raise BenchError(f"the {words} at {self.level_dbm:.2f} dBm is {value} dB, not finite")
         return value
+
+    def gain_db(self) -> float:
+        """Transducer gain into 50 ohm from a 50 ohm source: twice the output over the EMF."""
+        return self.ratio_db("rfout", "src", "gain") + 20 * math.log10(2)
 
 
 def fundamental(samples: np.ndarray, time: np.ndarray) -> float:
@@ -190,7 +193,7 @@ def read_run(run_dir: Path, text: str | None = None,
 # ------------------------------------------------------------------------------
 
 def stage_gains(level: Level) -> dict[str, float]:
-    return {name: level.gain_db(into, source, f"gain of {name}")
+    return {name: level.ratio_db(into, source, f"gain of {name}")
             for name, source, into, _ in STAGES}
 
 
