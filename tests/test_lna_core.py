@@ -304,3 +304,38 @@ def test_the_readme_port_table_gives_each_input_at_tt():
         assert row[0].rstrip(" |").endswith(f"{given.current_a * 1e6:.1f} uA"), port
     assert [ln.split("|")[1].strip() for ln in text.splitlines()
             if ln.startswith("| ") and ln.split("|")[1].strip() in PORTS] == list(PORTS)
+
+
+# ------------------------------------------------------------------------------
+# Bias file beside the netlist
+# ------------------------------------------------------------------------------
+
+def test_the_bias_file_gives_each_corners_currents_and_starts():
+    import tomllib
+    c = core()
+    data = tomllib.loads(lna.bias_file(c))
+    assert data["ports"] == list(BIAS_PORTS)
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        at = data["corner"][corner]
+        assert at["current_a"] == pytest.approx([c.currents_at(corner)[p] for p in BIAS_PORTS],
+                                                rel=1e-6)
+        assert at["port_v"] == pytest.approx([c.start_at(corner)[p] for p in BIAS_PORTS],
+                                             abs=1e-4)
+        assert at["node_v"] == pytest.approx(list(c.inner_start_at(corner).values()), abs=1e-4)
+    assert data["nodes"][:4] == ["g1", "s1", "cs", "d1"]
+
+
+def test_each_bias_input_starts_at_the_gate_it_drives():
+    c = core()
+    start, gates = c.start_at("tt"), c.gates_v["tt"]
+    assert start["ibias_stage2"] == gates["m2"] and start["ibias_output"] == gates["m3"]
+    assert start["ibias_input"] == gates["m1"] and start["ibias_booster"] == gates["mb"]
+    assert min(gates["m2c"], gates["m3c"]) <= start["ibias_cascode"] <= max(gates["m2c"],
+                                                                            gates["m3c"])
+
+
+def test_a_corner_without_a_hand_model_has_no_start():
+    with pytest.raises(BlockError, match="corner 'nokit' has no hand model"):
+        core().start_at("nokit")
+    with pytest.raises(BlockError, match="corner 'nokit' has no hand model"):
+        core().inner_start_at("nokit")

@@ -80,14 +80,6 @@ def test_a_changed_cpad_moves_s11_at_its_own_corner_only(tables, tmp_path, monke
     assert after["ss_hot"] > before["ss_hot"] + 0.3
 
 
-def test_an_edited_limits_file_is_read_again(tmp_path, monkeypatch):
-    path = _limits_with(tmp_path, "tt", "cpad = 100e-15", "cpad = 150e-15")
-    monkeypatch.setattr(lna_model, "LIMITS", path)
-    assert pad_capacitance("tt") == 150e-15
-    path.write_text(path.read_text().replace("cpad = 150e-15", "cpad = 125.5e-15", 1))
-    assert pad_capacitance("tt") == 125.5e-15
-
-
 # ------------------------------------------------------------------------------
 # Missing and garbled limits
 # ------------------------------------------------------------------------------

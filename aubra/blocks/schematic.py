@@ -217,13 +217,14 @@ def mismatch(values: dict, rows: dict) -> list[tuple[str, str, int, str, float, 
     return out
 
 
-def run_mismatch(runs: Path = RUNS):
-    """The sp bench at every corner of its rows, with every sampled row's samples."""
+def run_mismatch(runs: Path = RUNS) -> dict[str, list[tuple[str, float]]]:
+    """Each row's values from the sp bench at every corner of its rows, with every sampled
+    row's samples."""
     try:
         run = signoff_sim(CONFIG, "sp", None, schematic=True, out=runs / "sp_mismatch")
     except RunError as e:
         raise SchematicError(str(e)) from None
-    return run, read_values(run.folder.parent / VALUES)
+    return read_values(run.folder.parent / VALUES)
 
 
 def verdict(value: float, bound: tuple[float | None, float | None]) -> str:
@@ -463,7 +464,7 @@ def main(argv=None) -> int:
         shares = read_shares(runs[("noise", worst)].folder)
         currents = {c: core().currents_at(c) for c in ORDER}
         stable = {c: stability(runs[("sp", c)].folder) for c in ORDER}
-        _, values = run_mismatch()
+        values = run_mismatch()
         sampled = mismatch(values, sampled_rows())
         version, commit = signoff_version(), _commit()
         PAGE.parent.mkdir(parents=True, exist_ok=True)

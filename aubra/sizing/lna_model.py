@@ -61,7 +61,7 @@ def _number(path: Path, corner: str, name: str, value, positive: bool = False) -
 
 
 @functools.lru_cache(maxsize=8)
-def _read_limits(path: Path, stamp: tuple[int, int]) -> dict[str, tuple[float, float, float]]:
+def _read_limits(path: Path) -> dict[str, tuple[float, float, float]]:
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
@@ -89,13 +89,11 @@ def _read_limits(path: Path, stamp: tuple[int, int]) -> dict[str, tuple[float, f
 
 
 def _limits() -> dict[str, tuple[float, float, float]]:
-    """(vdd, temp_c, cpad_f) of each corner, read again whenever the file changes."""
+    """(vdd, temp_c, cpad_f) of each corner, read once from the specification."""
     path = Path(LIMITS)
-    try:
-        st = path.stat()
-    except OSError:
-        raise LimitsError(f"{path} does not exist; the corners come from it") from None
-    return _read_limits(path, (st.st_mtime_ns, st.st_size))
+    if not path.is_file():
+        raise LimitsError(f"{path} does not exist; the corners come from it")
+    return _read_limits(path)
 
 
 class CornerTable(Mapping):
