@@ -23,7 +23,7 @@ def device_view(cell) -> SimpleNamespace:
     if p.get("kind") != "rf_nfet":
         raise ValueError(f"{cell.name} is not an rf_nfet cell")
     return SimpleNamespace(name=cell.name, w_um=p["w_um"], l_um=p["l_um"],
-                           fingers=p["fingers"], dummies=p["dummies"],
+                           fingers=p["fingers"], dummies=p["dummies"], model=p["model"],
                            finger_list=p["finger_list"])
 
 

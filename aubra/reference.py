@@ -30,9 +30,9 @@ class Reference:
     build: Callable[[], tuple[Cell, str]]
 
 
-def _ringed_cell(name: str, about: str, size: dict, ring_width: float = WIDTH_MIN_UM,
-                 ntap_beside: bool = False,
-                 clearance_nm: int = RING_CLEARANCE_NM) -> tuple[Cell, str]:
+def ringed_cell(name: str, about: str, size: dict, ring_width: float = WIDTH_MIN_UM,
+                ntap_beside: bool = False,
+                clearance_nm: int = RING_CLEARANCE_NM) -> tuple[Cell, str]:
     """Draw an rf_nfet inside a closed p-tap ring on VSS, its body; return the cell and its
     netlist."""
     device = rf_nfet(name=f"{name}_dev", **size)
@@ -64,10 +64,11 @@ INPUT  = dict(w_finger=4.0,  l=0.15, fingers=24, dummies=1)
 MIN    = dict(w_finger=0.42, l=0.15, fingers=1,  dummies=0)
 ODD    = dict(w_finger=1.0,  l=0.18, fingers=5,  dummies=2)
 RINGED = dict(w_finger=2.0,  l=0.15, fingers=4,  dummies=1)
+LVT    = dict(w_finger=4.0,  l=0.15, fingers=8,  dummies=1, flavour="lvt")
 
 
 def _ref(name: str, primitive: str, size: dict, about: str, **ring) -> Reference:
-    return Reference(name, primitive, about, lambda: _ringed_cell(name, about, size, **ring))
+    return Reference(name, primitive, about, lambda: ringed_cell(name, about, size, **ring))
 
 
 REFERENCES = [
@@ -77,4 +78,5 @@ REFERENCES = [
     # Judge the rings round a device: signoff's analog kind refuses a schematic without one
     _ref("ref_guard_ring",    "guard_ring", RINGED, "p-tap ring 0.6 um wide, an n-tap ring beside",
          ring_width=0.6, ntap_beside=True),
+    _ref("ref_rf_nfet_lvt",   "rf_nfet",    LVT,    "Low-threshold rf_nfet in a p-tap ring"),
 ]

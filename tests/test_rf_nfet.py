@@ -10,13 +10,15 @@ import re
 
 import pytest
 
+from aubra.layout import rules as R
 from aubra.layout.geometry import LayoutError
-from aubra.layout.rf_nfet import rf_nfet
+from aubra.layout.rf_nfet import FLAVOURS, NPC_CLEAR, rf_nfet
 from aubra.netlist import rf_nfet_netlist
-from aubra.reference import INPUT, MIN, ODD
+from aubra.reference import INPUT, LVT, MIN, ODD
 from conftest import extracted_devices, run
 
-REFS = {"ref_rf_nfet_input": INPUT, "ref_rf_nfet_min": MIN, "ref_rf_nfet_odd": ODD}
+REFS = {"ref_rf_nfet_input": INPUT, "ref_rf_nfet_min": MIN, "ref_rf_nfet_odd": ODD,
+        "ref_rf_nfet_lvt": LVT}
 
 
 @pytest.mark.parametrize("w_finger, l, fingers, dummies, words", [
@@ -38,6 +40,13 @@ REFS = {"ref_rf_nfet_input": INPUT, "ref_rf_nfet_min": MIN, "ref_rf_nfet_odd": O
 def test_rejects_each_size_out_of_range(w_finger, l, fingers, dummies, words):
     with pytest.raises(LayoutError, match=re.escape(words)):
         rf_nfet(w_finger, l, fingers, dummies)
+
+
+@pytest.mark.parametrize("flavour", ["hvt", "LVT", "", None])
+def test_rejects_an_unknown_flavour(flavour):
+    with pytest.raises(LayoutError, match=re.escape(f"flavour {flavour!r} is not one of lvt, "
+                                                    "standard")):
+        rf_nfet(1.0, 0.15, 2, flavour=flavour)
 
 
 @pytest.mark.parametrize("name", ["rf/nfet", "rf nfet", "9rf"])
@@ -90,6 +99,94 @@ def test_schematic_opens_with_its_banner():
     assert lines[5] == f".subckt {cell.name} D G S B"
 
 
+# ------------------------------------------------------------------------------
+# Flavour
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fingers, dummies", [(1, 0), (3, 1), (5, 2)])
+def test_lvt_paints_every_gate_and_dummy_lvt(fingers, dummies):
+    lvt = rf_nfet(2.0, 0.25, fingers, dummies, flavour="lvt")
+    gates = lvt.layer_shapes("nfetlvt")
+    diffusion = _diffusion(lvt)
+    assert len(gates) == fingers + 2 * dummies
+    assert {(g.width, g.y1, g.y2) for g in gates} == {(250, diffusion.y1, diffusion.y2)}
+    assert sorted(g.x1 for g in gates) == sorted(p.x1 for p in _poly_fingers(lvt))
+    standard = rf_nfet(2.0, 0.25, fingers, dummies)
+    assert standard.layer_shapes("nfetlvt") == []
+    assert [s for s in lvt.shapes if s[0] != "nfetlvt"] == standard.shapes
+
+
+@pytest.mark.parametrize("flavour, name", [
+    ("standard", "rf_nfet_w1_l0p15_f2_d1"),
+    ("lvt",      "rf_nfet_lvt_w1_l0p15_f2_d1"),
+])
+def test_cell_name_carries_an_lvt_flavour(flavour, name):
+    assert rf_nfet(1.0, 0.15, 2, 1, flavour=flavour).name == name
+
+
+@pytest.mark.parametrize("flavour", sorted(FLAVOURS))
+def test_schematic_names_the_flavours_model_on_every_finger(flavour):
+    text = rf_nfet_netlist(rf_nfet(1.0, 0.15, 3, 1, flavour=flavour))
+    lines = [ln for ln in text.splitlines() if ln.startswith("X")]
+    assert len(lines) == 5
+    assert {ln.split()[5] for ln in lines} == {FLAVOURS[flavour][1]}
+
+
+# ------------------------------------------------------------------------------
+# Drain kept off the source
+# ------------------------------------------------------------------------------
+
+def _met2_fingers(cell) -> dict[str, list]:
+    """Each net's met2 fingers: the drain's reach the strap above, the source's the one below."""
+    diffusion = _diffusion(cell)
+    fingers = [r for r in cell.layer_shapes("metal2") if r.width == R.VIA1
+               and r.y1 < diffusion.y2 and r.y2 > diffusion.y1]
+    return {"D": [r for r in fingers if r.y2 > diffusion.y2],
+            "S": [r for r in fingers if r.y1 < diffusion.y1]}
+
+
+@pytest.mark.parametrize("w_finger, fingers, dummies", [
+    (4.0, 24, 1), (4.0, 2, 1), (1.0, 5, 2), (0.78, 3, 0),
+])
+def test_no_drain_met2_runs_beside_a_source_met2(w_finger, fingers, dummies):
+    cell = rf_nfet(w_finger, 0.15, fingers, dummies)
+    m2 = _met2_fingers(cell)
+    assert len(m2["D"]) + len(m2["S"]) == fingers + 1 + 2 * dummies
+    lowest_drain = min(r.y1 for r in m2["D"])
+    highest_source = max(r.y2 for r in m2["S"])
+    assert lowest_drain - highest_source >= R.M2_SPACE
+
+
+@pytest.mark.parametrize("w_finger, gap_nm", [(0.78, 140), (0.775, 135), (0.42, -220)])
+def test_a_finger_under_0p78_um_brings_the_met2_ends_together(w_finger, gap_nm):
+    m2 = _met2_fingers(rf_nfet(w_finger, 0.15, 2))
+    assert min(r.y1 for r in m2["D"]) - max(r.y2 for r in m2["S"]) == gap_nm
+
+
+@pytest.mark.parametrize("w_finger, fingers, dummies", [(4.0, 24, 1), (1.0, 5, 2)])
+def test_each_nets_via1_over_its_own_half_and_met1_narrow_elsewhere(w_finger, fingers, dummies):
+    cell = rf_nfet(w_finger, 0.15, fingers, dummies)
+    w = _diffusion(cell).height
+    vias = cell.layer_shapes("via1")
+    assert len(vias) == fingers + 1 + 2 * dummies
+    assert {(v.y1, v.y2) for v in vias} == {(30, (w - 260) // 2 // 5 * 5 + 30),
+                                            (w - 30 - (w - 260) // 2 // 5 * 5, w - 30)}
+    fingers_m1 = [r for r in cell.layer_shapes("metal1") if r.y1 == 0 and r.y2 == w]
+    assert {r.width for r in fingers_m1} == {R.CONT + 2 * R.M1_MCON_SIDE}
+
+
+@pytest.mark.parametrize("fingers, dummies, l", [(1, 1, 0.15), (8, 1, 0.15), (24, 1, 0.15),
+                                                 (5, 2, 0.18), (2, 1, 1.0), (3, 3, 0.5)])
+def test_dummy_bar_contacts_keep_the_poly_cut_clear_of_the_gate_bar(fingers, dummies, l):
+    cell = rf_nfet(4.0, l, fingers, dummies)
+    contacts = sorted(cell.layer_shapes("pc"), key=lambda r: r.x1)
+    below = [r for r in contacts if r.y2 < 0]
+    assert len(below) == 3
+    left, gate, right = below
+    assert gate.x1 - left.x2 >= NPC_CLEAR
+    assert right.x1 - gate.x2 >= NPC_CLEAR
+
+
 @pytest.mark.parametrize("fingers, dummies", [(1, 0), (6, 0), (5, 2)])
 def test_layout_draws_every_finger_across_the_diffusion(fingers, dummies):
     cell = rf_nfet(2.0, 0.5, fingers, dummies)
@@ -120,7 +217,7 @@ def test_extracted_sizes_land_where_asked(built, tmp_path):
         assert len(dummies) == 2 * size["dummies"], cell
         assert len(real) + len(dummies) == len(devs), cell
         for d in devs:
-            assert d["model"] == "sky130_fd_pr__nfet_01v8"
+            assert d["model"] == FLAVOURS[size.get("flavour", "standard")][1], cell
             assert d["w"] == pytest.approx(size["w_finger"], abs=1e-6), cell
             assert d["l"] == pytest.approx(size["l"], abs=1e-6), cell
             assert d["b"] == "VSS", cell

@@ -27,6 +27,8 @@ PC_POLY_END     = 80       # licon.8a: poly around a poly contact, on two opposi
 LI_CONT_END     = 80       # li.5: li beyond a licon, on two opposite sides
 TAP_CONT_SIDE   = 40       # licon.7: tap around a contact
 TAP_CONT_END    = 120      # licon.7: tap around a contact, on two opposite sides
+NPC_OVER_CONT   = 100      # licon.15: nitride poly cut around a poly contact
+NPC_SPACE       = 270      # npc.2
 
 # ------------------------------------------------------------------------------
 # Local interconnect and metals
