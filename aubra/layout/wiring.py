@@ -21,7 +21,7 @@ import numpy as np
 from ..reference import ringed_cell
 from .geometry import Cell, LayoutError, Rect
 from .magic import MagicError, write_cell
-from .rf_nfet import FLAVOURS
+from .rf_nfet import FLAVOURS, rf_nfet
 
 ROOT      = Path(__file__).resolve().parents[2]
 DEFAULT   = ROOT / "tests" / "cases" / "rf_nfet_wiring.csv"
@@ -34,13 +34,17 @@ RULE      = "# " + "=" * 78
 # Pairs of the ringed cell's ports, VSS being the ring and the substrate under the device
 PAIRS   = {"d_s": ("D", "S"), "d_g": ("D", "G"), "g_s": ("G", "S"),
            "d_b": ("D", "VSS"), "g_b": ("G", "VSS"), "s_b": ("S", "VSS")}
-COLUMNS = ("flavour", "l_um", "fingers", *PAIRS)
+# Diffusion of the drain and source as extracted, um^2 and um
+DIFFUSION = ("d_area", "d_perim", "s_area", "s_perim")
+COLUMNS   = ("flavour", "l_um", "fingers", *PAIRS, *DIFFUSION)
 # Each flavour and length that the sizing's search can choose
 DEVICES = (("standard", 0.15), ("lvt", 0.15), ("standard", 0.25), ("lvt", 0.25),
            ("standard", 0.5), ("standard", 1.0))
 FINGERS = (2, 8, 32)
 W_UM    = 4.0
-DUMMIES = 1
+# Draw the core's devices without dummies: sign-off's extraction gives a shorted dummy's node
+# its whole diffusion area a second time
+DUMMIES = 0
 
 RESIDUAL_LIMIT  = 0.03      # the linear fit against each table value, relative
 ROUTE_TOLERANCE = 0.15      # a plain route's extracted capacitance against the coefficients
@@ -133,6 +137,58 @@ def read_capacitances(path: Path, cell: str) -> dict[tuple[str, str], float]:
     if not closed:
         raise WiringError(f"{path}: subcircuit {cell} has no .ends: the file is cut short")
     return pairs
+
+
+def read_diffusion(path: Path, cell: str) -> dict[str, tuple[float, float]]:
+    """Area (um^2) and perimeter (um) of diffusion on the drain and source ports, summed over
+    every transistor terminal on each, from a flat extracted netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"{path}: no such file (make it with signoff extract)")
+    ports, out = None, {}
+    for n, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if ports is None:
+            if words[0].lower() == ".subckt" and words[1:2] == [cell]:
+                ports = words[2:]
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if not words[0].upper().startswith("X") or len(words) < 6 or "fet" not in words[5]:
+            continue
+        try:
+            given = {k: float(v) for k, v in (w.split("=", 1) for w in words[6:])}
+            terminals = ((words[1], given["ad"], given["pd"]), (words[3], given["as"], given["ps"]))
+        except (ValueError, KeyError):
+            raise WiringError(f"{path}:{n}: a transistor line without numeric ad, pd, as and "
+                              f"ps: {line.strip()!r}") from None
+        for net, area, perimeter in terminals:
+            if net not in ports:
+                raise WiringError(f"{path}:{n}: net {net} is not a port of {cell}")
+            a, p = out.get(net, (0.0, 0.0))
+            out[net] = (a + area, p + perimeter)
+    if ports is None:
+        raise WiringError(f"{path}: holds no subcircuit {cell}")
+    for port in ("D", "S"):
+        if port not in out:
+            raise WiringError(f"{path}: no transistor terminal on port {port} of {cell}")
+    return out
+
+
+@functools.lru_cache(maxsize=256)
+def drawn_diffusion(flavour: str, l_um: float, fingers: int,
+                    dummies: int = DUMMIES) -> dict[str, tuple[float, float]]:
+    """Area (um^2) and perimeter (um) of the drawn drain and source diffusion, by the
+    schematic's fingers of the drawn cell, W 4 um per finger."""
+    cell = rf_nfet(W_UM, l_um, fingers, dummies, flavour=flavour)
+    out = {"D": (0.0, 0.0), "S": (0.0, 0.0)}
+    for f in cell.params["finger_list"]:
+        for net, area, perimeter in ((f.d, f.ad, f.pd), (f.s, f.as_, f.ps)):
+            a, p = out[net]
+            out[net] = (a + area, p + perimeter)
+    return out
 
 
 def pair_values(pairs: dict[tuple[str, str], float], where: str) -> dict[str, float]:
@@ -259,24 +315,26 @@ def read_table(path: Path = DEFAULT) -> list[dict]:
         if len(fields) != len(COLUMNS):
             raise WiringError(f"{path}:{k}: {len(fields)} fields, not {len(COLUMNS)}: {line!r}")
         flavour, l_raw, f_raw, *values = fields
+        values, areas = values[:len(PAIRS)], values[len(PAIRS):]
         if flavour not in FLAVOURS:
             raise WiringError(f"{path}:{k}: flavour {flavour!r} is not one of "
                               f"{', '.join(sorted(FLAVOURS))}")
         try:
             l_um, fingers = float(l_raw), int(f_raw)
             row = {name: float(v) for name, v in zip(PAIRS, values)}
+            diffusion = {name: float(v) for name, v in zip(DIFFUSION, areas)}
         except ValueError:
             raise WiringError(f"{path}:{k}: a field is not a number: {line!r}") from None
         if not (math.isfinite(l_um) and l_um > 0) or fingers < 1:
             raise WiringError(f"{path}:{k}: length {l_raw} um or fingers {f_raw} out of range")
-        for name, v in row.items():
+        for name, v in (row | diffusion).items():
             if not (math.isfinite(v) and v > 0):
-                raise WiringError(f"{path}:{k}: {name} {v!r} fF is not a finite positive number")
+                raise WiringError(f"{path}:{k}: {name} {v!r} is not a finite positive number")
         if (flavour, l_um, fingers) in seen:
             raise WiringError(f"{path}:{k}: {flavour} L {l_um:g} um, {fingers} fingers appears "
                               "twice")
         seen.add((flavour, l_um, fingers))
-        rows.append({"flavour": flavour, "l_um": l_um, "fingers": fingers, **row})
+        rows.append({"flavour": flavour, "l_um": l_um, "fingers": fingers, **row, **diffusion})
     if not rows:
         raise WiringError(f"{path}: no rows")
     return rows
@@ -508,7 +566,12 @@ def run_study(folder: Path = STUDY, cores: int = 2) -> dict:
     paths = extract(config, list(cells), folder, cores)
     values = {name: pair_values(read_capacitances(paths[name], name), str(paths[name]))
               for name in cells}
-    rows = [{"flavour": f, "l_um": l, "fingers": n, **values[name]}
+    areas = {}
+    for name in table:
+        found = read_diffusion(paths[name], name)
+        areas[name] = {"d_area": found["D"][0], "d_perim": found["D"][1],
+                       "s_area": found["S"][0], "s_perim": found["S"][1]}
+    rows = [{"flavour": f, "l_um": l, "fingers": n, **values[name], **areas[name]}
             for name, (f, l, n) in table.items()]
     base = values[strips[None][0]]["s_b"]
     routes = {}
@@ -521,11 +584,12 @@ def run_study(folder: Path = STUDY, cores: int = 2) -> dict:
 def table_text(rows: list[dict], version: str, path: Path = DEFAULT) -> str:
     lines = [f"{GENERATED} from signoff extract of {_shown(STUDY / 'wiring.toml')} (signoff "
              f"{version}); do not edit",
-             RULE, f"# {_shown(path)}", "# Extracted wiring capacitance of the ringed rf_nfet, fF",
+             RULE, f"# {_shown(path)}", "# Extracted wiring and diffusion of the ringed rf_nfet",
              RULE, ",".join(COLUMNS)]
     for r in rows:
         lines.append(",".join([r["flavour"], f"{r['l_um']:g}", str(r["fingers"])] +
-                              [f"{r[name] * 1e15:.4f}" for name in PAIRS]))
+                              [f"{r[name] * 1e15:.4f}" for name in PAIRS] +
+                              [f"{r[name]:.4f}" for name in DIFFUSION]))
     return "\n".join(lines) + "\n"
 
 
