@@ -56,7 +56,9 @@ def test_the_plain_topology_has_no_booster(tables, boosted):
 def test_the_booster_draws_its_current_and_has_its_gates(tables, boosted):
     r = evaluate(boosted, "ss_hot", *tables)
     plain = evaluate(boosted.with_(topology="plain"), "ss_hot", *tables)
-    assert r["idd_ma"] - plain["idd_ma"] == pytest.approx(r["currents_a"]["b"] * 1e3, rel=1e-9)
+    # the booster and the one finger of it that its bias input feeds
+    drawn = r["currents_a"]["b"] * (1 + 1 / boosted.mb_fingers)
+    assert r["idd_ma"] - plain["idd_ma"] == pytest.approx(drawn * 1e3, rel=1e-9)
     vdd = CORNERS["ss_hot"][0]
     for gate in ("mb", "mbc"):
         assert r["gate_margin_v"][gate] == pytest.approx(vdd - MIRROR_VDSAT_V - r["gates_v"][gate])

@@ -11,8 +11,9 @@ import sys
 import pytest
 
 from aubra.blocks import lna
-from aubra.blocks.lna import (BIAS_PORTS, MIM_SIDE_MAX_UM, PORTS, BlockError, core, core_from,
-                              mim, mim_at, mim_unit_f, resistor)
+from aubra.blocks.lna import BIAS_PORTS, PORTS, BlockError, core, core_from, mim, resistor
+from aubra.sizing import mim as mim_arrays
+from aubra.sizing.input_stage import SizingError
 from aubra.sizing import devices as devices_mod
 from aubra.sizing import passives as passives_mod
 from conftest import run
@@ -111,7 +112,7 @@ def test_each_mim_is_drawn_to_its_value_at_tt(netlist):
     c = core()
     for name, instance, value in (("cin", "cin", c.sizing.cin_f), ("cc", "cc2", c.sizing.cc_f),
                                   ("cout", "cout", c.sizing.cout_f)):
-        assert mim_at(c.mims[name], "tt") == pytest.approx(value, rel=1e-4)
+        assert mim_arrays.at_corner(c.mims[name], "tt") == pytest.approx(value, rel=1e-4)
         lines = [ln for ln in netlist.splitlines() if ln.startswith(f"X{instance}_")]
         assert len(lines) == c.mims[name].units
 
@@ -121,15 +122,16 @@ def test_each_mim_is_drawn_to_its_value_at_tt(netlist):
 # ------------------------------------------------------------------------------
 
 def test_a_mim_just_over_one_largest_square_takes_two():
-    largest = mim_unit_f(MIM_SIDE_MAX_UM)
+    largest = mim_arrays.unit_farad(mim_arrays.SIDE_MAX_UM)
     assert mim(largest).units == 1
     assert mim(largest * 1.0001).units == 2
-    assert mim(largest * 1.0001).side_um < MIM_SIDE_MAX_UM
+    assert mim(largest * 1.0001).side_um < mim_arrays.SIDE_MAX_UM
 
 
 def test_the_mim_skews_with_the_corner_in_both_senses():
     c = mim(1e-12)
-    assert mim_at(c, "ss_hot") > mim_at(c, "tt") > mim_at(c, "ff_cold")
+    at = mim_arrays.at_corner
+    assert at(c, "ss_hot") > at(c, "tt") > at(c, "ff_cold")
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-12, math.inf, math.nan])
@@ -179,8 +181,8 @@ def test_an_unknown_bias_input_or_corner_is_refused():
         core().current_at("ibias_gain", "tt")
     with pytest.raises(BlockError, match="corner 'nokit' has no bias mix"):
         core().current_at("ibias_output", "nokit")
-    with pytest.raises(BlockError, match="corner 'nokit' has no MiM skew"):
-        mim_at(mim(1e-12), "nokit")
+    with pytest.raises(SizingError, match="corner 'nokit' has no MiM skew"):
+        mim_arrays.at_corner(mim(1e-12), "nokit")
 
 
 @pytest.mark.parametrize("change", [{"topology": "plain"}, {"m1_gate": "pullup"}])
@@ -195,12 +197,12 @@ def test_the_build_writes_the_core_netlist(tmp_path):
     assert (tmp_path / "netlist" / "lna_core.spice").read_text() == lna.netlist(core())
 
 
-def test_the_hand_model_of_the_schematic_drops_the_wiring_and_takes_the_kit_mims(tables):
+def test_the_hand_model_of_the_schematic_drops_the_layout_and_takes_the_kit_mims(tables):
     c = core()
-    drawn = lna.drawn_sizing(c, "ss_hot")
-    assert (drawn.c_route_f, drawn.c_s1_wire_f, drawn.c_wire_f) == (0.0, 0.0, 0.0)
-    assert drawn.cin_f > c.sizing.cin_f
-    assert lna.drawn_sizing(c, "ff_cold").cin_f < c.sizing.cin_f
+    hot, cold = (lna.schematic_hand(c, corner, *tables)["point"] for corner in ("ss_hot", "ff_cold"))
+    assert hot["layout"].parts == ()
+    assert hot["mims"]["cin"] > c.sizing.cin_f > cold["mims"]["cin"]
+    assert hot["mims"]["cin"] == pytest.approx(mim_arrays.at_corner(c.mims["cin"], "ss_hot"))
 
 
 # ------------------------------------------------------------------------------

@@ -272,3 +272,20 @@ def test_a_missing_empty_or_garbled_values_file_is_refused(tmp_path, text, words
         path.write_text(text)
     with pytest.raises(SchematicError, match=words):
         schematic.read_values(path)
+
+
+# ------------------------------------------------------------------------------
+# Highest NF at ss_hot, where the nf row binds
+# ------------------------------------------------------------------------------
+
+# The agreement that *LNA core on its schematic* shows there, which attempt 4 on the nf row
+# holds the hand model to
+NF_SS_HOT_DB = 0.2
+
+
+def test_the_highest_nf_at_ss_hot_is_the_hand_model_within_0p2db(built, tmp_path):
+    run = run_bench("noise", "ss_hot", tmp_path)
+    hand = schematic_hand(core(), "ss_hot", devices_mod.load_table(), passives_mod.load_table())
+    sim, model = run.figures["nf_max_db"], float(hand["nf_db"].max())
+    print(f"highest NF at ss_hot: schematic {sim:.3f} dB, hand model {model:.3f} dB")
+    assert abs(sim - model) <= NF_SS_HOT_DB

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from aubra.sizing import budget, devices, lna_model, passives
-from aubra.sizing.lna_model import CORNERS, MIM_BOTTOM, LimitsError, evaluate, pad_capacitance
+from aubra.sizing.lna_model import CORNERS, LimitsError, evaluate, pad_capacitance, skew
 from conftest import ROOT
 
 SPEC = ROOT / "signoff" / "lna.limits.toml"
@@ -53,6 +53,12 @@ def test_corners_and_pad_capacitance_are_the_specifications():
     assert "nokit" not in CORNERS
 
 
+def test_each_corners_res_and_cap_skew_is_the_specifications():
+    for name, row in _spec_corners().items():
+        assert skew(name) == (row.get("res", "typical"), row.get("cap", "typical")), name
+    assert (skew("ss_hot"), skew("ff_cold")) == (("high", "high"), ("low", "low"))
+
+
 def test_the_chain_places_each_corners_cpad_at_both_pads(tables):
     sz = budget.load_chosen()
     for name, row in _spec_corners().items():
@@ -62,9 +68,10 @@ def test_the_chain_places_each_corners_cpad_at_both_pads(tables):
         net = lna_model.chain(sz, r["point"])
         c = net.matrices()[1]
         pad, out = net.index["pad"], net.index["out"]
-        assert c[pad, pad] == pytest.approx(cpad + (1 + MIM_BOTTOM) * sz.cin_f + sz.c_route_f,
-                                            rel=1e-12), name
-        assert c[out, out] == pytest.approx(cpad + (1 + MIM_BOTTOM) * sz.cout_f, rel=1e-12), name
+        layout = r["point"]["parasitics"].to_ground()
+        mims = r["point"]["mims"]
+        assert c[pad, pad] == pytest.approx(cpad + mims["cin"] + layout["pad"], rel=1e-12), name
+        assert c[out, out] == pytest.approx(cpad + mims["cout"] + layout["out"], rel=1e-12), name
 
 
 def test_a_changed_cpad_moves_s11_at_its_own_corner_only(tables, tmp_path, monkeypatch):
@@ -98,6 +105,7 @@ def test_a_changed_cpad_moves_s11_at_its_own_corner_only(tables, tmp_path, monke
     ("ff_cold", 'name = "ff_cold"',          'name = "tt"',   "corner 'tt' is named twice"),
     ("tt",      'name = "tt"',               "",              "corner 1 has no name"),
     ("tt",      "vdd = 1.8",                 "vdd = = 1.8",   "not a limits file"),
+    ("ss_hot",  'cap = "high"',              'cap = "hot"',   "res and cap \\('high', 'hot'\\)"),
 ])
 def test_a_garbled_corner_is_refused_in_one_line(tmp_path, monkeypatch, corner, old, new, words):
     monkeypatch.setattr(lna_model, "LIMITS", _limits_with(tmp_path, corner, old, new))

@@ -13,8 +13,10 @@ from ..sizing import bias
 from ..sizing.budget import load_chosen
 from ..sizing.devices import load_table as load_devices
 from ..sizing.input_stage import SizingError
-from ..sizing.lna_model import (CORNERS, FINGER_UM, LEG_MIN_UM, MODELS, LnaSizing, _dev,
-                                evaluate, resistor_at)
+from ..sizing import mim as mim_arrays
+from ..sizing.parasitics import SCHEMATIC_DIFFUSION_UM
+from ..sizing.lna_model import (CORNERS, FINGER_UM, LEG_MIN_UM, MODELS, SETTING_CURRENT_A,
+                                _dev, evaluate, resistor_at)
 from ..sizing.passives import WIDTH_UM
 from ..sizing.passives import load_table as load_passives
 
@@ -23,23 +25,9 @@ PORTS      = ("rfin", "rfout", "vdd", "vss", "pd", "ibias_input", "ibias_source"
 BIAS_PORTS = PORTS[5:]
 ORDER      = ("tt", "ss_hot", "ff_cold")
 
-# Give each finger side half of a 0.28 um diffusion shared with the next gate, as the
-# device table does
-DIFFUSION_UM = 0.14
+DIFFUSION_UM = SCHEMATIC_DIFFUSION_UM
 SWITCH       = dict(w_um=4.0, l_um=0.15)
 
-# Take the MiM's area and edge capacitance and its width bias from the kit's typical values
-MIM_AREA_F_PER_UM2 = 2.00e-15
-MIM_EDGE_F_PER_UM  = 0.19e-15
-MIM_WIDTH_BIAS_UM  = -0.025
-MIM_SIDE_MAX_UM    = 30.0
-# and at each corner's cap skew: (area F/um^2, edge F/um)
-MIM_AT_CORNER      = {"tt":      (2.000e-15, 0.19e-15),
-                      "ss_hot":  (2.231e-15, 0.35e-15),
-                      "ff_cold": (1.778e-15, 0.03e-15)}
-
-# Run the voltage-setting branches (M1's gate, the cascode gates) at this current at tt
-SETTING_CURRENT_A  = 50e-6
 BYPASS_GATE_F      = 2e-12      # direct gates: current source and cascodes
 BYPASS_FED_F       = 1e-12      # gates fed through a poly resistor
 
@@ -75,13 +63,6 @@ class Resistor:
     legs:      int      # in parallel
     length_um: float    # of each leg
     width_um:  float = WIDTH_UM
-
-
-@dataclass(frozen=True)
-class Mim:
-    farad:   float      # at tt
-    units:   int        # equal squares in parallel
-    side_um: float
 
 
 @dataclass(frozen=True)
@@ -144,28 +125,11 @@ def resistor(family: str, ohm: float) -> Resistor:
     return Resistor(family, ohm, legs, length)
 
 
-def mim_unit_f(side_um: float, corner: str = "tt") -> float:
-    area, edge = MIM_AT_CORNER[corner]
-    side = side_um + MIM_WIDTH_BIAS_UM
-    return area * side * side + edge * 4 * side
-
-
-def mim_at(c: Mim, corner: str) -> float:
-    if corner not in MIM_AT_CORNER:
-        raise BlockError(f"corner {corner!r} has no MiM skew ({', '.join(MIM_AT_CORNER)})")
-    return c.units * mim_unit_f(c.side_um, corner)
-
-
-def mim(farad: float) -> Mim:
-    """The fewest equal squares of at most MIM_SIDE_MAX_UM that make farad at tt."""
-    if not (math.isfinite(farad) and farad > 0):
-        raise BlockError(f"a MiM of {farad} F cannot be drawn")
-    units = math.ceil(farad / mim_unit_f(MIM_SIDE_MAX_UM))
-    per_unit = farad / units
-    # area a s^2 + edge b s = per unit, for the drawn side s less its bias
-    a, b = MIM_AREA_F_PER_UM2, 4 * MIM_EDGE_F_PER_UM
-    side = (-b + math.sqrt(b * b + 4 * a * per_unit)) / (2 * a) - MIM_WIDTH_BIAS_UM
-    return Mim(farad, units, round(side, 3))
+def mim(farad: float) -> mim_arrays.Mim:
+    try:
+        return mim_arrays.drawn(farad)
+    except SizingError as e:
+        raise BlockError(str(e)) from None
 
 
 def finger(flavour: str, fingers: int = 1, l_um: float = 0.15) -> Mos:
@@ -315,18 +279,10 @@ def bias_file(c: LnaCore) -> str:
 # Hand model of the schematic
 # ------------------------------------------------------------------------------
 
-def drawn_sizing(c: LnaCore, corner: str) -> LnaSizing:
-    """The sizing as the schematic draws it at corner: no wiring, each MiM at its kit value."""
-    m = c.mims
-    return c.sizing.with_(c_route_f=0.0, c_s1_wire_f=0.0, c_wire_f=0.0,
-                          cin_f=mim_at(m["cin"], corner), cbi_f=mim_at(m["cbi"], corner),
-                          cbo_f=mim_at(m["cbo"], corner), cc_f=mim_at(m["cc"], corner),
-                          cout_f=mim_at(m["cout"], corner))
-
-
 def schematic_hand(c: LnaCore, corner: str, devices, passives) -> dict:
-    """The hand model of the schematic at corner: drawn as drawn_sizing, no bottom plates."""
-    return evaluate(drawn_sizing(c, corner), corner, devices, passives, bottom_plate=0.0)
+    """The hand model of the schematic at corner: each MiM at the kit's value of its drawn
+    array, no layout."""
+    return evaluate(c.sizing, corner, devices, passives, layout=False)
 
 
 @lru_cache(maxsize=1)

@@ -359,11 +359,13 @@ def page(runs: dict, hand: dict, budget: dict, bounds: dict, shares: list, curre
            "block's own core.", "",
            "Beside each simulated figure stand two hand figures. The hand model of the "
            "schematic is the sizing module's whole-chain model with the schematic's parts, "
-           "each MiM at its kit value at the corner, no wiring and no MiM bottom plate. The "
-           "corner budget is the same model with the wiring allowances and bottom plates "
-           "that the layout is expected to add, as *Corner budget of the front end* gives it. "
-           "Neither models S12 or mu. The hand supply current holds 0.5 mA for the bias block "
-           "in place of the six inputs.", ""]
+           "each MiM at its kit value at the corner and each poly resistor's body "
+           "capacitance, with no wiring and no MiM bottom plate. The corner budget is the "
+           "same model with the capacitance that the floorplan adds at each node, the drawn "
+           "devices' wiring and diffusion, the MiMs' bottom plates and the routes, as *Corner "
+           "budget of the front end* gives it. Neither models S12 or mu. The hand supply "
+           "current holds the six inputs at the sizing's currents and the bias block's own "
+           "core at its allowance.", ""]
     for k, corner in enumerate(ORDER, start=2):
         out += [f"## {k}. Figures at {corner}", "",
                 f"The table gives each figure at {corner} against its limit.", ""]

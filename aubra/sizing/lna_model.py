@@ -13,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias
+from . import bias, mim
+from . import parasitics as layout_parts
 from .devices import device_at
 from .input_stage import SizingError, T0_K, Z0_OHM, band, s11_db
 from .network import Network
@@ -22,12 +23,11 @@ from .runs import ROOT
 # Take every corner's vdd, temperature and pad capacitance from the specification, as the
 # benches do
 LIMITS    = ROOT / "signoff" / "lna.limits.toml"
+SKEWS     = ("typical", "high", "low")
 FINGER_UM = 4.0
 L_RF_UM   = 0.15
 VDS_MIN_V = 0.05        # the device table's lowest Vds
 VDS_MAX_V = 1.40        # and its highest
-# Bottom plate to substrate per farad of MiM, metal3 in Magic's extraction rules
-MIM_BOTTOM     = 8.5e-3
 # A gate made by a pfet mirror into a diode sits this far under vdd at least
 MIRROR_VDSAT_V = 0.20
 GATE_BIASES    = ("mirror", "pullup")
@@ -35,12 +35,16 @@ TOPOLOGIES     = ("plain", "boosted")
 MODELS         = {"standard": "nfet_01v8", "lvt": "nfet_01v8_lvt"}
 # Draw each resistor as parallel legs of this least length: a short leg is mostly heads
 LEG_MIN_UM     = 1.0
+# Run the voltage-setting branches (M1's gate, the cascode gates) at this current at tt
+SETTING_CURRENT_A = 50e-6
+SETTING_BRANCHES  = 2
 # A sine clipped at c has lost 1 dB of its fundamental at an amplitude of 1.26 c: take each
 # stage's own 1 dB point there, from its DC current or its swing
 ONE_DB_OVER_CLIP = 1.2595
 NODES          = ("pad", "s1", "cs", "d1", "g2", "x2", "d2", "g3", "x3", "d3", "out")
 BOOSTER_NODES  = ("g1", "gb", "xb", "db")
 INPUT_PARTS    = ("source", "m1", "mcs", "rdeg", "rl1", "mb", "mbc", "rlb", "rbb", "rbg")
+MIMS           = ("cin", "cbi", "cbo", "cc", "cout")
 
 
 class LimitsError(ValueError):
@@ -61,7 +65,7 @@ def _number(path: Path, corner: str, name: str, value, positive: bool = False) -
 
 
 @functools.lru_cache(maxsize=8)
-def _read_limits(path: Path) -> dict[str, tuple[float, float, float]]:
+def _read_limits(path: Path) -> dict[str, tuple[float, float, float, tuple[str, str]]]:
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
@@ -82,14 +86,19 @@ def _read_limits(path: Path) -> dict[str, tuple[float, float, float]]:
         params = row.get("params", {})
         if not isinstance(params, dict) or "cpad" not in params:
             raise LimitsError(f"{path}: corner {name!r} has no cpad in its params")
+        skew = tuple(row.get(key, "typical") for key in ("res", "cap"))
+        if not all(k in SKEWS for k in skew):
+            raise LimitsError(f"{path}: corner {name!r} has res and cap {skew}, not "
+                              f"{' or '.join(SKEWS)}")
         out[name] = (_number(path, name, "vdd", row["vdd"], positive=True),
                      _number(path, name, "temp", row["temp"]),
-                     _number(path, name, "cpad", params["cpad"], positive=True))
+                     _number(path, name, "cpad", params["cpad"], positive=True), skew)
     return out
 
 
-def _limits() -> dict[str, tuple[float, float, float]]:
-    """(vdd, temp_c, cpad_f) of each corner, read once from the specification."""
+def _limits() -> dict[str, tuple[float, float, float, tuple[str, str]]]:
+    """(vdd, temp_c, cpad_f, (res, cap) skew) of each corner, read once from the
+    specification."""
     path = Path(LIMITS)
     if not path.is_file():
         raise LimitsError(f"{path} does not exist; the corners come from it")
@@ -100,7 +109,7 @@ class CornerTable(Mapping):
     """(vdd, temp_c) of each corner of the specification."""
 
     def __getitem__(self, corner: str) -> tuple[float, float]:
-        vdd, temp_c, _ = _limits()[corner]
+        vdd, temp_c, _, _ = _limits()[corner]
         return vdd, temp_c
 
     def __iter__(self):
@@ -119,6 +128,14 @@ def pad_capacitance(corner: str) -> float:
     if corner not in table:
         raise LimitsError(f"{LIMITS}: no corner {corner!r} ({', '.join(table)})")
     return table[corner][2]
+
+
+def skew(corner: str) -> tuple[str, str]:
+    """The corner's (res, cap) skew, typical where the specification names none."""
+    table = _limits()
+    if corner not in table:
+        raise LimitsError(f"{LIMITS}: no corner {corner!r} ({', '.join(table)})")
+    return table[corner][3]
 
 
 # ------------------------------------------------------------------------------
@@ -145,8 +162,6 @@ class LnaSizing:
     vds_cs_v:        float = 0.30          # Mcs drain-source voltage, held by M1's gate bias
     m1_gate:         str   = "mirror"      # M1's gate from a mirror, or pulled up to vdd
     cin_f:           float = 5e-12
-    c_route_f:       float = 20e-15        # shielded input route at the pad
-    c_s1_wire_f:     float = 30e-15        # wiring at s1
     # booster: cascoded common source from s1 to M1's gate
     mb_fingers:      int   = 40
     ib_a:            float = 4.0e-3
@@ -172,10 +187,10 @@ class LnaSizing:
     rb_family:       str   = "xhigh_po"
     cc_f:            float = 2e-12         # interstage coupling
     cout_f:          float = 5e-12         # output coupling
-    c_wire_f:        float = 20e-15        # wiring at each drain and at M1's gate
     vx_v:            float = 0.45          # the cascode node, drain of a stage's input device
-    # bias block's own supply current (core, CTAT branch, mirror references)
-    i_bias_a:        float = 0.5e-3
+    # bias block's own core (PTAT pair, CTAT branch, summing mirror, start-up), beside the
+    # currents it sources into the core's bias inputs
+    i_bias_a:        float = 0.25e-3
 
     def with_(self, **kw) -> "LnaSizing":
         return replace(self, **kw)
@@ -238,49 +253,48 @@ def _check(sz: LnaSizing) -> None:
 # ------------------------------------------------------------------------------
 
 def chain(sz: LnaSizing, point: dict, m1_scale: float = 1.0,
-          extra_f: dict[str, float] | None = None, bottom_plate: float = MIM_BOTTOM) -> Network:
-    """The whole chain at one bias point; m1_scale widens M1 at its current density (every
-    value of it scaled), extra_f adds capacitance at named nodes, bottom_plate is each MiM's
-    bottom plate to substrate per farad."""
-    temp_k, devs, r, cpad = (point["temp_k"], point["devices"], point["resistors"],
-                             point["cpad_f"])
+          extra_f: dict[str, float] | None = None) -> Network:
+    """The whole chain at one bias point: its MiMs and parasitics are the point's; m1_scale
+    widens M1 at its current density (every value of it scaled), extra_f adds capacitance at
+    named nodes."""
+    temp_k, devs, r, cpad, c = (point["temp_k"], point["devices"], point["resistors"],
+                                point["cpad_f"], point["mims"])
     m1 = {k: (v if k == "vgs" else v * m1_scale) for k, v in devs["m1"].items()}
     net = Network(list(NODES) + (list(BOOSTER_NODES) if sz.boosted else []))
     net.resistor("source", "pad", "0", Z0_OHM, T0_K)
-    net.capacitor("pad", "0", cpad + bottom_plate * sz.cin_f + sz.c_route_f)
-    net.capacitor("pad", "s1", sz.cin_f)
-    net.capacitor("s1", "0", sz.c_s1_wire_f)
+    net.capacitor("pad", "0", cpad)
+    net.capacitor("pad", "s1", c["cin"])
     net.mos("mcs", "s1", "0", "cs", devs["mcs"])
     net.resistor("rdeg", "cs", "0", r["rdeg"], temp_k)
     if sz.boosted:
         # booster: s1 through Cbi to its gate, its cascoded drain through Cbo to M1's gate
         net.mos("m1", "d1", "g1", "s1", m1)
-        net.capacitor("s1", "gb", sz.cbi_f)
-        net.capacitor("gb", "0", bottom_plate * sz.cbi_f)
+        net.capacitor("s1", "gb", c["cbi"])
         net.resistor("rbb", "gb", "0", r["rb"], temp_k)
         net.mos("mb", "xb", "gb", "0", devs["mb"])
         net.mos("mbc", "db", "0", "xb", devs["mbc"])
         net.resistor("rlb", "db", "0", r["rlb"], temp_k)
-        net.capacitor("db", "0", sz.c_wire_f + bottom_plate * sz.cbo_f)
-        net.capacitor("db", "g1", sz.cbo_f)
+        net.capacitor("db", "g1", c["cbo"])
         net.resistor("rbg", "g1", "0", r["rbg"], temp_k)
-        net.capacitor("g1", "0", sz.c_wire_f)
     else:
         net.mos("m1", "d1", "0", "s1", m1)
     for k, (d, g, x) in enumerate((("d1", "g2", "x2"), ("d2", "g3", "x3")), start=1):
         net.resistor(f"rl{k}", d, "0", r[f"rl{k}"], temp_k)
-        net.capacitor(d, "0", sz.c_wire_f + bottom_plate * sz.cc_f)
-        net.capacitor(d, g, sz.cc_f)
+        net.capacitor(d, g, c["cc"])
         net.resistor(f"rb{k + 1}", g, "0", r["rb"], temp_k)
         net.mos(f"m{k + 1}", x, g, "0", devs[f"m{k + 1}"])
         net.mos(f"m{k + 1}c", f"d{k + 1}", "0", x, devs[f"m{k + 1}c"])
     net.resistor("rl3", "d3", "0", r["rl3"], temp_k)
-    net.capacitor("d3", "0", sz.c_wire_f)
-    net.capacitor("d3", "out", sz.cout_f)
-    net.capacitor("out", "0", cpad + bottom_plate * sz.cout_f)
+    net.capacitor("d3", "out", c["cout"])
+    net.capacitor("out", "0", cpad)
     net.resistor("port", "out", "0", Z0_OHM, None)
-    for node, c in (extra_f or {}).items():
-        net.capacitor(node, "0", c)
+    parasitic = point["parasitics"]
+    for node, farad in parasitic.to_ground().items():
+        net.capacitor(node, "0", farad)
+    for (a, b), farad in parasitic.couplings().items():
+        net.capacitor(a, b, farad)
+    for node, farad in (extra_f or {}).items():
+        net.capacitor(node, "0", farad)
     return net
 
 
@@ -292,15 +306,16 @@ def input_match_db(net: Network, f, z=None) -> np.ndarray:
     return s11_db(1 / (1 / z[:, pad, pad] - 1 / Z0_OHM))
 
 
-def amplifier_admittance(sz: LnaSizing, point: dict, net: Network, f, z=None,
-                         bottom_plate: float = MIM_BOTTOM) -> np.ndarray:
+def amplifier_admittance(sz: LnaSizing, point: dict, net: Network, f, z=None) -> np.ndarray:
     """The admittance into s1 on the amplifier's side, S: the whole node's, less the branch
     through Cin to the pad and the source; point is the one that the chain was built at."""
     w = 2 * np.pi * np.asarray(f, dtype=float).reshape(-1)
     s1 = net.index["s1"]
     z = net.impedances(f) if z is None else z
-    y_pad = 1 / Z0_OHM + 1j * w * (point["cpad_f"] + bottom_plate * sz.cin_f + sz.c_route_f)
-    y_branch = 1 / (1 / (1j * w * sz.cin_f) + 1 / y_pad)
+    pad = point["cpad_f"] + point["parasitics"].to_ground().get("pad", 0.0)
+    cin = point["mims"]["cin"]
+    y_pad = 1 / Z0_OHM + 1j * w * pad
+    y_branch = 1 / (1 / (1j * w * cin) + 1 / y_pad)
     return 1 / z[:, s1, s1] - y_branch
 
 
@@ -331,16 +346,49 @@ def input_stack(sz, corner, devices, i1, rl1, rdeg, vdd, v_s1=None):
     return v_s1, m1, mcs, v_s1 + m1["vgs"]
 
 
+def bias_inputs(sz: LnaSizing, cur: dict, corner: str, passives) -> float:
+    """The currents that the bias block sources into the core's inputs, A: one finger of each
+    mirrored stage and the two voltage-setting branches, these at the reference's mix (the
+    core fits each branch's own mix, within a few percent of it)."""
+    fingers = {1: sz.mcs_fingers, 2: sz.m2_fingers, 3: sz.m3_fingers, "b": sz.mb_fingers}
+    mirrors = sum(cur[k] / fingers[k] for k in cur)
+    setting = SETTING_BRANCHES * SETTING_CURRENT_A * bias.mixed(
+        passives, corner, reference(passives).weight_ptat)
+    return mirrors + setting
+
+
+def drawn_devices(sz: LnaSizing) -> dict[str, tuple[str, float, int]]:
+    """(flavour, length um, fingers) of each signal device as the layout draws it."""
+    drawn = {"m1":  (sz.m1_flavour, sz.m1_l_um, sz.m1_fingers),
+             "mcs": ("standard", sz.mcs_l_um, sz.mcs_fingers),
+             "m2":  ("standard", L_RF_UM, sz.m2_fingers),
+             "m2c": (sz.cascode_flavour, L_RF_UM, sz.m2_fingers),
+             "m3":  ("standard", L_RF_UM, sz.m3_fingers),
+             "m3c": (sz.cascode_flavour, L_RF_UM, sz.m3_fingers)}
+    if sz.boosted:
+        drawn.update(mb=(sz.booster_flavour, L_RF_UM, sz.mb_fingers),
+                     mbc=(sz.booster_flavour, L_RF_UM, sz.mb_fingers))
+    return drawn
+
+
+def floorplan(sz: LnaSizing) -> "layout_parts.Parasitics":
+    """What the floorplan's layout adds to the sizing's schematic."""
+    return layout_parts.floorplan(sz, drawn_devices(sz))
+
+
 # ------------------------------------------------------------------------------
 # The LNA at one corner
 # ------------------------------------------------------------------------------
 
 def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
              input_bias: tuple[float, float] | None = None,
-             bottom_plate: float = MIM_BOTTOM) -> dict:
+             layout: "bool | layout_parts.Parasitics" = True,
+             mims_at_corner: bool = True) -> dict:
     """Every predicted figure of one sizing at one corner; SizingError where a device leaves
-    the table. input_bias (i1, v_s1) holds the input stack there, as a held bias makes it;
-    bottom_plate is each MiM's bottom plate per farad (0 for a schematic)."""
+    the table. input_bias (i1, v_s1) holds the input stack there, as a held bias makes it.
+    layout: True adds what the floorplan's layout adds (devices' wiring, MiM bottom plates,
+    routes), False nothing (the schematic), or the parasitics given. mims_at_corner takes
+    each MiM at the kit's value of its drawn array at the corner, else at the sizing's."""
     _check(sz)
     vdd, temp_c = CORNERS[corner]
     temp_k = temp_c + 273.15
@@ -390,10 +438,18 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
     if sz.m1_gate == "pullup":
         ceiling["m1"] = vdd
 
-    # small-signal chain
+    # small-signal chain: the schematic's parts with the resistors' own body capacitance,
+    # and what the layout adds
+    mims = {name: getattr(sz, f"{name}_f") for name in MIMS}
+    if mims_at_corner:
+        mims = {name: mim.value_at(value, corner) for name, value in mims.items()}
+    added = (layout if isinstance(layout, layout_parts.Parasitics)
+             else floorplan(sz) if layout else layout_parts.NONE)
     point = {"temp_k": temp_k, "devices": devs, "resistors": res,
-             "cpad_f": pad_capacitance(corner)}
-    net = chain(sz, point, bottom_plate=bottom_plate)
+             "cpad_f": pad_capacitance(corner), "mims": mims, "layout": added,
+             "parasitics": (added + layout_parts.resistor_bodies(sz, passives, skew(corner),
+                                                                 LEG_MIN_UM)).with_junctions(devs)}
+    net = chain(sz, point)
     z = net.impedances(f)
     pad, out = net.index["pad"], net.index["out"]
     s21 = 2 * z[:, out, pad] / Z0_OHM
@@ -419,7 +475,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
     # booster gain and the input conductance it makes
     g1 = "g1" if sz.boosted else "0"
     boost = -transfer(g1) / transfer("s1") if sz.boosted else 0.0
-    g_in = float(amplifier_admittance(sz, point, net, f4, z4, bottom_plate)[0].real)
+    g_in = float(amplifier_admittance(sz, point, net, f4, z4)[0].real)
 
     # compression: each stage's clip, as an EMF amplitude
     swing1 = v_d1 - v_s1 - vdsat(m1, cur[1])
@@ -449,7 +505,9 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
     p1db = {k: 10 * np.log10(e ** 2 / (8 * Z0_OHM) / 1e-3) for k, e in clip.items()}
     returned = match_return(g_in)
     ref = reference(passives)
-    idd = sum(cur.values()) + sz.i_bias_a * bias.mixed(passives, corner, ref.weight_ptat)
+    inputs = bias_inputs(sz, cur, corner, passives)
+    idd = sum(cur.values()) + inputs + sz.i_bias_a * bias.mixed(passives, corner,
+                                                               ref.weight_ptat)
     # Take each node's pole from its driving-point impedance at 4 GHz as one R || C:
     # R / (1 + j f / fp) gives fp = f Re Z / -Im Z
     poles = {}
@@ -470,7 +528,7 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
         "nf_4g_db": float(nf_4g),
         "zs1_4g_ohm": complex(z4[0, net.index["s1"], net.index["s1"]]),
         "boost_4g": complex(boost), "g_in_4g_ms": g_in * 1e3,
-        "idd_ma": idd * 1e3, "headroom_v": headroom,
+        "idd_ma": idd * 1e3, "bias_inputs_ma": inputs * 1e3, "headroom_v": headroom,
         "gates_v": gates, "gate_margin_v": {k: ceiling[k] - gates[k] for k in gates},
         "nodes_v": nodes,
         "gm1_ms": m1["gm"] * 1e3, "gm2_ms": devs["m2"]["gm"] * 1e3,

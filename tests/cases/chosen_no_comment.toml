@@ -14,7 +14,6 @@ rlb_ohm         = 200.0
 mixb            = 1.0
 ib_a            = 0.004
 mb_fingers      = 40
-c_route_f       = 2e-14
 m1_flavour      = "standard"
 m1_l_um         = 0.15
 topology        = "boosted"
@@ -30,7 +29,6 @@ rdeg_family     = "high_po"
 vds_cs_v        = 0.25
 m1_gate         = "mirror"
 cin_f           = 5e-12
-c_s1_wire_f     = 3e-14
 m2_fingers      = 28
 i2_a            = 0.0027312696683744813
 mix2            = 1.6001944192296673
@@ -44,6 +42,5 @@ rb_ohm          = 20000.0
 rb_family       = "xhigh_po"
 cc_f            = 2e-12
 cout_f          = 5e-12
-c_wire_f        = 2e-14
 vx_v            = 0.3864696916266999
 i_bias_a        = 0.0005
