@@ -98,3 +98,61 @@ def test_a_table_generator_into_an_absent_folder_exits_1_with_one_line(tmp_path,
     assert proc.returncode == 1
     assert proc.stderr == f"{module}: --out {out} is in a folder that does not exist\n"
     assert proc.stdout == "" and not out.parent.exists()
+
+
+# ------------------------------------------------------------------------------
+# Entries of [vars] and runs whose rows miss
+# ------------------------------------------------------------------------------
+
+def _recording(monkeypatch, stdout: str, status: int = 0) -> list:
+    ran = []
+
+    def fake(cmd, **kwargs):
+        ran.append(cmd)
+        return subprocess.CompletedProcess(cmd, status, stdout=stdout, stderr="")
+    monkeypatch.setattr(runs.subprocess, "run", fake)
+    monkeypatch.setattr(runs.shutil, "which", lambda name: f"/usr/bin/{name}")
+    return ran
+
+
+def test_each_vars_entry_is_set_with_its_own_option(monkeypatch):
+    ran = _recording(monkeypatch, "Not a sign-off. runs in build/x/spec\n")
+    runs.signoff_sim("signoff/lna.toml", "sp", "tt", out=Path("build/x"), samples=0,
+                     variables={"netlist": "build/study", "cell": "lna_core"})
+    assert ran == [["signoff", "sim", "signoff/lna.toml", "sp", "--corner", "tt",
+                    "-D", "netlist=build/study", "-D", "cell=lna_core", "--schematic",
+                    "--samples", "0", "--out", "build/x"]]
+
+
+@pytest.mark.parametrize("variables", [{"net list": "x"}, {"netlist=x": "y"}, {"": "x"},
+                                       {"netlist": ""}])
+def test_a_vars_entry_signoff_cannot_take_is_refused_before_any_run(monkeypatch, variables):
+    ran = _recording(monkeypatch, "")
+    with pytest.raises(runs.RunError, match=r"cannot set \[vars\] entry"):
+        runs.signoff_sim("signoff/lna.toml", "sp", "tt", variables=variables)
+    assert ran == []
+
+
+@pytest.mark.parametrize("status, stdout, misses, taken", [
+    (1, "row s21, missed\nruns in build/x/spec\n", True,  True),
+    (1, "row s21, missed\nruns in build/x/spec\n", False, False),
+    (2, "runs in build/x/spec\n",                   True,  False),
+    (1, "SIGNOFF ERROR\n",                          True,  False),
+])
+def test_a_run_whose_rows_miss_is_taken_only_when_asked(monkeypatch, status, stdout, misses,
+                                                        taken):
+    _recording(monkeypatch, stdout, status)
+    if taken:
+        run = runs.signoff_sim("signoff/lna.toml", "sp", "tt", misses=misses)
+        assert run.folder == ROOT / "build" / "x" / "spec" / "sp" / "tt"
+    else:
+        with pytest.raises(runs.RunError, match=f"failed \\(exit {status}\\)"):
+            runs.signoff_sim("signoff/lna.toml", "sp", "tt", misses=misses)
+
+
+@pytest.mark.signoff
+def test_the_netlist_entry_points_signoff_at_another_folder(built, tmp_path):
+    """A folder without the cell's netlist fails the run, naming that folder."""
+    with pytest.raises(runs.RunError, match=re.escape(f"no file {tmp_path}/lna_core.spice")):
+        runs.signoff_sim("signoff/lna.toml", "sp", "tt", out=tmp_path / "out", samples=0,
+                         variables={"netlist": str(tmp_path)})

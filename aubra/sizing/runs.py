@@ -12,8 +12,9 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-ROOT     = Path(__file__).resolve().parents[2]
-_RUNS_IN = re.compile(r"runs in (\S+)$", re.MULTILINE)
+ROOT      = Path(__file__).resolve().parents[2]
+_RUNS_IN  = re.compile(r"runs in (\S+)$", re.MULTILINE)
+_VARIABLE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class RunError(RuntimeError):
@@ -37,13 +38,20 @@ class Run:
 
 
 def signoff_sim(config: str, bench: str, corner: str | None, schematic: bool = True,
-                out: Path | None = None, samples: int | None = None) -> Run:
+                out: Path | None = None, samples: int | None = None,
+                variables: dict[str, str] | None = None, misses: bool = False) -> Run:
     """corner: None runs each row at its own corners, and the run's folder is the bench's; out:
     a run folder of the caller's own, so that two workers never share one; samples: the
-    mismatch samples of rows that have any (0 leaves those rows out)."""
+    mismatch samples of rows that have any (0 leaves those rows out); variables: entries of
+    the configuration's [vars] to set; misses: take a run whose rows miss their limits (signoff
+    exits 1), for a caller that reads the bench's figures itself."""
     if shutil.which("signoff") is None:
         raise RunError("signoff is not on PATH")
     command = ["signoff", "sim", config, bench] + (["--corner", corner] if corner else [])
+    for name, value in (variables or {}).items():
+        if not _VARIABLE.fullmatch(str(name)) or not str(value):
+            raise RunError(f"cannot set [vars] entry {name!r} to {value!r}")
+        command += ["-D", f"{name}={value}"]
     if schematic:
         command.append("--schematic")
     if samples is not None:
@@ -55,7 +63,7 @@ def signoff_sim(config: str, bench: str, corner: str | None, schematic: bool = T
                           stdin=subprocess.DEVNULL)
     seconds = time.time() - start
     where = _RUNS_IN.search(proc.stdout)
-    if proc.returncode != 0 or not where:
+    if proc.returncode not in ((0, 1) if misses else (0,)) or not where:
         raise RunError(f"{' '.join(command)} failed (exit {proc.returncode}):\n"
                        f"{proc.stdout}{proc.stderr}")
     folder = (ROOT / where.group(1)).resolve() / bench
