@@ -14,8 +14,9 @@ import pytest
 
 from aubra.bench import check_temperature, parse_figures
 from aubra.sizing import bias, budget, devices, passives
-from aubra.sizing.lna_model import LnaSizing, evaluate
+from aubra.sizing.lna_model import LnaSizing, evaluate, floorplan
 from aubra.sizing.lna_model import LEG_MIN_UM, MODELS, resistor_at
+from aubra.sizing.parasitics import GROUND, TERMINALS, Junction, Part, Parasitics
 from aubra.sizing.runs import signoff_sim
 from conftest import CASES, ROOT, deck_params
 
@@ -35,6 +36,12 @@ GATE_V         = 0.025
 ZIN_REL        = 0.10
 # six significant digits
 COPY_REL       = 1e-5
+
+# the deck's net of a node of the hand model's chain, where the names differ
+NETS = {"cs": "ncs"}
+# each device's instance, by the hand model's name
+INSTANCES = {"m1": "XM1", "mcs": "XMcs", "mb": "XMb", "mbc": "XMbc", "m2": "XM2",
+             "m2c": "XM2c", "m3": "XM3", "m3c": "XM3c"}
 
 # stage, its current in the configuration, and its mix in the deck
 CURRENTS = {1: ("i1_a", "mix1"), 2: ("i2_a", "mix2"), 3: ("i3_a", "mix3"), "b": ("ib_a", "mixb")}
@@ -74,10 +81,10 @@ BASE_NAMES = ("vs1_v", "vs_cs_v", "vd1_v", "vd2_v", "vd3_v", "temp_k", "f_4g_hz"
 PLAIN = Deck(
     bench="lna_chain", topology="plain", stages=(1, 2, 3),
     integers=("m1_fingers", "mcs_fingers", "m2_fingers", "m3_fingers"),
-    floats=("mcs_l_um", "rl1_ohm", "rdeg_ohm", "vds_cs_v", "cin_f", "c_s1_wire_f", "rl2_ohm",
-            "rl3_ohm", "rb_ohm", "cc_f", "c_wire_f", "vx_v", "cout_f", "mix1", "mix2", "mix3"),
-    # Take M1's length as drawn and no input route at the pad: the plain deck predates both
-    fixed={"m1_l_um": 0.15, "c_route_f": 0.0},
+    floats=("mcs_l_um", "rl1_ohm", "rdeg_ohm", "vds_cs_v", "cin_f", "rl2_ohm", "rl3_ohm",
+            "rb_ohm", "cc_f", "vx_v", "cout_f", "mix1", "mix2", "mix3"),
+    # Take M1's length as drawn: the plain deck predates it
+    fixed={"m1_l_um": 0.15},
     resistors={
         "rl1":  (("XRl1",),                  "rl1_family"),
         "rdeg": (("XRdeg",),                 "rdeg_family"),
@@ -108,8 +115,7 @@ PLAIN = Deck(
 BOOSTED = Deck(
     bench="lna_boost_chain", topology="boosted", stages=(1, "b", 2, 3),
     integers=PLAIN.integers + ("mb_fingers",),
-    floats=PLAIN.floats + ("m1_l_um", "c_route_f", "rlb_ohm", "vxb_v", "cbi_f", "cbo_f",
-                           "rbg_ohm", "mixb"),
+    floats=PLAIN.floats + ("m1_l_um", "rlb_ohm", "vxb_v", "cbi_f", "cbo_f", "rbg_ohm", "mixb"),
     fixed={},
     resistors={
         "rl1":  (("XRl1",),                  "rl1_family"),
@@ -248,6 +254,53 @@ def deck_sizing(deck: Deck) -> LnaSizing:
                   config_currents(deck)["tt"])
 
 
+def deck_layout(deck: Deck, path: Path | None = None) -> Parasitics:
+    """The layout capacitance that the deck adds, by node: each .param layout_NODE_f or
+    layout_NODE_NODE_f with its own capacitor line between those nodes."""
+    path = deck.path if path is None else Path(path)
+    text = path.read_text()
+    parts = []
+    for name, farad in deck_params(path).items():
+        m = re.fullmatch(r"layout_((\w+?)(?:_(\w+))?)_f", name)
+        if not m:
+            continue
+        key, a, b = m.groups()
+        b = b or GROUND
+        nets = f"{NETS.get(a, a)} {NETS.get(b, b)}"
+        if not re.search(rf"^Clayout_{key} {nets} \{{{name}\}}\s*$", text, re.MULTILINE):
+            raise AssertionError(f"{path.name}: no capacitor line Clayout_{key} {nets} "
+                                 f"{{{name}}}")
+        parts.append(Part(a, b, name, farad))
+    if not parts:
+        raise AssertionError(f"{path.name}: no layout_*_f .param")
+    return Parasitics(tuple(parts), deck_junctions(deck, path))
+
+
+def deck_junctions(deck: Deck, path: Path | None = None) -> tuple[Junction, ...]:
+    """Each device's drawn diffusion beyond the schematic's, as a share of its own, from the
+    .param DEVICE_ad_um2 and DEVICE_as_um2 that its instance line takes; none in a deck
+    whose devices all take diffusion_um2."""
+    path = deck.path if path is None else Path(path)
+    text, params = path.read_text(), deck_params(path)
+    out = []
+    for device, instance in INSTANCES.items():
+        drawn = [f"{device}_{k}" for k in ("ad_um2", "as_um2", "pd_um", "ps_um")]
+        if not any(name in params for name in drawn):
+            continue
+        missing = [name for name in drawn if name not in params]
+        if missing:
+            raise AssertionError(f"{path.name}: no .param {', '.join(missing)}")
+        given = "ad={%s} as={%s} pd={%s} ps={%s}" % tuple(drawn)
+        if not re.search(rf"^{instance} .* {re.escape(given)} ", text, re.MULTILINE):
+            raise AssertionError(f"{path.name}: {instance} does not take {given}")
+        for terminal, key, node in (("drain", drawn[0], TERMINALS[device][0]),
+                                    ("source", drawn[1], TERMINALS[device][2])):
+            share = params[key] / params["diffusion_um2"] - 1
+            if node != GROUND and share > 1e-9:
+                out.append(Junction(device, terminal, node, share))
+    return tuple(out)
+
+
 def leg_um(p: dict[str, float], name: str, family: str) -> float:
     """One leg's drawn length, as the deck computes it from its head and sheet."""
     return ((p[f"{name}_ohm"] * p[f"{name}_legs"] - p[f"{family}_head_ohm"])
@@ -321,7 +374,8 @@ def hand():
     def at(deck: Deck, corner: str) -> dict:
         key = (deck.bench, corner)
         if key not in evaluated:
-            evaluated[key] = evaluate(deck_sizing(deck), corner, device_table, passive_table)
+            evaluated[key] = evaluate(deck_sizing(deck), corner, device_table, passive_table,
+                                      layout=deck_layout(deck), mims_at_corner=False)
         return evaluated[key]
     return at
 
@@ -394,6 +448,62 @@ def test_the_boosted_deck_is_the_chosen_sizing():
             assert a == b, field.name
         else:
             assert a == pytest.approx(b, rel=COPY_REL), field.name
+
+
+def test_the_boosted_decks_layout_is_the_chosen_floorplan():
+    drawn, deck = floorplan(budget.load_chosen()), deck_layout(BOOSTED)
+    assert deck.to_ground().keys() == drawn.to_ground().keys()
+    for node, farad in drawn.to_ground().items():
+        assert deck.to_ground()[node] == pytest.approx(farad, rel=COPY_REL), node
+    assert deck.couplings().keys() == drawn.couplings().keys()
+    for pair, farad in drawn.couplings().items():
+        assert deck.couplings()[pair] == pytest.approx(farad, rel=COPY_REL), pair
+    shares = {(j.device, j.terminal, j.node): j.share for j in deck.junctions}
+    assert shares.keys() == {(j.device, j.terminal, j.node) for j in drawn.junctions}
+    for j in drawn.junctions:
+        assert shares[(j.device, j.terminal, j.node)] == pytest.approx(j.share, rel=COPY_REL), j
+
+
+@pytest.mark.parametrize("old, new, refusal", [
+    ("Clayout_s1_d1 s1 d1 {layout_s1_d1_f}", "Clayout_s1_d1 s1 d2 {layout_s1_d1_f}",
+     "no capacitor line Clayout_s1_d1 s1 d1"),
+    ("Clayout_cs ncs 0 {layout_cs_f}", "Clayout_cs cs 0 {layout_cs_f}",
+     "no capacitor line Clayout_cs ncs 0"),
+])
+def test_the_layout_reader_refuses_a_param_without_its_capacitor(tmp_path, old, new, refusal):
+    text = BOOSTED.path.read_text()
+    assert old in text
+    deck = tmp_path / "otherwise.sp"
+    deck.write_text(text.replace(old, new, 1))
+    with pytest.raises(AssertionError, match=refusal):
+        deck_layout(BOOSTED, deck)
+
+
+@pytest.mark.parametrize("old, new, refusal", [
+    (".param m1_ps_um", "* .param m1_ps_um", "no .param m1_ps_um"),
+    ("ad={m1_ad_um2} as={m1_as_um2}", "ad={m1_as_um2} as={m1_ad_um2}",
+     "XM1 does not take ad={m1_ad_um2}"),
+])
+def test_the_junction_reader_refuses_a_device_half_drawn(tmp_path, old, new, refusal):
+    text = BOOSTED.path.read_text()
+    assert old in text
+    deck = tmp_path / "otherwise.sp"
+    deck.write_text(text.replace(old, new, 1))
+    with pytest.raises(AssertionError, match=re.escape(refusal)):
+        deck_junctions(BOOSTED, deck)
+
+
+def test_the_junction_reader_finds_each_source_beyond_the_schematic():
+    shares = {(j.device, j.terminal): j.share for j in deck_junctions(BOOSTED)}
+    assert ("m1", "source") in shares and ("mb", "source") not in shares
+    assert all(0 < share < 1 for share in shares.values())
+
+
+def test_the_layout_reader_refuses_a_deck_without_layout(tmp_path):
+    deck = tmp_path / "bare.sp"
+    deck.write_text("* bare\n.param cin_f = 5e-12\n.end\n")
+    with pytest.raises(AssertionError, match="no layout_"):
+        deck_layout(BOOSTED, deck)
 
 
 def test_the_deck_reader_refuses_a_garbled_param(tmp_path):
@@ -584,13 +694,7 @@ def test_hand_zin_at_s1_within_10_percent(chain, hand, corner):
 
 
 @pytest.mark.signoff
-@pytest.mark.parametrize("corner", [
-    "tt",
-    pytest.param("ss_hot", marks=pytest.mark.xfail(
-        strict=True, reason="Zin at s1 is nearly real at ss_hot (hand 19.4 - 0.8j ohm): its "
-                            "conjugate lies about 5 % from the deck's, inside 10 %")),
-    "ff_cold",
-])
+@AT_CORNERS
 def test_a_conjugated_hand_zin_at_s1_fails(chain, hand, corner):
     z_hand, z_sim = zin_pair(chain, hand, corner)
     assert share_apart(z_hand.conjugate(), z_sim) > ZIN_REL

@@ -227,13 +227,10 @@ def test_pd_high_turns_the_core_off_even_with_its_inputs_fed(corner, built, tmp_
 NODE_DRIFT_V   = 0.050
 CURRENT_SPREAD = 0.05
 STAGES         = {"m1_ma": 1, "mb_ma": "b", "m2_ma": 2, "m3_ma": 3}
-MIRROR_MISSES  = {("ff_cold", "m2_ma"): "7.2 % high: the replica's cascode works at 0.28 V "
-                                        "against the stage's 1.24 V, and its DIBL moves x2",
-                  ("ff_cold", "mb_ma"): "12.1 % high: the booster replica's cascode works at "
-                                        "0.17 V, near triode, against the booster's 1.28 V"}
-NODE_MISSES    = {("ss_hot", "xb_v"):   "58 mV under vxb: the cascode branch's shift is set at "
-                                        "tt and the booster's density moves apart at corners",
-                  ("ff_cold", "xb_v"):  "52 mV over vxb, for the same reason"}
+MIRROR_MISSES  = {("ff_cold", "mb_ma"): "12.7 % high: the booster replica's cascode works far "
+                                        "nearer triode than the booster's own"}
+NODE_MISSES    = {("ss_hot", "xb_v"):   "51 mV under vxb: the cascode branch's shift is set at "
+                                        "tt and the booster's density moves apart at corners"}
 
 
 @pytest.fixture(scope="module")
@@ -288,8 +285,8 @@ def test_the_gate_branch_holds_mcs_vds_within_25mv(corner, mirror_runs):
 @pytest.mark.parametrize("corner", [
     "tt",
     pytest.param("ss_hot", marks=pytest.mark.xfail(
-        strict=True, reason="M1's gate reads 1.430 V, 10 mV over vdd less 0.2 V: the budget "
-                            "left it 2 mV under its ceiling")),
+        strict=True, reason="M1's gate reads 1.426 V, 6 mV over vdd less 0.2 V: the budget "
+                            "left it 0.7 mV under its ceiling")),
     "ff_cold"])
 def test_m1_gate_leaves_the_bias_mirror_its_saturation_voltage(corner, mirror_runs):
     from aubra.sizing.lna_model import CORNERS, MIRROR_VDSAT_V

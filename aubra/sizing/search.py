@@ -5,7 +5,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import asdict, fields
+from dataclasses import asdict, dataclass, fields
 
 import numpy as np
 from scipy.optimize import differential_evolution, minimize
@@ -21,7 +21,7 @@ NF_MAX_DB    = 6.5
 P1DB_MIN_DBM = -25.0
 IDD_MAX_MA   = 15.0
 
-# Hold these margins: the hand model leaves out layout beyond the wiring allowances, the
+# Hold these margins: the hand model leaves out what the floorplan does not foresee, the
 # bias networks and mismatch
 S21_TARGET_DB   = S21_MIN_DB + 1.0
 S11_TARGET_DB   = S11_MAX_DB - 0.5
@@ -33,7 +33,13 @@ HEADROOM_MIN_V  = 0.10
 # Receivers, Section III.B, keep the gain flat
 S21_RIPPLE_TARGET_DB = 3.0
 
-# scale of each row's violation, in the row's unit
+# The search's counts, and the fixed seeds it runs from, one process each
+SEARCH = {"topology": "boosted", "popsize": 12, "generations": 300, "polish_rounds": 3,
+          "polish_evaluations": 4000}
+SEEDS  = (130, 231, 332, 433, 534, 635)
+
+# scale of each row's violation, and the margin to its target within which it binds, in the
+# row's unit
 SCALE = {
     "s21":        1.0,     # dB
     "s11":        0.5,     # dB
@@ -45,10 +51,36 @@ SCALE = {
     "s21_ripple": 1.0,     # dB
     "nf":         1.0,     # dB
 }
+TOLERANCE = {
+    "s21":        0.05,    # dB
+    "s11":        0.05,    # dB
+    "p1db":       0.05,    # dB
+    "idd":        0.05,    # mA
+    "headroom":   0.005,   # V
+    "gates":      0.005,   # V
+    "m1_current": 0.005,   # mA
+    "s21_ripple": 0.05,    # dB
+}
 
 # Hold M1's DC current at ff_cold well above the signal current of a matched input at
 # -25 dBm (0.36 mA peak), which Mcs's fixed current must carry
 M1_CURRENT_MIN_FF_MA = 0.55
+
+
+@dataclass(frozen=True)
+class Targets:
+    """The search's target for each row it holds, in the row's unit."""
+    s21_db:        float = S21_TARGET_DB
+    s11_db:        float = S11_TARGET_DB
+    p1db_dbm:      float = P1DB_TARGET_DBM
+    idd_ma:        float = IDD_TARGET_MA
+    headroom_v:    float = HEADROOM_MIN_V
+    gate_margin_v: float = 0.0
+    m1_current_ma: float = M1_CURRENT_MIN_FF_MA
+    s21_ripple_db: float = S21_RIPPLE_TARGET_DB
+
+
+TARGETS = Targets()
 
 # Ranges searched, (low, high, kind): each bound is a physical limit (the supply, the table's
 # current densities, idd, a MiM's area), never a guess; CHOICES one of a list
@@ -100,9 +132,10 @@ INFEASIBLE  = 1e3
 # Judging a sizing
 # ------------------------------------------------------------------------------
 
-def predict(sz: LnaSizing, devices, passives, points: int = 18) -> dict:
-    """Per corner and at each row's worst corner; violation inf where a device leaves the
-    device table (no headroom)."""
+def predict(sz: LnaSizing, devices, passives, points: int = 18,
+            targets: Targets = TARGETS) -> dict:
+    """Per corner and at each row's worst corner, with the violation of targets; violation
+    inf where a device leaves the device table (no headroom)."""
     per = {}
     try:
         for c in ("ss_hot", "tt", "ff_cold"):
@@ -110,7 +143,7 @@ def predict(sz: LnaSizing, devices, passives, points: int = 18) -> dict:
     except (SizingError, DeviceDataError) as e:
         return {"violation": math.inf, "reason": str(e), "corners": per}
     rows = worst_rows(per)
-    v = sum(violations(rows, targets=True).values())
+    v = sum(violations(rows, targets=targets).values())
     return {"violation": v, "rows": rows, "corners": per,
             "nf_ss_hot_db": float(per["ss_hot"]["nf_db"].max()),
             "nf_max_db": rows["nf_max_db"]}
@@ -136,31 +169,51 @@ def worst_rows(per: dict) -> dict:
     }
 
 
-def violations(rows: dict, targets: bool = False) -> dict:
-    """Each row's excess over its limit (0 where it holds) over its SCALE; with targets, over
-    the search's margins, and without NF, which the search minimises."""
-    s21 = S21_TARGET_DB if targets else S21_MIN_DB
-    s11 = S11_TARGET_DB if targets else S11_MAX_DB
-    p1db = P1DB_TARGET_DBM if targets else P1DB_MIN_DBM
-    idd = IDD_TARGET_MA if targets else IDD_MAX_MA
-    headroom = HEADROOM_MIN_V if targets else 0.0
+def violations(rows: dict, targets: bool | Targets = False) -> dict:
+    """Each row's excess over its limit (0 where it holds) over its SCALE; with targets (True
+    for TARGETS), over the search's targets, and without NF, which the search minimises."""
+    if not isinstance(targets, (bool, Targets)):
+        raise SizingError(f"targets {targets!r} are neither a flag nor a Targets")
+    on = targets is not False
+    held = TARGETS if targets is True else targets
+    s21 = held.s21_db if on else S21_MIN_DB
+    s11 = held.s11_db if on else S11_MAX_DB
+    p1db = held.p1db_dbm if on else P1DB_MIN_DBM
+    idd = held.idd_ma if on else IDD_MAX_MA
+    headroom = held.headroom_v if on else 0.0
+    # a gate its bias circuit cannot make: no margin at the limit, the ceiling is physical
+    gate = held.gate_margin_v if on else 0.0
+    m1_current = held.m1_current_ma if on else M1_CURRENT_MIN_FF_MA
     out = {
         "s21":      max(0.0, s21 - rows["s21_min_db"]) / SCALE["s21"],
         "s11":      max(0.0, rows["s11_max_db"] - s11) / SCALE["s11"],
         "p1db":     max(0.0, p1db - rows["p1db_min_dbm"]) / SCALE["p1db"],
         "idd":      max(0.0, rows["idd_max_ma"] - idd) / SCALE["idd"],
         "headroom": max(0.0, headroom - rows["headroom_min_v"]) / SCALE["headroom"],
-        # a gate its bias circuit cannot make: no margin, the ceiling is physical
-        "gates":    max(0.0, -rows["gate_margin_min_v"]) / SCALE["gates"],
-        "m1_current": (max(0.0, M1_CURRENT_MIN_FF_MA - rows["m1_current_ff_cold_ma"])
+        "gates":    max(0.0, gate - rows["gate_margin_min_v"]) / SCALE["gates"],
+        "m1_current": (max(0.0, m1_current - rows["m1_current_ff_cold_ma"])
                        / SCALE["m1_current"]),
     }
-    if targets:
-        out["s21_ripple"] = (max(0.0, rows["s21_ripple_max_db"] - S21_RIPPLE_TARGET_DB)
+    if on:
+        out["s21_ripple"] = (max(0.0, rows["s21_ripple_max_db"] - held.s21_ripple_db)
                              / SCALE["s21_ripple"])
     else:
         out["nf"] = max(0.0, rows["nf_max_db"] - NF_MAX_DB) / SCALE["nf"]
     return out
+
+
+def margins(rows: dict, targets: Targets = TARGETS) -> dict:
+    """Each held row's distance inside its target, in the row's unit; negative where missed."""
+    return {
+        "s21":        rows["s21_min_db"] - targets.s21_db,
+        "s11":        targets.s11_db - rows["s11_max_db"],
+        "p1db":       rows["p1db_min_dbm"] - targets.p1db_dbm,
+        "idd":        targets.idd_ma - rows["idd_max_ma"],
+        "headroom":   rows["headroom_min_v"] - targets.headroom_v,
+        "gates":      rows["gate_margin_min_v"] - targets.gate_margin_v,
+        "m1_current": rows["m1_current_ff_cold_ma"] - targets.m1_current_ma,
+        "s21_ripple": targets.s21_ripple_db - rows["s21_ripple_max_db"],
+    }
 
 
 def failing(rows: dict) -> list[str]:
@@ -273,24 +326,27 @@ def polish(u, ranged: list[str], chosen: list[str], cost, rounds: int, evaluatio
 
 def search(devices, passives, topology: str = "boosted", seed: int = 130, popsize: int = 12,
            generations: int = 300, polish_rounds: int = 3, polish_evaluations: int = 4000,
-           points: int = 12) -> tuple[LnaSizing, dict, dict]:
+           points: int = 12, targets: Targets = TARGETS) -> tuple[LnaSizing, dict, dict]:
     """(sizing, its prediction on the 18-point band, log): scipy's differential evolution
     from a fixed seed over the ranges and choices, then polish. Counts, never seconds, end
     both."""
     base = LnaSizing(topology=topology)
     ranged, chosen = space(topology)
     evaluated = [0]
+    # Name targets only where they differ: stubs of predict take the four arguments alone
+    judged = {} if targets == TARGETS else {"targets": targets}
 
     def cost(u):
         evaluated[0] += 1
-        return objective(predict(decode(u, ranged, chosen, base), devices, passives, points))
+        return objective(predict(decode(u, ranged, chosen, base), devices, passives, points,
+                                 **judged))
 
     found = differential_evolution(cost, [(0.0, 1.0)] * (len(ranged) + len(chosen)), seed=seed,
                                    popsize=popsize, maxiter=generations, tol=0.0, atol=0.0,
                                    polish=False, init="latinhypercube", updating="deferred")
     best_u, _ = polish(found.x, ranged, chosen, cost, polish_rounds, polish_evaluations)
     best = decode(best_u, ranged, chosen, base)
-    final = predict(best, devices, passives, 18)
+    final = predict(best, devices, passives, 18, **judged)
     if math.isinf(final["violation"]):
         raise SizingError(f"no sizing of {evaluated[0]} evaluated kept every device on the "
                           f"table: {final['reason']}")

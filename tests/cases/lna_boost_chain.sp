@@ -13,45 +13,99 @@
 .param m1_fingers  = 8
 .param m1_l_um     = 0.15
 .param m1_pullup   = 0
-.param rl1_ohm     = 384.762
+.param rl1_ohm     = 446.975
 .param mcs_l_um    = 0.15
 .param mcs_fingers = 6
-.param rdeg_ohm    = 116.675
-.param vds_cs_v    = 0.426306
+.param rdeg_ohm    = 103.488
+.param vds_cs_v    = 0.432441
 .param cin_f       = 5e-12
-.param c_route_f   = 2e-14
-.param c_s1_wire_f = 3e-14
-.param mb_fingers  = 41
-.param rlb_ohm     = 111.178
-.param vxb_v       = 0.451119
-.param cbi_f       = 4.85346e-12
-.param cbo_f       = 1.77622e-12
-.param rbg_ohm     = 53113.8
-.param m2_fingers  = 18
-.param rl2_ohm     = 68.5601
-.param m3_fingers  = 29
-.param rl3_ohm     = 127.047
+.param mb_fingers  = 40
+.param rlb_ohm     = 109.082
+.param vxb_v       = 0.485949
+.param cbi_f       = 3.58539e-12
+.param cbo_f       = 7.09259e-13
+.param rbg_ohm     = 6113.94
+.param m2_fingers  = 12
+.param rl2_ohm     = 101.639
+.param m3_fingers  = 20
+.param rl3_ohm     = 125.625
 .param rb_ohm      = 20000
-.param cc_f        = 5.52068e-13
-.param cout_f      = 1.08181e-12
-.param c_wire_f    = 2e-14
-.param vx_v        = 0.536959
+.param cc_f        = 5.17423e-13
+.param cout_f      = 1.00582e-12
+.param vx_v        = 0.502474
 * the bias block's PTAT weights, which the corners' currents follow
-.param mix1        = 1.04233
-.param mixb        = 1.85988
-.param mix2        = 0.956901
-.param mix3        = 0.162752
+.param mix1        = 0.55714
+.param mixb        = 1.90715
+.param mix2        = 0.310126
+.param mix3        = 0.700267
 
 * ------------------------------------------------------------------------------
 * Parts
 * ------------------------------------------------------------------------------
-* Give each finger side half of a 0.28 um diffusion shared with the next gate, as the
-* device table does: ad = as = 0.56 um^2, pd = ps = 4.28 um
 .param finger_um          = 4
+* Take the device table's diffusion by finger as the reference that the drawn diffusion
+* exceeds: half of a 0.28 um strip shared with the next gate
 .param diffusion_um2      = 0.56
-.param diffusion_edge_um  = 4.28
-* MiM bottom plate to substrate per farad of the capacitor
-.param plate_ratio        = 8.5e-3
+* Give each device its drawn drain and source over its fingers: rf_nfet's end fingers
+* hold more diffusion than the device table's share
+.param m1_ad_um2          = 0.56
+.param m1_as_um2          = 0.71
+.param m1_pd_um           = 4.28
+.param m1_ps_um           = 5.355
+.param mcs_ad_um2         = 0.56
+.param mcs_as_um2         = 0.76
+.param mcs_pd_um          = 4.28
+.param mcs_ps_um          = 5.71333
+.param mb_ad_um2          = 0.56
+.param mb_as_um2          = 0.59
+.param mb_pd_um           = 4.28
+.param mb_ps_um           = 4.495
+.param mbc_ad_um2         = 0.56
+.param mbc_as_um2         = 0.59
+.param mbc_pd_um          = 4.28
+.param mbc_ps_um          = 4.495
+.param m2_ad_um2          = 0.56
+.param m2_as_um2          = 0.66
+.param m2_pd_um           = 4.28
+.param m2_ps_um           = 4.99667
+.param m2c_ad_um2         = 0.56
+.param m2c_as_um2         = 0.66
+.param m2c_pd_um          = 4.28
+.param m2c_ps_um          = 4.99667
+.param m3_ad_um2          = 0.56
+.param m3_as_um2          = 0.62
+.param m3_pd_um           = 4.28
+.param m3_ps_um           = 4.71
+.param m3c_ad_um2         = 0.56
+.param m3c_as_um2         = 0.62
+.param m3c_pd_um          = 4.28
+.param m3c_ps_um          = 4.71
+* Layout capacitance by node: the chosen sizing's floorplan, to vss and between nodes
+.param layout_pad_f       = 4.72161e-14
+.param layout_s1_f        = 8.59069e-15
+.param layout_cs_f        = 3.16812e-15
+.param layout_g1_f        = 4.52934e-15
+.param layout_gb_f        = 4.80827e-14
+.param layout_xb_f        = 4.24613e-14
+.param layout_db_f        = 1.78873e-14
+.param layout_d1_f        = 9.23188e-15
+.param layout_g2_f        = 6.06292e-15
+.param layout_x2_f        = 1.43416e-14
+.param layout_d2_f        = 1.1088e-14
+.param layout_g3_f        = 8.86763e-15
+.param layout_x3_f        = 2.23758e-14
+.param layout_d3_f        = 6.65764e-15
+.param layout_out_f       = 1.10482e-14
+.param layout_s1_cs_f     = 4.68504e-15
+.param layout_s1_g1_f     = 1.06144e-15
+.param layout_s1_d1_f     = 6.25041e-15
+.param layout_g1_d1_f     = 1.11979e-15
+.param layout_gb_xb_f     = 5.80501e-15
+.param layout_xb_db_f     = 3.12964e-14
+.param layout_g2_x2_f     = 1.70544e-15
+.param layout_x2_d2_f     = 9.38116e-15
+.param layout_g3_x3_f     = 2.87675e-15
+.param layout_x3_d3_f     = 1.56427e-14
 .param pad_f              = 100f
 .param source_ohm         = 50
 * Take each family's head and sheet at tt, 27 C, W 1.41 um from the passives table
@@ -64,7 +118,7 @@
 .param rl1_legs           = 2
 .param rdeg_legs          = 5
 .param rlb_legs           = 5
-.param rl2_legs           = 8
+.param rl2_legs           = 6
 .param rl3_legs           = 5
 .param rb_legs            = 1
 .param rbg_legs           = 1
@@ -89,39 +143,30 @@
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-* 50 ohm source, pad, input route, Cin and its bottom plate at the pad
+* 50 ohm source, pad and Cin
 Rsrc src pad {source_ohm}
 Cpad pad 0 {pad_f}
-Croute pad 0 {c_route_f}
 Cin pad s1 {cin_f}
-Cin_plate pad 0 {plate_ratio * cin_f}
 * Mcs at s1, degenerated by Rdeg: it stands in for a source inductor
-XMcs s1 gcs ncs 0 sky130_fd_pr__nfet_01v8 L={mcs_l_um} W={finger_um} nf=1 ad={diffusion_um2} as={diffusion_um2} pd={diffusion_edge_um} ps={diffusion_edge_um} m={mcs_fingers}
+XMcs s1 gcs ncs 0 sky130_fd_pr__nfet_01v8 L={mcs_l_um} W={finger_um} nf=1 ad={mcs_ad_um2} as={mcs_as_um2} pd={mcs_pd_um} ps={mcs_ps_um} m={mcs_fingers}
 Vics ncs nr dc 0
 XRdeg nr 0 0 sky130_fd_pr__res_high_po w={resistor_w_um} l={rdeg_leg_um} m={rdeg_legs}
-Cs1_wire s1 0 {c_s1_wire_f}
 * M1 in common gate, its gate from vb_cg through Rbg, Rl1 to vdd
-XM1 d1 g1 s1 0 sky130_fd_pr__nfet_01v8_lvt L={m1_l_um} W={finger_um} nf=1 ad={diffusion_um2} as={diffusion_um2} pd={diffusion_edge_um} ps={diffusion_edge_um} m={m1_fingers}
+XM1 d1 g1 s1 0 sky130_fd_pr__nfet_01v8_lvt L={m1_l_um} W={finger_um} nf=1 ad={m1_ad_um2} as={m1_as_um2} pd={m1_pd_um} ps={m1_ps_um} m={m1_fingers}
 XRbg g1 vb_cg 0 sky130_fd_pr__res_xhigh_po w={resistor_w_um} l={rbg_leg_um} m={rbg_legs}
-Cg1_wire g1 0 {c_wire_f}
 Vid1 nl1 d1 dc 0
 XRl1 vdd nl1 0 sky130_fd_pr__res_high_po w={resistor_w_um} l={rl1_leg_um} m={rl1_legs}
-Cd1_wire d1 0 {c_wire_f}
-Cc1_plate d1 0 {plate_ratio * cc_f}
 
 * ------------------------------------------------------------------------------
 * Booster
 * ------------------------------------------------------------------------------
-* Cbi from s1 with its bottom plate at the booster's gate, Rbb to its gate bias
+* Cbi from s1 to the booster's gate, Rbb to its gate bias
 Cbi s1 gb {cbi_f}
-Cbi_plate gb 0 {plate_ratio * cbi_f}
 XRbb gb vbb 0 sky130_fd_pr__res_xhigh_po w={resistor_w_um} l={rb_leg_um} m={rb_legs}
-XMb xb gb 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W={finger_um} nf=1 ad={diffusion_um2} as={diffusion_um2} pd={diffusion_edge_um} ps={diffusion_edge_um} m={mb_fingers}
-XMbc db vcb xb 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W={finger_um} nf=1 ad={diffusion_um2} as={diffusion_um2} pd={diffusion_edge_um} ps={diffusion_edge_um} m={mb_fingers}
+XMb xb gb 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W={finger_um} nf=1 ad={mb_ad_um2} as={mb_as_um2} pd={mb_pd_um} ps={mb_ps_um} m={mb_fingers}
+XMbc db vcb xb 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W={finger_um} nf=1 ad={mbc_ad_um2} as={mbc_as_um2} pd={mbc_pd_um} ps={mbc_ps_um} m={mb_fingers}
 Vidb nlb db dc 0
 XRlb vdd nlb 0 sky130_fd_pr__res_high_po w={resistor_w_um} l={rlb_leg_um} m={rlb_legs}
-Cdb_wire db 0 {c_wire_f}
-Cbo_plate db 0 {plate_ratio * cbo_f}
 * Cbo from the booster's drain to M1's gate
 Cbo db g1 {cbo_f}
 
@@ -130,29 +175,54 @@ Cbo db g1 {cbo_f}
 * ------------------------------------------------------------------------------
 Cc1 d1 g2 {cc_f}
 XRb2 g2 gb2 0 sky130_fd_pr__res_xhigh_po w={resistor_w_um} l={rb_leg_um} m={rb_legs}
-XM2 x2 g2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W={finger_um} nf=1 ad={diffusion_um2} as={diffusion_um2} pd={diffusion_edge_um} ps={diffusion_edge_um} m={m2_fingers}
-XM2c d2 vc2 x2 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W={finger_um} nf=1 ad={diffusion_um2} as={diffusion_um2} pd={diffusion_edge_um} ps={diffusion_edge_um} m={m2_fingers}
+XM2 x2 g2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W={finger_um} nf=1 ad={m2_ad_um2} as={m2_as_um2} pd={m2_pd_um} ps={m2_ps_um} m={m2_fingers}
+XM2c d2 vc2 x2 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W={finger_um} nf=1 ad={m2c_ad_um2} as={m2c_as_um2} pd={m2c_pd_um} ps={m2c_ps_um} m={m2_fingers}
 Vid2 nl2 d2 dc 0
 XRl2 vdd nl2 0 sky130_fd_pr__res_high_po w={resistor_w_um} l={rl2_leg_um} m={rl2_legs}
-Cd2_wire d2 0 {c_wire_f}
-Cc2_plate d2 0 {plate_ratio * cc_f}
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 Cc2 d2 g3 {cc_f}
 XRb3 g3 gb3 0 sky130_fd_pr__res_xhigh_po w={resistor_w_um} l={rb_leg_um} m={rb_legs}
-XM3 x3 g3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W={finger_um} nf=1 ad={diffusion_um2} as={diffusion_um2} pd={diffusion_edge_um} ps={diffusion_edge_um} m={m3_fingers}
-XM3c d3 vc3 x3 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W={finger_um} nf=1 ad={diffusion_um2} as={diffusion_um2} pd={diffusion_edge_um} ps={diffusion_edge_um} m={m3_fingers}
+XM3 x3 g3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W={finger_um} nf=1 ad={m3_ad_um2} as={m3_as_um2} pd={m3_pd_um} ps={m3_ps_um} m={m3_fingers}
+XM3c d3 vc3 x3 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W={finger_um} nf=1 ad={m3c_ad_um2} as={m3c_as_um2} pd={m3c_pd_um} ps={m3c_ps_um} m={m3_fingers}
 Vid3 nl3 d3 dc 0
 XRl3 vdd nl3 0 sky130_fd_pr__res_high_po w={resistor_w_um} l={rl3_leg_um} m={rl3_legs}
-Cd3_wire d3 0 {c_wire_f}
-* Cout, its bottom plate at out, the pad and the 50 ohm port
+* Cout, the pad and the 50 ohm port
 Cout d3 out {cout_f}
-Cout_plate out 0 {plate_ratio * cout_f}
 Cpad_out out 0 {pad_f}
 * Keep the port's noise out: the noise figure counts the amplifier's own
 Rport out 0 {source_ohm} noisy=0
+
+* ------------------------------------------------------------------------------
+* Layout
+* ------------------------------------------------------------------------------
+Clayout_pad pad 0 {layout_pad_f}
+Clayout_s1 s1 0 {layout_s1_f}
+Clayout_cs ncs 0 {layout_cs_f}
+Clayout_g1 g1 0 {layout_g1_f}
+Clayout_gb gb 0 {layout_gb_f}
+Clayout_xb xb 0 {layout_xb_f}
+Clayout_db db 0 {layout_db_f}
+Clayout_d1 d1 0 {layout_d1_f}
+Clayout_g2 g2 0 {layout_g2_f}
+Clayout_x2 x2 0 {layout_x2_f}
+Clayout_d2 d2 0 {layout_d2_f}
+Clayout_g3 g3 0 {layout_g3_f}
+Clayout_x3 x3 0 {layout_x3_f}
+Clayout_d3 d3 0 {layout_d3_f}
+Clayout_out out 0 {layout_out_f}
+Clayout_s1_cs s1 ncs {layout_s1_cs_f}
+Clayout_s1_g1 s1 g1 {layout_s1_g1_f}
+Clayout_s1_d1 s1 d1 {layout_s1_d1_f}
+Clayout_g1_d1 g1 d1 {layout_g1_d1_f}
+Clayout_gb_xb gb xb {layout_gb_xb_f}
+Clayout_xb_db xb db {layout_xb_db_f}
+Clayout_g2_x2 g2 x2 {layout_g2_x2_f}
+Clayout_x2_d2 x2 d2 {layout_x2_d2_f}
+Clayout_g3_x3 g3 x3 {layout_g3_x3_f}
+Clayout_x3_d3 x3 d3 {layout_x3_d3_f}
 
 * ------------------------------------------------------------------------------
 * Resistance probes

@@ -16,7 +16,7 @@ name    = "tt"
 process = "tt"
 vdd     = 1.8
 temp    = 27
-params  = {i1_a = 8.61904e-4, i2_a = 2.74740e-3, i3_a = 5.17312e-3, ib_a = 3.51190e-3}
+params  = {i1_a = 1.10525e-3, i2_a = 3.17831e-3, i3_a = 3.88872e-3, ib_a = 3.36003e-3}
 
 [[corner]]
 name    = "ss_hot"
@@ -25,7 +25,7 @@ vdd     = 1.62
 temp    = 125
 res     = "high"
 cap     = "high"
-params  = {i1_a = 1.01645e-3, i2_a = 3.12546e-3, i3_a = 3.87963e-3, ib_a = 5.54310e-3}
+params  = {i1_a = 1.04166e-3, i2_a = 2.61224e-3, i3_a = 3.93669e-3, ib_a = 5.38092e-3}
 
 [[corner]]
 name    = "ff_cold"
@@ -34,7 +34,7 @@ vdd     = 1.98
 temp    = -40
 res     = "low"
 cap     = "low"
-params  = {i1_a = 7.69852e-4, i2_a = 2.55605e-3, i3_a = 6.59954e-3, ib_a = 1.88813e-3}
+params  = {i1_a = 1.22043e-3, i2_a = 3.85097e-3, i3_a = 4.05192e-3, ib_a = 1.73741e-3}
 
 # ------------------------------------------------------------------------------
 # Cell and bench

@@ -16,7 +16,7 @@ name    = "tt"
 process = "tt"
 vdd     = 1.8
 temp    = 27
-params  = {i_input = 5.000000e-05, i_source = 1.436507e-04, i_booster = 8.565602e-05, i_cascode = 5.000000e-05, i_stage2 = 1.526335e-04, i_output = 1.783835e-04}
+params  = {i_input = 5.000000e-05, i_source = 1.842076e-04, i_booster = 8.400086e-05, i_cascode = 5.000000e-05, i_stage2 = 2.648591e-04, i_output = 1.944361e-04}
 
 [[corner]]
 name    = "ss_hot"
@@ -25,7 +25,7 @@ vdd     = 1.62
 temp    = 125
 res     = "high"
 cap     = "high"
-params  = {i_input = 4.926793e-05, i_source = 1.694083e-04, i_booster = 1.351976e-04, i_cascode = 4.475275e-05, i_stage2 = 1.736368e-04, i_output = 1.337805e-04}
+params  = {i_input = 4.511884e-05, i_source = 1.736105e-04, i_booster = 1.345230e-04, i_cascode = 4.511884e-05, i_stage2 = 2.176869e-04, i_output = 1.968346e-04}
 
 [[corner]]
 name    = "ff_cold"
@@ -34,7 +34,7 @@ vdd     = 1.98
 temp    = -40
 res     = "low"
 cap     = "low"
-params  = {i_input = 5.330010e-05, i_source = 1.283087e-04, i_booster = 4.605182e-05, i_cascode = 5.732302e-05, i_stage2 = 1.420030e-04, i_output = 2.275704e-04}
+params  = {i_input = 5.699683e-05, i_source = 2.034045e-04, i_booster = 4.343531e-05, i_cascode = 5.699683e-05, i_stage2 = 3.209145e-04, i_output = 2.025958e-04}
 
 # ------------------------------------------------------------------------------
 # Cell and bench

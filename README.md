@@ -74,11 +74,11 @@ vdd. The current at tt is that of the chosen sizing.
 | vss | ground | ground and substrate | |
 | pd | in | power down, high turns the core off | 0 V for on |
 | ibias_input | bias | M1's gate voltage | 50.0 uA |
-| ibias_source | bias | Mcs's current, 6 fingers to one | 143.7 uA |
-| ibias_booster | bias | the booster's current, 41 fingers to one | 85.7 uA |
+| ibias_source | bias | Mcs's current, 6 fingers to one | 184.2 uA |
+| ibias_booster | bias | the booster's current, 40 fingers to one | 84.0 uA |
 | ibias_cascode | bias | the cascode gates of the booster and both stages | 50.0 uA |
-| ibias_stage2 | bias | stage 2's current, 18 fingers to one | 152.6 uA |
-| ibias_output | bias | the output stage's current, 29 fingers to one | 178.4 uA |
+| ibias_stage2 | bias | stage 2's current, 12 fingers to one | 264.9 uA |
+| ibias_output | bias | the output stage's current, 20 fingers to one | 194.4 uA |
 
 Until the bias block exists, the benches feed these inputs from ideal current sources in the
 bench deck, at the currents that the sizing's mixes give at the bench's corner. The build

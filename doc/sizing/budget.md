@@ -3,9 +3,31 @@
 
 ## 1. Run
 
-Every figure on this page comes from one run, `python3 -m aubra.sizing.budget --write`. It is the sizing module's hand analysis, not a simulation of the whole circuit. Its small-signal model is one nodal network of the whole chain. It holds the divider that each coupling capacitor forms with the next stage's input, the output coupling capacitor, each MiM's bottom plate at 8.5 fF per pF, the wiring allowances, and every device at its own Vsb. The run reads the device table made by `signoff sim signoff/devices.toml characterise --schematic` at tt, ss_hot and ff_cold, and the passives table made by `signoff sim signoff/devices.toml passives --schematic` at tt, ss_hot and ff_cold. signoff 1.6c supplied the model header of those corner runs.
+Every figure on this page comes from one run, `python3 -m aubra.sizing.budget --write`. It is the sizing module's hand analysis, not a simulation of the whole circuit. Its small-signal model is one nodal network of the whole chain. It holds the divider that each coupling capacitor forms with the next stage's input, the output coupling capacitor, each MiM at the kit's value of its drawn array at the corner, each poly resistor's own body capacitance, what the layout adds at each node (section 8), and every device at its own Vsb. The run reads the device table made by `signoff sim signoff/devices.toml characterise --schematic` at tt, ss_hot and ff_cold, and the passives table made by `signoff sim signoff/devices.toml passives --schematic` at tt, ss_hot and ff_cold. signoff 1.6c supplied the model header of those corner runs.
 
-The search is scipy's differential evolution from seed 130, with 12 members per parameter over 300 generations, then 3 rounds of polish. Each round runs Nelder-Mead over the continuous parameters for up to 4000 evaluations, then steps each whole number by one and tries each choice. It evaluated 127654 sizings. It holds every binding row of section 4 with a margin at every corner. It asks for S21 of at least 13 dB, S11 of at most -8.5 dB, P1dB of at least -24 dBm, idd of at most 14 mA and headroom of at least 100 mV. It holds M1's current at ff_cold to at least 0.55 mA, above the signal current of a matched input at -25 dBm. It rejects a sizing wherever a gate voltage lies beyond what its bias circuit can make. A gate from a pfet mirror into a diode must sit 0.2 V under vdd, and a gate pulled up through a resistor at most at vdd. It also holds the in-band S21 ripple to 3 dB, which is not a row but keeps the gain flat. Among the sizings that hold all of these, it seeks the lowest NF over the corners.
+The search is scipy's differential evolution from each of 6 fixed seeds, each in a process of its own, with 12 members per parameter over 300 generations, then 3 rounds of polish. Each round runs Nelder-Mead over the continuous parameters for up to 4000 evaluations, then steps each whole number by one and tries each choice. The budget keeps the best seed's sizing, seed 332, which evaluated 127654 sizings. It holds every binding row of section 4 with a margin at every corner. It asks for S21 of at least 13 dB, S11 of at most -8.5 dB, P1dB of at least -24 dBm, idd of at most 14 mA and headroom of at least 100 mV. It holds M1's current at ff_cold to at least 0.55 mA, above the signal current of a matched input at -25 dBm. It rejects a sizing wherever a gate voltage lies beyond what its bias circuit can make. A gate from a pfet mirror into a diode must sit 0.2 V under vdd, and a gate pulled up through a resistor at most at vdd. It also holds the in-band S21 ripple to 3 dB, which is not a row but keeps the gain flat. Among the sizings that hold all of these, it seeks the lowest NF over the corners.
+
+Each seed's best sizing is given below with its NF after the layout's capacitance. Violation is the sum of each row's excess over its search target in units of its scale, 0 where every row holds. A row binds where it lies within its tolerance of its target.
+
+| seed | NF at ss_hot, dB | highest NF, dB | violation | rows that bind | sizings evaluated |
+|---|---|---|---|---|---|
+| 332 (kept) | 6.79 | 6.79 | 0.000 | P1dB, idd, headroom, gate margin and S21 ripple | 127654 |
+| 231 | 6.83 | 6.83 | 0.000 | P1dB, idd, headroom, gate margin and S21 ripple | 127654 |
+| 635 | 6.93 | 6.93 | 0.000 | highest S11, idd, headroom, gate margin and S21 ripple | 127654 |
+| 130 | 6.94 | 6.94 | 0.000 | P1dB, idd, headroom and gate margin | 127654 |
+| 433 | 7.01 | 7.01 | 0.000 | lowest S21, highest S11, P1dB, idd, headroom, gate margin and S21 ripple | 127654 |
+| 534 | 7.23 | 7.23 | 0.000 | P1dB, idd, headroom, gate margin and S21 ripple | 127654 |
+
+Each binding row of the kept sizing is loosened by one step in turn, and the sizing is polished again with the same rounds. The first line polishes it again with every target held, so the change it shows is polish alone. The change of the highest NF against the kept sizing is what that row's target costs.
+
+| row loosened | step | highest NF, dB | change, dB | violation |
+|---|---|---|---|---|
+| none (polish again) | none | 6.74 | -0.05 | 0.000 |
+| P1dB | -1 dB | 6.77 | -0.02 | 0.000 |
+| idd | +1 mA | 6.67 | -0.12 | 0.000 |
+| headroom | -0.05 V | 6.74 | -0.05 | 0.000 |
+| gate margin | -0.05 V | 6.72 | -0.07 | 0.000 |
+| S21 ripple | +1 dB | 6.76 | -0.03 | 0.000 |
 
 ## 2. Design
 
@@ -19,45 +41,42 @@ The run chose this sizing at tt. Currents are in A, resistors in ohms at tt, cap
 | m1_fingers | 8 |
 | m1_l_um | 0.15 |
 | m1_flavour | lvt |
-| i1_a | 0.0008619 |
-| mix1 | 1.042 |
-| rl1_ohm | 384.8 |
+| i1_a | 0.001105 |
+| mix1 | 0.5571 |
+| rl1_ohm | 447 |
 | rl1_family | high_po |
 | mcs_l_um | 0.15 |
 | mcs_fingers | 6 |
-| rdeg_ohm | 116.7 |
+| rdeg_ohm | 103.5 |
 | rdeg_family | high_po |
-| vds_cs_v | 0.4263 |
+| vds_cs_v | 0.4324 |
 | m1_gate | mirror |
 | cin_f | 5e-12 |
-| c_route_f | 2e-14 |
-| c_s1_wire_f | 3e-14 |
-| mb_fingers | 41 |
-| ib_a | 0.003512 |
-| mixb | 1.86 |
-| rlb_ohm | 111.2 |
-| vxb_v | 0.4511 |
+| mb_fingers | 40 |
+| ib_a | 0.00336 |
+| mixb | 1.907 |
+| rlb_ohm | 109.1 |
+| vxb_v | 0.4859 |
 | booster_flavour | lvt |
-| cbi_f | 4.853e-12 |
-| cbo_f | 1.776e-12 |
-| rbg_ohm | 5.311e+04 |
-| m2_fingers | 18 |
-| i2_a | 0.002747 |
-| mix2 | 0.9569 |
-| rl2_ohm | 68.56 |
-| m3_fingers | 29 |
-| i3_a | 0.005173 |
-| mix3 | 0.1628 |
-| rl3_ohm | 127 |
+| cbi_f | 3.585e-12 |
+| cbo_f | 7.093e-13 |
+| rbg_ohm | 6114 |
+| m2_fingers | 12 |
+| i2_a | 0.003178 |
+| mix2 | 0.3101 |
+| rl2_ohm | 101.6 |
+| m3_fingers | 20 |
+| i3_a | 0.003889 |
+| mix3 | 0.7003 |
+| rl3_ohm | 125.6 |
 | cascode_flavour | lvt |
 | load_family | high_po |
 | rb_ohm | 2e+04 |
 | rb_family | xhigh_po |
-| cc_f | 5.521e-13 |
-| cout_f | 1.082e-12 |
-| c_wire_f | 2e-14 |
-| vx_v | 0.537 |
-| i_bias_a | 0.0005 |
+| cc_f | 5.174e-13 |
+| cout_f | 1.006e-12 |
+| vx_v | 0.5025 |
+| i_bias_a | 0.00025 |
 
 Every device is drawn in fingers of 4 um. M1 is nfet_01v8_lvt at l 0.15 um, the booster and its cascode nfet_01v8_lvt at l 0.15 um and the gain stages nfet_01v8 and their cascodes nfet_01v8_lvt, all at l 0.15 um. Mcs is nfet_01v8 at L 0.15 um, and each cascode is as wide as its input device. Rl1 is res_high_po, Rdeg res_high_po, the other loads res_high_po and the gate-bias resistors res_xhigh_po.
 
@@ -68,12 +87,12 @@ The reference is 0.410 PTAT, from delta VBE of the pnp_05v5 1:8 pair over res_xh
 | stage | PTAT weight | current at ss_hot / tt | at ff_cold / tt |
 |---|---|---|---|
 | reference | 0.410 | 0.871 | 1.168 |
-| input stage | 1.042 | 1.179 | 0.893 |
-| booster | 1.860 | 1.578 | 0.538 |
-| stage 2 | 0.957 | 1.138 | 0.930 |
-| output stage | 0.163 | 0.750 | 1.276 |
+| input stage | 0.557 | 0.942 | 1.104 |
+| booster | 1.907 | 1.601 | 0.517 |
+| stage 2 | 0.310 | 0.822 | 1.212 |
+| output stage | 0.700 | 1.012 | 1.042 |
 
-A weight above 1 takes the CTAT current away from a multiple of the PTAT current, in a mirror leg that sinks it. Here that is the input stage and booster, whose currents must rise faster with temperature than PTAT alone gives.
+A weight above 1 takes the CTAT current away from a multiple of the PTAT current, in a mirror leg that sinks it. Here that is the booster, whose currents must rise faster with temperature than PTAT alone gives.
 
 ## 4. Predicted rows
 
@@ -81,29 +100,29 @@ The run predicts these rows at each corner. The highest in-band S21 shows the ga
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| s21, lowest in band, dB | >= 12 | 14.46 | 13.06 | 14.36 |
-| s21, highest in band, dB |  | 16.92 | 16.06 | 16.41 |
-| s11, highest in band, dB | <= -8 | -8.92 | -9.74 | -10.00 |
-| nf, highest in band, dB | <= 6.5 | 5.69 | 6.91 | 5.23 |
-| nf with the later stages noiseless, dB |  | 4.96 | 6.05 | 4.51 |
-| p1db, input-referred, dBm | >= -25 | -23.1 | -23.2 | -22.7 |
-| idd, LNA and bias, mA | <= 15 | 12.79 | 14.00 | 12.40 |
-| s21 at 4 GHz, dB |  | 15.66 | 14.50 | 15.39 |
-| nf at 4 GHz, dB |  | 5.30 | 6.40 | 4.88 |
+| s21, lowest in band, dB | >= 12 | 14.96 | 13.49 | 14.79 |
+| s21, highest in band, dB |  | 17.24 | 16.48 | 16.48 |
+| s11, highest in band, dB | <= -8 | -9.42 | -11.16 | -9.79 |
+| nf, highest in band, dB | <= 6.5 | 5.49 | 6.79 | 5.00 |
+| nf with the later stages noiseless, dB |  | 4.94 | 6.05 | 4.51 |
+| p1db, input-referred, dBm | >= -25 | -24.0 | -24.0 | -23.4 |
+| idd, LNA and bias, mA | <= 15 | 12.61 | 14.00 | 12.04 |
+| s21 at 4 GHz, dB |  | 16.09 | 14.94 | 15.67 |
+| nf at 4 GHz, dB |  | 5.15 | 6.31 | 4.71 |
 
 At their limits, with no margin, the run predicts that these fail: nf.
 
-The best sizing found does not meet the 6.5 dB limit of the nf row, with 6.91 dB predicted at ss_hot. *Attempts on the nf row, attempt 2* records the analysis.
+The best sizing found does not meet the 6.5 dB limit of the nf row, with 6.79 dB predicted at ss_hot. *Attempts on the nf row, attempt 4* records the analysis.
 
 Each stage's own 1 dB point is referred to the input in the table below. A sine clipped at a stage's DC current or swing has lost 1 dB of its fundamental at 1.26 times the clip. Each stage's loss in dB grows in proportion to the input power, so the P1dB above adds the losses as 1/P1dB = sum of share/P1dB_k. The share is 1 but for M1's current and the booster. Their compression lowers the input conductance, s1 rises, and only Rin/(Rs + Rin) of their loss reaches the output.
 
 | own 1 dB point, dBm | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| M1's signal current against its DC current | -17.5 | -16.0 | -17.8 |
-| booster drain swing | -9.8 | -11.6 | -13.1 |
-| d1 swing | -6.2 | -13.4 | -1.8 |
-| d2 swing | -19.9 | -18.2 | -20.1 |
-| output stage | -19.1 | -20.1 | -17.2 |
+| M1's signal current against its DC current | -15.4 | -15.6 | -13.8 |
+| booster drain swing | -9.7 | -11.9 | -12.8 |
+| d1 swing | -10.7 | -17.4 | -6.2 |
+| d2 swing | -18.4 | -18.5 | -17.0 |
+| output stage | -21.9 | -20.2 | -21.7 |
 
 S12 is not predicted. The cascodes leave no direct path in this model, and the sp bench measures it.
 
@@ -120,26 +139,26 @@ Each part's share of the noise factor is given at the frequency where NF is high
 | part | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | frequency of the highest NF, GHz | 4.8 | 4.8 | 4.8 |
-| M1 channel | 0.45 | 0.72 | 0.42 |
-| booster channel | 0.94 | 1.41 | 0.66 |
-| booster cascode | 0.05 | 0.08 | 0.04 |
-| Rlb | 0.14 | 0.17 | 0.16 |
+| M1 channel | 0.43 | 0.73 | 0.38 |
+| booster channel | 0.93 | 1.38 | 0.67 |
+| booster cascode | 0.06 | 0.10 | 0.06 |
+| Rlb | 0.15 | 0.18 | 0.19 |
 | booster gate-bias resistor | 0.00 | 0.00 | 0.00 |
-| M1 gate-bias resistor | 0.00 | 0.00 | 0.00 |
-| Mcs channel | 0.16 | 0.19 | 0.13 |
-| Rdeg | 0.12 | 0.15 | 0.11 |
-| Rl1 | 0.27 | 0.31 | 0.29 |
+| M1 gate-bias resistor | 0.00 | 0.00 | 0.01 |
+| Mcs channel | 0.17 | 0.21 | 0.15 |
+| Rdeg | 0.13 | 0.14 | 0.13 |
+| Rl1 | 0.24 | 0.28 | 0.24 |
 | stage 2 gate-bias resistor | 0.01 | 0.01 | 0.01 |
-| M2 channel | 0.24 | 0.36 | 0.21 |
+| M2 channel | 0.19 | 0.33 | 0.15 |
 | M2 cascode | 0.01 | 0.02 | 0.01 |
-| Rl2 | 0.13 | 0.17 | 0.13 |
+| Rl2 | 0.09 | 0.16 | 0.07 |
 | output stage gate-bias resistor | 0.00 | 0.00 | 0.00 |
-| M3 channel | 0.15 | 0.26 | 0.13 |
-| M3 cascode | 0.01 | 0.01 | 0.00 |
+| M3 channel | 0.10 | 0.18 | 0.08 |
+| M3 cascode | 0.00 | 0.01 | 0.00 |
 | Rl3 | 0.02 | 0.04 | 0.02 |
-| all parts after the input stage | 0.58 | 0.87 | 0.51 |
+| all parts after the input stage | 0.42 | 0.74 | 0.34 |
 
-Internal sources are at the corner's temperature, 398 K at ss_hot, and the source is at 290 K. M1's sid / 4kTgm is 1.64 at tt, 1.83 at ss_hot and 1.48 at ff_cold.
+Internal sources are at the corner's temperature, 398 K at ss_hot, and the source is at 290 K. M1's sid / 4kTgm is 1.59 at tt, 1.82 at ss_hot and 1.39 at ff_cold.
 
 ## 6. Currents, gm and headroom
 
@@ -147,23 +166,23 @@ Each stage's current and gm, the input's effective conductance, each stack's hea
 
 |  | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| input stage current, mA | 0.86 | 1.02 | 0.77 |
-| booster current, mA | 3.51 | 5.54 | 1.89 |
-| stage 2 current, mA | 2.75 | 3.13 | 2.56 |
-| output stage current, mA | 5.17 | 3.88 | 6.60 |
-| gm1, mS | 9.5 | 8.2 | 10.5 |
-| gm2, mS | 21.8 | 19.5 | 24.8 |
-| gm3, mS | 37.2 | 28.4 | 48.4 |
-| gmb, mS | 41.3 | 41.7 | 34.0 |
-| booster gain A at 4 GHz, magnitude | 3.32 | 3.65 | 2.39 |
-| input conductance at s1, 4 GHz, mS | 36.2 | 33.1 | 31.6 |
-| headroom of the input stack, mV | 178 | 100 | 226 |
-| headroom of the booster stack, mV | 281 | 185 | 340 |
-| headroom of the stage 2 stack, mV | 284 | 217 | 331 |
-| headroom of the output stack, mV | 259 | 247 | 264 |
-| pole at d1, GHz | 3.35 | 2.87 | 3.97 |
-| pole at d2, GHz | 12.34 | 10.61 | 14.43 |
-| pole at d3, GHz | 6.41 | 5.94 | 7.01 |
+| input stage current, mA | 1.11 | 1.04 | 1.22 |
+| booster current, mA | 3.36 | 5.38 | 1.74 |
+| stage 2 current, mA | 3.18 | 2.61 | 3.85 |
+| output stage current, mA | 3.89 | 3.94 | 4.05 |
+| gm1, mS | 10.5 | 8.2 | 12.9 |
+| gm2, mS | 17.3 | 13.8 | 22.1 |
+| gm3, mS | 26.3 | 22.4 | 31.8 |
+| gmb, mS | 40.0 | 40.8 | 31.9 |
+| booster gain A at 4 GHz, magnitude | 2.94 | 3.40 | 1.96 |
+| input conductance at s1, 4 GHz, mS | 34.5 | 30.1 | 31.0 |
+| headroom of the input stack, mV | 143 | 102 | 173 |
+| headroom of the booster stack, mV | 318 | 187 | 377 |
+| headroom of the stage 2 stack, mV | 136 | 125 | 155 |
+| headroom of the output stack, mV | 207 | 152 | 247 |
+| pole at d1, GHz | 3.65 | 3.10 | 4.38 |
+| pole at d2, GHz | 11.00 | 9.20 | 13.28 |
+| pole at d3, GHz | 6.56 | 6.46 | 6.74 |
 
 The input conductance is the real part of the admittance into s1 on the amplifier's side. It holds the booster's gain, M1's body effect and M1's ro against its load. The headroom of a stack is the least saturation margin of its devices. A device's margin is its Vds less 2 Id/gm, taken as at least 0.1 V, at the drain voltages that the bias sets. A pole is taken from its node's impedance at 4 GHz as one resistor and capacitor.
 
@@ -171,14 +190,14 @@ The bias block must make the gate voltages below, each with its device at its ow
 
 | gate | tt, V | ss_hot, V | ff_cold, V | least margin, mV |
 |---|---|---|---|---|
-| M1 | 1.304 | 1.418 | 1.205 | 2 |
-| Mcs | 1.017 | 1.101 | 0.945 | 319 |
-| booster | 0.741 | 0.816 | 0.676 | 604 |
-| booster cascode | 1.200 | 1.313 | 1.093 | 107 |
-| M2 | 0.900 | 0.936 | 0.857 | 484 |
-| M2 cascode | 1.340 | 1.415 | 1.267 | 5 |
-| M3 | 0.921 | 0.896 | 0.913 | 524 |
-| M3 cascode | 1.392 | 1.401 | 1.365 | 19 |
+| M1 | 1.362 | 1.419 | 1.303 | 1 |
+| Mcs | 1.066 | 1.089 | 1.032 | 331 |
+| booster | 0.737 | 0.812 | 0.669 | 608 |
+| booster cascode | 1.237 | 1.350 | 1.129 | 70 |
+| M2 | 0.987 | 0.977 | 0.970 | 443 |
+| M2 cascode | 1.384 | 1.415 | 1.339 | 5 |
+| M3 | 0.936 | 0.958 | 0.901 | 462 |
+| M3 cascode | 1.351 | 1.418 | 1.287 | 2 |
 
 ## 7. S11 against the input conductance
 
@@ -186,22 +205,77 @@ This study follows Fig. 5 of *A Novel CMOS Low-Noise Amplifier Design for 3.1- t
 
 | corner | optimum, mS | S11 there, dB | lowest at -8 dB, mS | highest at -8 dB, mS | chosen, mS | chosen gm1, mS | chosen A |
 |---|---|---|---|---|---|---|---|
-| tt | 22.6 | -13.26 | 13.0 | 40.1 | 36.2 | 9.5 | 3.32 |
-| ss_hot | 22.1 | -14.45 | 12.5 | 39.5 | 33.1 | 8.2 | 3.65 |
-| ff_cold | 24.0 | -11.84 | 13.6 | 40.0 | 31.6 | 10.5 | 2.39 |
+| tt | 22.3 | -12.99 | 12.8 | 40.5 | 34.5 | 10.5 | 2.94 |
+| ss_hot | 21.8 | -14.55 | 12.3 | 41.0 | 30.1 | 8.2 | 3.40 |
+| ff_cold | 23.1 | -11.52 | 13.4 | 38.7 | 31.0 | 12.9 | 1.96 |
 
-## 8. Input capacitance allowance
+## 8. Layout capacitance by node
 
-The allowance at a node is the extra capacitance that brings the highest in-band |S11| to -8 dB, on the whole chain with the booster. It comes on top of what the model already holds there. At s1 that is M1's source, the drain of Mcs, the booster's input through Cbi, and 30 fF of wiring. At the pad the model also holds Cin's bottom plate and 20 fF of input route. At d1 it is M1's drain, stage 2's input through Cc, Cc's bottom plate and 20 fF of wiring. The layout's extracted capacitance at each node beyond the model's must stay under the least of the three corners.
+The layout adds the capacitance below to the schematic, by node. The devices' wiring comes from sign-off's extraction of the project's own rf_nfet at each flavour, length and finger count (*Wiring of the drawn rf_nfet*, the sizing module's table). Each MiM's metal3 bottom plate and each route take metal3's, metal2's and metal1's area and perimeter coefficients from the extraction section of the kit's Magic technology file (sky130A, style ngspice, nominal capacitances), which sign-off's extraction uses. A shielded route takes the overlap coefficients to its plane. The model adds all of it at every corner, as the extracted netlist does.
+
+| node | devices' wiring, fF | MiM bottom plate, fF | route, fF | layout in all, fF | resistor bodies at ss_hot, fF |
+|---|---|---|---|---|---|
+| pad | 0.00 | 45.43 | 1.79 | 47.22 | 0.00 |
+| s1 | 3.23 | 0.00 | 5.36 | 8.59 | 0.00 |
+| cs | 2.63 | 0.00 | 0.53 | 3.17 | 1.39 |
+| g1 | 1.74 | 0.00 | 2.79 | 4.53 | 0.55 |
+| gb | 14.02 | 32.20 | 1.86 | 48.08 | 1.39 |
+| xb | 41.93 | 0.00 | 0.53 | 42.46 | 0.00 |
+| db | 7.55 | 7.55 | 2.79 | 17.89 | 1.44 |
+| d1 | 0.54 | 5.90 | 2.79 | 9.23 | 0.85 |
+| g2 | 4.20 | 0.00 | 1.86 | 6.06 | 1.39 |
+| x2 | 13.81 | 0.00 | 0.53 | 14.34 | 0.00 |
+| d2 | 2.39 | 5.90 | 2.79 | 11.09 | 1.88 |
+| g3 | 7.01 | 0.00 | 1.86 | 8.87 | 1.39 |
+| x3 | 21.84 | 0.00 | 0.53 | 22.38 | 0.00 |
+| d3 | 3.87 | 0.00 | 2.79 | 6.66 | 1.60 |
+| out | 0.00 | 9.98 | 1.07 | 11.05 | 0.00 |
+
+The devices' wiring also couples nodes to one another. The couplings are given below.
+
+| between | fF |
+|---|---|
+| db and xb | 31.30 |
+| d3 and x3 | 15.64 |
+| d2 and x2 | 9.38 |
+| d1 and s1 | 6.25 |
+| gb and xb | 5.81 |
+| cs and s1 | 4.69 |
+| g3 and x3 | 2.88 |
+| g2 and x2 | 1.71 |
+| d1 and g1 | 1.12 |
+| g1 and s1 | 1.06 |
+
+The routes are estimates from the floorplan that the layout will use. The MiM arrays, squares of up to 30 um, set the distances, and each route from a device to its MiM crosses at most one square's side. Each route's capacitance is its area and both edges to substrate, or to the grounded plane under a shielded route.
+
+| node | route | layer | length, um | width, um | shield | fF |
+|---|---|---|---|---|---|---|
+| pad | rfin pin to Cin's bottom plate | metal3 | 10 | 2 | over metal1 | 1.79 |
+| s1 | Cin's top plate to M1, Mcs and Cbi | metal3 | 30 | 2 | over metal1 | 5.36 |
+| cs | Mcs's source to Rdeg | metal1 | 5 | 1 | none | 0.53 |
+| g1 | M1's gate to Cbo and Rbg | metal2 | 30 | 1 | none | 2.79 |
+| gb | Cbi's bottom plate to the booster's gate and Rbb | metal2 | 20 | 1 | none | 1.86 |
+| xb | booster to its cascode | metal1 | 5 | 1 | none | 0.53 |
+| db | booster cascode to Rlb and Cbo | metal2 | 30 | 1 | none | 2.79 |
+| d1 | M1's drain to Rl1 and Cc1 | metal2 | 30 | 1 | none | 2.79 |
+| g2 | Cc1 to M2's gate and Rb2 | metal2 | 20 | 1 | none | 1.86 |
+| x2 | M2 to its cascode | metal1 | 5 | 1 | none | 0.53 |
+| d2 | M2's cascode to Rl2 and Cc2 | metal2 | 30 | 1 | none | 2.79 |
+| g3 | Cc2 to M3's gate and Rb3 | metal2 | 20 | 1 | none | 1.86 |
+| x3 | M3 to its cascode | metal1 | 5 | 1 | none | 0.53 |
+| d3 | M3's cascode to Rl3 and Cout | metal2 | 30 | 1 | none | 2.79 |
+| out | Cout's bottom plate to the rfout pin | metal3 | 10 | 2 | none | 1.07 |
+
+The allowance at a node is the extra capacitance that brings the highest in-band |S11| to -8 dB, on the whole chain with the booster. It comes on top of what the model already holds there, the layout's share above included. The layout's extracted capacitance at each node beyond the model's must stay under the least of the three corners.
 
 | node | tt, fF | ss_hot, fF | ff_cold, fF |
 |---|---|---|---|
-| s1 | 357 | 477 | 283 |
-| d1 | 287 | over 2000 | over 2000 |
+| s1 | 334 | 431 | 240 |
+| d1 | 180 | over 2000 | 287 |
 
 ## 9. Range edges and held parameters
 
-These parameters ended within 1 % of an end of their range: cbi_f (4.853e-12). Each range's end is a physical limit, so a verdict resting on such an edge rests on that limit.
+These parameters ended within 1 % of an end of their range: cout_f (1.006e-12). Each range's end is a physical limit, so a verdict resting on such an edge rests on that limit.
 
 The search holds the parameters below, each for the reason given.
 
@@ -209,8 +283,7 @@ The search holds the parameters below, each for the reason given.
 |---|---|
 | cin_f | Cin of 5 pF keeps its impedance at 3.1 GHz to about 10 ohm |
 | rb_ohm | the gate-bias resistors only need to stand well above each gate's impedance |
-| c_route_f, c_s1_wire_f, c_wire_f | wiring allowances until the layout gives them |
-| i_bias_a | the bias block's own current, until it is sized |
+| i_bias_a | the bias block's own core, until it is sized |
 | finger width | the hand model scales every device by its total width; the finger width moves only layout parasitics and gate resistance, which it leaves out |
 
 ## 10. Planted faults
@@ -221,11 +294,11 @@ M1 alone goes from 8 to 4 fingers. The bias block holds the gate voltages of M1 
 
 | corner | I1, mA | s1, V | input headroom, mV | gm1, mS | S11 max, dB | NF max, dB | S21 min, dB |
 |---|---|---|---|---|---|---|---|
-| tt | 0.86 to 0.84 | 0.527 to 0.463 | 178 to 115 | 9.5 to 6.1 | -8.92 to -12.46 | 5.69 to 6.05 | 14.46 to 13.50 |
-| ss_hot | 1.02 to 0.99 | 0.565 to 0.477 | 100 to 4 | 8.2 to 5.1 | -9.74 to -14.18 | 6.91 to 7.34 | 13.06 to 11.95 |
-| ff_cold | 0.77 to 0.74 | 0.503 to 0.454 | 226 to 181 | 10.5 to 7.0 | -10.00 to -11.85 | 5.23 to 5.66 | 14.36 to 13.29 |
+| tt | 1.11 to 1.07 | 0.547 to 0.471 | 143 to 67 | 10.5 to 6.5 | -9.42 to -12.47 | 5.49 to 5.80 | 14.96 to 14.10 |
+| ss_hot | 1.04 to 1.01 | 0.558 to 0.469 | 102 to 4 | 8.2 to 5.1 | -11.16 to -14.09 | 6.79 to 7.16 | 13.49 to 12.54 |
+| ff_cold | 1.22 to 1.18 | 0.540 to 0.474 | 173 to 112 | 12.9 to 7.9 | -9.79 to -11.36 | 5.00 to 5.39 | 14.79 to 13.79 |
 
-With the fault, S11 stays at or under -8 dB at every corner. S21 falls under 12 dB at ss_hot, where it held.
+With the fault, S11 stays at or under -8 dB at every corner. S21 crosses no limit it held.
 
 ### 10.2 PNP pair at 1:1
 
