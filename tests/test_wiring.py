@@ -15,6 +15,8 @@ from aubra.layout.wiring import (DEFAULT, DEVICES, FINGERS, PAIRS, RESIDUAL_LIMI
                                  ROUTE_TOLERANCE, WiringError, check_residual, check_route,
                                  fit, largest_residual, read_capacitances, read_coefficients,
                                  read_overlap, read_table, route_cell, route_expected, wiring)
+from aubra.sizing import budget
+from aubra.sizing.lna_model import drawn_devices
 from conftest import CASES, ROOT, run
 
 NETLIST = CASES / "wiring_extracted.spice"
@@ -169,10 +171,50 @@ def test_table_names_its_command_and_the_signoff_version():
                         r"extract of build/wiring/wiring\.toml \(signoff \S+\); do not edit", first)
 
 
-def test_table_holds_each_device_at_each_finger_count_once():
+def test_table_holds_each_device_at_each_finger_count_and_each_chosen_device_once():
     rows = read_table()
+    grid = {(f, l, n) for f, l in DEVICES for n in FINGERS}
     assert sorted((r["flavour"], r["l_um"], r["fingers"]) for r in rows) == sorted(
-        (f, l, n) for f, l in DEVICES for n in FINGERS)
+        grid | wi.chosen_devices())
+
+
+@pytest.mark.parametrize("topology", ["boosted", "plain"])
+def test_the_chosen_devices_are_the_sizings_drawn_devices(tmp_path, topology):
+    text = wi.CHOSEN.read_text().replace('topology        = "boosted"',
+                                         f'topology        = "{topology}"')
+    path = tmp_path / "chosen.toml"
+    path.write_text(text)
+    drawn = set(drawn_devices(budget.load_chosen(path)).values())
+    assert wi.chosen_devices(path) == drawn
+    assert any(d[2] == budget.load_chosen(path).mb_fingers for d in drawn) == \
+        (topology == "boosted")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("m2_fingers      = ", "m2_count        = ", "KeyError: 'm2_fingers'"),
+    ("[lna]", "[lna", "TOMLDecodeError"),
+])
+def test_the_chosen_devices_reader_refuses_a_garbled_sizing(tmp_path, old, new, words):
+    path = _edited(tmp_path, wi.CHOSEN, old, new)
+    with pytest.raises(WiringError, match=re.escape(words)):
+        wi.chosen_devices(path)
+    with pytest.raises(WiringError, match="no chosen sizing's devices"):
+        wi.chosen_devices(tmp_path / "none.toml")
+
+
+def test_a_row_off_the_grid_is_checked_and_not_fitted(tmp_path):
+    text = DEFAULT.read_text()
+    eight = next(ln for ln in text.splitlines() if ln.startswith("standard,0.15,8,"))
+    on_line = wiring("standard", 0.15, 13)
+    values = [on_line[name] * 1e15 * (1.2 if name == "d_s" else 1.0) for name in PAIRS]
+    row = ",".join(["standard", "0.15", "13", *(f"{v:.6f}" for v in values),
+                    *eight.split(",")[3 + len(PAIRS):]])
+    path = tmp_path / DEFAULT.name
+    path.write_text(text.replace(eight, eight + "\n" + row))
+    assert fit("standard", 0.15, path) == fit("standard", 0.15)
+    residual, where = largest_residual(path)
+    assert residual == pytest.approx(0.2 / 1.2, rel=1e-3)
+    assert where == "d_s of standard L 0.15 um, 13 fingers"
 
 
 def test_fit_lands_on_a_table_point():
