@@ -86,9 +86,10 @@ def read_figures(folder: Path, bench: str) -> dict[str, float]:
 def run_bench(bench: str, corner: str, runs: Path = RUNS) -> BenchRun:
     """One bench at one corner on the schematic, in a run folder of its own."""
     try:
-        # Leave the mismatch row's samples out: this page is of the nominal schematic
+        # Leave the mismatch row's samples out: this page is of the nominal schematic, and
+        # it gives each row's verdict itself, a miss among them
         run = signoff_sim(CONFIG, bench, corner, schematic=True, out=runs / f"{bench}_{corner}",
-                          samples=0)
+                          samples=0, misses=True)
     except RunError as e:
         raise SchematicError(str(e)) from None
     return BenchRun(bench, corner, run.seconds, read_figures(run.folder, bench), run.folder)
@@ -221,7 +222,8 @@ def run_mismatch(runs: Path = RUNS) -> dict[str, list[tuple[str, float]]]:
     """Each row's values from the sp bench at every corner of its rows, with every sampled
     row's samples."""
     try:
-        run = signoff_sim(CONFIG, "sp", None, schematic=True, out=runs / "sp_mismatch")
+        run = signoff_sim(CONFIG, "sp", None, schematic=True, out=runs / "sp_mismatch",
+                          misses=True)
     except RunError as e:
         raise SchematicError(str(e)) from None
     return read_values(run.folder.parent / VALUES)
