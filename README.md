@@ -20,12 +20,23 @@ On a fresh machine, from the project's root:
 
 `make signoff` runs the sign-off stage alone. `make schematic-page` runs the core's benches on
 its schematic at tt, ss_hot and ff_cold, and the sp bench over its rows' mismatch samples, and
-writes *LNA core on its schematic* (`doc/lna/schematic.md`) with its plots (about 1 min). The sizing module's generated files are remade by hand, not by `make`:
+writes *LNA core on its schematic* (`doc/lna/schematic.md`) with its plots (about 1 min). The
+generated tables and pages below are remade by hand, not by `make`:
 
-    python3 -m aubra.sizing.devices --write    # nfet tables, three signoff sim runs (about 45 s)
-    python3 -m aubra.sizing.passives --write   # resistors and pnp table (about 3 s)
-    python3 -m aubra.sizing.budget --write     # the search, aubra/sizing/chosen.toml and the
-                                               # budget page in doc/sizing/ (about 11 min)
+    python3 -m aubra.sizing.devices --write          # nfet tables, three signoff sim runs
+                                                     # (about 45 s)
+    python3 -m aubra.sizing.passives --write         # resistors and pnp table (about 3 s)
+    python3 -m aubra.layout.wiring --write -j 6      # rf_nfet's wiring table through
+                                                     # signoff extract (about 15 s)
+    python3 -m aubra.sizing.budget --write -j 6      # the search from six seeds, the seeds
+                                                     # table, aubra/sizing/chosen.toml and the
+                                                     # budget page in doc/sizing/ (about 20 min)
+    python3 -m aubra.blocks.sensitivity --write -j 5 # each node's capacitance budget on the
+                                                     # core's schematic, doc/lna/ (about 5 min)
+
+After a new chosen sizing, run the budget first, then the wiring table, then `make
+schematic-page` and the sensitivity study, each at a commit. The wiring table holds the chosen
+sizing's devices, and the schematic page and the sensitivity study read the built core.
 
 ## 1. What is built
 
@@ -34,7 +45,12 @@ Two primitives are built. Sign-off judges each through reference cells, listed i
 
 | primitive | what it draws | parameters |
 |---|---|---|
-| `rf_nfet` | multi-finger nfet_01v8 with shared source and drain, gates contacted at both ends, tied-off dummies | W per finger, L, fingers, dummies at each end |
+| `rf_nfet` | multi-finger nfet_01v8 or nfet_01v8_lvt with shared source and drain, gates contacted at both ends, the drain's via1 and metal2 kept off the source strap, optional tied-off dummies | W per finger, L, fingers, dummies at each end, flavour |
+
+The LNA core's devices are drawn without dummies. Sign-off's extraction gives a shorted
+dummy's node its whole diffusion area a second time, which stays open on `signoff/pending`
+as a fault of the command. *Wiring of the drawn rf_nfet* gives the capacitance that the drawn
+device adds by finger, from sign-off's extraction.
 | `guard_ring` | closed p-tap or n-tap ring, contacted all round on tap, li and met1 | inner box, kind, width |
 
 The sizing module (`aubra/sizing/`) holds the hand analysis of the LNA. It covers the input
@@ -43,9 +59,10 @@ as one nodal network with its coupling dividers, output capacitor and MiM bottom
 device is read at its own Vsb, and every gate voltage that the bias block must make is held
 inside what its circuit can make. Its device values come from one-transistor and passives runs
 through `signoff sim`, kept as tables in `tests/cases/`. The tests hold the hand model to
-ngspice on the same circuits, stage by stage and as a whole chain at all three corners. Its corner budget is one sizing
-of the gm-boosted common-gate input, chosen by scipy's differential evolution from a fixed seed
-and polished, with its predicted rows at the three corners, the bias weights and the
+ngspice on the same circuits, stage by stage and as a whole chain at all three corners. Its
+corner budget is one sizing of the gm-boosted common-gate input with what the floorplan adds
+at each node, chosen by scipy's differential evolution from six fixed seeds, each polished,
+the best kept. It gives the predicted rows at the three corners, the bias weights and the
 predictions for the planted faults (*Corner budget of the front end*).
 
 ## 2. The LNA core
@@ -107,11 +124,15 @@ schematic*.
 Every row, cell, bench, check, fault and view not yet built or met is listed in
 `signoff/pending`, which `make check` prints on every run. The budget predicts that the nf row
 is not met at ss_hot, by the plain common-gate input (*Attempts on the nf row, attempt 1*) and
-by the gm-boosted one (*Attempts on the nf row, attempt 2*). The gm-boosted core's schematic
-meets it at 6.19 dB, which the budget's layout allowances take to 6.91 dB (*Attempts on the
-nf row, attempt 3*). On the schematic the gain spreads over mismatch samples with a sigma of
-0.43 dB at tt, against the gain_spread stretch row's 0.1667 dB. The design review's findings
-and the state of each are in the review table (*Design review of the front end*).
+by the gm-boosted one (*Attempts on the nf row, attempt 2*). With the layout measured by node
+and the search run from six seeds, the budget predicts 6.79 dB at ss_hot, where the core's
+schematic reads 6.11 dB (*Attempts on the nf row, attempt 4*). That sizing misses the p1db
+row on its schematic at ss_hot, -25.43 dBm against -25 dBm, which the budget predicts the
+layout's gain loss brings to -24.00 dBm. On the schematic the gain spreads over mismatch
+samples with a sigma of 0.357 dB at tt, against the gain_spread stretch row's 0.1667 dB.
+*Layout sensitivity of the LNA core* gives the capacitance that alone takes a row to its limit
+at each node, which the layout of `lna` is held to. The design review's findings and the state
+of each are in the review table (*Design review of the front end*).
 
 ## 4. What the project needs
 
@@ -142,7 +163,7 @@ The folders hold the parts below.
 | `aubra/blocks/` | the blocks' sizing sources and the schematic figures of the LNA core |
 | `aubra/reference.py` | the reference cells that sign-off judges |
 | `signoff/` | sign-off configurations, the locked specification copies and the open items |
-| `doc/` | the corner budget, the schematic figures, the recorded attempts and the review table |
+| `doc/` | the corner budget, the rf_nfet wiring, the schematic figures, the layout sensitivity, the recorded attempts and the review table |
 | `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (planted bugs as patches) |
 
 `signoff/devices.toml` only characterises kit devices with sign-off's model header. It judges

@@ -3,9 +3,9 @@
 
 ## 1. Runs
 
-Every simulated figure on this page comes from `signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0`, one run for each bench and corner, at commit 32c688c with signoff 1.6c. The figures over mismatch samples come from one run of `signoff sim signoff/lna.toml sp --schematic`, each row at its own corner. The cell is `lna_core` as `python3 -m aubra.build` writes it. The bench feeds the six bias inputs from ideal current sources at the currents that the sizing's mixes give at the corner, until the bias block exists, so the supply current holds those inputs but not the bias block's own core.
+Every simulated figure on this page comes from `signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0`, one run for each bench and corner, at commit f919dcb with signoff 1.6c. The figures over mismatch samples come from one run of `signoff sim signoff/lna.toml sp --schematic`, each row at its own corner. The cell is `lna_core` as `python3 -m aubra.build` writes it. The bench feeds the six bias inputs from ideal current sources at the currents that the sizing's mixes give at the corner, until the bias block exists, so the supply current holds those inputs but not the bias block's own core.
 
-Beside each simulated figure stand two hand figures. The hand model of the schematic is the sizing module's whole-chain model with the schematic's parts, each MiM at its kit value at the corner, no wiring and no MiM bottom plate. The corner budget is the same model with the wiring allowances and bottom plates that the layout is expected to add, as *Corner budget of the front end* gives it. Neither models S12 or mu. The hand supply current holds 0.5 mA for the bias block in place of the six inputs.
+Beside each simulated figure stand two hand figures. The hand model of the schematic is the sizing module's whole-chain model with the schematic's parts, each MiM at its kit value at the corner and each poly resistor's body capacitance, with no wiring and no MiM bottom plate. The corner budget is the same model with the capacitance that the floorplan adds at each node, the drawn devices' wiring and diffusion, the MiMs' bottom plates and the routes, as *Corner budget of the front end* gives it. Neither models S12 or mu. The hand supply current holds the six inputs at the sizing's currents and the bias block's own core at its allowance.
 
 ## 2. Figures at tt
 
@@ -13,15 +13,15 @@ The table gives each figure at tt against its limit.
 
 | figure | limit | schematic | hand model of the schematic | corner budget | on the schematic |
 |---|---|---|---|---|---|
-| lowest S21 in band, dB | at least 12 | 16.10 | 15.94 | 14.46 | holds |
-| highest S11 in band, dB | at most -8 | -8.84 | -8.80 | -8.92 | holds |
-| highest NF in band, dB | at most 6.5 | 5.09 | 5.10 | 5.69 | holds |
-| highest S12 in band, dB | at most -30 | -92.08 | not modelled | not modelled | holds |
-| least mu, 0.1 to 20 GHz | at least 1 | 1.006 | not modelled | not modelled | holds |
-| supply current, mA | at most 15 | 13.20 | 12.79 | 12.79 | holds |
-| S21 at 4 GHz, dB | none | 17.08 | 16.92 | 15.66 | printed only |
-| NF at 4 GHz, dB | none | 4.83 | 4.85 | 5.30 | printed only |
-| input P1dB at 4 GHz, dBm | at least -25 | -23.46 | -24.12 | -23.14 | holds |
+| lowest S21 in band, dB | at least 12 | 16.90 | 16.67 | 14.96 | holds |
+| highest S11 in band, dB | at most -8 | -9.20 | -9.18 | -9.42 | holds |
+| highest NF in band, dB | at most 6.5 | 4.92 | 4.95 | 5.49 | holds |
+| highest S12 in band, dB | at most -30 | -94.98 | not modelled | not modelled | holds |
+| least mu, 0.1 to 20 GHz | at least 1 | 1.005 | not modelled | not modelled | holds |
+| supply current, mA | at most 15 | 12.60 | 12.61 | 12.61 | holds |
+| S21 at 4 GHz, dB | none | 17.79 | 17.56 | 16.09 | printed only |
+| NF at 4 GHz, dB | none | 4.70 | 4.73 | 5.15 | printed only |
+| input P1dB at 4 GHz, dBm | at least -25 | -24.53 | -25.20 | -23.99 | holds |
 
 ## 3. Figures at ss_hot
 
@@ -29,15 +29,15 @@ The table gives each figure at ss_hot against its limit.
 
 | figure | limit | schematic | hand model of the schematic | corner budget | on the schematic |
 |---|---|---|---|---|---|
-| lowest S21 in band, dB | at least 12 | 15.21 | 15.11 | 13.06 | holds |
-| highest S11 in band, dB | at most -8 | -9.85 | -9.48 | -9.74 | holds |
-| highest NF in band, dB | at most 6.5 | 6.20 | 6.12 | 6.91 | holds |
-| highest S12 in band, dB | at most -30 | -92.83 | not modelled | not modelled | holds |
-| least mu, 0.1 to 20 GHz | at least 1 | 1.008 | not modelled | not modelled | holds |
-| supply current, mA | at most 15 | 14.35 | 14.00 | 14.00 | holds |
-| S21 at 4 GHz, dB | none | 16.44 | 16.35 | 14.50 | printed only |
-| NF at 4 GHz, dB | none | 5.85 | 5.79 | 6.40 | printed only |
-| input P1dB at 4 GHz, dBm | at least -25 | -24.22 | -24.59 | -23.24 | holds |
+| lowest S21 in band, dB | at least 12 | 15.79 | 15.45 | 13.49 | holds |
+| highest S11 in band, dB | at most -8 | -10.94 | -10.69 | -11.16 | holds |
+| highest NF in band, dB | at most 6.5 | 6.11 | 6.10 | 6.79 | holds |
+| highest S12 in band, dB | at most -30 | -95.82 | not modelled | not modelled | holds |
+| least mu, 0.1 to 20 GHz | at least 1 | 1.007 | not modelled | not modelled | holds |
+| supply current, mA | at most 15 | 13.85 | 14.00 | 14.00 | holds |
+| S21 at 4 GHz, dB | none | 16.94 | 16.62 | 14.94 | printed only |
+| NF at 4 GHz, dB | none | 5.79 | 5.78 | 6.31 | printed only |
+| input P1dB at 4 GHz, dBm | at least -25 | -25.43 | -25.26 | -24.00 | misses |
 
 ## 4. Figures at ff_cold
 
@@ -45,15 +45,15 @@ The table gives each figure at ff_cold against its limit.
 
 | figure | limit | schematic | hand model of the schematic | corner budget | on the schematic |
 |---|---|---|---|---|---|
-| lowest S21 in band, dB | at least 12 | 15.65 | 15.18 | 14.36 | holds |
-| highest S11 in band, dB | at most -8 | -9.81 | -10.07 | -10.00 | holds |
-| highest NF in band, dB | at most 6.5 | 4.63 | 4.76 | 5.23 | holds |
-| highest S12 in band, dB | at most -30 | -89.61 | not modelled | not modelled | holds |
-| least mu, 0.1 to 20 GHz | at least 1 | 1.004 | not modelled | not modelled | holds |
-| supply current, mA | at most 15 | 13.06 | 12.40 | 12.40 | holds |
-| S21 at 4 GHz, dB | none | 16.41 | 15.93 | 15.39 | printed only |
-| NF at 4 GHz, dB | none | 4.42 | 4.54 | 4.88 | printed only |
-| input P1dB at 4 GHz, dBm | at least -25 | -21.84 | -23.30 | -22.71 | holds |
+| lowest S21 in band, dB | at least 12 | 16.80 | 16.37 | 14.79 | holds |
+| highest S11 in band, dB | at most -8 | -9.65 | -9.87 | -9.79 | holds |
+| highest NF in band, dB | at most 6.5 | 4.40 | 4.51 | 5.00 | holds |
+| highest S12 in band, dB | at most -30 | -92.49 | not modelled | not modelled | holds |
+| least mu, 0.1 to 20 GHz | at least 1 | 1.003 | not modelled | not modelled | holds |
+| supply current, mA | at most 15 | 12.32 | 12.04 | 12.04 | holds |
+| S21 at 4 GHz, dB | none | 17.45 | 17.03 | 15.67 | printed only |
+| NF at 4 GHz, dB | none | 4.23 | 4.33 | 4.71 | printed only |
+| input P1dB at 4 GHz, dBm | at least -25 | -22.88 | -24.56 | -23.43 | holds |
 
 ## 5. Plots
 
@@ -70,18 +70,18 @@ The p1db bench drives rfin with one 4 GHz tone from 50 ohm at coarse levels, the
 
 | corner | bench, dBm | hand model of the schematic, dBm | corner budget, dBm | margin to the limit, dB | limiting stage | small-signal gain, dB | S21 at 4 GHz, dB |
 |---|---|---|---|---|---|---|---|
-| tt | -23.46 | -24.12 | -23.14 | 1.54 | the output stage | 17.06 | 17.08 |
-| ss_hot | -24.22 | -24.59 | -23.24 | 0.78 | the output stage | 16.42 | 16.44 |
-| ff_cold | -21.84 | -23.30 | -22.71 | 3.16 | the common-gate stage | 16.40 | 16.41 |
+| tt | -24.53 | -25.20 | -23.99 | 0.47 | the output stage | 17.77 | 17.79 |
+| ss_hot | -25.43 | -25.26 | -24.00 | -0.43 | the output stage | 16.92 | 16.94 |
+| ff_cold | -22.88 | -24.56 | -23.43 | 2.12 | the output stage | 17.44 | 17.45 |
 
 Each stage's gain drop at the 1 dB point is given below in dB. The drops add to 1 dB. A negative drop is a gain that rises, as at the input, where s1 rises as M1's transconductance falls.
 
 | stage | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| source EMF to s1, the input match | -0.22 | -0.15 | -0.30 |
-| s1 to d1, the common-gate stage | 0.36 | 0.25 | 0.51 |
-| d1 to d2, stage 2 | 0.39 | 0.35 | 0.42 |
-| d2 to rfout, the output stage | 0.48 | 0.55 | 0.36 |
+| source EMF to s1, the input match | -0.08 | -0.11 | -0.06 |
+| s1 to d1, the common-gate stage | 0.13 | 0.21 | 0.09 |
+| d1 to d2, stage 2 | 0.30 | 0.34 | 0.25 |
+| d2 to rfout, the output stage | 0.65 | 0.55 | 0.71 |
 
 The hand model takes each stage's own 1 dB point at 1.26 times the amplitude at which it clips, where a clipped sine has lost 1 dB of its fundamental, and adds the stages' losses in power. The match returns part of the loss of M1's current and of the booster. *Corner budget of the front end* gives the stages' own points.
 
@@ -91,9 +91,9 @@ Each row over fixed-seed mismatch samples is given below with its worst figure. 
 
 | row | statistic | samples | where | figure | limit | on the schematic |
 |---|---|---|---|---|---|---|
-| gain_spread | sigma | 30 | tt, sigma of 30 samples | 0.433 | at most 0.1667 | misses (stretch) |
-| s21_mismatch | every sample | 30 | ff_cold sample 13 | 14.54 | at least 12 | holds |
-| s11_mismatch | every sample | 30 | ff_cold sample 18 | -9.022 | at most -8 | holds |
+| gain_spread | sigma | 30 | tt, sigma of 30 samples | 0.3573 | at most 0.1667 | misses (stretch) |
+| s21_mismatch | every sample | 30 | ff_cold sample 23 | 16.05 | at least 12 | holds |
+| s11_mismatch | every sample | 30 | ff_cold sample 16 | -8.007 | at most -8 | holds |
 
 ## 8. Noise shares
 
@@ -101,16 +101,16 @@ The noise bench writes each device's added noise factor at the band's worst poin
 
 | device | added noise factor |
 |---|---|
-| xmb | 1.1802 |
-| xm1 | 0.5332 |
-| xrl1 | 0.3062 |
-| xm2 | 0.2527 |
-| xmcs | 0.1860 |
-| xm3 | 0.1683 |
-| xrlb | 0.1468 |
-| xrdeg | 0.1404 |
-| xrl2 | 0.1222 |
-| xmbc | 0.0753 |
+| xmb | 1.1743 |
+| xm1 | 0.5642 |
+| xrl1 | 0.2765 |
+| xm2 | 0.2312 |
+| xmcs | 0.2090 |
+| xrlb | 0.1490 |
+| xrdeg | 0.1420 |
+| xm3 | 0.1127 |
+| xrl2 | 0.1070 |
+| xmbc | 0.0704 |
 
 ## 9. Stability
 
@@ -118,9 +118,9 @@ The least mu of each corner lies where the table below gives it, beside |S22| th
 
 | corner | least mu | at, GHz | abs S22 there | least mu in band |
 |---|---|---|---|---|
-| tt | 1.0056 | 0.1 | 0.9944 | 1.836 |
-| ss_hot | 1.0084 | 0.1 | 0.9917 | 1.734 |
-| ff_cold | 1.0036 | 0.1 | 0.9964 | 1.902 |
+| tt | 1.0049 | 0.1 | 0.9951 | 1.849 |
+| ss_hot | 1.0072 | 0.1 | 0.9929 | 1.760 |
+| ff_cold | 1.0032 | 0.1 | 0.9968 | 1.890 |
 
 Where S12 is this small, mu is about 1 / abs S22. Its least value therefore lies at the sweep's low end, where Cout leaves the output port nearly unloaded and S22 nearly a lossless reflection, not in band.
 
@@ -130,12 +130,12 @@ The bench sources these currents into the bias inputs, in uA.
 
 | input | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ibias_input | 50.0 | 49.3 | 53.3 |
-| ibias_source | 143.7 | 169.4 | 128.3 |
-| ibias_booster | 85.7 | 135.2 | 46.1 |
-| ibias_cascode | 50.0 | 44.8 | 57.3 |
-| ibias_stage2 | 152.6 | 173.6 | 142.0 |
-| ibias_output | 178.4 | 133.8 | 227.6 |
+| ibias_input | 50.0 | 45.1 | 57.0 |
+| ibias_source | 184.2 | 173.6 | 203.4 |
+| ibias_booster | 84.0 | 134.5 | 43.4 |
+| ibias_cascode | 50.0 | 45.1 | 57.0 |
+| ibias_stage2 | 264.9 | 217.7 | 320.9 |
+| ibias_output | 194.4 | 196.8 | 202.6 |
 
 ## 11. Run times
 
@@ -143,7 +143,7 @@ Each run's wall time, in seconds, is given below. Each bench runs ngspice once w
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| sp | 1.2 | 1.3 | 1.4 |
-| noise | 1.4 | 1.5 | 1.1 |
-| p1db | 14.8 | 12.9 | 12.5 |
+| sp | 1.2 | 1.7 | 1.3 |
+| noise | 1.3 | 1.6 | 1.2 |
+| p1db | 13.3 | 13.2 | 12.9 |
 | p1db transients | 8 | 8 | 8 |
