@@ -55,6 +55,11 @@ def test_a_resistor_end_takes_half_its_body_and_one_head_at_the_cap_skew():
         0.81 * typical)
 
 
+def test_the_kit_models_poly_body_is_the_tech_files_poly_area_coefficient():
+    area, _ = wiring.read_coefficients("poly")
+    assert parasitics.POLY_F_PER_M2 * 1e6 == pytest.approx(area, rel=0.01)
+
+
 def test_a_resistor_end_at_an_unknown_cap_skew_is_refused():
     with pytest.raises(SizingError, match="no poly capacitance at cap skew 'nokit'"):
         parasitics.resistor_end_farad(1.41, 10.0, ("tt", "nokit"))

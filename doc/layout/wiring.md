@@ -102,7 +102,8 @@ vss is compared with the coefficients' figure. The check refuses a miss past 15 
 Each MiM's metal3 bottom plate on substrate is 9.93 fF per pF for a 1 pF array and 9.09 fF
 per pF for a 5 pF array, each unit on a plate of its own. The poly resistors' body
 capacitance is the kit model's own, which sign-off's model header loads, and the hand model
-takes it at the corner's cap skew.
+takes it at the corner's cap skew. At typical that model's 106 aF/um^2 of body lies within
+0.2 % of the technology file's 106.13 aF/um^2 for poly on substrate.
 
 ## 7. What is not checked
 
