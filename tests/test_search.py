@@ -101,7 +101,7 @@ def test_m1_current_at_ff_cold_is_judged_just_either_side():
 # Optimisers
 # ------------------------------------------------------------------------------
 
-def _stub(sz, devices, passives, points):
+def _stub(sz, devices, passives, points, targets=search.TARGETS):
     """NF falls to its least at rl1 = 300 ohm and m1_fingers = 20, and with more i1_a, while
     idd passes the search's 14 mA above i1_a = 2 mA; every other choice costs nothing."""
     nf = (1.0 + math.log(sz.rl1_ohm / 300.0) ** 2 + 0.01 * (sz.m1_fingers - 20) ** 2
@@ -110,7 +110,7 @@ def _stub(sz, devices, passives, points):
             "idd_max_ma": 12.0 + 1000 * sz.i1_a, "headroom_min_v": 0.3,
             "gate_margin_min_v": 0.2, "m1_current_ff_cold_ma": 1.0, "s21_ripple_max_db": 1.0}
     per = {"ss_hot": {"nf_db": np.array([nf])}}
-    return {"violation": sum(search.violations(rows, targets=True).values()), "rows": rows,
+    return {"violation": sum(search.violations(rows, targets=targets).values()), "rows": rows,
             "corners": per, "nf_ss_hot_db": nf, "nf_max_db": nf}
 
 
@@ -127,7 +127,8 @@ def test_the_search_finds_a_stub_optimum_and_repeats_by_seed(monkeypatch):
 
 def test_a_search_with_no_feasible_sizing_is_refused(monkeypatch):
     monkeypatch.setattr(search, "predict",
-                        lambda sz, d, p, n: {"violation": math.inf, "reason": "off the table"})
+                        lambda sz, d, p, n, targets: {"violation": math.inf,
+                                                      "reason": "off the table"})
     with pytest.raises(SizingError, match="off the table"):
         search.search(None, None, seed=1, popsize=2, generations=1, polish_evaluations=10)
 

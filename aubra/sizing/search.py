@@ -333,20 +333,18 @@ def search(devices, passives, topology: str = "boosted", seed: int = 130, popsiz
     base = LnaSizing(topology=topology)
     ranged, chosen = space(topology)
     evaluated = [0]
-    # Name targets only where they differ: stubs of predict take the four arguments alone
-    judged = {} if targets == TARGETS else {"targets": targets}
 
     def cost(u):
         evaluated[0] += 1
         return objective(predict(decode(u, ranged, chosen, base), devices, passives, points,
-                                 **judged))
+                                 targets=targets))
 
     found = differential_evolution(cost, [(0.0, 1.0)] * (len(ranged) + len(chosen)), seed=seed,
                                    popsize=popsize, maxiter=generations, tol=0.0, atol=0.0,
                                    polish=False, init="latinhypercube", updating="deferred")
     best_u, _ = polish(found.x, ranged, chosen, cost, polish_rounds, polish_evaluations)
     best = decode(best_u, ranged, chosen, base)
-    final = predict(best, devices, passives, 18, **judged)
+    final = predict(best, devices, passives, 18, targets=targets)
     if math.isinf(final["violation"]):
         raise SizingError(f"no sizing of {evaluated[0]} evaluated kept every device on the "
                           f"table: {final['reason']}")
