@@ -156,3 +156,41 @@ def test_the_netlist_entry_points_signoff_at_another_folder(built, tmp_path):
     with pytest.raises(runs.RunError, match=re.escape(f"no file {tmp_path}/lna_core.spice")):
         runs.signoff_sim("signoff/lna.toml", "sp", "tt", out=tmp_path / "out", samples=0,
                          variables={"netlist": str(tmp_path)})
+
+
+# ------------------------------------------------------------------------------
+# The signoff version and the names of paths
+# ------------------------------------------------------------------------------
+
+def _fake_signoff(tmp_path, monkeypatch, text: str, code: int = 0) -> None:
+    tool = tmp_path / "signoff"
+    tool.write_text(f"#!/bin/sh\necho '{text}'\nexit {code}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path))
+
+
+def test_the_signoff_version_is_its_first_words(tmp_path, monkeypatch):
+    _fake_signoff(tmp_path, monkeypatch, "signoff 9.9z")
+    assert runs.signoff_version() == "signoff 9.9z"
+
+
+@pytest.mark.parametrize("text, code", [("nokit 1.0", 0), ("signoff 9.9z", 1), ("", 0),
+                                        ("signoff 9.9z extra", 0)])
+def test_a_garbled_or_failed_signoff_version_is_refused(tmp_path, monkeypatch, text, code):
+    _fake_signoff(tmp_path, monkeypatch, text, code)
+    with pytest.raises(runs.RunError, match="not 'signoff VERSION'"):
+        runs.signoff_version()
+
+
+def test_a_missing_signoff_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(runs.RunError, match="signoff is not on PATH"):
+        runs.signoff_version()
+
+
+def test_a_path_is_named_from_the_root_inside_and_whole_or_by_name_outside(tmp_path):
+    inside = ROOT / "signoff" / "lna.toml"
+    assert runs.shown(inside) == runs.banner_name(inside) == "signoff/lna.toml"
+    outside = tmp_path / "seeds.toml"
+    assert runs.shown(outside) == str(outside.resolve())
+    assert runs.banner_name(outside) == "seeds.toml"

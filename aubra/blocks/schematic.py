@@ -19,9 +19,9 @@ from ..bench import noise, p1db, sp
 from ..bench.sp import BAND_FILE, WIDE_FILE, db, mu, read_touchstone
 from ..sizing import devices as devices_mod
 from ..sizing import passives as passives_mod
-from ..sizing.budget import BudgetError, signoff_version
+from ..sizing.budget import BudgetError
 from ..sizing.lna_model import CORNERS, LimitsError, evaluate
-from ..sizing.runs import ROOT, RunError, signoff_sim
+from ..sizing.runs import ROOT, RunError, signoff_sim, signoff_version
 from . import plots
 from .lna import BlockError, core, schematic_hand
 
@@ -475,7 +475,7 @@ def main(argv=None) -> int:
         draw(*curves(runs), PAGE.parent, commit, version, bounds["p1db.p1db_in_dbm"][0])
         PAGE.write_text(page(runs, hand, budget, bounds, shares, currents, stable, sampled,
                              version, commit))
-    except (SchematicError, BlockError, BudgetError, LimitsError, OSError) as e:
+    except (SchematicError, BlockError, BudgetError, LimitsError, RunError, OSError) as e:
         print(f"aubra.blocks.schematic: {e}", file=sys.stderr)
         return 1
     print(f"wrote {PAGE.relative_to(ROOT)}")

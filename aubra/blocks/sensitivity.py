@@ -19,10 +19,11 @@ import numpy as np
 
 from ..sizing import devices as devices_mod
 from ..sizing import passives as passives_mod
-from ..sizing.budget import BudgetError, signoff_version
+from ..sizing.budget import BudgetError
 from ..sizing.input_stage import Z0_OHM
 from ..sizing.lna_model import LimitsError, chain
-from ..sizing.runs import ROOT, RunError, replace_checked, signoff_sim
+from ..sizing.runs import (ROOT, RunError, replace_checked, shown, signoff_sim,
+                           signoff_version)
 from . import lna
 from .lna import BlockError, schematic_hand
 from .schematic import (CONFIG, ORDER, SchematicError, _commit, limits, read_figures,
@@ -228,11 +229,6 @@ class Walk:
     runs:      int
 
 
-def _relative(path: Path) -> str:
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
 class Study:
     """The runs of one study, each in the run folder of the worker that makes it."""
 
@@ -264,7 +260,7 @@ class Study:
             # Take runs whose rows miss: a row past its limit is what the study looks for
             run = signoff_sim(CONFIG, bench, corner, schematic=True, samples=0,
                               out=Path(folder) / f"{bench}_{corner}",
-                              variables={"netlist": _relative(netlist)}, misses=True)
+                              variables={"netlist": shown(netlist)}, misses=True)
         except RunError as e:
             raise StudyError(str(e)) from None
         return read_figures(run.folder, bench)
@@ -530,7 +526,7 @@ def page(result: Result, bounds: dict, jobs: int, commit: str, version: str) -> 
 
 def table(result: Result, commit: str, version: str) -> str:
     past = unloaded_past(result)
-    out = [f"# {GENERATED}", RULE, f"# {_relative(TABLE)}", "# Capacitance budget by node", RULE,
+    out = [f"# {GENERATED}", RULE, f"# {shown(TABLE)}", "# Capacitance budget by node", RULE,
            f'commit        = "{commit}"', f'signoff       = "{version}"',
            f"stated_f      = {STATED_F:.6e}", f"ladder_top_f  = {LADDER_F[-1]:.6e}",
            "unloaded_past = [" + ", ".join(f'"{row} at {corner}"' for row, corner in past) + "]",
@@ -609,7 +605,7 @@ def main(argv=None) -> int:
                                              "the LNA core's schematic and find each node's "
                                              "capacitance budget.")
     ap.add_argument("--write", action="store_true",
-                    help=f"write {_relative(PAGE)} and {_relative(TABLE)}")
+                    help=f"write {shown(PAGE)} and {shown(TABLE)}")
     ap.add_argument("-j", dest="jobs", type=int, default=1, help="signoff sim runs at once")
     ap.add_argument("--case", help="print one case's changes at --at, with no search")
     ap.add_argument("--at", type=_farads, help="capacitances in F, with commas between them")
@@ -633,10 +629,11 @@ def main(argv=None) -> int:
         replace_checked(TABLE, table(result, commit, version),
                         lambda path: check_table(path, [name for name, _, _ in result.cases]))
         PAGE.write_text(page(result, bounds, args.jobs, commit, version))
-    except (StudyError, SchematicError, BlockError, BudgetError, LimitsError, OSError) as e:
+    except (StudyError, SchematicError, BlockError, BudgetError, LimitsError, RunError,
+            OSError) as e:
         print(f"aubra.blocks.sensitivity: {e}", file=sys.stderr)
         return 1
-    print(f"wrote {_relative(PAGE)} and {_relative(TABLE)}")
+    print(f"wrote {shown(PAGE)} and {shown(TABLE)}")
     return 0
 
 

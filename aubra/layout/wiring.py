@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from ..reference import ringed_cell
+from ..sizing.runs import RunError, shown, signoff_version
 from .geometry import Cell, LayoutError, Rect
 from .magic import MagicError, write_cell
 from .rf_nfet import FLAVOURS, rf_nfet
@@ -482,23 +483,6 @@ def route_expected(strip: Rect, layer: str, tech: Path | None = None) -> float:
 # Generator
 # ------------------------------------------------------------------------------
 
-def _shown(path: Path) -> str:
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
-def signoff_version() -> str:
-    if shutil.which("signoff") is None:
-        raise WiringError("signoff is not on PATH")
-    proc = subprocess.run(["signoff", "--version"], capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    m = re.fullmatch(r"signoff (\S+)", proc.stdout.strip())
-    if proc.returncode != 0 or not m:
-        raise WiringError(f"signoff --version printed {proc.stdout.strip()!r} (exit "
-                          f"{proc.returncode}), not 'signoff VERSION'")
-    return m.group(1)
-
-
 def study_config(folder: Path, cells: list[str]) -> str:
     """The study's configuration: kind analog, kit sky130, the corners of the primitives."""
     with open(CORNERS, "rb") as fh:
@@ -506,7 +490,7 @@ def study_config(folder: Path, cells: list[str]) -> str:
     if not corners:
         raise WiringError(f"{CORNERS} holds no [[corner]] entries")
     config = Path(folder) / "wiring.toml"
-    lines = [f"{GENERATED}; do not edit", RULE, f"# {_shown(config)}",
+    lines = [f"{GENERATED}; do not edit", RULE, f"# {shown(config)}",
              "# Study configuration of the rf_nfet's extracted wiring", RULE,
              'kind = "analog"', 'kit  = "sky130"', ""]
     for corner in corners:
@@ -518,8 +502,8 @@ def study_config(folder: Path, cells: list[str]) -> str:
         lines.append("")
     lines += ["[library]",
               "cells     = [" + ", ".join(f'"{c}"' for c in cells) + "]",
-              f'layout    = "{_shown(Path(folder) / "gds")}/{{cell}}.gds"',
-              f'schematic = "{_shown(Path(folder) / "netlist")}/{{cell}}.spice"']
+              f'layout    = "{shown(Path(folder) / "gds")}/{{cell}}.gds"',
+              f'schematic = "{shown(Path(folder) / "netlist")}/{{cell}}.spice"']
     return "\n".join(lines) + "\n"
 
 
@@ -543,8 +527,8 @@ def extract(config: Path, cells: list[str], folder: Path, cores: int = 2) -> dic
     out.mkdir(parents=True, exist_ok=True)
     for name in cells:
         (out / f"{name}.spice").unlink(missing_ok=True)
-    command = ["signoff", "extract", _shown(config), *cells, "-j", str(cores), "--to",
-               _shown(out), "--out", _shown(Path(folder) / "signoff")]
+    command = ["signoff", "extract", shown(config), *cells, "-j", str(cores), "--to",
+               shown(out), "--out", shown(Path(folder) / "signoff")]
     proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
     if proc.returncode != 0:
@@ -610,9 +594,9 @@ def run_study(folder: Path = STUDY, cores: int = 2) -> dict:
 
 
 def table_text(rows: list[dict], version: str, path: Path = DEFAULT) -> str:
-    lines = [f"{GENERATED} from signoff extract of {_shown(STUDY / 'wiring.toml')} (signoff "
-             f"{version}); do not edit",
-             RULE, f"# {_shown(path)}", "# Extracted wiring and diffusion of the ringed rf_nfet",
+    lines = [f"{GENERATED} from signoff extract of {shown(STUDY / 'wiring.toml')} ({version}); "
+             "do not edit",
+             RULE, f"# {shown(path)}", "# Extracted wiring and diffusion of the ringed rf_nfet",
              RULE, ",".join(COLUMNS)]
     for r in rows:
         lines.append(",".join([r["flavour"], f"{r['l_um']:g}", str(r["fingers"])] +
@@ -658,7 +642,7 @@ def main(argv=None) -> int:
     start = time.time()
     try:
         study = write_table(args.out, STUDY, args.cores)
-    except (WiringError, LayoutError, MagicError) as e:
+    except (WiringError, LayoutError, MagicError, RunError) as e:
         print(f"aubra.layout.wiring: {e}", file=sys.stderr)
         return 1
     except OSError as e:
@@ -669,7 +653,7 @@ def main(argv=None) -> int:
         print(f"route on {layer}: S-VSS added {added * 1e15:.3f} fF, coefficients "
               f"{expected * 1e15:.3f} fF ({added / expected - 1:+.1%})")
     print(f"largest residual of the fit {study['residual']:.2%}")
-    print(f"wrote {_shown(args.out)} in {time.time() - start:.0f} s")
+    print(f"wrote {shown(args.out)} in {time.time() - start:.0f} s")
     return 0
 
 

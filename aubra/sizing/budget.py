@@ -7,7 +7,6 @@ from __future__ import annotations
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import asdict, fields
@@ -21,6 +20,7 @@ from .input_stage import K_B, SizingError, band, gm_window
 from .lna_model import (CORNERS, L_RF_UM, MIRROR_VDSAT_V, MODELS, LimitsError, LnaSizing,
                         amplifier_admittance, chain, drawn_devices, evaluate, floorplan,
                         input_match_db, reference)
+from .runs import RunError, banner_name, signoff_version
 
 ROOT      = Path(__file__).resolve().parents[2]
 CHOSEN    = Path(__file__).with_name("chosen.toml")
@@ -41,11 +41,6 @@ class BudgetError(ValueError):
 # The chosen sizing, a generated file
 # ------------------------------------------------------------------------------
 
-def _repository_name(path: Path) -> str:
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else path.name
-
-
 def write_chosen(sz: LnaSizing, log: dict, path: Path | None = None) -> None:
     path = Path(CHOSEN if path is None else path)
     values = asdict(sz)
@@ -54,7 +49,7 @@ def write_chosen(sz: LnaSizing, log: dict, path: Path | None = None) -> None:
              f"{log['popsize']} per parameter, {log['generations']} generations, {log['polish_rounds']} "
              f"polish rounds of up to {log['polish']} evaluations, {log['evaluated']} sizings "
              "evaluated); do not edit",
-             RULE, f"# {_repository_name(path)}", "# Chosen sizing of the front end at tt", RULE,
+             RULE, f"# {banner_name(path)}", "# Chosen sizing of the front end at tt", RULE,
              "# currents in A, resistors in ohms at tt, capacitors in F, mixes as PTAT weights",
              "[lna]"]
     for k, v in values.items():
@@ -211,18 +206,6 @@ def _precise(x) -> str:
 def _listed(items) -> str:
     items = list(items)
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
-
-
-def signoff_version() -> str:
-    """What `signoff --version` prints, e.g. 'signoff 1.6c'; a missing command is an error."""
-    try:
-        out = subprocess.run(["signoff", "--version"], capture_output=True, text=True,
-                             stdin=subprocess.DEVNULL, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as e:
-        raise BudgetError(f"signoff --version failed: {e}") from None
-    if not out.startswith("signoff "):
-        raise BudgetError(f"signoff --version printed {out!r}")
-    return out.splitlines()[0]
 
 
 def table_run(path: Path) -> tuple[str, str]:
@@ -739,7 +722,7 @@ def main(argv=None) -> int:
             sz = load_chosen()
             out = {"per": {c: evaluate(sz, c, devs, pas) for c in ORDER}}
     except (BudgetError, SizingError, LimitsError, devices_mod.DeviceDataError,
-            passives_mod.PassivesDataError, seeds.SeedsError) as e:
+            passives_mod.PassivesDataError, seeds.SeedsError, RunError) as e:
         print(f"aubra.sizing.budget: {e}", file=sys.stderr)
         return 1
     for c, r in out["per"].items():

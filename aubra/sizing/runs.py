@@ -37,6 +37,32 @@ class Run:
         return path
 
 
+def signoff_version() -> str:
+    """What `signoff --version` prints, e.g. 'signoff 1.6c'; a missing command is an error."""
+    if shutil.which("signoff") is None:
+        raise RunError("signoff is not on PATH")
+    proc = subprocess.run(["signoff", "--version"], capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    out = proc.stdout.strip()
+    if proc.returncode != 0 or not re.fullmatch(r"signoff \S+", out):
+        raise RunError(f"signoff --version printed {out!r} (exit {proc.returncode}), not "
+                       "'signoff VERSION'")
+    return out
+
+
+def shown(path: Path) -> str:
+    """The path from the repository's root, or whole where it lies outside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def banner_name(path: Path) -> str:
+    """The path from the repository's root, or the file's own name where it lies outside, as
+    a generated file's banner gives it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else path.name
+
+
 def signoff_sim(config: str, bench: str, corner: str | None, schematic: bool = True,
                 out: Path | None = None, samples: int | None = None,
                 variables: dict[str, str] | None = None, misses: bool = False) -> Run:
