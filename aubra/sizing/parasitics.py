@@ -8,6 +8,7 @@ import functools
 from collections import defaultdict
 from dataclasses import dataclass
 
+from ..bench.characterise import SD_UM
 from ..layout import wiring
 from . import mim
 from .input_stage import SizingError
@@ -15,9 +16,9 @@ from .passives import WIDTH_UM
 
 GROUND = "0"
 AF     = 1e-18
-# The schematic gives each finger side half of a 0.28 um diffusion shared with the next
-# gate, as the device table does; the drawn ends are wider
-SCHEMATIC_DIFFUSION_UM = 0.14
+# The schematic gives each finger side half of the diffusion shared with the next gate, as
+# the device table does; the drawn ends are wider
+SCHEMATIC_DIFFUSION_UM = SD_UM / 2
 
 
 # Read the tech file's coefficients once: the search evaluates thousands of floorplans
