@@ -211,7 +211,7 @@ This study follows Fig. 5 of *A Novel CMOS Low-Noise Amplifier Design for 3.1- t
 
 ## 8. Layout capacitance by node
 
-The layout adds the capacitance below to the schematic, by node. The devices' wiring comes from sign-off's extraction of the project's own rf_nfet at each flavour, length and finger count (*Wiring of the drawn rf_nfet*, the sizing module's table). Each MiM's metal3 bottom plate and each route take metal3's, metal2's and metal1's area and perimeter coefficients from the extraction section of the kit's Magic technology file (sky130A, style ngspice, nominal capacitances), which sign-off's extraction uses. A shielded route takes the overlap coefficients to its plane. The model adds all of it at every corner, as the extracted netlist does.
+The layout adds the capacitance below to the schematic, by node. The devices' wiring comes from sign-off's extraction of the project's own rf_nfet at each flavour, length and finger count (*Wiring of the drawn rf_nfet*). Each MiM's metal3 bottom plate and each route take metal3's, metal2's and metal1's area and perimeter coefficients from the extraction section (style ngspice, its nominal variants) of *SkyWater SKY130: Open Source rules and DRC*, the kit's Magic technology file, which sign-off's extraction uses. A shielded route takes the overlap coefficients to its plane. The model adds all of it at every corner, as the extracted netlist does.
 
 | node | devices' wiring, fF | MiM bottom plate, fF | route, fF | layout in all, fF | resistor bodies at ss_hot, fF |
 |---|---|---|---|---|---|
