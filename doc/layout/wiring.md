@@ -61,7 +61,8 @@ On the common-gate input this couples d1 to s1. The drain's via1 and metal2 then
 source strap's. The redrawn `rf_nfet` keeps the drain's via1 and metal2 off the source strap,
 and the same reference extracts 18.82 fF (the same command on the drawing of commit 7745df8,
 which later commits leave unchanged). Per finger the coupling falls from 1.148 to 0.784 fF.
-At M1's 8 fingers it falls from 9.18 to 6.25 fF. The reference cells stay DRC and LVS clean
+M1's 8 fingers extract 6.25 fF (section 3). At the old drawing's 1.148 fF per finger they
+would have held about 9.2 fF, a figure scaled from the reference and not extracted. The reference cells stay DRC and LVS clean
 through sign-off's primitives configuration.
 
 ## 5. Dummies
@@ -99,8 +100,9 @@ vss is compared with the coefficients' figure. The check refuses a miss past 15 
 | metal3 | 4.853 | 4.758 | +2.0 % |
 | metal1 | 5.487 | 5.387 | +1.9 % |
 
-Each MiM's metal3 bottom plate on substrate is 9.93 fF per pF for a 1 pF array and 9.09 fF
-per pF for a 5 pF array, each unit on a plate of its own. The poly resistors' body
+By these coefficients the hand model gives each MiM's metal3 bottom plate on substrate,
+each unit on a plate of its own, 9.93 fF per pF for a 1 pF array and 9.09 fF per pF for the
+5 pF Cin, whose plate *Corner budget of the front end*, section 8, gives as 45.43 fF. The poly resistors' body
 capacitance is the kit model's own, which sign-off's model header loads, and the hand model
 takes it at the corner's cap skew. At typical that model's 106 aF/um^2 of body lies within
 0.2 % of the technology file's 106.13 aF/um^2 for poly on substrate.
