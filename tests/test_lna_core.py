@@ -197,6 +197,16 @@ def test_the_build_writes_the_core_netlist(tmp_path):
     assert (tmp_path / "netlist" / "lna_core.spice").read_text() == lna.netlist(core())
 
 
+def test_every_kit_device_and_resistor_gives_mult_as_its_m():
+    """The kit divides each mismatch draw by the root of mult, which m leaves at 1."""
+    lines = [line for line in lna.netlist(core()).splitlines()
+             if re.search(r"sky130_fd_pr__(nfet|res)_", line)]
+    assert len(lines) > 30
+    for line in lines:
+        m = re.search(r" m=(\d+)", line)
+        assert m and f" mult={m.group(1)} " in line, line
+
+
 def test_the_hand_model_of_the_schematic_drops_the_layout_and_takes_the_kit_mims(tables):
     c = core()
     hot, cold = (lna.schematic_hand(c, corner, *tables)["point"] for corner in ("ss_hot", "ff_cold"))

@@ -210,6 +210,8 @@ def test_the_sampled_rows_come_from_the_specification_and_the_projects_own():
     assert rows["s21_mismatch"]["bound"] == (12, None)
     assert rows["s21_mismatch"]["corners"] == ["ff_cold"]
     assert rows["s11_mismatch"]["bound"] == (None, -8)
+    assert rows["idd_mismatch"] == {"bound": (None, 15), "statistic": None,
+                                    "corners": ["ss_hot"], "stretch": False, "samples": 30}
 
 
 def test_a_missing_sampled_row_is_refused(tmp_path):
@@ -223,22 +225,28 @@ def _rows(samples=3):
             "s21_mismatch": {"bound": (12, None), "statistic": None, "corners": ["ff_cold"],
                              "stretch": False, "samples": samples},
             "s11_mismatch": {"bound": (None, -8), "statistic": None, "corners": ["ff_cold"],
+                             "stretch": False, "samples": samples},
+            "idd_mismatch": {"bound": (None, 15), "statistic": None, "corners": ["ss_hot"],
                              "stretch": False, "samples": samples}}
 
 
-@pytest.mark.parametrize("s21, s11", [((14.5, 12.0, 16.0), (-9.0, -8.0, -10.0)),
-                                      ((16.0, 12.0, 14.5), (-10.0, -8.0, -9.0))])
-def test_mismatch_takes_the_worst_sample_in_either_order(tmp_path, s21, s11):
+@pytest.mark.parametrize("s21, s11, idd", [
+    ((14.5, 12.0, 16.0), (-9.0, -8.0, -10.0), (14.0, 15.0, 13.0)),
+    ((16.0, 12.0, 14.5), (-10.0, -8.0, -9.0), (13.0, 15.0, 14.0))])
+def test_mismatch_takes_the_worst_sample_in_either_order(tmp_path, s21, s11, idd):
     lines = ['gain_spread,"tt, sigma of 30 samples",0.1667,dB,schematic']
     lines += [f"s21_mismatch,ff_cold sample {k},{v},dB,schematic" for k, v in
               enumerate(s21, start=1)]
     lines += [f"s11_mismatch,ff_cold sample {k},{v},dB,schematic" for k, v in
               enumerate(s11, start=1)]
+    lines += [f"idd_mismatch,ss_hot sample {k},{v},mA,schematic" for k, v in
+              enumerate(idd, start=1)]
     found = schematic.mismatch(schematic.read_values(_values(tmp_path, lines)), _rows())
     assert [(row[0], row[3], row[4], row[6]) for row in found] == [
         ("gain_spread", "tt, sigma of 30 samples", 0.1667, "holds (stretch)"),
         ("s21_mismatch", "ff_cold sample 2", 12.0, "holds"),
-        ("s11_mismatch", "ff_cold sample 2", -8.0, "holds")]
+        ("s11_mismatch", "ff_cold sample 2", -8.0, "holds"),
+        ("idd_mismatch", "ss_hot sample 2", 15.0, "holds")]
 
 
 def test_mismatch_finds_a_sample_just_past_its_limit(tmp_path):
@@ -246,9 +254,11 @@ def test_mismatch_finds_a_sample_just_past_its_limit(tmp_path):
              "s21_mismatch,ff_cold sample 1,11.999,dB,schematic",
              "s21_mismatch,ff_cold sample 2,15,dB,schematic",
              "s11_mismatch,ff_cold sample 1,-9,dB,schematic",
-             "s11_mismatch,ff_cold sample 2,-7.999,dB,schematic"]
+             "s11_mismatch,ff_cold sample 2,-7.999,dB,schematic",
+             "idd_mismatch,ss_hot sample 1,15.001,mA,schematic",
+             "idd_mismatch,ss_hot sample 2,14,mA,schematic"]
     found = schematic.mismatch(schematic.read_values(_values(tmp_path, lines)), _rows(2))
-    assert [row[6] for row in found] == ["misses (stretch)", "misses", "misses"]
+    assert [row[6] for row in found] == ["misses (stretch)", "misses", "misses", "misses"]
 
 
 def test_mismatch_refuses_a_row_short_of_its_samples(tmp_path):

@@ -581,3 +581,13 @@ def test_the_cascade_lies_under_its_weakest_stage_in_either_order(stages):
 def test_a_chain_of_no_stage_has_no_compression_point():
     with pytest.raises(SizingError, match="no stage compresses"):
         lna_model.cascade_p1db_dbm({}, 1.0)
+
+
+def test_the_optimum_gm1_is_m1s_gm_at_the_sweeps_best_width(pas):
+    from aubra.sizing import devices
+    s = budget.s11_study(budget.load_chosen(), devices.load_table(), pas, points=12)["tt"]
+    best = int(np.argmin(s["s11_max_db"]))
+    assert s["gm1_opt_ms"] == pytest.approx(s["scales"][best] * s["chosen_gm1_ms"], rel=1e-9)
+    # the conductance scales with M1's width about as gm1 does, within the booster's shift
+    assert s["gm_opt_s"] * 1e3 / s["gm1_opt_ms"] == pytest.approx(
+        s["chosen_g_in_ms"] / s["chosen_gm1_ms"], rel=0.2)

@@ -8,10 +8,10 @@ import argparse
 import sys
 
 from . import BenchError, corner_env, print_figures
-from . import characterise, device, noise, p1db, passives, sp
+from . import characterise, device, noise, op, p1db, passives, sp
 
 BENCHES = {"device": device, "passives": passives, "characterise": characterise, "sp": sp,
-           "noise": noise, "p1db": p1db}
+           "noise": noise, "p1db": p1db, "op": op}
 
 
 def main(argv=None) -> int:

@@ -15,8 +15,8 @@ from ..sizing.devices import load_table as load_devices
 from ..sizing.input_stage import SizingError
 from ..sizing import mim as mim_arrays
 from ..sizing.parasitics import SCHEMATIC_DIFFUSION_UM
-from ..sizing.lna_model import (CORNERS, FINGER_UM, LEG_MIN_UM, MODELS, SETTING_CURRENT_A,
-                                _dev, evaluate, resistor_at)
+from ..sizing.lna_model import (CORNERS, FINGER_UM, LEG_MIN_UM, MODELS, REPLICA_FINGERS,
+                                SETTING_CURRENT_A, _dev, evaluate, resistor_at)
 from ..sizing.passives import WIDTH_UM
 from ..sizing.passives import load_table as load_passives
 
@@ -63,6 +63,27 @@ class Resistor:
     legs:      int      # in parallel
     length_um: float    # of each leg
     width_um:  float = WIDTH_UM
+
+
+@dataclass(frozen=True)
+class Replica:
+    """The device that sets a stage's current: fingers of the stage's own, each scaled in
+    width and length alike, so that its W/L stays the stage finger's."""
+    fingers: int   = 1
+    scale:   float = 1.0
+
+    def __post_init__(self):
+        if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) \
+                or self.fingers < 1:
+            raise BlockError(f"a replica of {self.fingers!r} fingers cannot be drawn")
+        if not (math.isfinite(self.scale) and self.scale >= 1):
+            raise BlockError(f"a replica scaled by {self.scale!r} is not at least the "
+                             "stage's finger")
+
+
+# the stages by the sizing model's keys
+STAGE_KEYS = {"mcs": 1, "mb": "b", "m2": 2, "m3": 3}
+REPLICAS   = {name: Replica(REPLICA_FINGERS[key]) for name, key in STAGE_KEYS.items()}
 
 
 @dataclass(frozen=True)
@@ -136,6 +157,11 @@ def finger(flavour: str, fingers: int = 1, l_um: float = 0.15) -> Mos:
     return Mos(MODELS[flavour], l_um, FINGER_UM, fingers)
 
 
+def replica(flavour: str, r: Replica, l_um: float = 0.15) -> Mos:
+    return Mos(MODELS[flavour], round(l_um * r.scale, 4), round(FINGER_UM * r.scale, 4),
+               r.fingers)
+
+
 # ------------------------------------------------------------------------------
 # Bias branches
 # ------------------------------------------------------------------------------
@@ -184,7 +210,13 @@ def _resistance_ratio(passives, corner, family, ohm_tt):
 # The core
 # ------------------------------------------------------------------------------
 
-def core_from(sz: LnaSizing, devices, passives) -> LnaCore:
+def core_from(sz: LnaSizing, devices, passives, replicas: dict | None = None) -> LnaCore:
+    """The core of sz; replicas maps mcs, mb, m2 and m3 to the replica that sets each,
+    the chosen drawing's where None."""
+    replicas = REPLICAS if replicas is None else replicas
+    if sorted(replicas) != sorted(STAGE_KEYS):
+        raise BlockError(f"replicas given for {', '.join(sorted(replicas)) or 'no stage'}, "
+                         f"the mirrored stages are {', '.join(STAGE_KEYS)}")
     if not sz.boosted or sz.m1_gate != "mirror":
         raise BlockError("lna_core draws the boosted input with M1's gate from a mirror; the "
                          f"sizing is {sz.topology} with M1's gate by {sz.m1_gate}")
@@ -200,15 +232,15 @@ def core_from(sz: LnaSizing, devices, passives) -> LnaCore:
         "m2c": finger(cf, sz.m2_fingers),
         "m3":  finger("standard", sz.m3_fingers),
         "m3c": finger(cf, sz.m3_fingers),
-        # one finger of each, a mirror of it at its own drain voltage
-        "mcs_mirror":         finger("standard", 1, sz.mcs_l_um),
-        "mcs_mirror_cascode": finger(mf, 1, sz.m1_l_um),
-        "mb_mirror":          finger(bf),
-        "mb_mirror_cascode":  finger(bf),
-        "m2_mirror":          finger("standard"),
-        "m2_mirror_cascode":  finger(cf),
-        "m3_mirror":          finger("standard"),
-        "m3_mirror_cascode":  finger(cf),
+        # each stage's replica, a mirror of it at its own drain voltage
+        "mcs_mirror":         replica("standard", replicas["mcs"], sz.mcs_l_um),
+        "mcs_mirror_cascode": finger(mf, replicas["mcs"].fingers, sz.m1_l_um),
+        "mb_mirror":          replica(bf, replicas["mb"]),
+        "mb_mirror_cascode":  finger(bf, replicas["mb"].fingers),
+        "m2_mirror":          replica("standard", replicas["m2"]),
+        "m2_mirror_cascode":  finger(cf, replicas["m2"].fingers),
+        "m3_mirror":          replica("standard", replicas["m3"]),
+        "m3_mirror_cascode":  finger(cf, replicas["m3"].fingers),
         # voltage-setting diodes
         "m1_gate_diode":      finger(mf, 1, sz.m1_l_um),
         "cascode_diode":      finger(cf),
@@ -230,7 +262,8 @@ def core_from(sz: LnaSizing, devices, passives) -> LnaCore:
         "rl3":  resistor(sz.load_family, sz.rl3_ohm),
         "rbg":  resistor(sz.rb_family, sz.rbg_ohm),
         "rb":   resistor(sz.rb_family, sz.rb_ohm),
-        "rdeg_mirror":   resistor(sz.rdeg_family, sz.rdeg_ohm * sz.mcs_fingers),
+        "rdeg_mirror":   resistor(sz.rdeg_family,
+                                  sz.rdeg_ohm * sz.mcs_fingers / replicas["mcs"].fingers),
         "m1_gate":       resistor("high_po", gate_ohm),
         "cascode":       resistor("high_po", cascode_ohm),
         "cascode_shift": resistor("high_po", shift["tt"] / SETTING_CURRENT_A),
@@ -238,13 +271,16 @@ def core_from(sz: LnaSizing, devices, passives) -> LnaCore:
     mims = {name: mim(f) for name, f in (
         ("cin", sz.cin_f), ("cbi", sz.cbi_f), ("cbo", sz.cbo_f), ("cc", sz.cc_f),
         ("cout", sz.cout_f), ("bypass_gate", BYPASS_GATE_F), ("bypass_fed", BYPASS_FED_F))}
+    def share(stage, fingers):
+        return replicas[stage].fingers / fingers
+
     inputs = [
         BiasInput("ibias_input",   SETTING_CURRENT_A,               gate_mix),
-        BiasInput("ibias_source",  sz.i1_a / sz.mcs_fingers,        sz.mix1),
-        BiasInput("ibias_booster", sz.ib_a / sz.mb_fingers,         sz.mixb),
-        BiasInput("ibias_cascode", SETTING_CURRENT_A,               cascode_mix),
-        BiasInput("ibias_stage2",  sz.i2_a / sz.m2_fingers,         sz.mix2),
-        BiasInput("ibias_output",  sz.i3_a / sz.m3_fingers,         sz.mix3),
+        BiasInput("ibias_source",  sz.i1_a * share("mcs", sz.mcs_fingers), sz.mix1),
+        BiasInput("ibias_booster", sz.ib_a * share("mb", sz.mb_fingers),   sz.mixb),
+        BiasInput("ibias_cascode", SETTING_CURRENT_A,                      cascode_mix),
+        BiasInput("ibias_stage2",  sz.i2_a * share("m2", sz.m2_fingers),   sz.mix2),
+        BiasInput("ibias_output",  sz.i3_a * share("m3", sz.m3_fingers),   sz.mix3),
     ]
     return LnaCore(sz, mos, resistors, mims, {i.port: i for i in inputs}, gates,
                    {c: hand[c]["nodes_v"] for c in ORDER})

@@ -33,7 +33,7 @@ RUNS      = ROOT / "build" / "lna_schematic"
 ORDER     = ("tt", "ss_hot", "ff_cold")
 COMMAND   = "python3 -m aubra.blocks.schematic --write"
 FIGURES   = {"sp": sp.FIGURES, "noise": noise.FIGURES, "p1db": p1db.FIGURES}
-SAMPLED   = ("gain_spread", "s21_mismatch", "s11_mismatch")
+SAMPLED   = ("gain_spread", "s21_mismatch", "s11_mismatch", "idd_mismatch")
 STAGE_WORDS = {name: words.split(", ", 1)[1] for name, _, _, words in p1db.STAGES}
 VALUES    = "values.csv"
 # (file, words) of each plot, beside the page

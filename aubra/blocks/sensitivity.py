@@ -256,6 +256,7 @@ class Study:
         netlist = Path(folder) / "netlist"
         netlist.mkdir(parents=True, exist_ok=True)
         (netlist / f"{CELL}.spice").write_text(text)
+        (netlist / f"{CELL}.bias.toml").write_text(lna.bias_file(lna.core()))
         try:
             # Take runs whose rows miss: a row past its limit is what the study looks for
             run = signoff_sim(CONFIG, bench, corner, schematic=True, samples=0,

@@ -133,8 +133,9 @@ def s11_study(sz: LnaSizing, devs, pas, points: int = 61) -> dict:
             g_in.append(float(amplifier_admittance(sz, r["point"], net, f4)[0].real))
         window = gm_window(g_in, worst)
         best = int(np.argmin(worst))
-        window.update(gm1_opt_ms=scales[best] * r["gm1_ms"], chosen_g_in_ms=r["g_in_4g_ms"],
-                      chosen_gm1_ms=r["gm1_ms"], boost=abs(r["boost_4g"]))
+        window.update(scales=scales, gm1_opt_ms=scales[best] * r["gm1_ms"],
+                      chosen_g_in_ms=r["g_in_4g_ms"], chosen_gm1_ms=r["gm1_ms"],
+                      boost=abs(r["boost_4g"]))
         out[c] = window
     return out
 
@@ -498,15 +499,19 @@ def budget_markdown(sz, pas, per, s11s, faults, ref, iref, log, runs, version,
          "Each point is taken against the effective input conductance at 4 GHz.",
          "The plot *S11 against the input conductance*, beside this page, draws the sweep.",
          "The table gives the optimum and the edges of the -8 dB window at each corner, with "
-         "the chosen sizing's conductance, gm1 and booster gain beside them.")
+         "the chosen sizing's conductance, gm1 and booster gain beside them.",
+         "The optimum gm1 is M1's gm at the sweep's best width, the chosen gm1 scaled with "
+         "the width at the chosen density.")
     rows = []
     for c in ORDER:
         s = s11s[c]
         rows.append((c, f"{s['gm_opt_s'] * 1e3:.1f}", f"{s['s11_opt_db']:.2f}",
                      f"{s['gm_low_s'] * 1e3:.1f}", f"{s['gm_high_s'] * 1e3:.1f}",
-                     f"{s['chosen_g_in_ms']:.1f}", f"{s['chosen_gm1_ms']:.1f}", f"{s['boost']:.2f}"))
+                     f"{s['gm1_opt_ms']:.1f}", f"{s['chosen_g_in_ms']:.1f}",
+                     f"{s['chosen_gm1_ms']:.1f}", f"{s['boost']:.2f}"))
     table(("corner", "optimum, mS", "S11 there, dB", "lowest at -8 dB, mS",
-           "highest at -8 dB, mS", "chosen, mS", "chosen gm1, mS", "chosen A"), rows)
+           "highest at -8 dB, mS", "optimum gm1, mS", "chosen, mS", "chosen gm1, mS",
+           "chosen A"), rows)
 
     L.append("## 8. Layout capacitance by node")
     L.append("")
@@ -711,12 +716,18 @@ def main(argv=None) -> int:
     ap.add_argument("--write", action="store_true",
                     help="search from every seed, then write the chosen sizing, the seeds "
                          "table and the budget pages")
+    ap.add_argument("--pages", action="store_true",
+                    help="write the budget pages from the chosen sizing, with no search")
     ap.add_argument("-j", type=int, default=len(search.SEEDS),
                     help="search processes at once (default: one per seed)")
     args = ap.parse_args(argv)
     try:
+        if args.write and args.pages:
+            ap.error("--write writes the pages too; give one of them")
         if args.write:
             out = write_all(args.j)
+        elif args.pages:
+            out = write_docs(load_chosen())
         else:
             devs, pas = _tables()
             sz = load_chosen()

@@ -38,6 +38,9 @@ LEG_MIN_UM     = 1.0
 # Run the voltage-setting branches (M1's gate, the cascode gates) at this current at tt
 SETTING_CURRENT_A = 50e-6
 SETTING_BRANCHES  = 2
+# Mirror each stage (1 the input, b the booster, 2 and 3 the gain stages) from a replica of
+# this many of its own fingers
+REPLICA_FINGERS   = {1: 1, "b": 1, 2: 1, 3: 1}
 # A sine clipped at c has lost 1 dB of its fundamental at an amplitude of 1.26 c: take each
 # stage's own 1 dB point there, from its DC current or its swing
 ONE_DB_OVER_CLIP = 1.2595
@@ -346,12 +349,13 @@ def input_stack(sz, corner, devices, i1, rl1, rdeg, vdd, v_s1=None):
     return v_s1, m1, mcs, v_s1 + m1["vgs"]
 
 
-def bias_inputs(sz: LnaSizing, cur: dict, corner: str, passives) -> float:
-    """The currents that the bias block sources into the core's inputs, A: one finger of each
-    mirrored stage and the two voltage-setting branches, these at the reference's mix (the
-    core fits each branch's own mix, within a few percent of it)."""
+def bias_inputs(sz: LnaSizing, cur: dict, corner: str, passives,
+                replicas: dict = REPLICA_FINGERS) -> float:
+    """The currents that the bias block sources into the core's inputs, A: each mirrored
+    stage's replica (replicas gives its fingers) and the two voltage-setting branches, these
+    at the reference's mix (the core fits each branch's own mix, within a few percent of it)."""
     fingers = {1: sz.mcs_fingers, 2: sz.m2_fingers, 3: sz.m3_fingers, "b": sz.mb_fingers}
-    mirrors = sum(cur[k] / fingers[k] for k in cur)
+    mirrors = sum(cur[k] * replicas[k] / fingers[k] for k in cur)
     setting = SETTING_BRANCHES * SETTING_CURRENT_A * bias.mixed(
         passives, corner, reference(passives).weight_ptat)
     return mirrors + setting

@@ -1,0 +1,114 @@
+# ==============================================================================
+# tests/test_op_bench.py
+# Operating-point bench of the LNA core
+# ==============================================================================
+from __future__ import annotations
+
+import math
+
+import pytest
+
+from aubra.bench import BenchError, op, parse_figures
+from aubra.bench.lna import BiasInputs
+from aubra.blocks import lna
+from aubra.sizing.runs import signoff_sim
+
+CORE = """.subckt lna_core rfin rfout vdd vss pd
+Xmcs s1 ibias_source cs vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 mult=6 m=6
+Xmb xb gb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.0 nf=1 mult=40 m=40
+Xm2 x2 g2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 mult=12 m=12
+Xm3 x3 g3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 mult=20 m=20
+Xmcs_mirror a b c vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 mult=1 m=1
+Xmb_mirror a b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.0 nf=1 mult=1 m=1
+Xm2_mirror a b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 mult=1 m=1
+Xm3_mirror a b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 mult=1 m=1
+Xrl3 vdd d3 vss sky130_fd_pr__res_high_po w=1.41 l=2.0 mult=2 m=2
+.ends lna_core
+"""
+ENV   = {"SIGNOFF_HEADER": "/runs/tt/header.spice", "SIGNOFF_NETLIST": "/runs/tt/cells.spice",
+         "SIGNOFF_VDD": 1.8}
+PORTS = lna.BIAS_PORTS
+BIAS  = BiasInputs(PORTS, {p: 1e-4 for p in PORTS}, {p: 0.7 for p in PORTS}, {})
+
+
+# ------------------------------------------------------------------------------
+# Devices and deck
+# ------------------------------------------------------------------------------
+
+def test_each_device_is_named_with_its_kit_model():
+    found = dict(op.device_models(CORE))
+    assert found["mb"] == "nfet_01v8_lvt" and found["mb_mirror"] == "nfet_01v8_lvt"
+    assert found["m3"] == "nfet_01v8"
+    assert list(found) == list(op.DEVICES)
+
+
+def test_the_built_core_names_every_device(built):
+    found = dict(op.device_models((built / "netlist" / "lna_core.spice").read_text()))
+    core = lna.core()
+    for name in op.DEVICES:
+        assert found[name] == core.mos[name].model
+
+
+@pytest.mark.parametrize("text, words", [
+    (CORE.replace("Xm3 ", "Xm4 "),               "lna_core has no kit device named xm3"),
+    (CORE.replace(".subckt lna_core", ".subckt other"), "no whole .subckt lna_core"),
+    (CORE.replace(".ends lna_core\n", ""),       "no whole .subckt lna_core"),
+    (CORE.replace("Xm2 x2 g2 vss vss sky130_fd_pr__nfet_01v8",
+                  "Xm2 x2 g2 vss vss sky130_fd_pr__pfet_01v8"), "xm2 is a sky130_fd_pr__pfet"),
+    ("",                                         "no whole .subckt lna_core"),
+])
+def test_a_netlist_short_of_a_device_is_refused(text, words):
+    with pytest.raises(BenchError, match=words):
+        op.device_models(text)
+
+
+def test_the_deck_reads_each_device_by_its_path_and_model():
+    text = op.deck(ENV, BIAS, 1e-13, op.device_models(CORE))
+    assert "let id_mb_ma = @m.x1.xmb.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3" in text
+    assert "let gmb_m3_ms = @m.x1.xm3.msky130_fd_pr__nfet_01v8[gmbs] * 1e3" in text
+    assert text.index("\nop\n") < text.index("let id_mcs_ma")
+    assert "Rport1 rfin  0 50" in text
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def _values(**change):
+    values = {name: 1.0 for name in op.FIGURES}
+    values.update(change)
+    return values
+
+
+def test_the_figures_are_the_printed_ones_in_order():
+    assert list(op.figures(_values(gmb_mb_ms=0.0))) == op.FIGURES
+
+
+@pytest.mark.parametrize("name", ["idd_ma", "id_m3_ma", "gm_mb_mirror_ms"])
+def test_a_current_or_gm_that_is_not_positive_is_refused(name):
+    with pytest.raises(BenchError, match=f"{name} is -0.001, not positive"):
+        op.figures(_values(**{name: -0.001}))
+
+
+def test_a_missing_figure_is_refused():
+    text = "\n".join(f"{name} = 1" for name in op.FIGURES if name != "gm_m2_ms")
+    with pytest.raises(BenchError, match="printed no gm_m2_ms"):
+        parse_figures(text, op.FIGURES)
+
+
+# ------------------------------------------------------------------------------
+# On the schematic
+# ------------------------------------------------------------------------------
+
+def test_the_op_bench_draws_the_sp_benchs_supply_current_and_each_stage(built, tmp_path):
+    from aubra.sizing import passives as passives_mod
+    from aubra.sizing.lna_model import currents
+    found = {}
+    for bench in ("op", "sp"):
+        run = signoff_sim("signoff/lna.toml", bench, "tt", out=tmp_path / bench, samples=0)
+        names = op.FIGURES if bench == "op" else ["idd_ma"]
+        found[bench] = parse_figures(run.fresh("command.log").read_text(), names)
+    assert math.isclose(found["op"]["idd_ma"], found["sp"]["idd_ma"], rel_tol=1e-4)
+    want = currents(lna.core().sizing, "tt", passives_mod.load_table())
+    for device, key in lna.STAGE_KEYS.items():
+        assert found["op"][f"id_{device}_ma"] == pytest.approx(want[key] * 1e3, rel=0.05)

@@ -201,13 +201,13 @@ The bias block must make the gate voltages below, each with its device at its ow
 
 ## 7. S11 against the input conductance
 
-This study follows Fig. 5 of *A Novel CMOS Low-Noise Amplifier Design for 3.1- to 10.6-GHz Ultra-Wide-Band Wireless Receivers*, Section III.A, on the whole chain. It widens or narrows M1 at the chosen current density and keeps every other part as chosen, the booster included. Each point is taken against the effective input conductance at 4 GHz. The plot *S11 against the input conductance*, beside this page, draws the sweep. The table gives the optimum and the edges of the -8 dB window at each corner, with the chosen sizing's conductance, gm1 and booster gain beside them.
+This study follows Fig. 5 of *A Novel CMOS Low-Noise Amplifier Design for 3.1- to 10.6-GHz Ultra-Wide-Band Wireless Receivers*, Section III.A, on the whole chain. It widens or narrows M1 at the chosen current density and keeps every other part as chosen, the booster included. Each point is taken against the effective input conductance at 4 GHz. The plot *S11 against the input conductance*, beside this page, draws the sweep. The table gives the optimum and the edges of the -8 dB window at each corner, with the chosen sizing's conductance, gm1 and booster gain beside them. The optimum gm1 is M1's gm at the sweep's best width, the chosen gm1 scaled with the width at the chosen density.
 
-| corner | optimum, mS | S11 there, dB | lowest at -8 dB, mS | highest at -8 dB, mS | chosen, mS | chosen gm1, mS | chosen A |
-|---|---|---|---|---|---|---|---|
-| tt | 22.3 | -12.99 | 12.8 | 40.5 | 34.5 | 10.5 | 2.94 |
-| ss_hot | 21.8 | -14.55 | 12.3 | 41.0 | 30.1 | 8.2 | 3.40 |
-| ff_cold | 23.1 | -11.52 | 13.4 | 38.7 | 31.0 | 12.9 | 1.96 |
+| corner | optimum, mS | S11 there, dB | lowest at -8 dB, mS | highest at -8 dB, mS | optimum gm1, mS | chosen, mS | chosen gm1, mS | chosen A |
+|---|---|---|---|---|---|---|---|---|
+| tt | 22.3 | -12.99 | 12.8 | 40.5 | 6.0 | 34.5 | 10.5 | 2.94 |
+| ss_hot | 21.8 | -14.55 | 12.3 | 41.0 | 5.4 | 30.1 | 8.2 | 3.40 |
+| ff_cold | 23.1 | -11.52 | 13.4 | 38.7 | 8.5 | 31.0 | 12.9 | 1.96 |
 
 ## 8. Layout capacitance by node
 
