@@ -429,12 +429,13 @@ def test_the_decks_legs_are_the_hand_models(deck):
 @ON_DECKS
 def test_each_device_is_drawn_in_its_sizings_flavour_length_and_fingers(deck):
     """The boosted deck's flavours are the chosen sizing's; the plain deck predates the
-    flavours and takes the sizing's defaults, nfet_01v8 throughout. A length is a number or
-    the name of the sizing's field."""
-    reference = budget.load_chosen() if deck is BOOSTED else LnaSizing()
+    flavours and draws nfet_01v8 throughout. A length is a number or the name of the
+    sizing's field."""
+    reference = budget.load_chosen()
     for instance, d in deck_devices(deck).items():
         flavour_field, length, fingers = deck.devices[instance]
-        flavour = "standard" if flavour_field is None else getattr(reference, flavour_field)
+        flavour = "standard" if flavour_field is None or deck is not BOOSTED else getattr(
+            reference, flavour_field)
         assert (d["model"], d["length"], d["fingers"]) == (MODELS[flavour], length, fingers), \
             instance
 

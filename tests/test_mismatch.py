@@ -305,19 +305,50 @@ def test_no_kept_case_or_no_base_is_refused():
         mismatch.choose([_result("one_finger", worst_idd=15.5)], BOUNDS)
 
 
-def test_the_slope_check_catches_a_factor_of_two_and_a_sign():
+def _slope(fitted, stepped):
+    return {"tt": {mismatch.CHECKED: {"fitted": fitted, "stepped": stepped}}}
+
+
+@pytest.mark.parametrize("fitted, stepped, agrees", [
+    (0.0130, 0.0100, True), (0.0131, 0.0100, False), (0.0100, 0.0130, True),
+    (0.0100, 0.0131, False), (0.0200, 0.0100, False), (-0.0100, 0.0100, False)])
+def test_the_fit_is_held_to_the_stepped_slope_in_either_order(fitted, stepped, agrees):
+    assert mismatch.slope_agrees(_slope(fitted, stepped)) is agrees
+
+
+def _stepped_base():
     currents, rel = _draws()
     ops = [_op(c) for c in currents]
     sps = [_sp(s21=17.0 + 10.0 * r[3], idd=sum(c)) for c, r in zip(currents, rel)]
     base = _result("one_finger")
-    base.samples[("op", "tt")], base.samples[("sp", "tt")] = ops, sps
-    base.nominal[("sp", "tt")]["s21_4g_db"] = 17.0
-    fitted = mismatch.shares(ops, sps)["slope_db"]["output"]
-    step = 100 * mismatch.STEP
-    assert mismatch.check_slope([base], 17.0 + fitted * step)[1] == pytest.approx(fitted)
-    for wrong in (2 * fitted, -fitted):
-        with pytest.raises(MismatchError, match="the fit gives S21"):
-            mismatch.check_slope([base], 17.0 + wrong * step)
+    for c in mismatch.SAMPLED:
+        base.samples[("op", c)], base.samples[("sp", c)] = ops, sps
+        base.nominal[("sp", c)]["s21_4g_db"] = 17.0
+        base.nominal[("op", c)] = _op([1.1, 3.5, 3.2, 3.9])
+    return base, ops, sps
+
+
+def test_slopes_take_each_stepped_run_per_percent_of_its_current():
+    base, ops, sps = _stepped_base()
+    # the output current 4 % up moves S21 0.4 dB; the others move nothing
+    stepped = {(c, s): (17.0, {"output": 3.9 * 1.04}.get(s, 1.05 * n))
+               for c in mismatch.SAMPLED for s, n in zip(STAGE_NAMES, (1.1, 3.5, 3.2, 3.9))}
+    for c in mismatch.SAMPLED:
+        stepped[(c, "output")] = (17.4, 3.9 * 1.04)
+    found = mismatch.slopes([base], stepped)
+    assert found["tt"]["output"]["stepped"] == pytest.approx(0.1)
+    assert found["tt"]["booster"]["stepped"] == pytest.approx(0.0)
+    share = mismatch.current_shares(ops, sps, found["tt"])
+    assert share["output"] == pytest.approx(1.0, rel=0.01)
+    assert mismatch.slope_agrees(found)
+
+
+def test_a_missing_stepped_run_or_base_is_refused():
+    base, _, _ = _stepped_base()
+    with pytest.raises(MismatchError, match="no stepped run of input at tt"):
+        mismatch.slopes([base], {})
+    with pytest.raises(MismatchError, match="no case 'one_finger' to take the slopes on"):
+        mismatch.slopes([_result("a")], {})
 
 
 # ------------------------------------------------------------------------------
@@ -335,6 +366,18 @@ def test_hand_sigma_agrees_with_the_samples_within_one_and_a_half():
                     (name, corner, stage, ratio)
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the fit over the samples reads the output stage's "
+                   "S21 slope at tt 1.46 times the stepped run's: the samples' other draws move "
+                   "S21 with that current")
+def test_the_fitted_slope_agrees_with_the_stepped_run():
+    data = mismatch.read_table()
+    k = STAGE_NAMES.index(mismatch.CHECKED)
+    found = {"tt": {mismatch.CHECKED: {"fitted": data["slope"]["tt"]["fitted_db"][k],
+                                       "stepped": data["slope"]["tt"]["stepped_db"][k]}}}
+    assert mismatch.slope_agrees(found)
+
+
 def test_the_drawing_is_the_chosen_case():
     chosen = mismatch.read_table()["chosen"]
     case = {c.name: c for c in mismatch.CASES}[chosen]
@@ -349,6 +392,9 @@ def test_the_drawing_is_the_chosen_case():
     (f"# {mismatch.GENERATED}\nchosen = 'x'\n", "names no chosen case"),
     (f"# {mismatch.GENERATED}\nchosen = 'a'\n[case.a]\nsigma_tt_pct = [1, 2]\n",
      "case a gives no sigma_tt_pct for each stage"),
+    (f"# {mismatch.GENERATED}\nchosen = 'a'\n[case.a]\n" + "".join(
+        f"{k}_{c}_pct = [1, 2, 3, 4]\n" for k in ("sigma", "hand") for c in mismatch.SAMPLED)
+     + "[slope.tt]\nstepped_db = [0.1, 0.2]\n", "no stepped_db slope of each stage at tt"),
 ])
 def test_a_missing_or_garbled_table_is_refused(tmp_path, text, words):
     path = tmp_path / "mismatch.toml"

@@ -11,7 +11,7 @@ import pytest
 
 from aubra.sizing import budget, devices, lna_model, passives
 from aubra.sizing.input_stage import K_B, CGStage, SizingError, cg_response, s11_db
-from aubra.sizing.lna_model import (CORNERS, LEG_MIN_UM, MIRROR_VDSAT_V, LnaSizing, evaluate,
+from aubra.sizing.lna_model import (CORNERS, LEG_MIN_UM, MIRROR_VDSAT_V, evaluate,
                                     pulled_up_source)
 from aubra.sizing.network import Network
 
@@ -169,7 +169,7 @@ def test_a_pulled_up_gate_sits_at_vdd_with_s1_one_vgs_under_it(tables):
 def test_a_pulled_up_source_that_leaves_the_table_is_refused(tables):
     devs, _ = tables
     with pytest.raises((SizingError, devices.DeviceDataError)):
-        pulled_up_source(devs, "ff_cold", LnaSizing(), 2e-3, 0.9, 1.98)
+        pulled_up_source(devs, "ff_cold", budget.load_chosen(), 2e-3, 0.9, 1.98)
 
 
 def test_a_mirror_gate_has_its_ceiling_under_vdd(tables):
@@ -181,7 +181,7 @@ def test_a_mirror_gate_has_its_ceiling_under_vdd(tables):
 
 def test_an_unknown_gate_bias_is_refused(tables):
     with pytest.raises(SizingError, match="m1_gate 'floating'"):
-        evaluate(LnaSizing(m1_gate="floating"), "tt", *tables)
+        evaluate(budget.load_chosen().with_(m1_gate="floating"), "tt", *tables)
 
 
 def test_m1s_gate_takes_the_body_effect(tables):

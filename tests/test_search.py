@@ -11,9 +11,11 @@ import pytest
 
 from aubra.sizing import search
 from aubra.sizing.input_stage import SizingError
+from aubra.sizing.budget import load_chosen
 from aubra.sizing.lna_model import LnaSizing
 
 RANGED, CHOSEN = search.space("boosted")
+BOOSTED        = {"topology": "boosted"}
 
 
 # ------------------------------------------------------------------------------
@@ -34,7 +36,7 @@ RANGED, CHOSEN = search.space("boosted")
 def test_decode_maps_each_kind_by_its_rule(name, u, expected):
     coords = np.full(len(RANGED) + len(CHOSEN), 0.5)
     coords[RANGED.index(name)] = u
-    got = getattr(search.decode(coords, RANGED, CHOSEN, LnaSizing(topology="boosted")), name)
+    got = getattr(search.decode(coords, RANGED, CHOSEN, BOOSTED), name)
     assert got == pytest.approx(expected, rel=1e-12)
     assert type(got) is type(expected)
 
@@ -44,21 +46,20 @@ def test_decode_maps_each_kind_by_its_rule(name, u, expected):
 def test_decode_picks_a_choice_by_its_share_of_the_unit_range(u, expected):
     coords = np.full(len(RANGED) + len(CHOSEN), 0.5)
     coords[len(RANGED) + CHOSEN.index("m1_gate")] = u
-    assert search.decode(coords, RANGED, CHOSEN, LnaSizing()).m1_gate == expected
+    assert search.decode(coords, RANGED, CHOSEN, BOOSTED).m1_gate == expected
 
 
 def test_encode_inverts_decode():
     rng = np.random.default_rng(5)
     u = rng.uniform(0, 1, len(RANGED) + len(CHOSEN))
-    sz = search.decode(u, RANGED, CHOSEN, LnaSizing(topology="boosted"))
-    again = search.decode(search.encode(sz, RANGED, CHOSEN), RANGED, CHOSEN,
-                          LnaSizing(topology="boosted"))
+    sz = search.decode(u, RANGED, CHOSEN, BOOSTED)
+    again = search.decode(search.encode(sz, RANGED, CHOSEN), RANGED, CHOSEN, BOOSTED)
     assert again == sz
 
 
 def test_decode_refuses_the_wrong_count_of_coordinates():
     with pytest.raises(SizingError, match="3 coordinates"):
-        search.decode([0.5, 0.5, 0.5], RANGED, CHOSEN, LnaSizing())
+        search.decode([0.5, 0.5, 0.5], RANGED, CHOSEN, BOOSTED)
 
 
 def test_the_plain_space_leaves_the_booster_out():
@@ -73,7 +74,7 @@ def test_the_plain_space_leaves_the_booster_out():
                                             (0.9901, True)])
 def test_a_parameter_is_on_an_edge_within_one_percent(share, on_edge):
     lo, hi, _ = search.RANGES["mix1"]
-    sz = LnaSizing(topology="boosted", mix1=lo + share * (hi - lo))
+    sz = load_chosen().with_(mix1=lo + share * (hi - lo))
     assert ("mix1" in search.edges(sz, RANGED)) is on_edge
 
 
@@ -136,16 +137,43 @@ def test_a_search_with_no_feasible_sizing_is_refused(monkeypatch):
 def test_polish_steps_whole_numbers_and_tries_every_choice():
     """From a start one finger off and on the worse gate bias, polish moves M1 by one finger
     and takes the pulled-up gate; Nelder-Mead brings rl1 to its best."""
-    base = LnaSizing(topology="boosted")
+    base = BOOSTED
 
     def cost(u):
         sz = search.decode(u, RANGED, CHOSEN, base)
         return (abs(sz.m1_fingers - 21) + (0.0 if sz.m1_gate == "pullup" else 5.0)
                 + math.log(sz.rl1_ohm / 300.0) ** 2)
-    start = search.encode(base.with_(m1_fingers=20, m1_gate="mirror", rl1_ohm=900.0),
+    start = search.encode(load_chosen().with_(m1_fingers=20, m1_gate="mirror", rl1_ohm=900.0),
                           RANGED, CHOSEN)
     u, best = search.polish(start, RANGED, CHOSEN, cost, rounds=1, evaluations=3000)
     sz = search.decode(u, RANGED, CHOSEN, base)
     assert (sz.m1_fingers, sz.m1_gate) == (21, "pullup")
     assert sz.rl1_ohm == pytest.approx(300.0, rel=0.01)
     assert best == pytest.approx(cost(u)) and best < 1e-3
+
+
+# ------------------------------------------------------------------------------
+# The sizing's fields
+# ------------------------------------------------------------------------------
+
+def test_a_sizing_that_leaves_out_a_searched_field_is_refused():
+    values = search.as_dict(load_chosen())
+    LnaSizing(**values)
+    for name in ("i1_a", "rl3_ohm", "m1_flavour", "topology"):
+        short = {k: v for k, v in values.items() if k != name}
+        with pytest.raises(SizingError, match=f"must set {name}$"):
+            LnaSizing(**short)
+
+
+def test_a_plain_sizing_may_leave_out_the_booster_and_a_boosted_one_may_not():
+    values = {k: v for k, v in search.as_dict(load_chosen()).items()
+              if k not in search.BOOSTER_ONLY}
+    assert LnaSizing(**{**values, "topology": "plain"}).ib_a is None
+    with pytest.raises(SizingError, match="boosted topology must set mb_fingers, ib_a"):
+        LnaSizing(**values)
+
+
+def test_every_searched_field_is_one_that_every_sizing_sets():
+    from dataclasses import fields
+    unset = {f.name for f in fields(LnaSizing) if f.default is None}
+    assert unset == set(search.RANGES) | set(search.CHOICES) | {"topology"}

@@ -13,10 +13,10 @@ import numpy as np
 import pytest
 
 from aubra.sizing import budget, devices, passives, search, seeds
-from aubra.sizing.lna_model import LnaSizing
 
 COUNTS = {"topology": "boosted", "popsize": 2, "generations": 2, "polish_rounds": 1,
           "polish_evaluations": 50}
+CHOSEN = budget.load_chosen()
 HELD   = {"s21_min_db": 15.0, "s11_max_db": -10.0, "nf_max_db": 6.0, "p1db_min_dbm": -20.0,
           "idd_max_ma": 10.0, "headroom_min_v": 0.3, "gate_margin_min_v": 0.2,
           "m1_current_ff_cold_ma": 1.0, "s21_ripple_max_db": 1.0}
@@ -25,8 +25,7 @@ HELD   = {"s21_min_db": 15.0, "s11_max_db": -10.0, "nf_max_db": 6.0, "p1db_min_d
 def _result(seed: int, violation: float = 0.0, nf: float = 7.0, **kw) -> seeds.SeedResult:
     values = dict(seed=seed, evaluated=1234, nf_ss_hot_db=nf - 0.2, nf_max_db=nf,
                   violation=violation, binding=("s21", "p1db"), edges=("rl1_ohm",),
-                  rows={**HELD, "nf_max_db": nf}, sizing=LnaSizing(topology="boosted"),
-                  **COUNTS)
+                  rows={**HELD, "nf_max_db": nf}, sizing=CHOSEN, **COUNTS)
     values.update(kw)
     return seeds.SeedResult(**values)
 
@@ -37,7 +36,7 @@ def _cost(row: str, change: float = -0.1) -> seeds.CostResult:
                             polish_evaluations=50, evaluated=77, start_nf_max_db=7.0,
                             nf_ss_hot_db=6.7 + change, nf_max_db=7.0 + change,
                             change_db=change, violation=0.0, rows=HELD,
-                            sizing=LnaSizing(topology="boosted"))
+                            sizing=CHOSEN)
 
 
 # ------------------------------------------------------------------------------
@@ -202,7 +201,7 @@ def _idd_stub(sz, devices, passives, points, targets=search.TARGETS):
 @pytest.mark.parametrize("row, change", [("idd", -0.1), (seeds.CONTROL, 0.0), ("s21", 0.0)])
 def test_a_loosened_idd_buys_its_nf_and_nothing_else_does(monkeypatch, row, change):
     monkeypatch.setattr(search, "predict", _idd_stub)
-    start = LnaSizing(topology="boosted", i1_a=2.0e-3, rl1_ohm=300.0)
+    start = CHOSEN.with_(i1_a=2.0e-3, rl1_ohm=300.0)
     begin = _idd_stub(start, None, None, 18)["nf_max_db"]
     sz, final, evaluated = seeds.polish_from(start, None, None, seeds.loosened(row), rounds=2,
                                              evaluations=1500)
@@ -279,7 +278,7 @@ def _written(tmp_path, result=None) -> Path:
 
 
 def test_a_result_file_is_written_with_its_banner_and_read_back(tmp_path):
-    result = _result(130, violation=0.25, sizing=LnaSizing(topology="boosted", m1_fingers=31))
+    result = _result(130, violation=0.25, sizing=CHOSEN.with_(m1_fingers=31))
     path = _written(tmp_path, result)
     lines = path.read_text().splitlines()
     assert lines[0].startswith(seeds.GENERATED) and lines[0].endswith("; do not edit")
@@ -299,7 +298,7 @@ def _edited(path, old: str, new: str):
     ("nf_max_db    = 7.0", "nf_max_db    = 7.0.1", "garbled"),
     ("[figures]", "[figure]", r"missing \['figures'\]"),
     ("evaluated          = 1234\n", "", r"search is missing \['evaluated'\]"),
-    ("m1_fingers      = 24", "m1_fingers      = 24.0", "m1_fingers = 24.0 is not a whole"),
+    ("m1_fingers      = 8", "m1_fingers      = 8.0", "m1_fingers = 8.0 is not a whole"),
     ("violation    = 0.0", "violation    = nan", "not finite"),
     ("violation    = 0.0", "violation    = -0.5", "negative"),
     ("violation    = 0.0", "violation    = true", "not a number"),

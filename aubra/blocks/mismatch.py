@@ -37,13 +37,12 @@ RULE      = "# " + "=" * 78
 SAMPLES   = 30
 SAMPLED   = ("tt", "ss_hot")        # where the stage currents are sampled
 FIGURES   = {"sp": sp.FIGURES, "noise": noise.FIGURES, "p1db": p1db.FIGURES, "op": op.FIGURES}
-AGREEMENT = 1e-4                    # relative, of one sample's idd in two benches
-HAND_SPAN = 1.5                     # hand sigma against the samples', either way
+AGREEMENT  = 1e-4                   # relative, of one sample's idd in two benches
+HAND_SPAN  = 1.5                    # hand sigma against the samples', either way
 SLOPE_SPAN = 1.3                    # the fit's S21 slope against a stepped run's
-CHECKED   = "output"                # the stage whose slope a second run checks
-STEP      = 0.05
-IDD_MAX_MA      = 15.0
-GAIN_SPREAD_DB  = 0.1667
+CHECKED    = "output"               # the stage whose fitted slope is held to its step
+STEP       = 0.05                   # of a bias input, for each stage's S21 slope
+IDD_MAX_MA = 15.0
 
 # Matching constants of the kit's global model parameters, section Matching constants, in
 # V um: each device's threshold moves by the constant over the root of its area in um^2
@@ -54,6 +53,9 @@ STAGES = (("input",   "the input stage, M1 on Mcs", "mcs", "mcs_mirror", "rdeg")
           ("booster", "the booster",                "mb",  "mb_mirror",  None),
           ("stage2",  "stage 2",                    "m2",  "m2_mirror",  None),
           ("output",  "the output stage",           "m3",  "m3_mirror",  None))
+PORTS     = {"input": "ibias_source", "booster": "ibias_booster", "stage2": "ibias_stage2",
+             "output": "ibias_output"}
+DEVICE_OF = {stage: device for stage, _, device, _, _ in STAGES}
 
 
 class MismatchError(RuntimeError):
@@ -307,49 +309,74 @@ def run_case(case: Case, sizing, devices, passives, folder: Path, rows: bool = T
                       {c: bias_allowance_ma(sizing, passives, c) for c in ORDER})
 
 
-def slope_check(sizing, devices, passives, folder: Path, stage: str = "output",
-                step: float = 0.05) -> float:
-    """S21 at 4 GHz at tt, dB, with the chosen drawing's bias input of stage step higher: a
-    second simulation of the slope that the fit over the samples gives."""
-    port = {"input": "ibias_source", "booster": "ibias_booster", "stage2": "ibias_stage2",
-            "output": "ibias_output"}[stage]
+def step(sizing, devices, passives, folder: Path, corner: str, stage: str) -> tuple:
+    """(S21 at 4 GHz dB, the stage device's current mA) at corner on the chosen drawing with
+    stage's bias input STEP higher."""
+    port, device = PORTS[stage], DEVICE_OF[stage]
     core = lna.core_from(sizing, devices, passives, lna.REPLICAS)
     moved = dict(core.inputs)
-    moved[port] = replace(moved[port], current_a=moved[port].current_a * (1 + step))
+    moved[port] = replace(moved[port], current_a=moved[port].current_a * (1 + STEP))
     where = Path(folder) / "netlist"
     where.mkdir(parents=True, exist_ok=True)
     (where / f"{CELL}.spice").write_text(lna.netlist(core))
     (where / f"{CELL}.bias.toml").write_text(lna.bias_file(replace(core, inputs=moved)))
-    return _run("sp", "tt", 0, where, folder)[0]["s21_4g_db"]
+    return (_run("sp", corner, 0, where, folder)[0]["s21_4g_db"],
+            _run("op", corner, 0, where, folder)[0][f"id_{device}_ma"])
 
 
-def study(jobs: int, cases=CASES, runs: Path = RUNS) -> tuple[list[CaseResult], float]:
-    """Each case's result, and S21 at 4 GHz at tt with CHECKED's input STEP higher."""
+def study(jobs: int, cases=CASES, runs: Path = RUNS) -> tuple[list[CaseResult], dict]:
+    """Each case's result, and each stage's stepped run at each sampled corner."""
     if not isinstance(jobs, int) or isinstance(jobs, bool) or jobs < 1:
         raise MismatchError(f"-j {jobs!r}: at least one worker is needed")
     sizing = load_chosen()
     devices, passives = devices_mod.load_table(), passives_mod.load_table()
+    steps = [(c, s[0]) for c in SAMPLED for s in STAGES]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_case, case, sizing, devices, passives, runs / case.name,
                                not case.one_draw) for case in cases]
-        moved = pool.submit(slope_check, sizing, devices, passives, runs / "slope", CHECKED,
-                            STEP)
-        return [f.result() for f in futures], moved.result()
+        stepped = [pool.submit(step, sizing, devices, passives,
+                               runs / "step" / f"{stage}_{c}", c, stage) for c, stage in steps]
+        return [f.result() for f in futures], dict(zip(steps, (f.result() for f in stepped)))
 
 
-def check_slope(results: list[CaseResult], moved_db: float) -> tuple[float, float]:
-    """(fitted, stepped) slope of S21 at 4 GHz at tt against CHECKED's current, dB per
-    percent; they must agree within SLOPE_SPAN either way and in sign."""
+def slopes(results: list[CaseResult], stepped: dict) -> dict:
+    """S21 at 4 GHz per percent of each stage's current, dB, at each sampled corner: from the
+    stepped runs against the base case's nominal point, and from the fit over its samples."""
     base = {r.case.name: r for r in results}.get(BASE)
     if base is None:
-        raise MismatchError(f"no case {BASE!r} to check the fit on")
-    fitted = shares(base.samples[("op", "tt")], base.samples[("sp", "tt")])["slope_db"][CHECKED]
-    stepped = (moved_db - base.nominal[("sp", "tt")]["s21_4g_db"]) / (100 * STEP)
-    if fitted * stepped <= 0 or not 1 / SLOPE_SPAN <= fitted / stepped <= SLOPE_SPAN:
-        raise MismatchError(f"the fit gives S21 {fitted:+.4f} dB per % of the {CHECKED} "
-                            f"current at tt, a run with its input {100 * STEP:g} % higher "
-                            f"{stepped:+.4f} dB")
-    return fitted, stepped
+        raise MismatchError(f"no case {BASE!r} to take the slopes on")
+    out = {}
+    for c in SAMPLED:
+        fit = shares(base.samples[("op", c)], base.samples[("sp", c)])["slope_db"]
+        out[c] = {}
+        for stage, _, device, _, _ in STAGES:
+            if (c, stage) not in stepped:
+                raise MismatchError(f"no stepped run of {stage} at {c}")
+            s21, current = stepped[(c, stage)]
+            moved = 100 * (current / base.nominal[("op", c)][f"id_{device}_ma"] - 1)
+            if not abs(moved) > 0:
+                raise MismatchError(f"the stepped run moved {stage}'s current by {moved} %")
+            out[c][stage] = {"stepped": (s21 - base.nominal[("sp", c)]["s21_4g_db"]) / moved,
+                             "fitted": fit[stage]}
+    return out
+
+
+def slope_agrees(slope: dict) -> bool:
+    """The fit's slope of CHECKED at tt against the stepped run's: within SLOPE_SPAN either
+    way, and of one sign."""
+    fitted, stepped = slope["tt"][CHECKED]["fitted"], slope["tt"][CHECKED]["stepped"]
+    return fitted * stepped > 0 and 1 / SLOPE_SPAN <= fitted / stepped <= SLOPE_SPAN
+
+
+def current_shares(op_samples: list[dict], sp_samples: list[dict], slope: dict) -> dict:
+    """Each stage's share of the variance of S21 at 4 GHz over the samples, as its stepped
+    slope times its current's sigma gives it."""
+    var = spread([s["s21_4g_db"] for s in sp_samples]) ** 2
+    if var == 0:
+        raise MismatchError("S21 does not move over the samples")
+    spread_of = stage_spread(op_samples)
+    return {stage: (slope[stage]["stepped"] * spread_of[stage][1]) ** 2 / var
+            for stage, *_ in STAGES}
 
 
 # ------------------------------------------------------------------------------
@@ -415,12 +442,18 @@ def _numbers(values) -> str:
     return "[" + ", ".join(f"{v:.6g}" for v in values) + "]"
 
 
-def table(results: list[CaseResult], chosen: CaseResult, commit: str, version: str) -> str:
+def table(results: list[CaseResult], chosen: CaseResult, slope: dict, commit: str,
+          version: str) -> str:
     lines = [f"# {GENERATED}", RULE, "# doc/lna/mismatch.toml",
              "# Stage currents of the LNA core over mismatch samples", RULE,
-             f"# at commit {commit} with {version}, {SAMPLES} samples; sigma in percent",
+             f"# at commit {commit} with {version}, {SAMPLES} samples; sigma in percent, "
+             "slopes of S21 at 4 GHz in dB per percent of the stage's current",
              f'chosen = "{chosen.case.name}"',
              "stages = [" + ", ".join(f'"{s[0]}"' for s in STAGES) + "]", ""]
+    for c in SAMPLED:
+        lines += [f"[slope.{c}]",
+                  f"stepped_db = {_numbers(slope[c][s[0]]['stepped'] for s in STAGES)}",
+                  f"fitted_db  = {_numbers(slope[c][s[0]]['fitted'] for s in STAGES)}", ""]
     for r in results:
         rows = sample_rows({c: r.samples[("sp", c)] for c in ORDER})
         lines += [f"[case.{r.case.name}]",
@@ -460,6 +493,12 @@ def read_table(path: Path = TABLE) -> dict:
                         isinstance(v, (int, float)) and math.isfinite(v) and v > 0
                         for v in values):
                     raise MismatchError(f"{path}: case {name} gives no {key} for each stage")
+    for c in SAMPLED:
+        for key in ("stepped_db", "fitted_db"):
+            values = data.get("slope", {}).get(c, {}).get(key)
+            if not isinstance(values, list) or len(values) != len(STAGES) or not all(
+                    isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+                raise MismatchError(f"{path}: no {key} slope of each stage at {c}")
     return data
 
 
@@ -468,7 +507,7 @@ def _replica_words(case: Case) -> str:
                      for name, rep in case.replicas.items())
 
 
-def page(results: list[CaseResult], chosen: CaseResult, bounds: dict, slope: tuple,
+def page(results: list[CaseResult], chosen: CaseResult, bounds: dict, slope: dict,
          commit: str, version: str) -> str:
     by_name = {r.case.name: r for r in results}
     base = by_name[BASE]
@@ -506,30 +545,49 @@ def page(results: list[CaseResult], chosen: CaseResult, bounds: dict, slope: tup
             "one finger's draw, the root of N too large. The template now gives `mult` "
             "beside `m` on every kit device and resistor, and the case *before* below "
             "takes `mult` out again to show what the samples read before.", "",
-            "## 3. Stage currents over the samples", ""]
+            "## 3. Stage currents over the samples", "",
+            f"Each stage's slope of S21 at 4 GHz comes from a run with the stage's bias input "
+            f"{100 * STEP:g} % higher on the chosen drawing, against its nominal run, per "
+            "percent of the current that the op bench reads there. The table gives it beside "
+            "the slope that a least-squares fit of S21 on the four currents over the samples "
+            "of case *" + BASE + "* gives.", "",
+            "| stage | " + " | ".join(f"stepped at {c}, dB | fitted at {c}, dB"
+                                   for c in SAMPLED) + " |",
+            "|---|" + "---|---|" * len(SAMPLED)]
+    for stage, words, *_ in STAGES:
+        out.append(f"| {words} | " + " | ".join(
+            f"{slope[c][stage]['stepped']:+.4f} | {slope[c][stage]['fitted']:+.4f}"
+            for c in SAMPLED) + " |")
+    fitted, stepped = slope["tt"][CHECKED]["fitted"], slope["tt"][CHECKED]["stepped"]
+    out += ["", f"The fit of the {CHECKED} stage at tt reads {fitted / stepped:.2f} times its "
+            f"stepped slope, where the study holds them within {SLOPE_SPAN:g} of each other: "
+            + ("it holds." if slope_agrees(slope) else
+               "it misses. The samples draw more than the stage currents, the cascode gates' "
+               "diode and the loads among them, and whatever of those moves with a stage's "
+               "current the fit gives to that stage. The shares below therefore take the "
+               "stepped slopes."), ""]
     for r in before + [base]:
         for c in SAMPLED:
             op_samples, sp_samples = r.samples[("op", c)], r.samples[("sp", c)]
             spread_of, share = stage_spread(op_samples), shares(op_samples, sp_samples)
+            by_step = current_shares(op_samples, sp_samples, slope[c])
             out += [f"The table gives each stage at {c}, case *{r.case.name}* "
                     f"({r.case.words}). Hand sigma is the stage's gm over its current, less "
                     "its degeneration, times the root sum of the replica's and the stage "
                     "device's threshold sigmas. The shares are of the variance over the "
-                    f"samples. The four currents explain {100 * share['explained']:.0f} % of "
-                    "the variance of S21 at 4 GHz by a least-squares fit.", "",
+                    "samples, S21's by the stepped slope times the current's sigma. Together "
+                    f"they hold {100 * sum(by_step.values()):.0f} % of the variance of S21 at "
+                    f"4 GHz, where the fit explains {100 * share['explained']:.0f} %.", "",
                     "| stage | current, mA | sigma over samples, % | hand sigma, % | hand over "
-                    "samples | share of idd | share of S21 at 4 GHz | S21 per % of current, dB |",
-                    "|---|---|---|---|---|---|---|---|"]
+                    "samples | share of idd | share of S21 at 4 GHz |",
+                    "|---|---|---|---|---|---|---|"]
             for stage, words, *_ in STAGES:
                 mean, sigma = spread_of[stage]
                 hand = r.hand[c][stage]
                 out.append(f"| {words} | {mean:.3f} | {sigma:.2f} | {hand:.2f} | "
                            f"{hand / sigma:.2f} | {share['idd'][stage]:.2f} | "
-                           f"{share['s21'][stage]:.2f} | {share['slope_db'][stage]:+.3f} |")
+                           f"{by_step[stage]:.2f} |")
             out.append("")
-    out += [f"A second simulation checks the fit at one point. With the {CHECKED} input "
-            f"{100 * STEP:g} % higher, S21 at 4 GHz at tt moves {slope[1]:+.4f} dB per % of "
-            f"the current, where the fit of case *{BASE}* gives {slope[0]:+.4f} dB.", ""]
     out += ["## 4. Options", "",
             f"Each option sets the stage currents another way and runs the same {SAMPLES} "
             "samples. The cost is the nominal supply current at ss_hot over that of the "
@@ -609,20 +667,22 @@ def main(argv=None) -> int:
         if args.write:
             version, commit = signoff_version(), _commit()
         bounds = limits()
-        results, moved = study(args.jobs)
+        results, stepped = study(args.jobs)
         chosen = choose(results, bounds)
-        slope = check_slope(results, moved)
+        slope = slopes(results, stepped)
         for r in results:
             rows = sample_rows({c: r.samples[("sp", c)] for c in ORDER})
             print(f"{r.case.name:20s} idd at ss_hot {r.nominal[('sp', 'ss_hot')]['idd_ma']:.3f} "
                   f"mA, gain_spread {rows['gain_spread'][1]:.4f} dB, idd_mismatch "
                   f"{rows['idd_mismatch'][1]:.3f} mA")
         print(f"chosen: {chosen.case.name}; S21 per % of the {CHECKED} current at tt "
-              f"{slope[0]:+.4f} dB by the fit, {slope[1]:+.4f} dB by a stepped run")
+              f"{slope['tt'][CHECKED]['fitted']:+.4f} dB by the fit, "
+              f"{slope['tt'][CHECKED]['stepped']:+.4f} dB by a stepped run, "
+              + ("agreeing" if slope_agrees(slope) else "apart"))
         if not args.write:
             return 0
         PAGE.parent.mkdir(parents=True, exist_ok=True)
-        replace_checked(TABLE, table(results, chosen, commit, version), read_table)
+        replace_checked(TABLE, table(results, chosen, slope, commit, version), read_table)
         PAGE.write_text(page(results, chosen, bounds, slope, commit, version))
     except (MismatchError, SchematicError, BlockError, BudgetError, LimitsError, RunError,
             OSError) as e:

@@ -8,7 +8,7 @@ import functools
 import math
 import tomllib
 from collections.abc import Mapping
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -144,56 +144,69 @@ def skew(corner: str) -> tuple[str, str]:
 # ------------------------------------------------------------------------------
 # The sizing
 # ------------------------------------------------------------------------------
+# A field that every sizing sets holds SET until it is given: a sizing that leaves one out is
+# refused. A plain sizing may leave out the booster's.
+SET            = None
+BOOSTER_FIELDS = ("mb_fingers", "ib_a", "mixb", "rlb_ohm", "vxb_v", "cbi_f", "cbo_f",
+                  "rbg_ohm", "booster_flavour")
+
 
 @dataclass(frozen=True)
 class LnaSizing:
     """One sizing of the front end at tt. Currents in A, resistors in ohms at tt, capacitors
     in F; each stage's current at a corner is its tt current times its PTAT/CTAT mix there."""
-    topology:        str   = "plain"       # plain common gate, or gm-boosted
+    topology:        str   = SET           # plain common gate, or gm-boosted
     # input stage
-    m1_fingers:      int   = 24
-    m1_l_um:         float = 0.15
-    m1_flavour:      str   = "standard"    # nfet_01v8, or lvt for nfet_01v8_lvt
-    i1_a:            float = 2.0e-3
-    mix1:            float = 1.0           # PTAT weight of the input stage's current
-    rl1_ohm:         float = 300.0
+    m1_fingers:      int   = SET
+    m1_l_um:         float = SET
+    m1_flavour:      str   = SET           # nfet_01v8, or lvt for nfet_01v8_lvt
+    i1_a:            float = SET
+    mix1:            float = SET           # PTAT weight of the input stage's current
+    rl1_ohm:         float = SET
     rl1_family:      str   = "high_po"
-    mcs_l_um:        float = 0.5
-    mcs_fingers:     int   = 16
-    rdeg_ohm:        float = 150.0
+    mcs_l_um:        float = SET
+    mcs_fingers:     int   = SET
+    rdeg_ohm:        float = SET
     rdeg_family:     str   = "high_po"
-    vds_cs_v:        float = 0.30          # Mcs drain-source voltage, held by M1's gate bias
-    m1_gate:         str   = "mirror"      # M1's gate from a mirror, or pulled up to vdd
+    vds_cs_v:        float = SET           # Mcs drain-source voltage, held by M1's gate bias
+    m1_gate:         str   = SET           # M1's gate from a mirror, or pulled up to vdd
     cin_f:           float = 5e-12
     # booster: cascoded common source from s1 to M1's gate
-    mb_fingers:      int   = 40
-    ib_a:            float = 4.0e-3
-    mixb:            float = 1.0
-    rlb_ohm:         float = 200.0
-    vxb_v:           float = 0.45          # the booster's cascode node
-    booster_flavour: str   = "standard"    # the booster and its cascode
-    cbi_f:           float = 1e-12         # s1 to the booster's gate
-    cbo_f:           float = 2e-12         # the booster's drain to M1's gate
-    rbg_ohm:         float = 20e3          # M1's gate-bias resistor
+    mb_fingers:      int   = SET
+    ib_a:            float = SET
+    mixb:            float = SET
+    rlb_ohm:         float = SET
+    vxb_v:           float = SET           # the booster's cascode node
+    booster_flavour: str   = SET           # the booster and its cascode
+    cbi_f:           float = SET           # s1 to the booster's gate
+    cbo_f:           float = SET           # the booster's drain to M1's gate
+    rbg_ohm:         float = SET           # M1's gate-bias resistor
     # gain stages, cascoded common source: stage 2 and the output stage 3
-    m2_fingers:      int   = 16
-    i2_a:            float = 2.5e-3
-    mix2:            float = 1.0
-    rl2_ohm:         float = 300.0
-    m3_fingers:      int   = 24
-    i3_a:            float = 5.0e-3
-    mix3:            float = 1.0
-    rl3_ohm:         float = 150.0
-    cascode_flavour: str   = "standard"    # the gain stages' cascodes
+    m2_fingers:      int   = SET
+    i2_a:            float = SET
+    mix2:            float = SET
+    rl2_ohm:         float = SET
+    m3_fingers:      int   = SET
+    i3_a:            float = SET
+    mix3:            float = SET
+    rl3_ohm:         float = SET
+    cascode_flavour: str   = SET           # the gain stages' cascodes
     load_family:     str   = "high_po"
     rb_ohm:          float = 20e3          # gate-bias resistors of the gain stages and booster
     rb_family:       str   = "xhigh_po"
-    cc_f:            float = 2e-12         # interstage coupling
-    cout_f:          float = 5e-12         # output coupling
-    vx_v:            float = 0.45          # the cascode node, drain of a stage's input device
+    cc_f:            float = SET           # interstage coupling
+    cout_f:          float = SET           # output coupling
+    vx_v:            float = SET           # the cascode node, drain of a stage's input device
     # bias block's own core (PTAT pair, CTAT branch, summing mirror, start-up), beside the
     # currents it sources into the core's bias inputs
     i_bias_a:        float = 0.25e-3
+
+    def __post_init__(self):
+        unset = [f.name for f in fields(self) if getattr(self, f.name) is SET
+                 and (self.topology == "boosted" or f.name not in BOOSTER_FIELDS)]
+        if unset:
+            raise SizingError(f"a sizing of the {self.topology or 'unnamed'} topology must "
+                              f"set {', '.join(unset)}")
 
     def with_(self, **kw) -> "LnaSizing":
         return replace(self, **kw)
@@ -247,6 +260,8 @@ def _check(sz: LnaSizing) -> None:
     for name, allowed in (("m1_gate", GATE_BIASES), ("topology", TOPOLOGIES),
                           ("m1_flavour", MODELS), ("booster_flavour", MODELS),
                           ("cascode_flavour", MODELS)):
+        if name in BOOSTER_FIELDS and not sz.boosted:
+            continue
         if getattr(sz, name) not in allowed:
             raise SizingError(f"{name} {getattr(sz, name)!r} is not one of {', '.join(allowed)}")
 
@@ -402,7 +417,8 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
            for name, family in (("rl1", sz.rl1_family), ("rl2", sz.load_family),
                                 ("rl3", sz.load_family), ("rdeg", sz.rdeg_family),
                                 ("rb", sz.rb_family), ("rlb", sz.load_family),
-                                ("rbg", sz.rb_family))}
+                                ("rbg", sz.rb_family))
+           if sz.boosted or f"{name}_ohm" not in BOOSTER_FIELDS}
     if input_bias is not None:
         cur[1] = input_bias[0]
 

@@ -12,7 +12,7 @@ from scipy.optimize import differential_evolution, minimize
 
 from .devices import DeviceDataError
 from .input_stage import SizingError
-from .lna_model import LnaSizing, evaluate
+from .lna_model import BOOSTER_FIELDS, LnaSizing, evaluate
 
 # limits of the binding rows, repeated only to judge predictions
 S21_MIN_DB   = 12.0
@@ -120,8 +120,7 @@ RANGES = {
     "cc_f":        (0.5e-12, 5e-12,   "log"),
     "cout_f":      (1e-12,   10e-12,  "log"),
 }
-BOOSTER_ONLY = ("mb_fingers", "ib_a", "mixb", "rlb_ohm", "vxb_v", "cbi_f", "cbo_f", "rbg_ohm",
-                "booster_flavour")
+BOOSTER_ONLY = BOOSTER_FIELDS
 # Name a parameter on its range's edge within this share of the range
 EDGE = 0.01
 # Weigh a unit of violation as this many dB of NF: a sizing that holds every row wins
@@ -248,8 +247,8 @@ def space(topology: str) -> tuple[list[str], list[str]]:
     return [n for n in RANGES if keep(n)], [n for n in CHOICES if keep(n)]
 
 
-def decode(u, ranged: list[str], chosen: list[str], base: LnaSizing) -> LnaSizing:
-    """The sizing at unit coordinates u: ranged names first, then choices."""
+def decode(u, ranged: list[str], chosen: list[str], base: dict) -> LnaSizing:
+    """The sizing at unit coordinates u, ranged names first, then choices, on base's fields."""
     u = np.clip(np.asarray(u, dtype=float), 0.0, 1.0)
     if len(u) != len(ranged) + len(chosen):
         raise SizingError(f"{len(u)} coordinates for {len(ranged) + len(chosen)} parameters")
@@ -265,7 +264,7 @@ def decode(u, ranged: list[str], chosen: list[str], base: LnaSizing) -> LnaSizin
     for x, name in zip(u[len(ranged):], chosen):
         options = CHOICES[name]
         values[name] = options[min(int(x * len(options)), len(options) - 1)]
-    return base.with_(**values)
+    return LnaSizing(**{**base, **values})
 
 
 def encode(sz: LnaSizing, ranged: list[str], chosen: list[str]) -> np.ndarray:
@@ -330,7 +329,7 @@ def search(devices, passives, topology: str = "boosted", seed: int = 130, popsiz
     """(sizing, its prediction on the 18-point band, log): scipy's differential evolution
     from a fixed seed over the ranges and choices, then polish. Counts, never seconds, end
     both."""
-    base = LnaSizing(topology=topology)
+    base = {"topology": topology}
     ranged, chosen = space(topology)
     evaluated = [0]
 

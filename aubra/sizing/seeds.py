@@ -184,12 +184,12 @@ def polish_from(sz: LnaSizing, devices, passives, targets: search.Targets, round
 
     def cost(u):
         evaluated[0] += 1
-        return search.objective(search.predict(search.decode(u, ranged, chosen, sz), devices,
+        return search.objective(search.predict(search.decode(u, ranged, chosen, search.as_dict(sz)), devices,
                                                passives, points, targets=targets))
 
     u, _ = search.polish(search.encode(sz, ranged, chosen), ranged, chosen, cost, rounds,
                          evaluations)
-    found = search.decode(u, ranged, chosen, sz)
+    found = search.decode(u, ranged, chosen, search.as_dict(sz))
     final = search.predict(found, devices, passives, 18, targets=targets)
     if math.isinf(final["violation"]):
         raise SizingError(f"the polished sizing left the device table: {final['reason']}")

@@ -31,12 +31,18 @@ generated tables and pages below are remade by hand, not by `make`:
     python3 -m aubra.sizing.budget --write -j 6      # the search from six seeds, the seeds
                                                      # table, aubra/sizing/chosen.toml and the
                                                      # budget page in doc/sizing/ (about 20 min)
+    python3 -m aubra.sizing.budget --pages           # the budget pages alone, from the
+                                                     # chosen sizing (about 30 s)
     python3 -m aubra.blocks.sensitivity --write -j 5 # each node's capacitance budget on the
                                                      # core's schematic, doc/lna/ (about 5 min)
+    python3 -m aubra.blocks.mismatch --write -j 4    # each way of setting the stage currents
+                                                     # over 30 mismatch samples, doc/lna/
+                                                     # (about 3 min)
 
 After a new chosen sizing, run the budget first, then the wiring table, then `make
-schematic-page` and the sensitivity study, each at a commit. The wiring table holds the chosen
-sizing's devices, and the schematic page and the sensitivity study read the built core.
+schematic-page`, the sensitivity study and the mismatch study, each at a commit. The wiring
+table holds the chosen sizing's devices, and the schematic page and both studies read the
+built core.
 
 ## 1. What is built
 
@@ -74,9 +80,12 @@ port through a MiM. Every element is a kit device. `aubra/blocks/lna.py` draws e
 the chosen sizing, and the schematic template and, later, the layout generator read it there.
 
 Its bias comes in as six currents, one per stage, so that the bias block sets each stage's mix
-of its PTAT and CTAT currents. Each mirror input feeds one finger of its stage, held by a
-finger of the stage's cascode at the stage's own drain voltage, so the stage carries its
-fingers' multiple of the input. Two more inputs set voltages. One sets M1's gate through a
+of its PTAT and CTAT currents. Each mirror input feeds a replica of one finger of its stage,
+held by a finger of the stage's cascode at the stage's own drain voltage, so the stage carries
+its fingers' multiple of the input. Every kit device and resistor gives `mult` beside `m`, so
+that the kit's mismatch draw falls with the root of its fingers or legs. *Mismatch of the LNA
+core* measures seven ways of setting the stage currents over 30 samples and keeps the
+one-finger replica, the only one that holds the supply current over the samples at ss_hot. Two more inputs set voltages. One sets M1's gate through a
 diode whose source sits where s1 does, and one sets the cascode gates. pd high pulls every bias
 node to vss and turns every current of the core off.
 
@@ -113,6 +122,7 @@ configurations that `make check` runs until the layout of `lna` exists.
 | `sp` | operating point, then S-parameters from 3.1 to 4.8 GHz and from 0.1 to 20 GHz | s21_min_db, s11_max_db, s12_max_db, s21_4g_db, mu_min, idd_ma |
 | `noise` | .noise from a 50 ohm source, referred to 290 K | nf_max_db, nf_4g_db |
 | `p1db` | one 4 GHz tone at coarse levels, then bisection, 8 transients at most in one ngspice run | p1db_in_dbm, gain_db, p1db_out_dbm, each stage's gain drop at the 1 dB point |
+| `op` | operating point, on the schematic only, since it names the core's devices | idd_ma, and the current, gm and gmb of each stage device and its replica |
 
 The p1db bench discards 160 periods while the bias settles and takes the fundamental over the
 next 8. It exits non-zero where the gain has not fallen 1 dB by its last level. Its figures at
@@ -129,7 +139,9 @@ and the search run from six seeds, the budget predicts 6.79 dB at ss_hot, where 
 schematic reads 6.11 dB (*Attempts on the nf row, attempt 4*). That sizing misses the p1db
 row on its schematic at ss_hot, -25.43 dBm against -25 dBm, which the budget predicts the
 layout's gain loss brings to -24.00 dBm. On the schematic the gain spreads over mismatch
-samples with a sigma of 0.357 dB at tt, against the gain_spread stretch row's 0.1667 dB.
+samples with a sigma of 0.207 dB at tt, against the gain_spread stretch row's 0.1667 dB
+(*Mismatch of the LNA core*). A replica of more fingers narrows it at a cost in supply current
+that the samples at ss_hot do not leave.
 *Layout sensitivity of the LNA core* gives the capacitance that alone takes a row to its limit
 at each node, which the layout of `lna` is held to. The design review's findings and the state
 of each are in the review table (*Design review of the front end*).
