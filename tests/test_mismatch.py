@@ -367,9 +367,9 @@ def test_hand_sigma_agrees_with_the_samples_within_one_and_a_half():
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the fit over the samples reads the output stage's "
-                   "S21 slope at tt 1.46 times the stepped run's: the samples' other draws move "
-                   "S21 with that current")
+                   reason="the fit over the samples reads the output stage's S21 slope at tt "
+                   "1.44 times the stepped run's: it takes in other draws that move S21 along "
+                   "with that current")
 def test_the_fitted_slope_agrees_with_the_stepped_run():
     data = mismatch.read_table()
     k = STAGE_NAMES.index(mismatch.CHECKED)

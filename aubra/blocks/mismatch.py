@@ -562,10 +562,10 @@ def page(results: list[CaseResult], chosen: CaseResult, bounds: dict, slope: dic
     out += ["", f"The fit of the {CHECKED} stage at tt reads {fitted / stepped:.2f} times its "
             f"stepped slope, where the study holds them within {SLOPE_SPAN:g} of each other: "
             + ("it holds." if slope_agrees(slope) else
-               "it misses. The samples draw more than the stage currents, the cascode gates' "
-               "diode and the loads among them, and whatever of those moves with a stage's "
-               "current the fit gives to that stage. The shares below therefore take the "
-               "stepped slopes."), ""]
+               "it misses. The fit gives a stage whatever of the samples' other draws moves "
+               "S21 along with that stage's current, and the stepped run does not. Which "
+               "draws do so is not taken apart here. The shares below take the stepped "
+               "slopes."), ""]
     for r in before + [base]:
         for c in SAMPLED:
             op_samples, sp_samples = r.samples[("op", c)], r.samples[("sp", c)]
@@ -644,7 +644,9 @@ def page(results: list[CaseResult], chosen: CaseResult, bounds: dict, slope: dic
     out += ["", "## 6. What the study leaves out", "",
             "The hand sigma leaves out the cascodes' draws, which move only the replicas' "
             "drain voltages, and the resistors' draws, which move the gain but not the "
-            "current. The share of S21 that the fit leaves unexplained holds them. The "
+            "current. The part of S21's variance that the stage currents do not hold by their "
+            "stepped slopes, about half at tt, comes from draws that the study does not take "
+            "apart. The "
             "larger replica at the stage's W/L is not trimmed: its threshold differs from "
             "the stage finger's, and the device table holds no lvt length but 0.15 um, so "
             "the booster's trim cannot be set by hand from it.", ""]
