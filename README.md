@@ -175,7 +175,7 @@ The folders hold the parts below.
 | `aubra/blocks/` | the blocks' sizing sources and the schematic figures of the LNA core |
 | `aubra/reference.py` | the reference cells that sign-off judges |
 | `signoff/` | sign-off configurations, the locked specification copies and the open items |
-| `doc/` | the corner budget, the rf_nfet wiring, the schematic figures, the layout sensitivity, the recorded attempts and the review table |
+| `doc/` | the corner budget, the rf_nfet wiring, the schematic figures, the layout sensitivity, the mismatch study, the recorded attempts and the review table |
 | `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (planted bugs as patches) |
 
 `signoff/devices.toml` only characterises kit devices with sign-off's model header. It judges

@@ -3,7 +3,7 @@
 
 ## 1. Runs
 
-Every simulated figure on this page comes from `signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0`, one run for each bench and corner, at commit f919dcb with signoff 1.6c. The figures over mismatch samples come from one run of `signoff sim signoff/lna.toml sp --schematic`, each row at its own corner. The cell is `lna_core` as `python3 -m aubra.build` writes it. The bench feeds the six bias inputs from ideal current sources at the currents that the sizing's mixes give at the corner, until the bias block exists, so the supply current holds those inputs but not the bias block's own core.
+Every simulated figure on this page comes from `signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0`, one run for each bench and corner, at commit 3ca9b49 with signoff 1.6c. The figures over mismatch samples come from one run of `signoff sim signoff/lna.toml sp --schematic`, each row at its own corner. The cell is `lna_core` as `python3 -m aubra.build` writes it. The bench feeds the six bias inputs from ideal current sources at the currents that the sizing's mixes give at the corner, until the bias block exists, so the supply current holds those inputs but not the bias block's own core.
 
 Beside each simulated figure stand two hand figures. The hand model of the schematic is the sizing module's whole-chain model with the schematic's parts, each MiM at its kit value at the corner and each poly resistor's body capacitance, with no wiring and no MiM bottom plate. The corner budget is the same model with the capacitance that the floorplan adds at each node, the drawn devices' wiring and diffusion, the MiMs' bottom plates and the routes, as *Corner budget of the front end* gives it. Neither models S12 or mu. The hand supply current holds the six inputs at the sizing's currents and the bias block's own core at its allowance.
 
@@ -91,9 +91,10 @@ Each row over fixed-seed mismatch samples is given below with its worst figure. 
 
 | row | statistic | samples | where | figure | limit | on the schematic |
 |---|---|---|---|---|---|---|
-| gain_spread | sigma | 30 | tt, sigma of 30 samples | 0.3573 | at most 0.1667 | misses (stretch) |
-| s21_mismatch | every sample | 30 | ff_cold sample 23 | 16.05 | at least 12 | holds |
-| s11_mismatch | every sample | 30 | ff_cold sample 16 | -8.007 | at most -8 | holds |
+| gain_spread | sigma | 30 | tt, sigma of 30 samples | 0.2072 | at most 0.1667 | misses (stretch) |
+| s21_mismatch | every sample | 30 | ff_cold sample 23 | 16.31 | at least 12 | holds |
+| s11_mismatch | every sample | 30 | ff_cold sample 16 | -8.721 | at most -8 | holds |
+| idd_mismatch | every sample | 30 | ss_hot sample 17 | 14.49 | at most 15 | holds |
 
 ## 8. Noise shares
 
@@ -143,7 +144,7 @@ Each run's wall time, in seconds, is given below. Each bench runs ngspice once w
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| sp | 1.2 | 1.7 | 1.3 |
-| noise | 1.3 | 1.6 | 1.2 |
-| p1db | 13.3 | 13.2 | 12.9 |
+| sp | 1.5 | 1.9 | 1.8 |
+| noise | 1.8 | 5.2 | 1.3 |
+| p1db | 32.5 | 23.7 | 15.6 |
 | p1db transients | 8 | 8 | 8 |
