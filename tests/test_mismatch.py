@@ -80,7 +80,8 @@ def _point(**change):
 
 def test_hand_sigma_gives_the_stage_one_fingers_draw_without_mult():
     core = lna.core()
-    apart, one = mismatch.hand_sigma(core, _point()), mismatch.hand_sigma(core, _point(), True)
+    apart = mismatch.hand_sigma(core, _point())
+    one = mismatch.hand_sigma(core, _point(), one_finger=True)
     n = core.mos["mb"].fingers
     assert one["booster"] / apart["booster"] == pytest.approx(math.sqrt(2 / (1 + 1 / n)))
     # 10 /V times the root sum of two one-finger lvt draws
@@ -210,8 +211,7 @@ def test_the_spread_and_shares_of_known_draws():
     assert spread["booster"][1] == pytest.approx(
         100 * np.std(currents[:, 1], ddof=1) / currents[:, 1].mean())
     share = mismatch.shares(ops, sps)
-    assert share["s21"]["output"] == pytest.approx(1.0, abs=1e-6)
-    assert share["s21"]["booster"] == pytest.approx(0.0, abs=1e-6)
+    assert share["slope_db"]["booster"] == pytest.approx(0.0, abs=1e-9)
     assert share["slope_db"]["output"] == pytest.approx(0.1 * currents[:, 3].mean() / 3.9,
                                                         rel=0.05)
     assert share["explained"] == pytest.approx(1.0)
@@ -268,14 +268,14 @@ def _result(name, idd_hot=13.85, worst_idd=14.5, error=0.0, s21_min=15.8, one_dr
                ("sp", "ff_cold"): [_sp(s21_min=16.0, s11_max=s11_worst)] * 3}
     errors = {c: {s: error for s in STAGE_NAMES} for c in mismatch.ORDER}
     return CaseResult(mismatch.Case(name, name, mismatch._replicas(), one_draw), nominal,
-                      samples, {}, errors, {}, {c: 0.2 for c in mismatch.ORDER})
+                      samples, {}, errors, {c: 0.2 for c in mismatch.ORDER})
 
 
 def test_a_case_just_past_each_limit_is_judged_out():
     base = _result("one_finger")
     assert mismatch.judged(base, base, BOUNDS) == []
     assert mismatch.judged(_result("a", worst_idd=14.8), base, BOUNDS) == []
-    assert "passes 15 mA" in mismatch.judged(_result("a", worst_idd=14.801), base, BOUNDS)[0]
+    assert "passes its limit" in mismatch.judged(_result("a", worst_idd=14.801), base, BOUNDS)[0]
     assert mismatch.judged(_result("a", error=5.0), base, BOUNDS) == []
     assert "booster +5.1 % off" in " ".join(mismatch.judged(_result("a", error=5.1), base,
                                                               BOUNDS))

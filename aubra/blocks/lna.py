@@ -271,16 +271,14 @@ def core_from(sz: LnaSizing, devices, passives, replicas: dict | None = None) ->
     mims = {name: mim(f) for name, f in (
         ("cin", sz.cin_f), ("cbi", sz.cbi_f), ("cbo", sz.cbo_f), ("cc", sz.cc_f),
         ("cout", sz.cout_f), ("bypass_gate", BYPASS_GATE_F), ("bypass_fed", BYPASS_FED_F))}
-    def share(stage, fingers):
-        return replicas[stage].fingers / fingers
-
+    k = {stage: r.fingers for stage, r in replicas.items()}
     inputs = [
-        BiasInput("ibias_input",   SETTING_CURRENT_A,               gate_mix),
-        BiasInput("ibias_source",  sz.i1_a * share("mcs", sz.mcs_fingers), sz.mix1),
-        BiasInput("ibias_booster", sz.ib_a * share("mb", sz.mb_fingers),   sz.mixb),
-        BiasInput("ibias_cascode", SETTING_CURRENT_A,                      cascode_mix),
-        BiasInput("ibias_stage2",  sz.i2_a * share("m2", sz.m2_fingers),   sz.mix2),
-        BiasInput("ibias_output",  sz.i3_a * share("m3", sz.m3_fingers),   sz.mix3),
+        BiasInput("ibias_input",   SETTING_CURRENT_A,                       gate_mix),
+        BiasInput("ibias_source",  sz.i1_a * k["mcs"] / sz.mcs_fingers,     sz.mix1),
+        BiasInput("ibias_booster", sz.ib_a * k["mb"] / sz.mb_fingers,       sz.mixb),
+        BiasInput("ibias_cascode", SETTING_CURRENT_A,                       cascode_mix),
+        BiasInput("ibias_stage2",  sz.i2_a * k["m2"] / sz.m2_fingers,       sz.mix2),
+        BiasInput("ibias_output",  sz.i3_a * k["m3"] / sz.m3_fingers,       sz.mix3),
     ]
     return LnaCore(sz, mos, resistors, mims, {i.port: i for i in inputs}, gates,
                    {c: hand[c]["nodes_v"] for c in ORDER})

@@ -17,15 +17,14 @@ import numpy as np
 
 from ..bench import BenchError, op, parse_figures
 from ..bench import noise, p1db, sp
-from ..sizing import bias
 from ..sizing import devices as devices_mod
 from ..sizing import passives as passives_mod
 from ..sizing.budget import BudgetError, load_chosen
-from ..sizing.lna_model import LimitsError, currents, reference
+from ..sizing.lna_model import LimitsError, bias_core, currents
 from ..sizing.runs import ROOT, RunError, replace_checked, shown, signoff_sim, signoff_version
 from . import lna
 from .lna import STAGE_KEYS, BlockError, Replica
-from .schematic import CONFIG, ORDER, SchematicError, _commit, limits
+from .schematic import CONFIG, ORDER, SchematicError, _commit, limits, verdict
 
 CELL      = "lna_core"
 RUNS      = ROOT / "build" / "mismatch"
@@ -42,7 +41,6 @@ HAND_SPAN  = 1.5                    # hand sigma against the samples', either wa
 SLOPE_SPAN = 1.3                    # the fit's S21 slope against a stepped run's
 CHECKED    = "output"               # the stage whose fitted slope is held to its step
 STEP       = 0.05                   # of a bias input, for each stage's S21 slope
-IDD_MAX_MA = 15.0
 
 # Matching constants of the kit's global model parameters, section Matching constants, in
 # V um: each device's threshold moves by the constant over the root of its area in um^2
@@ -132,12 +130,13 @@ def sigma_vth(mos: lna.Mos) -> float:
     return MATCHING[mos.model] * geometry_factor(mos.model, mos.l_um, mos.w_um) / math.sqrt(area)
 
 
-def hand_sigma(core: lna.LnaCore, point: dict, one: bool = False) -> dict[str, float]:
+def hand_sigma(core: lna.LnaCore, point: dict, one_finger: bool = False
+               ) -> dict[str, float]:
     """Sigma of each stage's current in percent: the stage's gm over its current, less its
     degeneration, times the root sum of the replica's and the stage's threshold sigmas. The
     kit's models draw the threshold alone: they give no current-factor draw to these devices.
-    point holds the op bench's figures at the operating point; one gives the stage device one
-    finger's draw, as a netlist without mult= does."""
+    point holds the op bench's figures at the operating point; one_finger gives the stage
+    device one finger's draw, as a netlist without mult= does."""
     out = {}
     for stage, _, device, replica, degeneration in STAGES:
         i = point[f"id_{device}_ma"]
@@ -147,7 +146,7 @@ def hand_sigma(core: lna.LnaCore, point: dict, one: bool = False) -> dict[str, f
         r_kohm = 0.0 if degeneration is None else core.resistors[degeneration].ohm / 1e3
         slope = gm / (1 + (gm + gmb) * r_kohm) / i
         mos = core.mos[device]
-        drawn = lna.Mos(mos.model, mos.l_um, mos.w_um, 1) if one else mos
+        drawn = lna.Mos(mos.model, mos.l_um, mos.w_um, 1) if one_finger else mos
         out[stage] = 100 * slope * math.hypot(sigma_vth(core.mos[replica]), sigma_vth(drawn))
     return out
 
@@ -204,9 +203,9 @@ def stage_spread(op_samples: list[dict]) -> dict[str, tuple[float, float]]:
 
 
 def shares(op_samples: list[dict], sp_samples: list[dict]) -> dict:
-    """Each stage's share of the variance of the supply current and of S21 at 4 GHz, and the
-    share of S21's that the four stages' currents explain together. S21's shares come from a
-    least-squares fit of S21 at 4 GHz on the stages' relative currents."""
+    """Each stage's share of the variance of the supply current, and the slope of S21 at 4 GHz
+    per percent of each stage's current and the share of S21's variance that a least-squares
+    fit of S21 on the four relative currents gives."""
     check_draws(op_samples, sp_samples)
     x = np.array([[s[f"id_{device}_ma"] for _, _, device, _, _ in STAGES] for s in op_samples])
     idd = np.array([s["idd_ma"] for s in op_samples])
@@ -218,10 +217,9 @@ def shares(op_samples: list[dict], sp_samples: list[dict]) -> dict:
     var_s21, var_idd = spread(s21) ** 2, spread(idd) ** 2
     if var_s21 == 0 or var_idd == 0:
         raise MismatchError("S21 or the supply current does not move over the samples")
-    out = {"idd": {}, "s21": {}, "slope_db": {}}
+    out = {"idd": {}, "slope_db": {}}
     for k, (stage, *_rest) in enumerate(STAGES):
         out["idd"][stage] = spread(x[:, k]) ** 2 / var_idd
-        out["s21"][stage] = (fit[k + 1] * spread(relative[:, k])) ** 2 / var_s21
         out["slope_db"][stage] = float(fit[k + 1]) / 100
     residual = s21 - np.column_stack([np.ones(len(s21)), relative]) @ fit
     out["explained"] = 1 - float(np.sum(residual ** 2) / np.sum((s21 - s21.mean()) ** 2))
@@ -252,13 +250,7 @@ class CaseResult:
     samples:  dict      # (bench, corner) -> list of figures
     hand:     dict      # corner -> stage -> sigma percent
     error:    dict      # corner -> stage -> nominal current against the sizing's, percent
-    inputs:   dict      # corner -> port -> current A
     bias_ma:  dict      # corner -> the bias block's own core at its allowance, mA
-
-
-def bias_allowance_ma(sizing, passives, corner: str) -> float:
-    """The bias block's own core at the allowance of attempt 4, mA at corner."""
-    return sizing.i_bias_a * bias.mixed(passives, corner, reference(passives).weight_ptat) * 1e3
 
 
 def _run(bench: str, corner: str, count: int, netlist: Path, folder: Path):
@@ -305,8 +297,7 @@ def run_case(case: Case, sizing, devices, passives, folder: Path, rows: bool = T
     hand = {c: hand_sigma(core, nominal[("op", c)], case.one_draw) for c in SAMPLED}
     error = {c: systematic(core, nominal[("op", c)], c, passives) for c in ORDER}
     return CaseResult(case, nominal, samples, hand, error,
-                      {c: core.currents_at(c) for c in ORDER},
-                      {c: bias_allowance_ma(sizing, passives, c) for c in ORDER})
+                      {c: bias_core(sizing, c, passives) * 1e3 for c in ORDER})
 
 
 def step(sizing, devices, passives, folder: Path, corner: str, stage: str) -> tuple:
@@ -395,8 +386,7 @@ SET_WITHIN  = 5.0               # percent, as the lna_core mirror test holds eac
 
 
 def misses(value: float, bound: tuple) -> bool:
-    low, high = bound
-    return (low is not None and value < low) or (high is not None and value > high)
+    return verdict(value, bound) == "misses"
 
 
 def judged(r: CaseResult, base: CaseResult, bounds: dict) -> list[str]:
@@ -412,12 +402,12 @@ def judged(r: CaseResult, base: CaseResult, bounds: dict) -> list[str]:
                     and not misses(base.nominal[(bench, c)][figure], bound):
                 why.append(f"{words} misses at {c}")
     rows = sample_rows({c: r.samples[("sp", c)] for c in ORDER})
-    if rows["idd_mismatch"][1] + r.bias_ma["ss_hot"] > IDD_MAX_MA:
-        why.append("the supply current over the samples at ss_hot passes 15 mA with the bias "
-                   "block's own core")
-    if rows["s21_mismatch"][1] < bounds["sp.s21_min_db"][0]:
+    if misses(rows["idd_mismatch"][1] + r.bias_ma["ss_hot"], bounds["sp.idd_ma"]):
+        why.append("the supply current over the samples at ss_hot passes its limit with the "
+                   "bias block's own core")
+    if misses(rows["s21_mismatch"][1], bounds["sp.s21_min_db"]):
         why.append("S21 over the samples at ff_cold misses")
-    if rows["s11_mismatch"][1] > bounds["sp.s11_max_db"][1]:
+    if misses(rows["s11_mismatch"][1], bounds["sp.s11_max_db"]):
         why.append("S11 over the samples at ff_cold misses")
     return why
 

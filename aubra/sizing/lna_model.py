@@ -364,16 +364,20 @@ def input_stack(sz, corner, devices, i1, rl1, rdeg, vdd, v_s1=None):
     return v_s1, m1, mcs, v_s1 + m1["vgs"]
 
 
-def bias_inputs(sz: LnaSizing, cur: dict, corner: str, passives,
-                replicas: dict = REPLICA_FINGERS) -> float:
+def bias_inputs(sz: LnaSizing, cur: dict, corner: str, passives) -> float:
     """The currents that the bias block sources into the core's inputs, A: each mirrored
-    stage's replica (replicas gives its fingers) and the two voltage-setting branches, these
-    at the reference's mix (the core fits each branch's own mix, within a few percent of it)."""
+    stage's replica of REPLICA_FINGERS and the two voltage-setting branches, these at the
+    reference's mix (the core fits each branch's own mix, within a few percent of it)."""
     fingers = {1: sz.mcs_fingers, 2: sz.m2_fingers, 3: sz.m3_fingers, "b": sz.mb_fingers}
-    mirrors = sum(cur[k] * replicas[k] / fingers[k] for k in cur)
+    mirrors = sum(cur[k] * REPLICA_FINGERS[k] / fingers[k] for k in cur)
     setting = SETTING_BRANCHES * SETTING_CURRENT_A * bias.mixed(
         passives, corner, reference(passives).weight_ptat)
     return mirrors + setting
+
+
+def bias_core(sz: LnaSizing, corner: str, passives) -> float:
+    """The bias block's own core at its allowance, A at corner, by the reference's mix."""
+    return sz.i_bias_a * bias.mixed(passives, corner, reference(passives).weight_ptat)
 
 
 def drawn_devices(sz: LnaSizing) -> dict[str, tuple[str, float, int]]:
@@ -524,10 +528,8 @@ def evaluate(sz: LnaSizing, corner: str, devices, passives, points: int = 18,
     # available input power of an EMF amplitude e from 50 ohm: e^2 / (8 * 50)
     p1db = {k: 10 * np.log10(e ** 2 / (8 * Z0_OHM) / 1e-3) for k, e in clip.items()}
     returned = match_return(g_in)
-    ref = reference(passives)
     inputs = bias_inputs(sz, cur, corner, passives)
-    idd = sum(cur.values()) + inputs + sz.i_bias_a * bias.mixed(passives, corner,
-                                                               ref.weight_ptat)
+    idd = sum(cur.values()) + inputs + bias_core(sz, corner, passives)
     # Take each node's pole from its driving-point impedance at 4 GHz as one R || C:
     # R / (1 + j f / fp) gives fp = f Re Z / -Im Z
     poles = {}
