@@ -3,7 +3,7 @@
 
 ## 1. Runs
 
-Every figure on this page comes from `signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 30 -D netlist=FOLDER`, at commit 3ca9b49 with signoff 1.6c, one folder for each option. The op bench prints each stage device's current, gm and gmb, and the sp bench S21 and the supply current. Both run the same fixed-seed samples, and the study holds each sample's supply current in the two benches to one part in 10^4, so that both read one draw. Rows at three corners come from the nominal runs of sp, noise and p1db. The bench feeds the six bias inputs from ideal sources, so the supply current holds the inputs but not the bias block's own core, which the judgement adds at the allowance of attempt 4 on the nf row (0.25 mA at tt, by the reference's mix at each corner).
+Every figure on this page comes from `signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 30 -D netlist=FOLDER`, at commit 02e42ab with signoff 1.6c, one folder for each option. The op bench prints each stage device's current, gm and gmb, and the sp bench S21 and the supply current. Both run the same fixed-seed samples, and the study holds each sample's supply current in the two benches to one part in 10^4, so that both read one draw. Rows at three corners come from the nominal runs of sp, noise and p1db. The bench feeds the six bias inputs from ideal sources, so the supply current holds the inputs but not the bias block's own core, which the judgement adds at the allowance of attempt 4 on the nf row (0.25 mA at tt, by the reference's mix at each corner).
 
 ## 2. The kit's draw
 
@@ -73,8 +73,8 @@ Each option sets the stage currents another way and runs the same 30 samples. Th
 |---|---|---|---|---|---|---|---|
 | one-finger replicas, each device given one finger's draw, as drawn before | mcs 1, mb 1, m2 1, m3 1 | +0.000 | 0.357 | 16.05 | -8.007 | 15.10 | as drawn before, not an option |
 | one-finger replicas | mcs 1, mb 1, m2 1, m3 1 | +0.000 | 0.207 | 16.31 | -8.721 | 14.71 | keeps every row, chosen |
-| two-finger replicas in every stage | mcs 2, mb 2, m2 2, m3 2 | +0.723 | 0.169 | 16.42 | -8.919 | 15.27 | the supply current over the samples at ss_hot passes 15 mA with the bias block's own core |
-| four fingers in the booster's replica, two in the gain stages' | mcs 1, mb 4, m2 2, m3 2 | +0.818 | 0.163 | 16.43 | -9.038 | 15.31 | the supply current over the samples at ss_hot passes 15 mA with the bias block's own core |
+| two-finger replicas in every stage | mcs 2, mb 2, m2 2, m3 2 | +0.723 | 0.169 | 16.42 | -8.919 | 15.27 | the supply current over the samples at ss_hot passes its limit with the bias block's own core |
+| four fingers in the booster's replica, two in the gain stages' | mcs 1, mb 4, m2 2, m3 2 | +0.818 | 0.163 | 16.43 | -9.038 | 15.31 | the supply current over the samples at ss_hot passes its limit with the bias block's own core |
 | two fingers in the output stage's replica | mcs 1, mb 1, m2 1, m3 2 | +0.197 | 0.183 | 16.41 | -8.721 | 14.88 | keeps every row |
 | two fingers in the output stage's and the booster's replicas | mcs 1, mb 2, m2 1, m3 2 | +0.331 | 0.172 | 16.41 | -8.903 | 14.90 | keeps every row |
 | one-finger replicas of twice the width and length | mcs 1 at 2x, mb 1 at 2x, m2 1 at 2x, m3 1 at 2x | -4.957 | 0.215 | 14.75 | -11.582 | 9.39 | input -15.6 % off the sizing's current at tt; booster -49.4 % off the sizing's current at tt; stage2 -27.3 % off the sizing's current at tt; output -30.2 % off the sizing's current at tt; highest NF in band, dB misses at ss_hot |
