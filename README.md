@@ -85,9 +85,10 @@ held by a finger of the stage's cascode at the stage's own drain voltage, so the
 its fingers' multiple of the input. Every kit device and resistor gives `mult` beside `m`, so
 that the kit's mismatch draw falls with the root of its fingers or legs. *Mismatch of the LNA
 core* measures seven ways of setting the stage currents over 30 samples and keeps the
-one-finger replica, the one that holds every row at the least supply current. Two more inputs set voltages. One sets M1's gate through a
-diode whose source sits where s1 does, and one sets the cascode gates. pd high pulls every bias
-node to vss and turns every current of the core off.
+one-finger replica, the one that holds every row at the least supply current. Two more
+inputs set voltages. One sets M1's gate through a diode whose source sits where s1 does, and
+one sets the cascode gates. pd high pulls every bias node to vss and turns every current of
+the core off.
 
 The ports are given in the table below. Each bias input takes a current sourced into it from
 vdd. The current at tt is that of the chosen sizing.
