@@ -8,7 +8,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .blocks import lna
+from .blocks import bias, lna
 from .blocks.lna import BlockError
 from .layout.geometry import LayoutError
 from .sizing.budget import BudgetError
@@ -16,13 +16,15 @@ from .sizing.devices import DeviceDataError
 from .sizing.input_stage import SizingError
 from .sizing.lna_model import LimitsError
 from .sizing.passives import PassivesDataError
+from .blocks.bias import LegsDataError
 from .layout.magic import FOLDERS, MagicError, blocking_file, write_cell
 from .reference import REFERENCES
 
 # Schematics of the blocks and the files beside them, drawn from their sizing sources;
 # their layouts come later
 BLOCKS = {"lna_core": lambda: {"lna_core.spice":     lna.netlist(lna.core()),
-                               "lna_core.bias.toml": lna.bias_file(lna.core())}}
+                               "lna_core.bias.toml": lna.bias_file(lna.core())},
+          "bias":     lambda: {"bias.spice":         bias.netlist(bias.block())}}
 
 
 class BuildError(ValueError):
@@ -75,7 +77,7 @@ def main(argv=None) -> int:
     try:
         rows = build(args.cells, Path(args.build))
     except (LayoutError, MagicError, BuildError, BlockError, SizingError, BudgetError,
-            DeviceDataError, PassivesDataError, LimitsError) as e:
+            DeviceDataError, PassivesDataError, LimitsError, LegsDataError) as e:
         print(f"aubra.build: {e}", file=sys.stderr)
         return 1
     except OSError as e:

@@ -71,8 +71,9 @@ _NGSPICE_ERROR = re.compile(r"^\s*(Error|error)\b.*$|^.*\bcould not find\b.*$|"
 _TEMPERATURE   = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 
 
-def check_temperature(text: str, temp_c: float) -> None:
-    """Raise unless ngspice reports its analyses, every one at temp_c."""
+def check_temperature(text: str, temp_c: float, sweep_c=()) -> None:
+    """Raise unless ngspice reports its analyses, every one at temp_c or at one of the
+    deck's own sweep_c."""
     temperatures = _TEMPERATURE.findall(text)
     if not temperatures:
         raise BenchError("ngspice printed no analysis temperature")
@@ -81,13 +82,14 @@ def check_temperature(text: str, temp_c: float) -> None:
             value = float(printed)
         except ValueError:
             raise BenchError(f"ngspice's analysis temperature {printed!r} is garbled") from None
-        if not math.isclose(value, temp_c, rel_tol=0, abs_tol=1e-6):
-            raise BenchError(f"ngspice ran at {printed} C, the corner is at {temp_c} C")
+        if not any(math.isclose(value, t, rel_tol=0, abs_tol=1e-6) for t in (temp_c, *sweep_c)):
+            where = f" or on its sweep of {len(sweep_c)} points" if sweep_c else ""
+            raise BenchError(f"ngspice ran at {printed} C, the corner is at {temp_c} C{where}")
 
 
-def run_ngspice(deck: str, run_dir: Path, stem: str, temp_c: float) -> str:
+def run_ngspice(deck: str, run_dir: Path, stem: str, temp_c: float, sweep_c=()) -> str:
     """Write STEM.sp in run_dir, run ngspice -b on it there, and return what it printed once
-    its analyses are known to have run at temp_c."""
+    its analyses are known to have run at temp_c, or at the deck's own sweep_c."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     run_dir = Path(run_dir)
@@ -102,7 +104,7 @@ def run_ngspice(deck: str, run_dir: Path, stem: str, temp_c: float) -> str:
     bad = _NGSPICE_ERROR.search(text)
     if bad:
         raise BenchError(f"ngspice reported '{bad.group(0).strip()}' on {path}")
-    check_temperature(text, temp_c)
+    check_temperature(text, temp_c, tuple(sweep_c))
     return text
 
 

@@ -8,10 +8,11 @@ import argparse
 import sys
 
 from . import BenchError, corner_env, print_figures
-from . import characterise, device, noise, op, p1db, passives, sp
+from . import characterise, device, iref, legs, noise, op, p1db, passives, sp, startup
 
 BENCHES = {"device": device, "passives": passives, "characterise": characterise, "sp": sp,
-           "noise": noise, "p1db": p1db, "op": op}
+           "noise": noise, "p1db": p1db, "op": op, "legs": legs,
+           "iref": iref, "startup": startup}
 
 
 def main(argv=None) -> int:

@@ -1,6 +1,6 @@
 # ==============================================================================
 # aubra/blocks/plots.py
-# Plots of the LNA core's figures on its schematic
+# Plots of the front end's figures on its schematics
 # ==============================================================================
 from __future__ import annotations
 
@@ -302,3 +302,20 @@ def compression(path, curves: Mapping[str, Sequence], run: str, limit_dbm: float
     axes.set_ylabel("gain, dB")
     axes.set_title("Gain compression of the LNA core on its schematic", fontsize=10)
     return _save(figure, path)
+
+
+def reference(path, curves: Mapping[str, Sequence], run: str, window_ua) -> Path:
+    """The bias block's reference against temperature, one curve per corner's process."""
+    drawn = _curves(curves, ("temp_c", "iref_ua"))
+    figure, (axes,) = _figure(_run(run), drawn)
+    for corner, (temps, iref) in drawn.items():
+        axes.plot(temps, iref, color=COLOURS[corner], linewidth=1.2)
+    for value in window_ua:
+        _limit(axes, value, f"{value:g} uA")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("reference (uA)")
+    axes.set_title("Reference of the bias block against temperature, each corner's process "
+                   "and supply", fontsize=9)
+    axes.legend(handles=_corner_handles(drawn) + [_limit_handle()], fontsize=7,
+                loc="upper left")
+    return _save(figure, _target(path))

@@ -12,7 +12,7 @@ devices) with its bias block.
 On a fresh machine, from the project's root:
 
     make          # installs the package, builds every reference cell's layout and netlist and
-                  # the LNA core's schematic into build/, then runs the core's sp, noise and
+                  # the schematics of the LNA core and the bias block into build/, then runs the core's sp, noise and
                   # p1db benches on its schematic at tt and prints its figures beside the hand
                   # model
     make check    # the test command: install, build, unit tests, the sign-off stage, then the
@@ -38,11 +38,17 @@ generated tables and pages below are remade by hand, not by `make`:
     python3 -m aubra.blocks.mismatch --write -j 4    # each way of setting the stage currents
                                                      # over 30 mismatch samples, doc/lna/
                                                      # (about 3 min)
+    python3 -m aubra.blocks.bias --write             # the bias block's units at the core's
+                                                     # ports, aubra/blocks/ (about 10 s)
+    python3 -m aubra.blocks.bias_schematic --write   # the bias block's benches at three
+                                                     # corners, its samples and its faults,
+                                                     # doc/bias/ (about 2 min)
 
 After a new chosen sizing, run the budget first, then the wiring table, then `make
 schematic-page`, the sensitivity study and the mismatch study, each at a commit. The wiring
 table holds the chosen sizing's devices, and the schematic page and both studies read the
-built core.
+built core. After a change to the core or to the bias block's reference, characterise the
+bias block's units again before its page.
 
 ## 1. What is built
 
@@ -107,8 +113,9 @@ vdd. The current at tt is that of the chosen sizing.
 | ibias_stage2 | bias | stage 2's current, 12 fingers to one | 264.9 uA |
 | ibias_output | bias | the output stage's current, 20 fingers to one | 194.4 uA |
 
-Until the bias block exists, the benches feed these inputs from ideal current sources in the
-bench deck, at the currents that the sizing's mixes give at the bench's corner. The build
+Until the `lna` cell joins the core to its bias block, the core's benches feed these inputs
+from ideal current sources in the bench deck, at the currents that the sizing's mixes give at
+the bench's corner. The build
 writes those currents beside the netlist (`build/netlist/lna_core.bias.toml`), with the hand
 model's voltage at each bias input and at fourteen signal nets, from which each bench deck
 starts its operating point. From 0 V the operating point needs gmin stepping, which ran away in
@@ -130,7 +137,48 @@ next 8. It exits non-zero where the gain has not fallen 1 dB by its last level. 
 three corners, the rows over mismatch samples and the plots are in *LNA core on its
 schematic*.
 
-## 3. What stays open
+## 3. The bias block
+
+`bias` makes the core's six inputs. A PTAT loop drops delta VBE of a `pnp_05v5` pair of ratio
+1:8 across `res_xhigh_po`, and a CTAT loop drops VBE of one unit across a second
+`res_xhigh_po`. Each loop carries 20 uA at tt. Every output is a whole number of 1.25 uA units
+of the two pfet lines, and the booster's, whose weight of PTAT passes 1, sinks CTAT units on
+an nfet line. The gain word switches the gain stages' legs in shares of 7, 1, 2 and 4 of 14,
+so word 0 leaves them half their current and moves no other output. A start-up without a pd
+edge pulls both loops on until their ground lines carry current. pd high turns every line
+and output off. `aubra/blocks/bias.py` is its sizing source.
+
+A pfet mirror cannot copy its master within 3 % over the 0.2 to 1.3 V that the core's ports
+leave it, so `python3 -m aubra.blocks.bias --write` characterises one unit of each line at
+each port's own voltage with the core's schematic as the load, through `signoff sim`, and
+writes `aubra/blocks/bias_legs.toml`. The build fits each output's units to it. A test holds
+the table to the reference and core as built.
+
+The ports are given in the table below.
+
+| port | direction | what it carries |
+|---|---|---|
+| vdd, vss | supply | 1.8 V and ground |
+| pd | in | power down, high turns every current off |
+| g0, g1, g2 | in | gain word, 7 full gain |
+| ibias_input to ibias_output | out | the core's six inputs, each sourced from vdd |
+| iref | out | the reference on a test output, held 0.6 V under vdd by the benches, tied to vdd in the front end |
+
+The benches below run on its schematic through `signoff sim signoff/bias.toml BENCH --corner
+C --schematic`. `signoff/bias.toml` is not among the configurations that `make check` runs
+until the layout of `bias` exists.
+
+| bench | what it runs | figures |
+|---|---|---|
+| `iref` | the block into the core's schematic, an operating point, word 0, then the reference at each temperature from -40 to 125 C in the same run | iref_ua, iref_var_pct, each output and its error, error_max_pct, the block's supply current |
+| `outputs` | the iref bench with each output device's saturation margin, on the schematic only | the iref bench's, margin_min_mv |
+| `startup` | from every node at 0 V with pd falling, then vdd ramped over 1 us and 1 ms with pd tied low, each against the same deck's operating point | settle_us, ramp_settle_us, idd_off_ua |
+| `legs` | one unit of each line at each port's voltage, for the characterisation | each unit's current |
+
+Its figures at three corners, its mismatch, the two planted faults and the front end's
+supply current are in *Bias block on its schematic*.
+
+## 4. What stays open
 
 Every row, cell, bench, check, fault and view not yet built or met is listed in
 `signoff/pending`, which `make check` prints on every run. The budget predicts that the nf row
@@ -142,12 +190,14 @@ row on its schematic at ss_hot, -25.43 dBm against -25 dBm, which the budget pre
 layout's gain loss brings to -24.00 dBm. On the schematic the gain spreads over mismatch
 samples with a sigma of 0.207 dB at tt, against the gain_spread stretch row's 0.1667 dB
 (*Mismatch of the LNA core*). A replica of more fingers narrows it at a cost in supply current
-that the samples at ss_hot do not leave.
+that the samples at ss_hot do not leave. The bias block's reference varies 14.7 % over
+temperature at tt against the stretch row's 10 %, and the booster's input spreads with a sigma
+of 19.3 % over samples at ff_cold (*Bias block on its schematic*).
 *Layout sensitivity of the LNA core* gives the capacitance that alone takes a row to its limit
 at each node, which the layout of `lna` is held to. The design review's findings and the state
 of each are in the review table (*Design review of the front end*).
 
-## 4. What the project needs
+## 5. What the project needs
 
 The project needs the tools below. Only a signoff run whose last line is `SIGNOFF PASS` is
 signed off.
@@ -163,7 +213,7 @@ signed off.
 
 Every Python package is taken by its own name from PyPI.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 The folders hold the parts below.
 
@@ -173,10 +223,10 @@ The folders hold the parts below.
 | `aubra/templates/` | Jinja2 SPICE templates of the primitives and the benches |
 | `aubra/bench/` | command benches for signoff (`python3 -m aubra.bench NAME`) |
 | `aubra/sizing/` | hand analysis, device tables, the search and the corner budget |
-| `aubra/blocks/` | the blocks' sizing sources and the schematic figures of the LNA core |
+| `aubra/blocks/` | the blocks' sizing sources and the schematic figures of the LNA core and the bias block |
 | `aubra/reference.py` | the reference cells that sign-off judges |
 | `signoff/` | sign-off configurations, the locked specification copies and the open items |
-| `doc/` | the corner budget, the rf_nfet wiring, the schematic figures, the layout sensitivity, the mismatch study, the recorded attempts and the review table |
+| `doc/` | the corner budget, the rf_nfet wiring, the schematic figures of the core and the bias block, the layout sensitivity, the mismatch study, the recorded attempts and the review table |
 | `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (planted bugs as patches) |
 
 `signoff/devices.toml` only characterises kit devices with sign-off's model header. It judges
