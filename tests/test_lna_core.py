@@ -294,7 +294,9 @@ def test_the_gate_branch_holds_mcs_vds_within_25mv(corner, mirror_runs):
 
 def test_the_readme_port_table_gives_each_input_at_tt():
     from conftest import ROOT
-    text = (ROOT / "README.md").read_text()
+    whole = (ROOT / "README.md").read_text()
+    # the core's own section: the bias block's port table follows it
+    text = whole[whole.index("## 2. The LNA core"):whole.index("## 3. The bias block")]
     c = core()
     for port, given in c.inputs.items():
         row = [ln for ln in text.splitlines() if ln.startswith(f"| {port} |")]

@@ -77,23 +77,24 @@ def bias_vdd(corner: str) -> float:
     return {c["name"]: c["vdd"] for c in limits["corner"]}[corner]
 
 
-def samples(folder: Path = RUNS) -> list[float]:
-    """The reference on each of SAMPLES fixed-seed samples at ff_cold, uA."""
+def samples(folder: Path = RUNS) -> list[dict[str, float]]:
+    """The reference, delta VBE and each output's error on each of SAMPLES fixed-seed
+    samples at ff_cold."""
     try:
         run = signoff_sim(CONFIG, "iref", "ff_cold", out=folder / "iref_samples",
                           samples=SAMPLES, misses=True)
     except RunError as e:
         raise PageError(str(e)) from None
+    names = ["iref_ua", "dvbe_mv"] + [f"error_{port}_pct" for port in PORTS]
     found = []
     for k in range(1, SAMPLES + 1):
         log = run.folder.parent / f"ff_cold_sample_{k}" / "command.log"
         if not log.is_file():
             raise PageError(f"sample {k} left no {log}")
         try:
-            f = parse_figures(log.read_text(), ["iref_ua", "error_ibias_booster_pct"])
+            found.append(parse_figures(log.read_text(), names))
         except BenchError as e:
             raise PageError(f"sample {k}: {e}") from None
-        found.append((f["iref_ua"], f["error_ibias_booster_pct"]))
     return found
 
 
@@ -263,10 +264,10 @@ def page(found: dict, block, version: str, commit: str) -> str:
                 [[f"`{p}`", c, f"{out[c][f'port_{p}_v']:.3f}", f"{out[c][f'out_{p}_ua']:.2f}",
                   f"{block.targets[c][p] * 1e6:.2f}", f"{out[c][f'error_{p}_pct']:+.2f}",
                   f"{out[c][f'margin_{p}_mv']:.0f}"] for p in PORTS for c in ORDER]), "",
-        "Every output holds within 3 % and 50 mV at every corner where the row "
-        "`iref_outputs` and the margin read so: greatest error "
+        "Every output holds within 3 % of the sizing and keeps 50 mV of margin at every "
+        "corner. The greatest error (row `iref_outputs`) reads "
         + ", ".join(f"{out[c]['error_max_pct']:.2f} %" for c in ORDER)
-        + ", least margin " + ", ".join(f"{out[c]['margin_min_mv']:.0f} mV" for c in ORDER)
+        + " and the least margin " + ", ".join(f"{out[c]['margin_min_mv']:.0f} mV" for c in ORDER)
         + f" at {', '.join(ORDER)}.", "",
         "The table gives each output at tt at word 0 against word 7. Word 0 leaves the gain "
         "stages their base legs, 7 of 14 units, and moves no other output.", "",
@@ -293,11 +294,11 @@ def page(found: dict, block, version: str, commit: str) -> str:
             + ["none"],
         ]), "",
     ]
-    values = [v for v, _ in found["samples"]]
-    booster = [b for _, b in found["samples"]]
+    values = [f["iref_ua"] for f in found["samples"]]
     mean, sigma = _mean_sigma(values)
-    b_mean, b_sigma = _mean_sigma(booster)
     outside = sum(1 for v in values if not low <= v <= high)
+    dvbe_mean, dvbe_sigma = _mean_sigma([f["dvbe_mv"] for f in found["samples"]])
+    spread = {p: _mean_sigma([f[f"error_{p}_pct"] for f in found["samples"]]) for p in PORTS}
     lines += [
         "## 5. Mismatch", "",
         f"Over {SAMPLES} fixed-seed samples at ff_cold the reference reads {min(values):.2f} to "
@@ -306,10 +307,15 @@ def page(found: dict, block, version: str, commit: str) -> str:
         f"{bias.IREF_MARGIN_A * 1e6:g} uA inside its window at every corner, three sigma of "
         "these samples, and of the mixes that do so takes the flattest over temperature at tt.",
         "",
-        "The booster's input is 2 parts PTAT less 1 part CTAT at word 7, so every draw of "
-        f"either line moves it twice over. Over the same samples its error reads mean "
-        f"{b_mean:+.1f} % and sigma {b_sigma:.1f} %, from {min(booster):+.1f} to "
-        f"{max(booster):+.1f} %. The core's own mismatch study held this input ideal.", "",
+        "The table gives each output's error against the sizing over the same samples.", "",
+        *_table(["output", "PTAT units", "CTAT units", "mean error, %", "sigma, %"],
+                [[f"`{p}`", block.mixes[p].ptat, block.mixes[p].ctat, f"{spread[p][0]:+.2f}",
+                  f"{spread[p][1]:.2f}"] for p in PORTS]), "",
+        "The booster's input is 2 parts PTAT less 1 part CTAT, so a draw of either line "
+        "moves it twice over or more. The outputs that carry most PTAT spread most, while "
+        f"delta VBE across the pair's emitters spreads only {dvbe_sigma:.2f} mV about "
+        f"{dvbe_mean:.2f} mV ({100 * dvbe_sigma / dvbe_mean:.1f} %). The core's own mismatch "
+        "study held these inputs ideal.", "",
     ]
     core = found["core"]
     lines += [
