@@ -3,7 +3,7 @@
 
 ## 1. Runs
 
-Every figure on this page comes from `signoff sim signoff/bias.toml BENCH --corner C --schematic`, at commit dc6f066-dirty with signoff 1.6c, on the cell `bias` as `python3 -m aubra.build` writes it. The outputs bench is the iref bench with each output device's saturation margin. It loads the six outputs with the core's schematic, fed on its own supply, so each output sits at the voltage that the core presents. The core's supply current comes from `signoff sim signoff/lna.toml sp` at each corner with its ideal bias inputs. The mismatch figures come from one run of the iref bench over 30 fixed-seed samples at ff_cold. The faults run on copies of the project with each patch applied.
+Every figure on this page comes from `signoff sim signoff/bias.toml BENCH --corner C --schematic`, at commit 4f4e4f6 with signoff 1.6c, on the cell `bias` as `python3 -m aubra.build` writes it. The outputs bench is the iref bench with each output device's saturation margin. It loads the six outputs with the core's schematic, fed on its own supply, so each output sits at the voltage that the core presents. The core's supply current comes from `signoff sim signoff/lna.toml sp` at each corner with its ideal bias inputs. The mismatch figures come from one run of the iref bench over 30 fixed-seed samples at ff_cold. The faults run on copies of the project with each patch applied.
 
 ## 2. The design
 
@@ -30,36 +30,47 @@ The table gives the reference and the block's supply current at each corner's ow
 | figure | tt | ss_hot | ff_cold | limit |
 | --- | --- | --- | --- | --- |
 | reference, uA | 49.71 | 43.51 | 58.90 | 37.5 to 62.5 |
-| reference by the hand model, uA | 48.75 | 41.44 | 58.03 | none |
+| reference by the hand model, uA | 49.53 | 41.83 | 59.04 | none |
 | its variation from -40 to 125 C, % | 14.71 | 20.99 | 13.31 | at most 10, stretch |
 | delta VBE of the pair, mV | 54.40 | 73.81 | 42.13 | 53.78 at tt by (kT/q) ln 8 |
 | supply current of the block, uA | 1079.7 | 1043.2 | 1224.0 | none |
 | its own, less its outputs and the test output, uA | 216.6 | 177.6 | 271.0 | none |
 
-The table gives each output into the core against the sizing's current at each corner, with its error and its output devices' least saturation margin.
+The table gives each output into the core against the sizing's current at each corner, with the voltage that the core holds its port at, the error and the output devices' least saturation margin.
 
-| output | corner | delivered, uA | sizing, uA | error, % | least margin, mV |
-| --- | --- | --- | --- | --- | --- |
-| `ibias_input` | tt | 49.33 | 50.00 | -1.35 | 360 |
-| `ibias_input` | ss_hot | 44.95 | 45.12 | -0.38 | 85 |
-| `ibias_input` | ff_cold | 57.09 | 57.00 | +0.15 | 585 |
-| `ibias_source` | tt | 181.97 | 184.21 | -1.21 | 645 |
-| `ibias_source` | ss_hot | 176.34 | 173.61 | +1.57 | 411 |
-| `ibias_source` | ff_cold | 206.64 | 203.40 | +1.59 | 851 |
-| `ibias_booster` | tt | 81.73 | 84.00 | -2.70 | 588 |
-| `ibias_booster` | ss_hot | 138.13 | 134.52 | +2.68 | 657 |
-| `ibias_booster` | ff_cold | 44.51 | 43.44 | +2.47 | 536 |
-| `ibias_cascode` | tt | 49.26 | 50.00 | -1.47 | 355 |
-| `ibias_cascode` | ss_hot | 44.85 | 45.12 | -0.60 | 82 |
-| `ibias_cascode` | ff_cold | 56.99 | 57.00 | -0.01 | 579 |
-| `ibias_stage2` | tt | 260.66 | 264.86 | -1.59 | 684 |
-| `ibias_stage2` | ss_hot | 219.42 | 217.69 | +0.80 | 490 |
-| `ibias_stage2` | ff_cold | 323.88 | 320.91 | +0.92 | 875 |
-| `ibias_output` | tt | 190.42 | 194.44 | -2.06 | 744 |
-| `ibias_output` | ss_hot | 198.41 | 196.83 | +0.80 | 510 |
-| `ibias_output` | ff_cold | 204.97 | 202.60 | +1.17 | 957 |
+| output | corner | port, V | delivered, uA | sizing, uA | error, % | least margin, mV |
+| --- | --- | --- | --- | --- | --- | --- |
+| `ibias_input` | tt | 1.351 | 49.33 | 50.00 | -1.35 | 360 |
+| `ibias_input` | ss_hot | 1.423 | 44.95 | 45.12 | -0.38 | 85 |
+| `ibias_input` | ff_cold | 1.310 | 57.09 | 57.00 | +0.15 | 585 |
+| `ibias_source` | tt | 1.066 | 181.97 | 184.21 | -1.21 | 645 |
+| `ibias_source` | ss_hot | 1.097 | 176.34 | 173.61 | +1.57 | 411 |
+| `ibias_source` | ff_cold | 1.043 | 206.64 | 203.40 | +1.59 | 851 |
+| `ibias_booster` | tt | 0.737 | 81.73 | 84.00 | -2.70 | 588 |
+| `ibias_booster` | ss_hot | 0.820 | 138.13 | 134.52 | +2.68 | 657 |
+| `ibias_booster` | ff_cold | 0.671 | 44.51 | 43.44 | +2.47 | 536 |
+| `ibias_cascode` | tt | 1.356 | 49.26 | 50.00 | -1.47 | 355 |
+| `ibias_cascode` | ss_hot | 1.425 | 44.85 | 45.12 | -0.60 | 82 |
+| `ibias_cascode` | ff_cold | 1.316 | 56.99 | 57.00 | -0.01 | 579 |
+| `ibias_stage2` | tt | 0.987 | 260.66 | 264.86 | -1.59 | 684 |
+| `ibias_stage2` | ss_hot | 0.978 | 219.42 | 217.69 | +0.80 | 490 |
+| `ibias_stage2` | ff_cold | 0.980 | 323.88 | 320.91 | +0.92 | 875 |
+| `ibias_output` | tt | 0.933 | 190.42 | 194.44 | -2.06 | 744 |
+| `ibias_output` | ss_hot | 0.958 | 198.41 | 196.83 | +0.80 | 510 |
+| `ibias_output` | ff_cold | 0.904 | 204.97 | 202.60 | +1.17 | 957 |
 
-Every output holds within 3 % and 50 mV at every corner where the row `iref_outputs` and the margin read so: greatest error 2.70 %, 2.68 %, 2.47 %, least margin 355 mV, 82 mV, 536 mV at tt, ss_hot, ff_cold.
+Every output holds within 3 % of the sizing and keeps 50 mV of margin at every corner. The greatest error (row `iref_outputs`) reads 2.70 %, 2.68 %, 2.47 % and the least margin 355 mV, 82 mV, 536 mV at tt, ss_hot, ff_cold.
+
+The table gives each output at tt at word 0 against word 7. Word 0 leaves the gain stages their base legs, 7 of 14 units, and moves no other output.
+
+| output | word 7, uA | word 0, uA | word 0 over word 7 |
+| --- | --- | --- | --- |
+| `ibias_input` | 49.33 | 49.33 | 1.000 |
+| `ibias_source` | 181.97 | 181.97 | 1.000 |
+| `ibias_booster` | 81.73 | 81.73 | 1.000 |
+| `ibias_cascode` | 49.26 | 49.26 | 1.000 |
+| `ibias_stage2` | 260.66 | 134.58 | 0.516 |
+| `ibias_output` | 190.42 | 96.76 | 0.508 |
 
 ![reference against temperature](schematic_iref.png)
 
@@ -79,7 +90,18 @@ The table gives the start-up times from pd falling with every node at 0 V, and a
 
 Over 30 fixed-seed samples at ff_cold the reference reads 56.76 to 61.77 uA, mean 59.22 uA and sigma 1.07 uA, with 0 outside 37.5 to 62.5 uA (row `iref_mismatch`). The build keeps the reference 3.1 uA inside its window at every corner, three sigma of these samples, and of the mixes that do so takes the flattest over temperature at tt.
 
-The booster's input is 2 parts PTAT less 1 part CTAT at word 7, so every draw of either line moves it twice over. Over the same samples its error reads mean +5.7 % and sigma 19.3 %, from -25.0 to +45.9 %. The core's own mismatch study held this input ideal.
+The table gives each output's error against the sizing over the same samples.
+
+| output | PTAT units | CTAT units | mean error, % | sigma, % |
+| --- | --- | --- | --- | --- |
+| `ibias_input` | 24 | 17 | +1.00 | 2.06 |
+| `ibias_source` | 88 | 53 | +2.69 | 2.64 |
+| `ibias_booster` | 129 | -63 | +5.70 | 19.31 |
+| `ibias_cascode` | 24 | 17 | +0.80 | 2.25 |
+| `ibias_stage2` | 71 | 124 | +1.77 | 1.67 |
+| `ibias_output` | 111 | 34 | +2.31 | 3.37 |
+
+The booster's input is 2 parts PTAT less 1 part CTAT, so a draw of either line moves it twice over or more. The outputs that carry most PTAT spread most, while delta VBE across the pair's emitters spreads only 0.45 mV about 42.31 mV (1.1 %). The core's own mismatch study held these inputs ideal.
 
 ## 6. The front end's supply current
 
@@ -97,9 +119,9 @@ The table gives the reference with the pair drawn 1:1 (`pnp_ratio_1to1`), by the
 
 | corner | hand model, uA | bench, uA | against 37.5 to 62.5 uA |
 | --- | --- | --- | --- |
-| tt | 31.25 | 34.71 | caught |
-| ss_hot | 20.97 | 25.53 | caught |
-| ff_cold | 42.08 | 45.39 | not caught, listed miss |
+| tt | 32.03 | 34.71 | caught |
+| ss_hot | 21.36 | 25.53 | caught |
+| ff_cold | 43.09 | 45.39 | not caught, listed miss |
 
 The start-up holds the 1:1 loop partly on, so the bench reads above the hand model.
 
