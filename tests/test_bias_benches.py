@@ -529,7 +529,7 @@ def test_reads_back_the_characterisation_it_writes(tmp_path):
         assert list(data.units[corner]) == list(bias.OUTPUTS)
         for port in bias.OUTPUTS:
             assert data.units[corner][port] == pytest.approx(
-                tuple(written[f"{line}_{port}_ua"] * 1e-6 for line in bias.LINES))
+                tuple(written[f"{line}_{port}_ua"] * 1e-6 for line in legs.LINES))
         assert list(data.ends[corner]) == ["cold", "hot"]
         for end in ("cold", "hot"):
             assert data.ends[corner][end] == pytest.approx(

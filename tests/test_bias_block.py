@@ -37,6 +37,11 @@ def subckt(text: str, name: str) -> list[str]:
 # Characterisation
 # ------------------------------------------------------------------------------
 
+def test_the_bench_characterises_the_blocks_outputs():
+    from aubra.bench import legs
+    assert legs.OUTPUTS == bias.OUTPUTS
+
+
 def test_the_characterisation_is_of_the_reference_and_core_as_built(block):
     core = lna.core()
     assert bias.load_legs().digest == bias.digest(block, lna.netlist(core),

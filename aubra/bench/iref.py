@@ -174,10 +174,11 @@ def run(env: dict, args) -> dict[str, float]:
     values = core_values(env, args)
     text = Path(values["netlist"]).read_text()
     legs = output_devices(text) if args.margins else {}
-    devices = [d for port in legs for d in legs[port]]
-    values.update(iref_hold_v=spice_number(round(vdd - IREF_DROP_V, 6)), temps=TEMPS_C, devices=devices,
+    devices = [device for port in legs for device in legs[port]]
+    values.update(iref_hold_v=spice_number(round(vdd - IREF_DROP_V, 6)), temps=TEMPS_C,
+                  devices=devices, **rails(vdd),
                   reference_start=reference_start(float(values["vdd_v"]), "x1.",
-                                                  "x1.xreference."), **rails(vdd))
+                                                  "x1.xreference."))
     names = (["iref_ua", "idd_bias_ua", "dvbe_mv"]
              + [f"out_{port}_ua" for port in PORTS] + [f"port_{port}_v" for port in PORTS]
              + [f"word0_{port}_ua" for port in PORTS]

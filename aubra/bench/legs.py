@@ -28,14 +28,17 @@ PATHS       = ({"set": "gmin=1e-13",               "reset": "gmin=1e-12"},
 RAIL_V      = 0.1           # beyond the rails by more than this is a false solution
 CORE        = "build/netlist/lna_core.spice"
 IREF_DROP_V = 0.6           # the reference's test output is held this far under vdd
-# Rough starts of the reference's nets, the op only begins there: without the emitters and
-# the start-up's nets an op can stop on a false solution with the PTAT loop near off
+# Rough starts of the reference's nets; the op only begins there
 PAIR_GATE_V   = 1.2
 GROUND_GATE_V = 0.6
 PFET_DROP_V   = 0.5
 EMITTER_V     = 0.74
 DELTA_VBE_V   = 0.06
 
+
+# ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
 
 def add_arguments(parser) -> None:
     add_core_argument(parser)
@@ -98,6 +101,10 @@ def unit(text: str, name: str) -> str:
     raise BenchError(f"the netlist holds no device x{name} in a whole bias_reference")
 
 
+# ------------------------------------------------------------------------------
+# False solutions
+# ------------------------------------------------------------------------------
+
 def rails(vdd_v: float) -> dict:
     """What the deck's solve macro needs: its paths and the rails it holds the pair to."""
     return dict(paths=PATHS, low_v=spice_number(-RAIL_V), high_v=spice_number(vdd_v + RAIL_V))
@@ -116,6 +123,10 @@ def solved(text: str, names: list[str], vdd_v: float, what: str) -> dict[str, fl
                          f"sits at {found['far_v']:.4g} V")
     return found
 
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
 
 def deck(values: dict, point=None) -> str:
     held = spice_number(round(float(values["vdd_v"]) - IREF_DROP_V, 6))

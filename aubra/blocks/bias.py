@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..bench import legs as legs_bench
+from ..bench.legs import END_FIGURES, FIGURES
 from ..bench.passives import I_UNIT_A as TABLE_EMITTER_A
 from ..netlist import render
 from ..sizing import bias as bias_model
@@ -38,10 +40,7 @@ WORD_BITS       = ("g0", "g1", "g2")
 OUTPUTS         = lna.BIAS_PORTS + ("iref",)
 PORTS           = ("vdd", "vss", "pd") + WORD_BITS + OUTPUTS
 GAIN_PORTS      = ("ibias_stage2", "ibias_output")
-LINES           = ("ptat", "ctat", "sink")
-FIGURES         = [f"{line}_{port}_ua" for port in OUTPUTS for line in LINES]
-ENDS_C          = {"cold": -40.0, "hot": 125.0}
-END_FIGURES     = [f"{line}_iref_{end}_ua" for end in ENDS_C for line in ("ptat", "ctat")]
+ENDS_C          = dict(zip(("cold", "hot"), map(float, legs_bench.ENDS_C)))
 
 # ------------------------------------------------------------------------------
 # Sizing
@@ -89,12 +88,12 @@ MOS = {
 
 @dataclass(frozen=True)
 class Device:
-    name: str
-    d:    str
-    g:    str
-    s:    str
-    b:    str
-    mos:  Mos
+    name:   str
+    drain:  str
+    gate:   str
+    source: str
+    body:   str
+    mos:    Mos
 
 
 # The start-up: a weak pull-up holds start high until both ground lines carry current, and
@@ -217,8 +216,8 @@ def hand_units(resistors, corner, passives, pnp_ratio=PNP_RATIO) -> dict[str, tu
 
 
 def output_current(mix: Mix, unit: tuple) -> float:
-    p, c, s = unit
-    return mix.ptat * p + (mix.ctat * c if mix.ctat >= 0 else mix.ctat * s)
+    ptat, ctat, sink = unit
+    return mix.ptat * ptat + (mix.ctat * ctat if mix.ctat >= 0 else mix.ctat * sink)
 
 
 def iref_hand(block: BiasBlock, corner: str, passives) -> float:
@@ -239,17 +238,18 @@ def fit(targets: dict[str, float], units: dict[str, tuple]) -> Mix:
         raise BlockError(f"targets at {', '.join(corners) or 'no corner'} and unit currents "
                          f"at {', '.join(units) or 'no corner'} do not match")
     want = np.array([targets[c] for c in corners])
-    p, c, s = (np.array([units[k][i] for k in corners]) for i in range(3))
-    for name, v in (("target", want), ("ptat unit", p), ("ctat unit", c), ("sink unit", s)):
-        if not np.all(np.isfinite(v)) or not np.all(v > 0):
-            raise BlockError(f"a {name} current is not positive and finite: {v}")
-    top = int(math.ceil(2.5 * want.max() / min(p.min(), c.min()))) + 1
-    a = np.arange(0, top + 1)[:, None, None]
-    b = np.arange(-top, top + 1)[None, :, None]
-    got = a * p + np.where(b >= 0, b * c, b * s)
-    err = np.abs(got / want - 1).max(axis=2)
-    i, j = np.unravel_index(np.argmin(err), err.shape)
-    return Mix(int(i), int(j - top), float(100 * err[i, j]))
+    ptat, ctat, sink = (np.array([units[c][k] for c in corners]) for k in range(3))
+    for name, values in (("target", want), ("ptat unit", ptat), ("ctat unit", ctat),
+                         ("sink unit", sink)):
+        if not np.all(np.isfinite(values)) or not np.all(values > 0):
+            raise BlockError(f"a {name} current is not positive and finite: {values}")
+    top = int(math.ceil(2.5 * want.max() / min(ptat.min(), ctat.min()))) + 1
+    ptat_count = np.arange(0, top + 1)[:, None, None]
+    ctat_count = np.arange(-top, top + 1)[None, :, None]
+    got = ptat_count * ptat + np.where(ctat_count >= 0, ctat_count * ctat, ctat_count * sink)
+    error = np.abs(got / want - 1).max(axis=2)
+    best_ptat, best_ctat = np.unravel_index(np.argmin(error), error.shape)
+    return Mix(int(best_ptat), int(best_ctat - top), float(100 * error[best_ptat, best_ctat]))
 
 
 def split(units: int, bits=WORD_SHARES) -> dict[str, int]:
@@ -265,18 +265,20 @@ def split(units: int, bits=WORD_SHARES) -> dict[str, int]:
 
 def _legs(mixes: dict[str, Mix]) -> tuple[tuple, tuple]:
     legs, switches = [], []
-    for port, m in mixes.items():
-        lines = [("ptat", m.ptat), ("ctat", m.ctat) if m.ctat >= 0 else ("sink", -m.ctat)]
+    for port, mix in mixes.items():
+        lines = [("ptat", mix.ptat),
+                 ("ctat", mix.ctat) if mix.ctat >= 0 else ("sink", -mix.ctat)]
         if port in GAIN_PORTS:
-            if m.ctat < 0:
+            if mix.ctat < 0:
                 raise BlockError(f"{port} would sink CTAT current, which the word cannot switch")
-            for line, n in lines:
-                for bit, k in split(n).items():
-                    if k:
-                        legs.append(Leg(f"m{port}_{line}_{bit}", port, line, bit, k))
+            for line, count in lines:
+                for bit, units in split(count).items():
+                    if units:
+                        legs.append(Leg(f"m{port}_{line}_{bit}", port, line, bit, units))
             switches += [Switch(port, bit) for bit in WORD_BITS]
         else:
-            legs += [Leg(f"m{port}_{line}", port, line, "base", n) for line, n in lines if n]
+            legs += [Leg(f"m{port}_{line}", port, line, "base", count)
+                     for line, count in lines if count]
     return tuple(legs), tuple(switches)
 
 
@@ -318,42 +320,44 @@ def flat_reference(units: dict, ends: dict, margin_a: float = IREF_MARGIN_A) -> 
     inside the iref window at every corner, and of those the flattest from -40 to 125 C at
     tt; its error_pct is that variation."""
     low, high = (x * 1e-6 for x in bias_model.IREF_WINDOW_UA)
-    p = {c: units[c]["iref"][0] for c in ORDER}
-    c_ = {c: units[c]["iref"][1] for c in ORDER}
-    top = int(math.ceil(2 * IREF_A / min(min(p.values()), min(c_.values())))) + 1
+    ptat = {c: units[c]["iref"][0] for c in ORDER}
+    ctat = {c: units[c]["iref"][1] for c in ORDER}
+    top = int(math.ceil(2 * IREF_A / min(min(ptat.values()), min(ctat.values())))) + 1
     best = None
-    for a in range(top + 1):
-        for b in range(top + 1):
-            at = {c: a * p[c] + b * c_[c] for c in ORDER}
+    for ptat_count in range(top + 1):
+        for ctat_count in range(top + 1):
+            at = {c: ptat_count * ptat[c] + ctat_count * ctat[c] for c in ORDER}
             if abs(at["tt"] / IREF_A - 1) > IREF_TOLERANCE:
                 continue
             if min(min(v - low, high - v) for v in at.values()) < margin_a:
                 continue
-            swing = [at["tt"]] + [a * pe + b * ce for pe, ce in ends["tt"].values()]
-            var = 100 * (max(swing) - min(swing)) / at["tt"]
-            key = (round(var, 6), abs(at["tt"] / IREF_A - 1))
+            swing = [at["tt"]] + [ptat_count * cold_or_hot[0] + ctat_count * cold_or_hot[1]
+                                  for cold_or_hot in ends["tt"].values()]
+            variation = 100 * (max(swing) - min(swing)) / at["tt"]
+            key = (round(variation, 6), abs(at["tt"] / IREF_A - 1))
             if best is None or key < best[0]:
-                best = (key, Mix(a, b, var))
+                best = (key, Mix(ptat_count, ctat_count, variation))
     if best is None:
         raise BlockError(f"no mix holds the reference {margin_a * 1e6:.3g} uA inside its "
                          "window at every corner")
     return best[1]
 
 
-def block_from(core, passives, legs: Characterisation | None = None,
+def block_from(core, passives, characterised: Characterisation | None = None,
                pnp_ratio: int = PNP_RATIO) -> BiasBlock:
-    """The block that feeds core, its mixes fitted to the characterised units of legs, or to
-    the hand model's where None (the reference then to the mix of the sizing's corners)."""
+    """The block that feeds core, its mixes fitted to the characterised units, or to the
+    hand model's where None (the reference then to the mix of the sizing's corners)."""
     resistors = reference_resistors(passives)
-    units = legs.units if legs else {c: hand_units(resistors, c, passives) for c in ORDER}
+    units = characterised.units if characterised else \
+        {c: hand_units(resistors, c, passives) for c in ORDER}
     targets = targets_at(core, passives)
     mixes = {port: fit({c: targets[c][port] for c in ORDER},
                        {c: units[c][port] for c in ORDER}) for port in OUTPUTS}
-    if legs:
-        mixes["iref"] = flat_reference(units, legs.ends)
+    if characterised:
+        mixes["iref"] = flat_reference(units, characterised.ends)
     legs, switches = _legs(mixes)
-    return BiasBlock(PNP, pnp_ratio, dict(CLAMPS), dict(MOS), resistors, {"bypass": mim(BYPASS_F)},
-                     STARTUP, mixes, legs, switches, targets)
+    return BiasBlock(PNP, pnp_ratio, dict(CLAMPS), dict(MOS), resistors,
+                     {"bypass": mim(BYPASS_F)}, STARTUP, mixes, legs, switches, targets)
 
 
 def netlist(b: BiasBlock) -> str:
@@ -371,10 +375,10 @@ def reference_text(b: BiasBlock) -> str:
 
 def digest(b: BiasBlock, core_netlist: str, core_bias: str) -> str:
     """What the characterisation depends on: the reference and the core that loads it."""
-    h = hashlib.sha256()
+    hasher = hashlib.sha256()
     for text in (reference_text(b), core_netlist, core_bias):
-        h.update(text.encode())
-    return h.hexdigest()[:16]
+        hasher.update(text.encode())
+    return hasher.hexdigest()[:16]
 
 
 # ------------------------------------------------------------------------------
