@@ -59,8 +59,8 @@ CTAT_FAMILY       = bias_model.PTAT_FAMILY
 RESISTOR_LEGS     = {"ptat": 8, "ctat": 2}
 IREF_A            = bias_model.IREF_NOMINAL_UA * 1e-6
 IREF_TOLERANCE    = 0.015       # of IREF_A at tt, 27 C: a unit is 2.5 % of it
-# Keep the reference this far inside its window at every corner: three sigma of its 30
-# fixed-seed samples at ff_cold, 1.05 uA, with the mix flattest at tt
+# Keep the reference this far inside its window at every corner: about three sigma of its
+# 30 fixed-seed samples at ff_cold, 1.07 uA, with the mix flattest at tt
 IREF_MARGIN_A     = 3.1e-6
 # word 7 is the sum; word 0 leaves the base leg, half the current
 WORD_SHARES       = {"base": 7, "g0": 1, "g1": 2, "g2": 4}

@@ -304,8 +304,9 @@ def page(found: dict, block, version: str, commit: str) -> str:
         f"Over {SAMPLES} fixed-seed samples at ff_cold the reference reads {min(values):.2f} to "
         f"{max(values):.2f} uA, mean {mean:.2f} uA and sigma {sigma:.2f} uA, with {outside} "
         f"outside {low:g} to {high:g} uA (row `iref_mismatch`). The build keeps the reference "
-        f"{bias.IREF_MARGIN_A * 1e6:g} uA inside its window at every corner, three sigma of "
-        "these samples, and of the mixes that do so takes the flattest over temperature at tt.",
+        f"{bias.IREF_MARGIN_A * 1e6:g} uA inside its window at every corner, "
+        f"{bias.IREF_MARGIN_A * 1e6 / sigma:.1f} sigma of these samples, and of the mixes "
+        "that do so takes the flattest over temperature at tt.",
         "",
         "The table gives each output's error against the sizing over the same samples.", "",
         *_table(["output", "PTAT units", "CTAT units", "mean error, %", "sigma, %"],
