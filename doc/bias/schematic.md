@@ -3,7 +3,7 @@
 
 ## 1. Runs
 
-Every figure on this page comes from `signoff sim signoff/bias.toml BENCH --corner C --schematic`, at commit 4f4e4f6 with signoff 1.6c, on the cell `bias` as `python3 -m aubra.build` writes it. The outputs bench is the iref bench with each output device's saturation margin. It loads the six outputs with the core's schematic, fed on its own supply, so each output sits at the voltage that the core presents. The core's supply current comes from `signoff sim signoff/lna.toml sp` at each corner with its ideal bias inputs. The mismatch figures come from one run of the iref bench over 30 fixed-seed samples at ff_cold. The faults run on copies of the project with each patch applied.
+Every figure on this page comes from `signoff sim signoff/bias.toml BENCH --corner C --schematic`, at commit 682a14d with signoff 1.6c, on the cell `bias` as `python3 -m aubra.build` writes it. The outputs bench is the iref bench with each output device's saturation margin. It loads the six outputs with the core's schematic, fed on its own supply, so each output sits at the voltage that the core presents. The core's supply current comes from `signoff sim signoff/lna.toml sp` at each corner with its ideal bias inputs. The mismatch figures come from one run of the iref bench over 30 fixed-seed samples at ff_cold. The faults run on copies of the project with each patch applied.
 
 ## 2. The design
 
@@ -88,7 +88,7 @@ The table gives the start-up times from pd falling with every node at 0 V, and a
 
 ## 5. Mismatch
 
-Over 30 fixed-seed samples at ff_cold the reference reads 56.76 to 61.77 uA, mean 59.22 uA and sigma 1.07 uA, with 0 outside 37.5 to 62.5 uA (row `iref_mismatch`). The build keeps the reference 3.1 uA inside its window at every corner, three sigma of these samples, and of the mixes that do so takes the flattest over temperature at tt.
+Over 30 fixed-seed samples at ff_cold the reference reads 56.76 to 61.77 uA, mean 59.22 uA and sigma 1.07 uA, with 0 outside 37.5 to 62.5 uA (row `iref_mismatch`). The build keeps the reference 3.1 uA inside its window at every corner, 2.9 sigma of these samples, and of the mixes that do so takes the flattest over temperature at tt.
 
 The table gives each output's error against the sizing over the same samples.
 
