@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from .blocks import bias, lna
+from .blocks.bias import LegsDataError
 from .blocks.lna import BlockError
 from .layout.geometry import LayoutError
 from .sizing.budget import BudgetError
@@ -16,7 +17,6 @@ from .sizing.devices import DeviceDataError
 from .sizing.input_stage import SizingError
 from .sizing.lna_model import LimitsError
 from .sizing.passives import PassivesDataError
-from .blocks.bias import LegsDataError
 from .layout.magic import FOLDERS, MagicError, blocking_file, write_cell
 from .reference import REFERENCES
 

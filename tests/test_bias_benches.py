@@ -355,10 +355,10 @@ def test_unit_is_one_finger_of_the_references_device(name, model):
                                                                 "xmibias_input_ptat"),
     (_netlist_without(" mult=16 m=16"),    "mptat_a",           "xmptat_a of bias_reference "
                                                                 "gives no mult"),
-    (NETLIST.read_text(),                  "rptat",             "xrptat of bias_reference is "
-                                                                "not a kit device"),
-    (_netlist_without(".subckt bias_ref"), "mptat_a",           "the netlist holds no device "
-                                                                "xmptat_a"),
+    (NETLIST.read_text(),                  "rptat",             "the netlist holds no device "
+                                                                "xrptat in a whole"),
+    (_netlist_without(".subckt bias_ref"), "mptat_a",           "the netlist holds no whole "
+                                                                ".subckt bias_reference"),
 ])
 def test_unit_refuses_a_device_it_cannot_take(text, name, words):
     with pytest.raises(BenchError, match=re.escape(words)):
@@ -572,3 +572,95 @@ def test_the_committed_characterisation_reads():
     data = bias.load_legs()
     assert sorted(data.units) == sorted(bias.ORDER)
     assert all(len(data.units[corner]) == len(bias.OUTPUTS) for corner in bias.ORDER)
+
+
+# ------------------------------------------------------------------------------
+# Solved operating points and their figures
+# ------------------------------------------------------------------------------
+
+def _printed(far: float, resistor: float = 0.7, **more) -> str:
+    lines = [f"far_v = {far}", f"resistor_v = {resistor}"]
+    return "\n".join(lines + [f"{name} = {value}" for name, value in more.items()])
+
+
+@pytest.mark.parametrize("far", [-legs.RAIL_V + 0.001, VDD_V + legs.RAIL_V - 0.001])
+def test_solved_takes_a_point_inside_the_rails(far):
+    found = legs.solved(_printed(far, iref_ua=50), ["iref_ua"], VDD_V, "the op")
+    assert found["iref_ua"] == 50
+
+
+@pytest.mark.parametrize("far", [-legs.RAIL_V - 0.001, VDD_V + legs.RAIL_V + 0.001, -7e8])
+def test_solved_refuses_a_false_solution(far):
+    with pytest.raises(BenchError, match="the op is a false solution on every path"):
+        legs.solved(_printed(far, iref_ua=50), ["iref_ua"], VDD_V, "the op")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("iref_ua = 50",                         "printed no far_v, resistor_v"),
+    (_printed(0.7),                          "printed no iref_ua"),
+    (_printed(0.7, iref_ua="5o"),            "figure iref_ua is garbled"),
+    ("",                                     "printed nothing"),
+])
+def test_solved_refuses_a_missing_or_garbled_figure(text, words):
+    with pytest.raises(BenchError, match=words):
+        legs.solved(text, ["iref_ua"], VDD_V, "the op")
+
+
+def test_the_legs_figures_refuse_a_unit_that_carries_nothing():
+    values = {name: 1.2 for name in legs.FIGURES + legs.END_FIGURES}
+    assert legs.figures(values) == values
+    values[legs.FIGURES[4]] = 0.0
+    with pytest.raises(BenchError, match=f"{legs.FIGURES[4]} is 0, not positive"):
+        legs.figures(values)
+
+
+# ------------------------------------------------------------------------------
+# Start-up's working point and its worst figures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("iref_a", [startup.WORKING_A * 0.999, 0.0, float("nan")])
+def test_an_operating_point_short_of_a_working_reference_is_refused(iref_a):
+    with pytest.raises(BenchError, match="no working reference"):
+        startup.check_working(iref_a, "startup_edge")
+
+
+def test_an_operating_point_just_over_the_working_floor_is_taken():
+    startup.check_working(startup.WORKING_A * 1.001, "startup_edge")
+
+
+@pytest.mark.parametrize("fast, slow", [(0.7, 0.2), (0.2, 0.7)])
+def test_the_later_ramp_is_the_ramps_figure_in_either_order(fast, slow):
+    found = startup.worst({"a": 1e-9, "b": -3e-9}, {"fast": fast, "slow": slow}, ["a", "b"])
+    assert found["ramp_settle_us"] == 0.7
+
+
+@pytest.mark.parametrize("first, second", [(2e-7, -5e-7), (-5e-7, 2e-7)])
+def test_the_greatest_output_off_is_taken_by_magnitude_in_either_order(first, second):
+    found = startup.worst({"a": first, "b": second}, {"fast": 0, "slow": 0}, ["a", "b"])
+    assert found["off_max_ua"] == pytest.approx(0.5)
+
+
+def test_the_worst_figures_refuse_a_missing_ramp_or_output():
+    with pytest.raises(BenchError, match="settling given for ramps fast"):
+        startup.worst({"a": 0}, {"fast": 0.1}, ["a"])
+    with pytest.raises(BenchError, match="the edge run gives no b"):
+        startup.worst({"a": 0}, {"fast": 0.1, "slow": 0.1}, ["a", "b"])
+
+
+# ------------------------------------------------------------------------------
+# Kit devices of a subcircuit
+# ------------------------------------------------------------------------------
+
+def test_kit_devices_holds_each_four_terminal_device_of_its_cell():
+    from aubra.bench import kit_devices
+    found = kit_devices(NETLIST.read_text(), "bias_reference")
+    assert found["mptat_a"][0] == PFET
+    assert "rptat" not in found
+
+
+@pytest.mark.parametrize("text", ["", ".subckt bias_reference a b\nXm1 a b a a "
+                                      "sky130_fd_pr__nfet_01v8 L=1 W=1\n"])
+def test_kit_devices_refuses_a_netlist_without_the_whole_cell(text):
+    from aubra.bench import kit_devices
+    with pytest.raises(BenchError, match="no whole .subckt bias_reference"):
+        kit_devices(text, "bias_reference")

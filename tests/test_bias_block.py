@@ -57,6 +57,23 @@ def test_the_hand_model_meets_the_characterised_units(block, corner):
             assert abs(got / want - 1) < UNIT_HAND, (port, line, got, want)
 
 
+def test_each_loop_resistor_is_drawn_to_its_value_in_its_own_legs(block):
+    passives = bias._passives()
+    for name, part in block.resistors.items():
+        assert part.legs == bias.RESISTOR_LEGS[name]
+        assert passives.drawn("tt", 27.0, part.family, part.legs, part.length_um) == \
+            pytest.approx(part.ohm, rel=1e-9)
+        one_leg = passives.drawn("tt", 27.0, part.family, 1, part.length_um)
+        assert one_leg == pytest.approx(part.ohm * part.legs, rel=1e-9)
+
+
+@pytest.mark.parametrize("legs, length", [(0, 10.0), (2, 0.0), (2, -1.0)])
+def test_a_resistor_that_cannot_be_drawn_is_refused(legs, length):
+    from aubra.sizing.passives import PassivesDataError
+    with pytest.raises(PassivesDataError, match="cannot be drawn"):
+        bias._passives().drawn("tt", 27.0, "xhigh_po", legs, length)
+
+
 # ------------------------------------------------------------------------------
 # Mixes
 # ------------------------------------------------------------------------------

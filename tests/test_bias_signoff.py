@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,10 +18,10 @@ from aubra.bench.iref import FIGURES as IREF_FIGURES, MARGINS
 from aubra.bench.startup import FIGURES as STARTUP_FIGURES
 from aubra.blocks import bias
 from aubra.sizing.bias import IREF_WINDOW_UA
+from aubra.sizing.runs import signoff_sim
 
 CONFIG   = "signoff/bias.toml"
 FAULTS   = ROOT / "tests" / "faults"
-BOLTZMANN_V_PER_K = 8.617333e-5
 HAND     = 0.10         # hand against bench: a factor of 2 or a wrong ratio lies far outside
 # The hand model takes the 1:1 pair's PTAT loop as off; the start-up holds it partly on, so
 # the bench reads above the prediction
@@ -33,22 +32,14 @@ FAULT_HAND = 0.25
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(bench: str, corner: str, cwd: Path = ROOT, samples: int = 0) -> tuple[str, Path]:
-    """What signoff sim printed, and the bench's run folder at corner."""
-    proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic",
-                           "--samples", str(samples)], cwd=cwd, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL)
-    out = proc.stdout + proc.stderr
-    assert "runs in" in out, out[-3000:]
-    folder = cwd / "build" / "signoff" / f"bias.sim.{bench}" / "spec" / bench / corner
-    return out, folder
+def simulate(bench: str, corner: str, cwd: Path = ROOT) -> tuple[str, Path]:
+    """What the bench printed at corner through signoff sim, and its run folder."""
+    run = signoff_sim(CONFIG, bench, corner, samples=0, misses=True, root=cwd)
+    return run.fresh("command.log").read_text(), run.folder
 
 
 def figures(bench: str, corner: str, names, cwd: Path = ROOT) -> dict[str, float]:
-    out, folder = simulate(bench, corner, cwd)
-    log = folder / "command.log"
-    assert log.is_file(), out[-3000:]
-    return parse_figures(log.read_text(), list(names))
+    return parse_figures(simulate(bench, corner, cwd)[0], list(names))
 
 
 @pytest.fixture(scope="module")
@@ -70,7 +61,7 @@ def test_iref_at_tt_holds_its_rows_and_meets_the_hand_model(schematic):
     assert f["margin_min_mv"] >= 50
     hand = bias.iref_hand(bias.block(), "tt", bias._passives()) * 1e6
     assert abs(hand / f["iref_ua"] - 1) < HAND, (hand, f["iref_ua"])
-    kt_q = BOLTZMANN_V_PER_K * (27 + 273.15)
+    kt_q = bias.BOLTZMANN_V_PER_K * (27 + 273.15)
     ideal = 1e3 * kt_q * math.log(bias.PNP_RATIO)
     assert abs(f["dvbe_mv"] / ideal - 1) < HAND, (f["dvbe_mv"], ideal)
 
@@ -90,6 +81,20 @@ def test_the_outputs_into_the_highest_gates_work_at_the_cores_voltage(outputs, c
     f = outputs[corner]
     assert f[f"margin_{port}_mv"] >= 50
     assert abs(f[f"error_{port}_pct"]) <= 3
+
+
+# the word switches drop a few mV under the gain stages' bit legs, which the units left out
+PREDICTED = 0.01
+
+
+@pytest.mark.signoff
+@pytest.mark.parametrize("corner", bias.ORDER)
+def test_each_output_is_what_its_characterised_units_predict(outputs, corner):
+    units = bias.load_legs().units[corner]
+    block = bias.block()
+    for port in iref_ports():
+        predicted = bias.output_current(block.mixes[port], units[port]) * 1e6
+        assert abs(outputs[corner][f"out_{port}_ua"] / predicted - 1) < PREDICTED, port
 
 
 @pytest.mark.signoff
@@ -170,8 +175,7 @@ def test_the_prediction_names_the_corners_where_the_pair_fault_is_caught():
 @pytest.mark.signoff
 def test_a_block_without_its_injectors_fails_the_startup_bench(tmp_path):
     proj = patched(tmp_path, "startup_device_removed.patch")
-    out, folder = simulate("startup", "tt", cwd=proj)
-    log = (folder / "command.log").read_text()
+    log = simulate("startup", "tt", cwd=proj)[0]
     assert "aubra.bench startup:" in log, log[-2000:]
     assert "from its operating point" in log, log[-2000:]
     assert "settle_us =" not in log

@@ -109,6 +109,33 @@ def run_ngspice(deck: str, run_dir: Path, stem: str, temp_c: float, sweep_c=()) 
 
 
 # ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+_KIT_DEVICE = re.compile(r"^x(\S+)\s+(?:\S+\s+){4}sky130_fd_pr__(\S+)", re.IGNORECASE)
+
+
+def kit_devices(text: str, cell: str) -> dict[str, tuple[str, str]]:
+    """Each four-terminal kit device of .subckt cell, by its name less the x, lower case:
+    (kit model less sky130_fd_pr__, its whole line)."""
+    inside, found = False, {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens:
+            continue
+        head = tokens[0].lower()
+        if head == ".subckt" and len(tokens) > 1 and tokens[1] == cell:
+            inside = True
+        elif head == ".ends" and inside:
+            return found
+        elif inside:
+            match = _KIT_DEVICE.match(line.strip())
+            if match:
+                found[match.group(1).lower()] = (match.group(2).lower(), line.strip())
+    raise BenchError(f"the netlist holds no whole .subckt {cell}")
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 

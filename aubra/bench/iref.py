@@ -9,7 +9,7 @@ import re
 from pathlib import Path
 
 from ..netlist import render
-from . import BenchError, run_ngspice, spice_number
+from . import BenchError, kit_devices, run_ngspice, spice_number
 from .legs import (IREF_DROP_V, OUTPUTS, add_arguments as add_core_arguments, core_values,
                    physical, rails, reference_start, solved)
 
@@ -28,8 +28,6 @@ FIGURES     = (["iref_ua", "iref_var_pct", "idd_bias_ua", "idd_own_ua", "dvbe_mv
                + [f"word0_{port}_ua" for port in PORTS])
 MARGINS     = [f"margin_{port}_mv" for port in PORTS] + ["margin_min_mv"]
 
-_KIT_DEVICE = re.compile(r"^x(\S+)\s+(?:\S+\s+){4}sky130_fd_pr__(\S+)", re.IGNORECASE)
-
 
 def add_arguments(parser) -> None:
     add_core_arguments(parser)
@@ -44,23 +42,11 @@ def add_arguments(parser) -> None:
 
 def output_devices(text: str) -> dict[str, list[tuple[str, str]]]:
     """Each output's leg devices of .subckt bias, (name, kit model), word switches left out."""
-    inside, found = False, {port: [] for port in PORTS}
-    for line in text.splitlines():
-        tokens = line.split()
-        if tokens[:2] == [".subckt", "bias"]:
-            inside = True
-        elif tokens[:1] == [".ends"] and inside:
-            break
-        elif inside:
-            match = _KIT_DEVICE.match(line.strip())
-            if not match:
-                continue
-            name = match.group(1).lower()
-            for port in PORTS:
-                if name.startswith(f"m{port}_"):
-                    found[port].append((name, match.group(2).lower()))
-    else:
-        raise BenchError("the netlist holds no whole .subckt bias")
+    found = {port: [] for port in PORTS}
+    for name, (model, _) in kit_devices(text, "bias").items():
+        for port in PORTS:
+            if name.startswith(f"m{port}_"):
+                found[port].append((name, model))
     empty = [port for port, devices in found.items() if not devices]
     if empty:
         raise BenchError(f"bias has no leg devices for {', '.join(empty)}")

@@ -8,7 +8,7 @@ import re
 from pathlib import Path
 
 from ..netlist import render
-from . import BenchError, parse_figures, run_ngspice, spice_number
+from . import BenchError, kit_devices, parse_figures, run_ngspice, spice_number
 from .lna import add_bias_argument, bias_inputs, check_currents
 
 HELP = ("current of one unit of the bias block's PTAT, CTAT and sink lines at each of the "
@@ -85,20 +85,13 @@ _MULT = re.compile(r"\b(mult|m)=\d+\b")
 def unit(text: str, name: str) -> str:
     """The kit model and parameters of one unit of device xNAME of bias_reference, as the
     netlist draws it: every unit of a line is that line's own device, one finger."""
-    inside = False
-    for line in text.splitlines():
-        tokens = line.split()
-        if tokens[:2] == [".subckt", "bias_reference"]:
-            inside = True
-        elif tokens[:1] == [".ends"] and inside:
-            break
-        elif inside and tokens and tokens[0].lower() == f"x{name}":
-            if len(tokens) < 6 or not tokens[5].startswith("sky130_fd_pr__"):
-                raise BenchError(f"x{name} of bias_reference is not a kit device")
-            if not _MULT.search(line):
-                raise BenchError(f"x{name} of bias_reference gives no mult")
-            return _MULT.sub(lambda m: f"{m.group(1)}=1", " ".join(tokens[5:]))
-    raise BenchError(f"the netlist holds no device x{name} in a whole bias_reference")
+    found = kit_devices(text, "bias_reference")
+    if name not in found:
+        raise BenchError(f"the netlist holds no device x{name} in a whole bias_reference")
+    line = found[name][1]
+    if not _MULT.search(line):
+        raise BenchError(f"x{name} of bias_reference gives no mult")
+    return _MULT.sub(lambda m: f"{m.group(1)}=1", " ".join(line.split()[5:]))
 
 
 # ------------------------------------------------------------------------------

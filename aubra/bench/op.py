@@ -4,11 +4,10 @@
 # ==============================================================================
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 from ..netlist import render
-from . import BenchError, parse_figures, run_ngspice, spice_number
+from . import BenchError, kit_devices, parse_figures, run_ngspice, spice_number
 from .lna import (CELL, REFERENCE_OHM, BiasInputs, add_bias_argument, bias_inputs,
                   deck_values, pad_capacitance)
 
@@ -20,7 +19,6 @@ DEVICES  = ("mcs", "mb", "m2", "m3", "mcs_mirror", "mb_mirror", "m2_mirror", "m3
 QUANTITY = (("id", "ma"), ("gm", "ms"), ("gmb", "ms"))
 FIGURES  = ["idd_ma"] + [f"{q}_{d}_{unit}" for d in DEVICES for q, unit in QUANTITY]
 
-_KIT_DEVICE = re.compile(r"^x(\S+)\s+(?:\S+\s+){4}sky130_fd_pr__(\S+)", re.IGNORECASE)
 
 
 def add_arguments(parser) -> None:
@@ -33,22 +31,7 @@ def add_arguments(parser) -> None:
 
 def device_models(text: str, names=DEVICES, cell: str = CELL) -> list[tuple[str, str]]:
     """(name, kit model) of each named device of cell, as the netlist instantiates it."""
-    inside, found = False, {}
-    for line in text.splitlines():
-        tokens = line.split()
-        if not tokens:
-            continue
-        head = tokens[0].lower()
-        if head == ".subckt" and len(tokens) > 1 and tokens[1] == cell:
-            inside = True
-        elif head == ".ends" and inside:
-            break
-        elif inside:
-            match = _KIT_DEVICE.match(line.strip())
-            if match:
-                found[match.group(1).lower()] = match.group(2).lower()
-    else:
-        raise BenchError(f"the netlist holds no whole .subckt {cell}")
+    found = {name: model for name, (model, _) in kit_devices(text, cell).items()}
     missing = [n for n in names if n not in found]
     if missing:
         raise BenchError(f"{cell} has no kit device named {', '.join('x' + n for n in missing)}")

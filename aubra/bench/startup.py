@@ -61,6 +61,26 @@ def settle_after(times: list[float], iref: list[float], final: float, start: flo
     return max(0.0, (off[-1] if off else times[0]) - start)
 
 
+def check_working(iref_a: float, stem: str) -> None:
+    """Raise unless an operating point carries a working reference."""
+    if not iref_a >= WORKING_A:
+        raise BenchError(f"{stem}: the operating point carries {iref_a * 1e6:.4g} uA, no "
+                         "working reference")
+
+
+def worst(edge: dict[str, float], ramps: dict[str, float], off: list[str]) -> dict[str, float]:
+    """The later ramp's settling, us, the greatest output with pd high, uA, from the ramps'
+    settling (name to us) and the edge run's off currents (A) under the names off."""
+    if sorted(ramps) != sorted(RAMPS_S):
+        raise BenchError(f"settling given for ramps {', '.join(ramps)}, not "
+                         f"{', '.join(RAMPS_S)}")
+    missing = [name for name in off if name not in edge]
+    if missing:
+        raise BenchError(f"the edge run gives no {', '.join(missing)}")
+    return {"ramp_settle_us": max(ramps.values()),
+            "off_max_ua": max(abs(edge[name]) for name in off) * 1e6}
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -86,9 +106,7 @@ def _run(env: dict, values: dict, case: str, stem: str, start: float, stop: floa
                        run_dir, stem, env["SIGNOFF_TEMP"])
     printed = solved(text, ["iref_op_a"] + names, env["SIGNOFF_VDD"],
                      f"the operating point of {stem}")
-    if printed["iref_op_a"] < WORKING_A:
-        raise BenchError(f"{stem}: the operating point carries {printed['iref_op_a'] * 1e6:.4g} "
-                         "uA, no working reference")
+    check_working(printed["iref_op_a"], stem)
 
     def head_check(head):
         if head[1:] != ["iref_a"] or head[0] != "time":
@@ -106,14 +124,13 @@ def run(env: dict, args) -> dict[str, float]:
                         EDGE_S + FALL_S + AFTER_S, STEP_S, off,
                         edge_s=spice_number(EDGE_S), edge_end_s=spice_number(EDGE_S + FALL_S))
     figures = {"settle_us": settle * 1e6}
+    ramps = {}
     for name, ramp in RAMPS_S.items():
         step = STEP_S if name == "fast" else SLOW_STEP_S
         _, after = _run(env, values, "ramp", f"startup_ramp_{name}", ramp, ramp + AFTER_S,
                         step, [], ramp_s=spice_number(ramp))
-        figures[f"ramp_{name}_settle_us"] = after * 1e6
-    figures["ramp_settle_us"] = max(figures["ramp_fast_settle_us"],
-                                    figures["ramp_slow_settle_us"])
+        ramps[name] = figures[f"ramp_{name}_settle_us"] = after * 1e6
+    figures |= worst(edge, ramps, off[:-1])
     figures["idd_off_ua"] = edge["idd_off_a"] * 1e6
-    figures["off_max_ua"] = max(abs(edge[name]) for name in off[:-1]) * 1e6
     figures["iref_op_ua"] = edge["iref_op_a"] * 1e6
     return {name: figures[name] for name in FIGURES}

@@ -184,7 +184,8 @@ class BiasBlock:
 # ------------------------------------------------------------------------------
 
 def _resistance(passives, part, corner, temp_c):
-    return passives.resistance(corner, temp_c, part.family, part.ohm, lna.LEG_MIN_UM)
+    """The drawn resistor, its own legs, at corner and temp_c."""
+    return passives.drawn(corner, temp_c, part.family, part.legs, part.length_um)
 
 
 def loop_currents(resistors: dict, corner: str, passives, temp_c: float | None = None,

@@ -22,6 +22,7 @@ from ..sizing.bias import IREF_WINDOW_UA
 from ..sizing.runs import ROOT, RunError, signoff_sim, signoff_version
 from . import bias, plots
 from .lna import BlockError
+from .schematic import SchematicError, _commit
 
 CONFIG     = "signoff/bias.toml"
 CORE       = "signoff/lna.toml"
@@ -33,7 +34,6 @@ COMMAND    = "python3 -m aubra.blocks.bias_schematic --write"
 SAMPLES    = 30
 SUPPLY_MA  = 15.0           # the specification's idd row, front end whole
 FAULTS     = {"pnp": "pnp_ratio_1to1.patch", "startup": "startup_device_removed.patch"}
-BOLTZMANN_V_PER_K = 8.617333e-5
 OWN_ROWS   = ("iref_mismatch", "iref_outputs", "startup_ramp")
 
 
@@ -120,14 +120,10 @@ def faulted(patch: str, runs: list[tuple[str, str, list]], folder: Path = RUNS) 
             raise PageError(f"{' '.join(command)} failed in the copy:\n{proc.stderr[-2000:]}")
     found = {}
     for name, corner, names in runs:
-        proc = subprocess.run(["signoff", "sim", CONFIG, name, "--corner", corner,
-                               "--schematic", "--samples", "0"], cwd=proj,
-                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        log = proj / "build" / "signoff" / f"bias.sim.{name}" / "spec" / name / corner / \
-            "command.log"
-        if not log.is_file():
-            raise PageError(f"{patch}: {name} at {corner} left no log:\n{proc.stdout[-2000:]}")
-        text = log.read_text()
+        try:
+            text = _log(signoff_sim(CONFIG, name, corner, samples=0, misses=True, root=proj))
+        except RunError as e:
+            raise PageError(f"{patch}: {name} at {corner}: {e}") from None
         try:
             found[(name, corner)] = parse_figures(text, names)
         except BenchError:
@@ -161,15 +157,6 @@ def collect(folder: Path = RUNS) -> dict:
 # ------------------------------------------------------------------------------
 # The page
 # ------------------------------------------------------------------------------
-
-def _commit() -> str:
-    try:
-        out = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, text=True,
-                             capture_output=True, check=True, stdin=subprocess.DEVNULL).stdout
-    except (OSError, subprocess.CalledProcessError) as e:
-        raise PageError(f"git describe failed: {e}") from None
-    return out.strip()
-
 
 def _row(cells) -> str:
     return "| " + " | ".join(str(c) for c in cells) + " |"
@@ -224,7 +211,7 @@ def _mean_sigma(values) -> tuple[float, float]:
 def page(found: dict, block, version: str, commit: str) -> str:
     low, high = IREF_WINDOW_UA
     out, start = found["outputs"], found["startup"]
-    kt_q = BOLTZMANN_V_PER_K * (27 + 273.15)
+    kt_q = bias.BOLTZMANN_V_PER_K * (27 + 273.15)
     ideal = 1e3 * kt_q * math.log(bias.PNP_RATIO)
     hand = {c: bias.iref_hand(block, c, bias._passives()) * 1e6 for c in ORDER}
     lines = [
@@ -379,7 +366,8 @@ def main(argv=None) -> int:
         PAGE.parent.mkdir(parents=True, exist_ok=True)
         draw(found, PAGE.parent, commit, version)
         PAGE.write_text(page(found, block, version, commit) + "\n")
-    except (PageError, RunError, BlockError, bias.LegsDataError, plots.PlotError) as e:
+    except (PageError, SchematicError, RunError, BlockError, bias.LegsDataError,
+            plots.PlotError, OSError) as e:
         print(f"aubra.blocks.bias_schematic: {e}", file=sys.stderr)
         return 1
     print(f"wrote {PAGE.relative_to(ROOT)}")

@@ -90,8 +90,16 @@ class PassivesTable:
         """The resistor of ohm_tt at tt, drawn as legs, at another corner and temperature:
         its heads and its body each take their own skew."""
         legs, length = self.legs(family, ohm_tt, leg_min_um)
+        return self.drawn(corner, temp_c, family, legs, length)
+
+    def drawn(self, corner: str, temp_c: float, family: str, legs: int,
+              length_um: float) -> float:
+        """legs in parallel, each of length_um and WIDTH_UM, at a corner and temperature:
+        heads and body each take their own skew."""
+        if not (legs >= 1 and length_um > 0):
+            raise PassivesDataError(f"{legs} legs of {length_um} um cannot be drawn")
         return (self.head_ohm(corner, temp_c, family)
-                + self.sheet_ohm(corner, temp_c, family) * length / WIDTH_UM) / legs
+                + self.sheet_ohm(corner, temp_c, family) * length_um / WIDTH_UM) / legs
 
 
 def load_table(path: Path = DEFAULT) -> PassivesTable:

@@ -65,12 +65,14 @@ def banner_name(path: Path) -> str:
 
 def signoff_sim(config: str, bench: str, corner: str | None, schematic: bool = True,
                 out: Path | None = None, samples: int | None = None,
-                variables: dict[str, str] | None = None, misses: bool = False) -> Run:
+                variables: dict[str, str] | None = None, misses: bool = False,
+                root: Path = ROOT) -> Run:
     """corner: None runs each row at its own corners, and the run's folder is the bench's; out:
     a run folder of the caller's own, so that two workers never share one; samples: the
     mismatch samples of rows that have any (0 leaves those rows out); variables: entries of
     the configuration's [vars] to set; misses: take a run whose rows miss their limits (signoff
-    exits 1), for a caller that reads the bench's figures itself."""
+    exits 1), for a caller that reads the bench's figures itself; root: the project to run in,
+    this one or a copy of it."""
     if shutil.which("signoff") is None:
         raise RunError("signoff is not on PATH")
     command = ["signoff", "sim", config, bench] + (["--corner", corner] if corner else [])
@@ -85,14 +87,14 @@ def signoff_sim(config: str, bench: str, corner: str | None, schematic: bool = T
     if out is not None:
         command += ["--out", str(out)]
     start = time.time()
-    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+    proc = subprocess.run(command, cwd=root, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
     seconds = time.time() - start
     where = _RUNS_IN.search(proc.stdout)
     if proc.returncode not in ((0, 1) if misses else (0,)) or not where:
         raise RunError(f"{' '.join(command)} failed (exit {proc.returncode}):\n"
                        f"{proc.stdout}{proc.stderr}")
-    folder = (ROOT / where.group(1)).resolve() / bench
+    folder = (Path(root) / where.group(1)).resolve() / bench
     return Run(command, proc.stdout, folder / corner if corner else folder, start, seconds)
 
 
