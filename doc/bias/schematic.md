@@ -3,7 +3,7 @@
 
 ## 1. Runs
 
-Every figure on this page comes from `signoff sim signoff/bias.toml BENCH --corner C --schematic`, at commit 682a14d with signoff 1.6c, on the cell `bias` as `python3 -m aubra.build` writes it. The outputs bench is the iref bench with each output device's saturation margin. It loads the six outputs with the core's schematic, fed on its own supply, so each output sits at the voltage that the core presents. The core's supply current comes from `signoff sim signoff/lna.toml sp` at each corner with its ideal bias inputs. The mismatch figures come from one run of the iref bench over 30 fixed-seed samples at ff_cold. The faults run on copies of the project with each patch applied.
+Every figure on this page comes from `signoff sim signoff/bias.toml BENCH --corner C --schematic`, at commit 2e04efe with signoff 1.6c, on the cell `bias` as `python3 -m aubra.build` writes it. The outputs bench is the iref bench with each output device's saturation margin. It loads the six outputs with the core's schematic, fed on its own supply, so each output sits at the voltage that the core presents. The core's supply current comes from `signoff sim signoff/lna.toml sp` at each corner with its ideal bias inputs. The mismatch figures come from one run of the iref bench over 30 fixed-seed samples at ff_cold. The faults run on copies of the project with each patch applied.
 
 ## 2. The design
 
@@ -30,7 +30,7 @@ The table gives the reference and the block's supply current at each corner's ow
 | figure | tt | ss_hot | ff_cold | limit |
 | --- | --- | --- | --- | --- |
 | reference, uA | 49.71 | 43.51 | 58.90 | 37.5 to 62.5 |
-| reference by the hand model, uA | 49.53 | 41.83 | 59.04 | none |
+| reference by the hand model, uA | 49.53 | 41.65 | 59.04 | none |
 | its variation from -40 to 125 C, % | 14.71 | 20.99 | 13.31 | at most 10, stretch |
 | delta VBE of the pair, mV | 54.40 | 73.81 | 42.13 | 53.78 at tt by (kT/q) ln 8 |
 | supply current of the block, uA | 1079.7 | 1043.2 | 1224.0 | none |
@@ -120,7 +120,7 @@ The table gives the reference with the pair drawn 1:1 (`pnp_ratio_1to1`), by the
 | corner | hand model, uA | bench, uA | against 37.5 to 62.5 uA |
 | --- | --- | --- | --- |
 | tt | 32.03 | 34.71 | caught |
-| ss_hot | 21.36 | 25.53 | caught |
+| ss_hot | 21.35 | 25.53 | caught |
 | ff_cold | 43.09 | 45.39 | not caught, listed miss |
 
 The start-up holds the 1:1 loop partly on, so the bench reads above the hand model.
