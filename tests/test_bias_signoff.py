@@ -98,6 +98,18 @@ def test_each_output_is_what_its_characterised_units_predict(outputs, corner):
 
 
 @pytest.mark.signoff
+@pytest.mark.parametrize("corner", bias.ORDER)
+def test_the_blocks_own_current_is_its_loops_and_the_boosters_sink(outputs, corner):
+    block = bias.block()
+    ptat, ctat = bias.loop_currents(block.resistors, corner, bias._passives())
+    sunk = -block.mixes["ibias_booster"].ctat
+    sink = bias.load_legs().units[corner]["ibias_booster"][2]
+    # two legs and a ground copy of each loop, and the booster's CTAT units sunk to vss
+    hand = (3 * ptat + 3 * ctat + sunk * sink) * 1e6
+    assert abs(outputs[corner]["idd_own_ua"] / hand - 1) < HAND, (outputs[corner], hand)
+
+
+@pytest.mark.signoff
 def test_word_zero_halves_the_gain_stages_and_leaves_the_rest(outputs):
     f = outputs["tt"]
     for port in iref_ports():
