@@ -11,7 +11,8 @@ import sys
 import pytest
 
 from aubra.blocks import lna
-from aubra.blocks.lna import BIAS_PORTS, PORTS, BlockError, core, core_from, mim, resistor
+from aubra.blocks.lna import (BIAS_PORTS, GATE_LINES, PORTS, BlockError, core, core_from, mim,
+                              resistor)
 from aubra.sizing import mim as mim_arrays
 from aubra.sizing.input_stage import SizingError
 from aubra.sizing import devices as devices_mod
@@ -20,8 +21,9 @@ from conftest import run
 
 RULE       = "* " + "=" * 78
 KIT_PARTS  = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
-              "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po",
-              "sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__cap_mim_m3_1"}
+              "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt",
+              "sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po",
+              "sky130_fd_pr__cap_mim_m3_1"}
 TERMINALS  = {"sky130_fd_pr__cap_mim_m3_1": 2}
 
 
@@ -80,9 +82,24 @@ def test_every_inner_net_joins_two_terminals_and_no_port_is_left_open(netlist):
     assert lonely == []
 
 
-def test_pd_drives_a_switch_from_each_bias_input_to_vss(netlist):
+def test_pd_drives_a_switch_from_each_bias_input_and_gate_line_to_vss(netlist):
     switches = {nets[0] for _, nets, _, _ in _instances(netlist) if nets[1:3] == ["pd", "vss"]}
-    assert switches == set(BIAS_PORTS)
+    assert switches == set(BIAS_PORTS) | set(GATE_LINES)
+
+
+def test_only_a_high_po_resistor_or_an_nfet_drain_ties_vdd(netlist):
+    """The op bench splits lna's supply current by reading these alone."""
+    tied = [(name, nets, part) for name, nets, part, _ in _instances(netlist) if "vdd" in nets]
+    assert tied
+    for name, nets, part in tied:
+        assert part == "sky130_fd_pr__res_high_po" or ("nfet" in part and nets[0] == "vdd"), name
+
+
+def test_each_pfet_sits_in_its_own_well_on_its_source(netlist):
+    pfets = [(name, nets) for name, nets, part, _ in _instances(netlist) if "pfet" in part]
+    assert len(pfets) == 3
+    for name, (drain, gate, source, body) in pfets:
+        assert body == source and source in BIAS_PORTS, name
 
 
 def test_the_signal_devices_take_the_chosen_sizing(netlist):
@@ -200,7 +217,7 @@ def test_the_build_writes_the_core_netlist(tmp_path):
 def test_every_kit_device_and_resistor_gives_mult_as_its_m():
     """The kit divides each mismatch draw by the root of mult, which m leaves at 1."""
     lines = [line for line in lna.netlist(core()).splitlines()
-             if re.search(r"sky130_fd_pr__(nfet|res)_", line)]
+             if re.search(r"sky130_fd_pr__(nfet|pfet|res)_", line)]
     assert len(lines) > 30
     for line in lines:
         m = re.search(r" m=(\d+)", line)
@@ -237,19 +254,19 @@ def test_pd_high_turns_the_core_off_even_with_its_inputs_fed(corner, built, tmp_
 NODE_DRIFT_V   = 0.050
 CURRENT_SPREAD = 0.05
 STAGES         = {"m1_ma": 1, "mb_ma": "b", "m2_ma": 2, "m3_ma": 3}
-MIRROR_MISSES  = {("ff_cold", "mb_ma"): "12.7 % high: the booster replica's cascode works far "
-                                        "nearer triode than the booster's own"}
-NODE_MISSES    = {("ss_hot", "xb_v"):   "51 mV under vxb: the cascode branch's shift is set at "
-                                        "tt and the booster's density moves apart at corners"}
+CORNERS        = ("tt", "ss_hot", "ff_cold")
+# A second-order loop that peaks 1 dB has about 50 degrees of phase margin
+PEAK_MAX_DB    = 1.0
+LOOPS          = ("booster_peak_db", "stage2_peak_db", "output_peak_db")
 
 
 @pytest.fixture(scope="module")
 def mirror_runs(built, tmp_path_factory):
     from aubra.bench import parse_figures
     from aubra.sizing.runs import signoff_sim
-    names = [*STAGES, "vds_cs_v", "xb_v", "x2_v", "x3_v", "m1_gate_v"]
+    names = [*STAGES, "vds_cs_v", "xb_v", "x2_v", "x3_v", "m1_gate_v", *LOOPS]
     found = {}
-    for corner in ("tt", "ss_hot", "ff_cold"):
+    for corner in CORNERS:
         run = signoff_sim("tests/cases/lna_core_bias.toml", "lna_core_bias", corner,
                           out=tmp_path_factory.mktemp(f"mirror_{corner}"))
         found[corner] = parse_figures(run.fresh("run.log").read_text(), names)
@@ -267,29 +284,49 @@ def test_the_mirror_deck_feeds_the_sizing_source_currents():
                                                                                    rel=1e-5)
 
 
-def _cases(misses, names):
-    return [pytest.param(c, n, marks=pytest.mark.xfail(reason=misses[(c, n)], strict=True))
-            if (c, n) in misses else (c, n)
-            for c in ("tt", "ss_hot", "ff_cold") for n in names]
-
-
-@pytest.mark.parametrize("corner, stage", _cases(MIRROR_MISSES, STAGES))
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("stage", STAGES)
 def test_each_mirror_holds_its_stage_current_within_5_percent(corner, stage, mirror_runs, tables):
     from aubra.sizing.lna_model import currents
     want = currents(core().sizing, corner, tables[1])[STAGES[stage]] * 1e3
     assert abs(mirror_runs[corner][stage] / want - 1) < CURRENT_SPREAD
 
 
-@pytest.mark.parametrize("corner, node", _cases(NODE_MISSES, ["xb_v", "x2_v", "x3_v"]))
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("node", ["xb_v", "x2_v", "x3_v"])
 def test_each_cascode_node_sits_within_50mv_of_the_sizing(corner, node, mirror_runs):
     sz = core().sizing
     want = sz.vxb_v if node == "xb_v" else sz.vx_v
     assert abs(mirror_runs[corner][node] - want) < NODE_DRIFT_V
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_the_gate_branch_holds_mcs_vds_within_25mv(corner, mirror_runs):
     assert mirror_runs[corner]["vds_cs_v"] == pytest.approx(core().sizing.vds_cs_v, abs=0.025)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("loop", LOOPS)
+def test_each_held_loop_peaks_under_1db(corner, loop, mirror_runs):
+    assert mirror_runs[corner][loop] < PEAK_MAX_DB
+
+
+@pytest.mark.parametrize("shares", [(0.38, 0.29, 0.33), (0.29, 0.38, 0.33)])
+def test_the_booster_share_lies_midway_between_the_corners_own(shares):
+    assert lna.midway(shares) == pytest.approx(0.335)
+
+
+def test_the_booster_line_divides_its_hold_current_at_the_midway_share():
+    c, sz = core(), core().sizing
+    lift, back = c.resistors["mb_mirror_lift"].ohm, c.resistors["mb_mirror_return"].ohm
+    shares = [(g["mb"] - sz.vxb_v) / (g["mbc"] - sz.vxb_v) for g in c.gates_v.values()]
+    assert back / (lift + back) == pytest.approx(lna.midway(shares))
+    assert min(shares) < back / (lift + back) < max(shares)
+
+
+def test_a_midway_of_nothing_is_refused():
+    with pytest.raises(BlockError, match="no corner"):
+        lna.midway([])
 
 
 def test_the_readme_port_table_gives_each_input_at_tt():
@@ -325,13 +362,15 @@ def test_the_bias_file_gives_each_corners_currents_and_starts():
     assert data["nodes"][:4] == ["g1", "s1", "cs", "d1"]
 
 
-def test_each_bias_input_starts_at_the_gate_it_drives():
+def test_each_bias_input_starts_at_the_gate_it_drives_or_its_held_drain():
     c = core()
-    start, gates = c.start_at("tt"), c.gates_v["tt"]
-    assert start["ibias_stage2"] == gates["m2"] and start["ibias_output"] == gates["m3"]
-    assert start["ibias_input"] == gates["m1"] and start["ibias_booster"] == gates["mb"]
+    start, gates, inner = c.start_at("tt"), c.gates_v["tt"], c.inner_start_at("tt")
+    assert start["ibias_input"] == gates["m1"] and start["ibias_source"] == gates["mcs"]
     assert min(gates["m2c"], gates["m3c"]) <= start["ibias_cascode"] <= max(gates["m2c"],
                                                                             gates["m3c"])
+    for port in ("ibias_booster", "ibias_stage2", "ibias_output"):
+        assert start[port] == pytest.approx(1.8 - lna.HEADROOM_V)
+    assert inner["booster_gate"] == gates["mb"] and inner["output_gate"] == gates["m3"]
 
 
 def test_a_corner_without_a_hand_model_has_no_start():

@@ -27,9 +27,37 @@ ORDER      = ("tt", "ss_hot", "ff_cold")
 
 DIFFUSION_UM = SCHEMATIC_DIFFUSION_UM
 SWITCH       = dict(w_um=4.0, l_um=0.15)
+GATE_LINES   = ("booster_gate", "stage2_gate", "output_gate")     # of the held replicas
 
 BYPASS_GATE_F      = 2e-12      # direct gates: current source and cascodes
 BYPASS_FED_F       = 1e-12      # gates fed through a poly resistor
+# Bypass the booster's cascode line with 4 pF. The line closes its replica's loop, and 2 pF
+# leave that loop peaking with the bias block's output on the booster's input
+BYPASS_BOOSTER_F   = 4e-12
+
+# ------------------------------------------------------------------------------
+# Held replicas
+# ------------------------------------------------------------------------------
+# A held replica's drain is its bias input, held near vdd by a pfet. The pfet takes the
+# input's excess into the gate line, which returns it into the replica's cascode node
+HOLD_UNIT           = dict(model="pfet_01v8_lvt", l_um=0.35, w_um=4.0)
+HOLD_UNIT_A         = 4e-6      # each finger at tt
+HOLD_SHARE          = 0.1       # of a held input, through its hold at tt
+HEADROOM_V          = 0.3       # each held input under vdd at tt
+# Draw the booster's hold three times wider. It feeds the cascode line, 0.27 V under vdd at
+# ss_hot, and works in triode there, where its drop takes the bias block's headroom
+BOOSTER_HOLD_WIDTHS = 3
+# A finger's source-gate drop at HOLD_UNIT_A, roughly, as the mirror deck reads it at tt.
+# It sets the drain line's divider and starts the held inputs
+HOLD_DROP_V         = 0.4
+DIVIDER_A           = 20e-6     # the drain line's divider at tt
+# Draw the divider in high_po. The op bench reads a supply resistor's current at its head,
+# which only high_po names
+DIVIDER_FAMILY      = "high_po"
+# Set each fed line's bypass behind this zero to damp the line's loop. It is a fifth of the
+# 20 kohm feed to the stage's gate
+ZERO_OHM            = 4e3
+HOLD_FAMILY         = "xhigh_po"
 
 
 class BlockError(ValueError):
@@ -102,6 +130,7 @@ class LnaCore:
     inputs:    dict     # port -> BiasInput
     gates_v:   dict     # corner -> the hand model's gate voltages
     nodes_v:   dict     # corner -> the hand model's node voltages
+    divider:   float    # the drain line over vdd
 
     def current_at(self, port: str, corner: str) -> float:
         """The current the bias block sources into port at corner, A."""
@@ -116,23 +145,33 @@ class LnaCore:
     def currents_at(self, corner: str) -> dict[str, float]:
         return {port: self.current_at(port, corner) for port in self.inputs}
 
+    def drain_line_at(self, corner: str) -> float:
+        """The holds' gate line at corner, V, a share of vdd."""
+        return self.divider * CORNERS[corner][0]
+
     def start_at(self, corner: str) -> dict[str, float]:
-        """Each bias input's voltage in the hand model at corner, V: the gate it drives."""
+        """Each bias input's voltage in the hand model at corner, V: the gate it drives, or
+        for a held replica its drain, a hold's drop over the drain line."""
         if corner not in self.gates_v:
             raise BlockError(f"corner {corner!r} has no hand model ({', '.join(self.gates_v)})")
         g = self.gates_v[corner]
-        return {"ibias_input":   g["m1"],  "ibias_source": g["mcs"], "ibias_booster": g["mb"],
+        held = self.drain_line_at(corner) + HOLD_DROP_V
+        return {"ibias_input":   g["m1"], "ibias_source": g["mcs"], "ibias_booster": held,
                 "ibias_cascode": (g["m2c"] + g["m3c"]) / 2,
-                "ibias_stage2":  g["m2"],  "ibias_output": g["m3"]}
+                "ibias_stage2":  held,    "ibias_output": held}
 
     def inner_start_at(self, corner: str) -> dict[str, float]:
-        """Each signal node's voltage in the hand model at corner, V, by its net name."""
+        """Each signal node's and held replica's voltage in the hand model at corner, V, by
+        its net name."""
         if corner not in self.nodes_v:
             raise BlockError(f"corner {corner!r} has no hand model ({', '.join(self.nodes_v)})")
         g, n = self.gates_v[corner], self.nodes_v[corner]
         return {"g1": g["m1"], "s1": n["s1"], "cs": n["cs"], "d1": n["d1"], "gb": g["mb"],
                 "xb": n["xb"], "db": n["db"], "booster_cascode": g["mbc"], "g2": g["m2"],
-                "x2": n["x2"], "d2": n["d2"], "g3": g["m3"], "x3": n["x3"], "d3": n["d3"]}
+                "x2": n["x2"], "d2": n["d2"], "g3": g["m3"], "x3": n["x3"], "d3": n["d3"],
+                "booster_gate": g["mb"], "stage2_gate": g["m2"], "output_gate": g["m3"],
+                "mirror_xb": n["xb"], "mirror_x2": n["x2"], "mirror_x3": n["x3"],
+                "drain_gate": self.drain_line_at(corner)}
 
 
 # ------------------------------------------------------------------------------
@@ -157,6 +196,10 @@ def finger(flavour: str, fingers: int = 1, l_um: float = 0.15) -> Mos:
     return Mos(MODELS[flavour], l_um, FINGER_UM, fingers)
 
 
+def hold(fingers: int) -> Mos:
+    return Mos(HOLD_UNIT["model"], HOLD_UNIT["l_um"], HOLD_UNIT["w_um"], fingers)
+
+
 def replica(flavour: str, r: Replica, l_um: float = 0.15) -> Mos:
     return Mos(MODELS[flavour], round(l_um * r.scale, 4), round(FINGER_UM * r.scale, 4),
                r.fingers)
@@ -177,10 +220,9 @@ def _diode_vgs(devices, corner, flavour, i_a, vsb_v):
     raise SizingError(f"the diode at {i_a * 1e6:.1f} uA did not settle at {corner}")
 
 
-def _setting_branch(targets, flavour, family, devices, passives, drop_v=None):
+def _setting_branch(targets, flavour, family, devices, passives):
     """(mix, R to vss) of a branch that sources SETTING_CURRENT_A through a diode-connected
-    finger into a resistor, so that its gate meets targets (corner to gate voltage); drop_v
-    maps a corner to the drain's drop under the gate (the cascode branch's shift)."""
+    finger into a resistor, so that its gate meets targets (corner to gate voltage)."""
     mix = bias.reference_weight(passives).weight_ptat
     for _ in range(4):
         low = {}
@@ -188,8 +230,7 @@ def _setting_branch(targets, flavour, family, devices, passives, drop_v=None):
             i = SETTING_CURRENT_A * bias.mixed(passives, c, mix)
             source = max(gate - 0.8, 0.05)
             for _ in range(20):
-                vgs = _diode_vgs(devices, c, flavour, i, source) if drop_v is None else \
-                    _dev(devices, c, 0.15, 1, i, gate - drop_v[c] - source, source, flavour)["vgs"]
+                vgs = _diode_vgs(devices, c, flavour, i, source)
                 if abs(gate - vgs - source) < 1e-6:
                     break
                 source = gate - vgs
@@ -200,6 +241,18 @@ def _setting_branch(targets, flavour, family, devices, passives, drop_v=None):
                 SETTING_CURRENT_A for c in targets}
         mix, _ = bias.best_mix(passives, want)
     return mix, r_tt
+
+
+def midway(values) -> float:
+    """Midway between the least and the greatest of values."""
+    values = list(values)
+    if not values:
+        raise BlockError("no corner gives a value to take midway")
+    return (max(values) + min(values)) / 2
+
+
+def _fingers(current_a: float) -> int:
+    return max(1, round(current_a / HOLD_UNIT_A))
 
 
 def _resistance_ratio(passives, corner, family, ohm_tt):
@@ -223,6 +276,23 @@ def core_from(sz: LnaSizing, devices, passives, replicas: dict | None = None) ->
     hand = {c: evaluate(sz, c, devices, passives) for c in ORDER}
     gates = {c: hand[c]["gates_v"] for c in ORDER}
     cf, bf, mf = sz.cascode_flavour, sz.booster_flavour, sz.m1_flavour
+    # M1's gate: a diode into a resistor whose top sits at s1
+    gate_mix, gate_ohm = _setting_branch({c: gates[c]["m1"] for c in ORDER}, mf, "high_po",
+                                         devices, passives)
+    # the stages' cascode gate: the mean of M2c's and M3c's
+    cascode_mix, cascode_ohm = _setting_branch(
+        {c: (gates[c]["m2c"] + gates[c]["m3c"]) / 2 for c in ORDER}, cf, "high_po", devices,
+        passives)
+    k = {stage: r.fingers for stage, r in replicas.items()}
+    inputs = [
+        BiasInput("ibias_input",   SETTING_CURRENT_A,                       gate_mix),
+        BiasInput("ibias_source",  sz.i1_a * k["mcs"] / sz.mcs_fingers,     sz.mix1),
+        BiasInput("ibias_booster", sz.ib_a * k["mb"] / sz.mb_fingers,       sz.mixb),
+        BiasInput("ibias_cascode", SETTING_CURRENT_A,                       cascode_mix),
+        BiasInput("ibias_stage2",  sz.i2_a * k["m2"] / sz.m2_fingers,       sz.mix2),
+        BiasInput("ibias_output",  sz.i3_a * k["m3"] / sz.m3_fingers,       sz.mix3),
+    ]
+    held = {i.port: HOLD_SHARE * i.current_a for i in inputs}
     mos = {
         "m1":  finger(mf, sz.m1_fingers, sz.m1_l_um),
         "mcs": finger("standard", sz.mcs_fingers, sz.mcs_l_um),
@@ -241,19 +311,23 @@ def core_from(sz: LnaSizing, devices, passives, replicas: dict | None = None) ->
         "m2_mirror_cascode":  finger(cf, replicas["m2"].fingers),
         "m3_mirror":          replica("standard", replicas["m3"]),
         "m3_mirror_cascode":  finger(cf, replicas["m3"].fingers),
+        # holds of the replicas' drains
+        "mb_mirror_hold":     hold(BOOSTER_HOLD_WIDTHS * _fingers(held["ibias_booster"])),
+        "m2_mirror_hold":     hold(_fingers(held["ibias_stage2"])),
+        "m3_mirror_hold":     hold(_fingers(held["ibias_output"])),
         # voltage-setting diodes
         "m1_gate_diode":      finger(mf, 1, sz.m1_l_um),
         "cascode_diode":      finger(cf),
         "switch":             Mos(MODELS["standard"], SWITCH["l_um"], SWITCH["w_um"], 1),
     }
-    # M1's gate: a diode into a resistor whose top sits at s1
-    gate_mix, gate_ohm = _setting_branch({c: gates[c]["m1"] for c in ORDER}, mf, "high_po",
-                                         devices, passives)
-    # cascode gates: the stages' (mean of M2c and M3c) on top, the booster's a shift below
-    cascode = {c: (gates[c]["m2c"] + gates[c]["m3c"]) / 2 for c in ORDER}
-    shift = {c: cascode[c] - gates[c]["mbc"] for c in ORDER}
-    cascode_mix, cascode_ohm = _setting_branch(cascode, cf, "high_po", devices, passives,
-                                               drop_v=shift)
+    # The booster's hold feeds its cascode line, and two resistors carry that current down
+    # through the gate line into the replica's cascode node. The node then sits under the
+    # gate line by a share of the cascode's gate-source voltage, which follows the booster's
+    # density. Take the share midway between the corners' own
+    share = midway((gates[c]["mb"] - sz.vxb_v) / (gates[c]["mbc"] - sz.vxb_v) for c in ORDER)
+    lift_return = (gates["tt"]["mbc"] - sz.vxb_v) / held["ibias_booster"]
+    divider = (CORNERS["tt"][0] - HEADROOM_V - HOLD_DROP_V) / CORNERS["tt"][0]
+    divider_ohm = CORNERS["tt"][0] / DIVIDER_A
     resistors = {
         "rl1":  resistor(sz.rl1_family, sz.rl1_ohm),
         "rdeg": resistor(sz.rdeg_family, sz.rdeg_ohm),
@@ -266,22 +340,23 @@ def core_from(sz: LnaSizing, devices, passives, replicas: dict | None = None) ->
                                   sz.rdeg_ohm * sz.mcs_fingers / replicas["mcs"].fingers),
         "m1_gate":       resistor("high_po", gate_ohm),
         "cascode":       resistor("high_po", cascode_ohm),
-        "cascode_shift": resistor("high_po", shift["tt"] / SETTING_CURRENT_A),
+        # holds' returns into the cascode nodes, and the drain line
+        "mb_mirror_lift":   resistor(HOLD_FAMILY, (1 - share) * lift_return),
+        "mb_mirror_return": resistor(HOLD_FAMILY, share * lift_return),
+        "m2_mirror_return": resistor(HOLD_FAMILY, (gates["tt"]["m2"] - sz.vx_v)
+                                     / held["ibias_stage2"]),
+        "m3_mirror_return": resistor(HOLD_FAMILY, (gates["tt"]["m3"] - sz.vx_v)
+                                     / held["ibias_output"]),
+        "zero":             resistor("high_po", ZERO_OHM),
+        "drain_top":        resistor(DIVIDER_FAMILY, (1 - divider) * divider_ohm),
+        "drain_bottom":     resistor(DIVIDER_FAMILY, divider * divider_ohm),
     }
     mims = {name: mim(f) for name, f in (
         ("cin", sz.cin_f), ("cbi", sz.cbi_f), ("cbo", sz.cbo_f), ("cc", sz.cc_f),
-        ("cout", sz.cout_f), ("bypass_gate", BYPASS_GATE_F), ("bypass_fed", BYPASS_FED_F))}
-    k = {stage: r.fingers for stage, r in replicas.items()}
-    inputs = [
-        BiasInput("ibias_input",   SETTING_CURRENT_A,                       gate_mix),
-        BiasInput("ibias_source",  sz.i1_a * k["mcs"] / sz.mcs_fingers,     sz.mix1),
-        BiasInput("ibias_booster", sz.ib_a * k["mb"] / sz.mb_fingers,       sz.mixb),
-        BiasInput("ibias_cascode", SETTING_CURRENT_A,                       cascode_mix),
-        BiasInput("ibias_stage2",  sz.i2_a * k["m2"] / sz.m2_fingers,       sz.mix2),
-        BiasInput("ibias_output",  sz.i3_a * k["m3"] / sz.m3_fingers,       sz.mix3),
-    ]
+        ("cout", sz.cout_f), ("bypass_gate", BYPASS_GATE_F), ("bypass_fed", BYPASS_FED_F),
+        ("bypass_booster", BYPASS_BOOSTER_F))}
     return LnaCore(sz, mos, resistors, mims, {i.port: i for i in inputs}, gates,
-                   {c: hand[c]["nodes_v"] for c in ORDER})
+                   {c: hand[c]["nodes_v"] for c in ORDER}, divider)
 
 
 # ------------------------------------------------------------------------------
@@ -289,7 +364,8 @@ def core_from(sz: LnaSizing, devices, passives, replicas: dict | None = None) ->
 # ------------------------------------------------------------------------------
 
 def netlist(c: LnaCore) -> str:
-    return render("lna_core.spice.j2", core=c, ports=PORTS, bias_ports=BIAS_PORTS)
+    return render("lna_core.spice.j2", core=c, ports=PORTS, bias_ports=BIAS_PORTS,
+                  gate_lines=GATE_LINES)
 
 
 def bias_file(c: LnaCore) -> str:

@@ -25,7 +25,7 @@ vdd     = 1.62
 temp    = 125
 res     = "high"
 cap     = "high"
-params  = {i_input = 4.511884e-05, i_source = 1.736105e-04, i_booster = 1.345230e-04, i_cascode = 4.511884e-05, i_stage2 = 2.176869e-04, i_output = 1.968346e-04}
+params  = {i_input = 4.511884e-05, i_source = 1.736105e-04, i_booster = 1.345230e-04, i_cascode = 4.463071e-05, i_stage2 = 2.176869e-04, i_output = 1.968346e-04}
 
 [[corner]]
 name    = "ff_cold"
@@ -34,7 +34,7 @@ vdd     = 1.98
 temp    = -40
 res     = "low"
 cap     = "low"
-params  = {i_input = 5.699683e-05, i_source = 2.034045e-04, i_booster = 4.343531e-05, i_cascode = 5.699683e-05, i_stage2 = 3.209145e-04, i_output = 2.025958e-04}
+params  = {i_input = 5.699683e-05, i_source = 2.034045e-04, i_booster = 4.343531e-05, i_cascode = 5.743174e-05, i_stage2 = 3.209145e-04, i_output = 2.025958e-04}
 
 # ------------------------------------------------------------------------------
 # Cell and bench
