@@ -8,7 +8,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .blocks import bias, lna
+from .blocks import bias, front_end, lna
 from .blocks.bias import LegsDataError
 from .blocks.lna import BlockError
 from .layout.geometry import LayoutError
@@ -24,7 +24,9 @@ from .reference import REFERENCES
 # their layouts come later
 BLOCKS = {"lna_core": lambda: {"lna_core.spice":     lna.netlist(lna.core()),
                                "lna_core.bias.toml": lna.bias_file(lna.core())},
-          "bias":     lambda: {"bias.spice":         bias.netlist(bias.block())}}
+          "bias":     lambda: {"bias.spice":         bias.netlist(bias.block())},
+          "lna":      lambda: {"lna.spice":          front_end.netlist(lna.core(),
+                                                                       bias.block())}}
 
 
 class BuildError(ValueError):

@@ -153,7 +153,7 @@ def test_a_run_whose_rows_miss_is_taken_only_when_asked(monkeypatch, status, std
 @pytest.mark.signoff
 def test_the_netlist_entry_points_signoff_at_another_folder(built, tmp_path):
     """A folder without the cell's netlist fails the run, naming that folder."""
-    with pytest.raises(runs.RunError, match=re.escape(f"no file {tmp_path}/lna_core.spice")):
+    with pytest.raises(runs.RunError, match=re.escape(f"no file {tmp_path}/lna.spice")):
         runs.signoff_sim("signoff/lna.toml", "sp", "tt", out=tmp_path / "out", samples=0,
                          variables={"netlist": str(tmp_path)})
 

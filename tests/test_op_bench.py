@@ -63,11 +63,43 @@ def test_a_netlist_short_of_a_device_is_refused(text, words):
 
 
 def test_the_deck_reads_each_device_by_its_path_and_model():
-    text = op.deck(ENV, BIAS, 1e-13, op.device_models(CORE))
+    text = op.deck(ENV, BIAS, 1e-13, op.device_models(CORE), "lna_core")
     assert "let id_mb_ma = @m.x1.xmb.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3" in text
     assert "let gmb_m3_ms = @m.x1.xm3.msky130_fd_pr__nfet_01v8[gmbs] * 1e3" in text
     assert text.index("\nop\n") < text.index("let id_mcs_ma")
     assert "Rport1 rfin  0 50" in text
+
+
+def test_the_supply_split_reads_each_device_tied_to_vdd():
+    text = CORE.replace("Xrl3 vdd d3", "Xrl2 vdd d2 vss sky130_fd_pr__res_high_po w=1.41 "
+                        "l=2.0 mult=1 m=1\nXrl1 d1 vdd").replace(
+        "Xmcs s1 ibias_source", "Xmfollow vdd d1 gate vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 "
+        "nf=1 mult=1 m=1\nXmcs s1 ibias_source")
+    assert op.supply_devices(text) == [("mfollow", "nfet", "nfet_01v8", 1),
+                                       ("rl2", "res", "res_high_po", 1),
+                                       ("rl1", "res", "res_high_po", -1)]
+
+
+@pytest.mark.parametrize("text, words", [
+    (CORE.replace("Xrl3 vdd d3", "Xrl3 d4 d3"),   "lna_core has no kit device tied to vdd"),
+    (CORE.replace(".subckt lna_core", ".subckt other"), "holds no .subckt lna_core"),
+    (CORE.replace("Xm2 x2 g2 vss vss sky130_fd_pr__nfet_01v8",
+                  "Xm2 x2 g2 vdd vdd sky130_fd_pr__pfet_01v8"),
+     "xm2, a sky130_fd_pr__pfet_01v8, ties vdd where the supply split cannot read"),
+    (CORE.replace("Xm3 x3 g3 vss", "Xm3 x3 vdd vss"), "xm3, a sky130_fd_pr__nfet_01v8, ties vdd"),
+])
+def test_the_supply_split_refuses_a_device_it_cannot_read(text, words):
+    with pytest.raises(BenchError, match=words):
+        op.supply_devices(text)
+
+
+def test_lnas_deck_adds_the_cores_own_draw_and_leaves_the_rest_to_the_bias_block():
+    text = op.deck(ENV, BIAS, 1e-13, op.device_models(CORE), "lna", 7, op.supply_devices(CORE))
+    assert "let id_mb_ma = @m.x1.xcore.xmb.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3" in text
+    assert ("let idd_core_ma = idd_core_ma + 1 * @r.x1.xcore.xrl3.rhead[i] * 1e3\n"
+            "let idd_bias_ma = idd_ma - idd_core_ma\n") in text
+    assert "idd_core_ma" not in op.deck(ENV, BIAS, 1e-13, op.device_models(CORE), "lna_core", 7,
+                                        op.supply_devices(CORE))
 
 
 # ------------------------------------------------------------------------------
@@ -112,3 +144,17 @@ def test_the_op_bench_draws_the_sp_benchs_supply_current_and_each_stage(built, t
     want = currents(lna.core().sizing, "tt", passives_mod.load_table())
     for device, key in lna.STAGE_KEYS.items():
         assert found["op"][f"id_{device}_ma"] == pytest.approx(want[key] * 1e3, rel=0.05)
+
+
+def test_lnas_supply_split_gives_the_bias_block_what_its_own_bench_draws(built, tmp_path):
+    """The bias block's iref bench feeds the core's schematic on its own supply and also
+    sources the reference's test output, which lna ties to vdd: its draw less that output is
+    lna's bias share, and the two shares add to the sp bench's supply current."""
+    run = signoff_sim("signoff/lna.toml", "op", "tt", out=tmp_path / "op", samples=0)
+    split = parse_figures(run.fresh("command.log").read_text(), ["idd_ma"] + op.SPLIT)
+    run = signoff_sim("signoff/bias.toml", "iref", "tt", out=tmp_path / "iref", samples=0)
+    block = parse_figures(run.fresh("command.log").read_text(), ["idd_bias_ua", "iref_ua"])
+    assert split["idd_bias_ma"] == pytest.approx((block["idd_bias_ua"] - block["iref_ua"]) / 1e3,
+                                                 rel=0.02)
+    assert split["idd_core_ma"] + split["idd_bias_ma"] == pytest.approx(split["idd_ma"],
+                                                                        rel=1e-5)

@@ -237,7 +237,8 @@ def test_a_run_points_signoff_at_the_workers_copy(monkeypatch, tmp_path):
     s = Study(NETLIST, BOUNDS, tmp_path, cases=TEST_CASES)
     figures = s.measure("d1", "tt", "sp", STATED_F, tmp_path / "w")
     assert figures["s21_min_db"] == 16.1
-    assert ran == [("sp", "tt", {"netlist": str((tmp_path / "w" / "netlist").resolve())}, True)]
+    assert ran == [("sp", "tt", {"netlist": str((tmp_path / "w" / "netlist").resolve()),
+                                 "cell": "lna_core"}, True)]
     assert "Cstudy d1 vss" in (tmp_path / "w" / "netlist" / "lna_core.spice").read_text()
 
 

@@ -8,11 +8,12 @@ import argparse
 import sys
 
 from . import BenchError, corner_env, print_figures
-from . import characterise, device, iref, legs, noise, op, p1db, passives, sp, startup
+from . import (characterise, device, gain, iref, legs, lna_startup, noise, op, p1db,
+               passives, sp, startup)
 
 BENCHES = {"device": device, "passives": passives, "characterise": characterise, "sp": sp,
-           "noise": noise, "p1db": p1db, "op": op, "legs": legs,
-           "iref": iref, "startup": startup}
+           "gain": gain, "noise": noise, "p1db": p1db, "op": op, "legs": legs,
+           "iref": iref, "startup": startup, "lna_startup": lna_startup}
 
 
 def main(argv=None) -> int:

@@ -11,8 +11,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import BenchError, spice_number
+from .reference import reference_start, solved
 
 CELL           = "lna_core"
+FRONT_END      = "lna"
+CELLS          = (FRONT_END, CELL)
+# each cell's core, as a deck's probes reach it
+CORE_PATH      = {FRONT_END: "x1.xcore.", CELL: "x1."}
+WORD_BITS      = ("g0", "g1", "g2")
+FULL_GAIN      = 7
 BAND_START_HZ  = 3.1e9
 BAND_STOP_HZ   = 4.8e9
 BAND_POINTS    = 18           # 0.1 GHz steps
@@ -52,6 +59,26 @@ class BiasInputs:
     currents: dict[str, float]
     start:    dict[str, float]
     inner:    dict[str, float]
+
+
+def add_cell_argument(parser) -> None:
+    parser.add_argument("--cell", choices=CELLS, default=FRONT_END,
+                        help=f"{FRONT_END}, the front end with its bias block (the default), or "
+                             f"{CELL} alone, its bias inputs fed from ideal sources in the deck")
+
+
+def add_word_argument(parser) -> None:
+    parser.add_argument("--word", type=int, default=FULL_GAIN,
+                        help=f"the gain word g2 g1 g0 of {FRONT_END}, 0 to 7 (default "
+                             f"{FULL_GAIN}, full gain)")
+
+
+def word_levels(word: int, vdd_v: float) -> list[tuple[str, str]]:
+    """Each word bit's source level, V: g0 is the least significant."""
+    if isinstance(word, bool) or not isinstance(word, int) or not 0 <= word <= FULL_GAIN:
+        raise BenchError(f"gain word {word!r} is not a whole number from 0 to {FULL_GAIN}")
+    return [(bit, spice_number(vdd_v if word >> k & 1 else 0.0))
+            for k, bit in enumerate(WORD_BITS)]
 
 
 def add_bias_argument(parser) -> None:
@@ -114,14 +141,32 @@ def check_currents(currents: dict[str, float], ports) -> dict[str, float]:
     return {port: currents[port] for port in ports}
 
 
-def deck_values(env: dict, bias: BiasInputs, cpad_f: float) -> dict:
-    """What the core's deck parts need: paths, supply, pad, bias inputs and their start."""
+def deck_values(env: dict, bias: BiasInputs, cpad_f: float, cell: str = FRONT_END,
+                word: int = FULL_GAIN) -> dict:
+    """What the deck parts need: paths, supply, pad, the gain word of lna or the ideal bias
+    inputs of lna_core, and where the operating point starts."""
+    if cell not in CELLS:
+        raise BenchError(f"no bench cell {cell!r} ({', '.join(CELLS)})")
     currents = check_currents(bias.currents, bias.ports)
-    return dict(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], cell=CELL,
-                vdd_v=spice_number(env["SIGNOFF_VDD"]), cpad_f=spice_number(cpad_f),
-                bias=[(port, spice_number(currents[port])) for port in bias.ports],
-                start=[(port, f"{bias.start[port]:.4f}") for port in bias.ports]
-                + [(f"x1.{net}", f"{volt:.4f}") for net, volt in bias.inner.items()])
+    vdd = env["SIGNOFF_VDD"]
+    core = CORE_PATH[cell]
+    ports = "x1." if cell == FRONT_END else ""
+    start = ([(ports + port, f"{bias.start[port]:.4f}") for port in bias.ports]
+             + [(core + net, f"{volt:.4f}") for net, volt in bias.inner.items()])
+    if cell == FRONT_END:
+        start += reference_start(vdd, "x1.xbias.", "x1.xbias.xreference.")
+    return dict(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], cell=cell,
+                vdd_v=spice_number(vdd), cpad_f=spice_number(cpad_f), start=start,
+                bias=[] if cell == FRONT_END else
+                [(port, spice_number(currents[port])) for port in bias.ports],
+                word=word_levels(word, vdd) if cell == FRONT_END else [], core=core)
+
+
+def check_reference(text: str, cell: str, vdd_v: float) -> None:
+    """Raise unless lna's operating point holds its bias reference inside the rails; the
+    core alone has none."""
+    if cell == FRONT_END:
+        solved(text, [], vdd_v, "the operating point of lna's bias reference")
 
 
 def bias_inputs(env: dict, args) -> BiasInputs:

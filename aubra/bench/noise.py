@@ -11,10 +11,11 @@ from ..netlist import render
 from . import (BenchError, parse_figures, read_wrdata, run_ngspice, spice_number,
                write_whole)
 from .lna import (BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, CENTRE_HZ, REFERENCE_OHM,
-                  BiasInputs, add_bias_argument, band_indices, bias_inputs, check_increasing,
-                  deck_values, ghz, pad_capacitance, point_at)
+                  BiasInputs, add_bias_argument, add_cell_argument, add_word_argument,
+                  band_indices, bias_inputs, check_increasing, check_reference, deck_values,
+                  ghz, pad_capacitance, point_at)
 
-HELP    = "noise figure of lna_core from a 50 ohm source at 290 K, and each device's share"
+HELP    = "noise figure of lna or lna_core from a 50 ohm source at 290 K, and each device's share"
 FIGURES = ["nf_max_db", "nf_4g_db"]
 
 BOLTZMANN     = 1.380649e-23    # J/K
@@ -27,15 +28,18 @@ SCALE         = "frequency"
 INPUT_TOTAL   = "inoise_spectrum"
 OUTPUT_TOTAL  = "onoise_spectrum"
 OUTPUT_PREFIX = "onoise"
+CORE_INSTANCE = "xcore"         # the core inside lna
 AGREEMENT     = 1e-4            # relative, between two reckonings of one noise
 
 
 def add_arguments(parser) -> None:
+    add_cell_argument(parser)
+    add_word_argument(parser)
     add_bias_argument(parser)
 
 
-def deck(env: dict, bias: BiasInputs, cpad_f: float) -> str:
-    return render("bench_noise.sp.j2", **deck_values(env, bias, cpad_f),
+def deck(env: dict, bias: BiasInputs, cpad_f: float, cell: str = "lna", word: int = 7) -> str:
+    return render("bench_noise.sp.j2", **deck_values(env, bias, cpad_f, cell, word),
                   reference_ohm=spice_number(REFERENCE_OHM), band_points=BAND_POINTS,
                   band_start_hz=spice_number(BAND_START_HZ),
                   band_stop_hz=spice_number(BAND_STOP_HZ), table=TABLE)
@@ -110,13 +114,23 @@ def devices(columns: dict[str, list[float]]) -> dict[str, list[str]]:
 
 
 def instance(device: str) -> str:
-    """The element of the bench, or the instance in the core X1, that device belongs to."""
+    """The element of the bench, or the instance under the cell X1 that device belongs to:
+    a core device by its own name, whether X1 is the core or lna, a bias block device by its
+    path from lna (xbias.xreference.xmptat_a)."""
     parts = device.split(".")
     if len(parts) == 1:
         return device
-    if len(parts) >= 3 and parts[1] == "x1":
-        return parts[2]
-    raise BenchError(f"noise of {device} belongs to neither the bench nor its core X1")
+    if len(parts) < 3 or parts[1] != "x1":
+        raise BenchError(f"noise of {device} belongs to neither the bench nor its cell X1")
+    inner = parts[2:]
+    # the subcircuit instances down to the kit device
+    stop = next((k for k, part in enumerate(inner) if not part.startswith("x")), len(inner))
+    chain = inner[:stop]
+    if not chain:
+        return inner[0]
+    if chain[0] == CORE_INSTANCE and len(chain) > 1:
+        chain = chain[1:]
+    return ".".join(chain)
 
 
 def shares(columns: dict[str, list[float]], index: int) -> dict[str, float]:
@@ -216,7 +230,9 @@ def run(env: dict, args) -> dict[str, float]:
     bias = bias_inputs(env, args)
     run_dir = Path(env["SIGNOFF_DIR"])
     (run_dir / TABLE).unlink(missing_ok=True)
-    text = run_ngspice(deck(env, bias, cpad_f), run_dir, "noise", env["SIGNOFF_TEMP"])
+    text = run_ngspice(deck(env, bias, cpad_f, args.cell, args.word), run_dir, "noise",
+                       env["SIGNOFF_TEMP"])
+    check_reference(text, args.cell, env["SIGNOFF_VDD"])
     temp_k = parse_figures(text, ["temp_k"])["temp_k"]
     check_temperature_k(temp_k, env["SIGNOFF_TEMP"])
     frequencies, columns = read_table(run_dir / TABLE)

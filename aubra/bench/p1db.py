@@ -13,10 +13,11 @@ import numpy as np
 
 from ..netlist import render
 from . import BenchError, parse_figures, read_wrdata, run_ngspice, spice_number
-from .lna import (REFERENCE_OHM, BiasInputs, add_bias_argument, bias_inputs, deck_values,
-                  pad_capacitance)
+from .lna import (CELLS, CORE_PATH, REFERENCE_OHM, BiasInputs, add_bias_argument,
+                  add_cell_argument, add_word_argument, bias_inputs, check_reference,
+                  deck_values, pad_capacitance)
 
-HELP    = "input 1 dB compression point of lna_core at 4 GHz from single-tone transients"
+HELP    = "input 1 dB compression point of lna or lna_core at 4 GHz from single-tone transients"
 FIGURES = ["p1db_in_dbm", "gain_db", "p1db_out_dbm", "drop_input_db", "drop_stage1_db",
            "drop_stage2_db", "drop_stage3_db", "transients"]
 
@@ -31,9 +32,9 @@ LEVELS_DBM        = (-45.0, -29.0, -26.0, -23.0, -20.0, -17.0, -14.0)
 MAX_TRANSIENTS    = 8
 DROP_DB           = 1.0
 WAVEFORM          = "p1db_{}.dat"
-# (probe, vector) of each node whose fundamental the bench takes
-PROBES            = (("src", "v(src)"), ("s1", "v(x1.s1)"), ("d1", "v(x1.d1)"),
-                     ("d2", "v(x1.d2)"), ("rfout", "v(rfout)"))
+# (probe, vector) of each node whose fundamental the bench takes, {core} the cell's core
+PROBES            = (("src", "v(src)"), ("s1", "v({core}s1)"), ("d1", "v({core}d1)"),
+                     ("d2", "v({core}d2)"), ("rfout", "v(rfout)"))
 # (name, input node, output node, words) of each stage
 STAGES            = (("input",  "src", "s1",    "source EMF to s1, the input match"),
                      ("stage1", "s1",  "d1",    "s1 to d1, the common-gate stage"),
@@ -48,7 +49,13 @@ _LEVEL_LINE       = re.compile(r"^level_(\d+)\s*=", re.MULTILINE)
 
 
 def add_arguments(parser) -> None:
+    add_cell_argument(parser)
+    add_word_argument(parser)
     add_bias_argument(parser)
+
+
+def probe_vectors(cell: str) -> list[str]:
+    return [vector.format(core=CORE_PATH[cell]) for _, vector in PROBES]
 
 
 # ------------------------------------------------------------------------------
@@ -89,18 +96,19 @@ def timing(discard: int = DISCARD_PERIODS, keep: int = KEEP_PERIODS) -> tuple[fl
 
 
 def deck(env: dict, bias: BiasInputs, cpad_f: float, levels=LEVELS_DBM,
-         discard: int = DISCARD_PERIODS, max_runs: int = MAX_TRANSIENTS) -> str:
+         discard: int = DISCARD_PERIODS, max_runs: int = MAX_TRANSIENTS, cell: str = "lna",
+         word: int = 7) -> str:
     levels = check_levels(levels)
     if max_runs < 1:
         raise BenchError(f"{max_runs} transients allowed, at least 1 needed")
     step, start, stop = timing(discard)
-    return render("bench_p1db.sp.j2", **deck_values(env, bias, cpad_f),
+    return render("bench_p1db.sp.j2", **deck_values(env, bias, cpad_f, cell, word),
                   reference_ohm=spice_number(REFERENCE_OHM), tone_hz=spice_number(TONE_HZ),
                   first_amplitude_v=f"{amplitude_v(levels[0]):.6g}",
                   levels=[f"{level:g}" for level in levels], max_runs=max_runs,
                   discard_periods=discard, keep_periods=KEEP_PERIODS, drop_db=f"{DROP_DB:g}",
                   step_s=f"{step:.6g}", start_s=f"{start:.6g}", stop_s=f"{stop:.6g}",
-                  probes=[vector for _, vector in PROBES])
+                  probes=probe_vectors(cell))
 
 
 # ------------------------------------------------------------------------------
@@ -132,14 +140,16 @@ def fundamental(samples: np.ndarray, time: np.ndarray) -> float:
 
 
 def read_waveform(path: Path, discard: int = DISCARD_PERIODS) -> dict[str, float]:
-    """The fundamental of each probe in one level's wrdata file, over the kept periods."""
+    """The fundamental of each probe in one level's wrdata file, over the kept periods, of
+    either cell."""
     path = Path(path)
-    head = ["time"] + [vector for _, vector in PROBES]
+    heads = [["time"] + probe_vectors(cell) for cell in CELLS]
 
     def check(found):
-        if found != head:
-            raise BenchError(f"{path.name} has no header line {' '.join(head)}")
-    _, values = read_wrdata(path, check)
+        if found not in heads:
+            raise BenchError(f"{path.name} has no header line "
+                             f"{' or '.join(' '.join(head) for head in heads)}")
+    head, values = read_wrdata(path, check)
     rows = np.array(values).reshape(len(values), len(head))
     step, start, _ = timing(discard)
     points = KEEP_PERIODS * POINTS_PER_PERIOD
@@ -238,7 +248,9 @@ def run(env: dict, args) -> dict[str, float]:
     run_dir = Path(env["SIGNOFF_DIR"])
     for path in run_dir.glob(WAVEFORM.format("*")):
         path.unlink()
-    text = run_ngspice(deck(env, bias, cpad_f), run_dir, "p1db", env["SIGNOFF_TEMP"])
+    text = run_ngspice(deck(env, bias, cpad_f, cell=args.cell, word=args.word), run_dir,
+                       "p1db", env["SIGNOFF_TEMP"])
+    check_reference(text, args.cell, env["SIGNOFF_VDD"])
     figures = compression(read_run(run_dir, text))
     words = dict((name, words) for name, _, _, words in STAGES)
     print(f"limiting stage: {limiting_stage(figures)} ({words[limiting_stage(figures)]})")

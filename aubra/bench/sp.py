@@ -13,10 +13,11 @@ import skrf
 from ..netlist import render
 from . import BenchError, parse_figures, run_ngspice, spice_number
 from .lna import (BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, CENTRE_HZ, MATCH_HZ,
-                  REFERENCE_OHM, BiasInputs, add_bias_argument, band_indices, bias_inputs,
-                  check_increasing, deck_values, ghz, pad_capacitance, point_at)
+                  REFERENCE_OHM, BiasInputs, add_bias_argument, add_cell_argument,
+                  add_word_argument, band_indices, bias_inputs, check_increasing,
+                  check_reference, deck_values, ghz, pad_capacitance, point_at)
 
-HELP    = "S-parameters in band, mu to 20 GHz and supply current of lna_core"
+HELP    = "S-parameters in band, mu to 20 GHz and supply current of lna or lna_core"
 FIGURES = ["s21_min_db", "s11_max_db", "s12_max_db", "s21_4g_db", "mu_min", "idd_ma"]
 
 WIDE_START_HZ = 1e8
@@ -27,11 +28,13 @@ WIDE_FILE     = "sp_wide.s2p"
 
 
 def add_arguments(parser) -> None:
+    add_cell_argument(parser)
+    add_word_argument(parser)
     add_bias_argument(parser)
 
 
-def deck(env: dict, bias: BiasInputs, cpad_f: float) -> str:
-    return render("bench_sp.sp.j2", **deck_values(env, bias, cpad_f),
+def deck(env: dict, bias: BiasInputs, cpad_f: float, cell: str = "lna", word: int = 7) -> str:
+    return render("bench_sp.sp.j2", **deck_values(env, bias, cpad_f, cell, word),
                   reference_ohm=spice_number(REFERENCE_OHM), band_points=BAND_POINTS,
                   band_start_hz=spice_number(BAND_START_HZ),
                   band_stop_hz=spice_number(BAND_STOP_HZ), band_file=BAND_FILE,
@@ -150,7 +153,9 @@ def run(env: dict, args) -> dict[str, float]:
     run_dir = Path(env["SIGNOFF_DIR"])
     for name in (BAND_FILE, WIDE_FILE):
         (run_dir / name).unlink(missing_ok=True)
-    text = run_ngspice(deck(env, bias, cpad_f), run_dir, "sp", env["SIGNOFF_TEMP"])
+    text = run_ngspice(deck(env, bias, cpad_f, args.cell, args.word), run_dir, "sp",
+                       env["SIGNOFF_TEMP"])
+    check_reference(text, args.cell, env["SIGNOFF_VDD"])
     idd_ma = parse_figures(text, ["idd_ma"])["idd_ma"]
     band = read_touchstone(run_dir / BAND_FILE)
     wide = read_touchstone(run_dir / WIDE_FILE)

@@ -28,6 +28,7 @@ SLOW_STEP_S = 100e-9
 # must not pass against it
 WORKING_A = 10e-6
 IREF_A    = 50e-6           # the reference's nominal, which sets its test load
+SCALES    = {"uA": 1e6, "mA": 1e3}
 FIGURES   = ["settle_us", "ramp_fast_settle_us", "ramp_slow_settle_us", "ramp_settle_us",
              "idd_off_ua", "off_max_ua", "iref_op_ua"]
 
@@ -40,44 +41,54 @@ def add_arguments(parser) -> None:
 # Settling
 # ------------------------------------------------------------------------------
 
-def settle_after(times: list[float], iref: list[float], final: float, start: float) -> float:
-    """Time from start until iref stays within SETTLE of final, s; raise unless the run
-    ends there."""
-    if len(times) < 2 or len(times) != len(iref):
+def settle_after(times: list[float], values: list[float], final: float, start: float,
+                 what: str = "reference", unit: str = "uA") -> float:
+    """Time from start until values stay within SETTLE of final, s; raise unless the run
+    ends there. what and unit name the quantity in the errors."""
+    scale = SCALES[unit]
+    if len(times) < 2 or len(times) != len(values):
         raise BenchError(f"the transient holds {len(times)} points")
     if any(b <= a for a, b in zip(times, times[1:])):
         raise BenchError("the transient's times do not rise")
-    if not all(math.isfinite(i) for i in iref):
-        raise BenchError("the transient's reference is not finite")
+    if not all(math.isfinite(v) for v in values):
+        raise BenchError(f"the transient's {what} is not finite")
     if not final > 0:
-        raise BenchError(f"the operating point's reference is {final * 1e6:.4g} uA")
+        raise BenchError(f"the operating point's {what} is {final * scale:.4g} {unit}")
     if not times[0] <= start <= times[-1]:
         raise BenchError(f"the transient from {times[0]:g} to {times[-1]:g} s does not hold "
                          f"its start at {start:g} s")
-    off = [t for t, i in zip(times, iref) if abs(i / final - 1) > SETTLE]
-    if abs(iref[-1] / final - 1) > SETTLE:
-        raise BenchError(f"the run ends {100 * (iref[-1] / final - 1):+.1f} % from its "
-                         f"operating point ({iref[-1] * 1e6:.4g} against {final * 1e6:.4g} uA)")
+    off = [t for t, v in zip(times, values) if abs(v / final - 1) > SETTLE]
+    if abs(values[-1] / final - 1) > SETTLE:
+        raise BenchError(f"the run ends {100 * (values[-1] / final - 1):+.1f} % from its "
+                         f"operating point ({values[-1] * scale:.4g} against "
+                         f"{final * scale:.4g} {unit})")
     return max(0.0, (off[-1] if off else times[0]) - start)
 
 
-def check_working(iref_a: float, stem: str) -> None:
-    """Raise unless an operating point carries a working reference."""
-    if not iref_a >= WORKING_A:
-        raise BenchError(f"{stem}: the operating point carries {iref_a * 1e6:.4g} uA, no "
-                         "working reference")
+def check_working(value: float, stem: str, floor: float = WORKING_A, what: str = "reference",
+                  unit: str = "uA") -> None:
+    """Raise unless an operating point carries a working value, floor or more."""
+    if not value >= floor:
+        raise BenchError(f"{stem}: the operating point carries {value * SCALES[unit]:.4g} "
+                         f"{unit}, no working {what}")
+
+
+def later(ramps: dict[str, float]) -> float:
+    """The later of the ramps' settling, from each ramp's name to its settling."""
+    if sorted(ramps) != sorted(RAMPS_S):
+        raise BenchError(f"settling given for ramps {', '.join(ramps)}, not "
+                         f"{', '.join(RAMPS_S)}")
+    return max(ramps.values())
 
 
 def worst(edge: dict[str, float], ramps: dict[str, float], off: list[str]) -> dict[str, float]:
     """The later ramp's settling, us, the greatest output with pd high, uA, from the ramps'
     settling (name to us) and the edge run's off currents (A) under the names off."""
-    if sorted(ramps) != sorted(RAMPS_S):
-        raise BenchError(f"settling given for ramps {', '.join(ramps)}, not "
-                         f"{', '.join(RAMPS_S)}")
+    settle = later(ramps)
     missing = [name for name in off if name not in edge]
     if missing:
         raise BenchError(f"the edge run gives no {', '.join(missing)}")
-    return {"ramp_settle_us": max(ramps.values()),
+    return {"ramp_settle_us": settle,
             "off_max_ua": max(abs(edge[name]) for name in off) * 1e6}
 
 

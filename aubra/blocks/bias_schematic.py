@@ -53,11 +53,11 @@ def _log(run) -> str:
 
 
 def bench(config: str, name: str, corner: str, names, samples: int = 0,
-          folder: Path = RUNS) -> tuple[dict[str, float], Path]:
+          folder: Path = RUNS, variables: dict | None = None) -> tuple[dict[str, float], Path]:
     """A bench's figures at corner, and the folder of its run."""
     try:
         run = signoff_sim(config, name, corner, out=folder / f"{name}_{corner}",
-                          samples=samples)
+                          samples=samples, variables=variables)
         return parse_figures(_log(run), list(names)), run.folder
     except (RunError, BenchError) as e:
         raise PageError(f"{name} at {corner}: {e}") from None
@@ -146,7 +146,8 @@ def collect(folder: Path = RUNS) -> dict:
         found["sweeps"][corner] = sweep(corner, where)
         found["startup"][corner] = bench(CONFIG, "startup", corner, startup_bench.FIGURES,
                                          folder=folder)[0]
-        found["core"][corner] = bench(CORE, "sp", corner, ["idd_ma"], folder=folder)[0]
+        found["core"][corner] = bench(CORE, "sp", corner, ["idd_ma"], folder=folder,
+                                       variables={"cell": "lna_core"})[0]
     found["samples"] = samples(folder)
     found["pnp"] = faulted(FAULTS["pnp"], [("iref", c, ["iref_ua"]) for c in ORDER], folder)
     found["injectors"] = faulted(FAULTS["startup"],
@@ -223,7 +224,7 @@ def page(found: dict, block, version: str, commit: str) -> str:
         "device's saturation margin. It loads the six outputs with the core's schematic, "
         "fed on its own supply, so each output sits at the voltage that the core presents. "
         "The core's supply current comes from "
-        f"`signoff sim {CORE} sp` at each corner with its ideal bias inputs. The mismatch "
+        f"`signoff sim {CORE} sp -D cell=lna_core` at each corner with its ideal bias inputs. The mismatch "
         f"figures come from one run of the iref bench over {SAMPLES} fixed-seed samples at "
         "ff_cold. The faults run on copies of the project with each patch applied.", "",
         *design_lines(block),

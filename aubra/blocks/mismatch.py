@@ -259,7 +259,8 @@ def _run(bench: str, corner: str, count: int, netlist: Path, folder: Path):
         # Take runs whose rows miss: the study reads the figures and judges them itself
         run = signoff_sim(CONFIG, bench, corner, schematic=True, samples=count,
                           out=Path(folder) / f"{bench}_{corner}_{count}",
-                          variables={"netlist": shown(netlist)}, misses=True)
+                          variables={"netlist": shown(netlist), "cell": CELL},
+                          misses=True)
     except RunError as e:
         raise MismatchError(str(e)) from None
     if count:
@@ -507,7 +508,7 @@ def page(results: list[CaseResult], chosen: CaseResult, bounds: dict, slope: dic
     out = [f"<!-- {GENERATED} -->", "# Mismatch of the LNA core", "",
            "## 1. Runs", "",
            f"Every figure on this page comes from `signoff sim {CONFIG} BENCH --corner C "
-           f"--schematic --samples {SAMPLES} -D netlist=FOLDER`, at commit {commit} with "
+           f"--schematic --samples {SAMPLES} -D netlist=FOLDER -D cell={CELL}`, at commit {commit} with "
            f"{version}, one folder for each option. The op bench prints each stage device's "
            "current, gm and gmb, and the sp bench S21 and the supply current. Both run the "
            "same fixed-seed samples, and the study holds each sample's supply current in the "

@@ -12,6 +12,7 @@ from collections.abc import Mapping, Sequence
 from pathlib import Path
 
 import numpy as np
+from matplotlib import colormaps
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
@@ -34,6 +35,8 @@ LIMIT      = {"color": "0.45", "linestyle": "--", "linewidth": 1.0}
 NOTE_CHARS = 118             # footnote line at 7 pt across the figure
 NOTE_LINE  = 0.028           # figure height per footnote line
 WIDE_TICKS = (0.1, 0.2, 0.5, 1, 2, 5, 10, 20)
+SUBJECT    = "the front end lna"
+WORDS      = tuple(range(8))
 
 
 class PlotError(ValueError):
@@ -235,7 +238,7 @@ def s_parameters(path, curves: Mapping[str, Sequence], run: str) -> Path:
     upper.set_ylabel("|S21|, |S11|, dB")
     lower.set_ylabel("|S12|, dB")
     lower.set_xlabel("frequency, GHz")
-    upper.set_title("S-parameters of the LNA core on its schematic", fontsize=10)
+    upper.set_title(f"S-parameters of {SUBJECT} on its schematic", fontsize=10)
     return _save(figure, path)
 
 
@@ -252,7 +255,7 @@ def noise_figure(path, curves: Mapping[str, Sequence], run: str) -> Path:
     axes.set_xlim(BAND_START_HZ / 1e9, BAND_STOP_HZ / 1e9)
     axes.set_xlabel("frequency, GHz")
     axes.set_ylabel("NF, dB")
-    axes.set_title("Noise figure of the LNA core on its schematic", fontsize=10)
+    axes.set_title(f"Noise figure of {SUBJECT} on its schematic", fontsize=10)
     return _save(figure, path)
 
 
@@ -272,7 +275,7 @@ def stability(path, curves: Mapping[str, Sequence], run: str) -> Path:
     axes.set_xlim(WIDE_START_HZ / 1e9, WIDE_STOP_HZ / 1e9)
     axes.set_xlabel("frequency, GHz")
     axes.set_ylabel("mu (Edwards-Sinsky)")
-    axes.set_title("Stability of the LNA core on its schematic", fontsize=10)
+    axes.set_title(f"Stability of {SUBJECT} on its schematic", fontsize=10)
     return _save(figure, path)
 
 
@@ -300,7 +303,7 @@ def compression(path, curves: Mapping[str, Sequence], run: str, limit_dbm: float
     axes.legend(handles=handles, loc="best", fontsize=7)
     axes.set_xlabel("available input power, dBm")
     axes.set_ylabel("gain, dB")
-    axes.set_title("Gain compression of the LNA core on its schematic", fontsize=10)
+    axes.set_title(f"Gain compression of {SUBJECT} on its schematic", fontsize=10)
     return _save(figure, path)
 
 
@@ -319,3 +322,91 @@ def reference(path, curves: Mapping[str, Sequence], run: str, window_ua) -> Path
     axes.legend(handles=_corner_handles(drawn) + [_limit_handle()], fontsize=7,
                 loc="upper left")
     return _save(figure, _target(path))
+
+
+def gain_words(path, bands: Mapping[int, Sequence], centre: Mapping[str, Sequence], run: str,
+               corner: str = "tt") -> Path:
+    """|S21| in band at each gain word at one corner, above S21 at 4 GHz against the word at
+    each corner."""
+    run = _run(run)
+    if corner not in ORDER:
+        raise PlotError(f"corner {corner!r} is not one of {', '.join(ORDER)}")
+    given = sorted(bands) if isinstance(bands, Mapping) else bands
+    if given != list(WORDS):
+        raise PlotError(f"band curves given for words {given!r}, not 0 to 7")
+    drawn = {word: _within(_curves({corner: bands[word]}, ("f_hz", "s21_db")),
+                           BAND_START_HZ, BAND_STOP_HZ)[corner] for word in WORDS}
+    words = {c: _array(c, "S21 at 4 GHz", values) for c, values in _mapping(centre).items()}
+    for c, values in words.items():
+        if values.size != len(WORDS):
+            raise PlotError(f"{c}: S21 at 4 GHz at {values.size} words, not {len(WORDS)}")
+    path = _target(path)
+    figure = Figure(figsize=SIZE_IN, dpi=DPI)
+    FigureCanvasAgg(figure)
+    note = footnote(run, words)
+    figure.text(0.012, 0.012, note, fontsize=7, ha="left", va="bottom", color="0.25")
+    bottom = 0.10 + NOTE_LINE * (note.count("\n") + 1)
+    figure.subplots_adjust(left=0.10, right=0.86, top=0.93, bottom=bottom, hspace=0.38)
+    upper, lower = figure.subplots(2, 1, squeeze=True, height_ratios=(3, 2))
+    for word, (hz, s21) in drawn.items():
+        upper.plot(hz / 1e9, s21, color=colormaps["Blues"](0.3 + 0.7 * word / WORDS[-1]),
+                   label=f"word {word}")
+    _limit(upper, S21_MIN_DB, f"|S21| \u2265 {S21_MIN_DB:g} dB")
+    upper.legend(loc="upper left", bbox_to_anchor=(1.0, 1.03), fontsize=7, frameon=False,
+                 handlelength=1.5, labelspacing=0.3)
+    upper.set_xlim(BAND_START_HZ / 1e9, BAND_STOP_HZ / 1e9)
+    upper.set_xlabel("frequency, GHz")
+    upper.set_ylabel(f"|S21| at {corner}, dB")
+    for c, values in words.items():
+        lower.plot(WORDS, values, color=COLOURS[c], marker="o", markersize=3.5, label=c)
+    lower.set_xticks(WORDS)
+    lower.set_xlabel("gain word (g2 g1 g0)")
+    lower.set_ylabel("|S21| at 4 GHz, dB")
+    lower.legend(loc="lower right", fontsize=7)
+    for panel in (upper, lower):
+        panel.grid(True, linewidth=0.3)
+    upper.set_title(f"Gain words of {SUBJECT} on its schematic", fontsize=10)
+    return _save(figure, path)
+
+
+def _mapping(curves) -> dict:
+    """A mapping of corner to values, in corner order, each corner known."""
+    if not isinstance(curves, Mapping) or not curves:
+        raise PlotError(f"curves {curves!r} is no mapping of corner to values")
+    for corner in curves:
+        if corner not in ORDER:
+            raise PlotError(f"corner {corner!r} is not one of {', '.join(ORDER)}")
+    return {corner: curves[corner] for corner in ORDER if corner in curves}
+
+
+def start_up(path, curves: Mapping[str, Mapping[str, Sequence]], run: str, edge_s: float,
+             ramps_s: Mapping[str, float]) -> Path:
+    """Supply current after pd falls, above the supply current through the 1 us vdd ramp,
+    at the corners."""
+    run = _run(run)
+    edge_s = _number("edge_s", edge_s)
+    ramp_s = _number("ramps_s['fast']", dict(ramps_s).get("fast"))
+    corners = _mapping(curves)
+    drawn = {}
+    for stem, words in (("startup_edge", "pd edge"), ("startup_ramp_fast", "1 us ramp")):
+        wanted = {}
+        for corner, tables in corners.items():
+            if not isinstance(tables, Mapping) or stem not in tables:
+                raise PlotError(f"{corner}: no {words} table {stem}")
+            wanted[corner] = tables[stem]
+        drawn[stem] = _curves(wanted, ("time_s", "idd_a"))
+    path = _target(path)
+    figure, (upper, lower) = _figure(run, corners, panels=2)
+    for stem, axes, mark in (("startup_edge", upper, edge_s),
+                             ("startup_ramp_fast", lower, ramp_s)):
+        for corner, (time, idd) in drawn[stem].items():
+            axes.plot(time * 1e6, idd * 1e3, color=COLOURS[corner], linewidth=1.2)
+        axes.axvline(mark * 1e6, **LIMIT)
+    upper.set_ylabel("supply current after\npd falls, mA", fontsize=8)
+    lower.set_ylabel("supply current as vdd\nrises over 1 us, mA", fontsize=8)
+    lower.set_xlabel("time, us")
+    upper.legend(handles=_corner_handles(corners)
+                 + [_limit_handle("pd edge, then the ramp's end")], loc="lower right",
+                 fontsize=7)
+    upper.set_title(f"Start-up of {SUBJECT} on its schematic", fontsize=10)
+    return _save(figure, path)

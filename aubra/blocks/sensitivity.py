@@ -261,7 +261,8 @@ class Study:
             # Take runs whose rows miss: a row past its limit is what the study looks for
             run = signoff_sim(CONFIG, bench, corner, schematic=True, samples=0,
                               out=Path(folder) / f"{bench}_{corner}",
-                              variables={"netlist": shown(netlist)}, misses=True)
+                              variables={"netlist": shown(netlist), "cell": CELL},
+                              misses=True)
         except RunError as e:
             raise StudyError(str(e)) from None
         return read_figures(run.folder, bench)
@@ -456,7 +457,7 @@ def page(result: Result, bounds: dict, jobs: int, commit: str, version: str) -> 
     out = [f"<!-- {GENERATED} -->", "# Layout sensitivity of the LNA core", "",
            "## 1. Runs", "",
            f"Every figure on this page comes from `signoff sim {CONFIG} BENCH --corner C "
-           f"--schematic --samples 0 -D netlist=FOLDER`, one run for each case, bench, corner "
+           f"--schematic --samples 0 -D netlist=FOLDER -D cell={CELL}`, one run for each case, bench, corner "
            f"and capacitance, at commit {commit} with {version}. `{COMMAND} -j {jobs}` made "
            f"{result.runs} such runs. FOLDER holds a study copy of `{CELL}` as `python3 -m "
            "aubra.build` writes it, with one capacitor added inside the subcircuit, from a node "
