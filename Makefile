@@ -17,11 +17,11 @@ install:
 build:
 	$(PYTHON) -m aubra.build
 
-# LNA core's sp and noise benches on its schematic at tt, printed
+# lna's sp, noise and p1db benches on its schematic at tt, printed
 schematic: build
 	$(PYTHON) -m aubra.blocks.schematic
 
-# the same at three corners, written to doc/lna/schematic.md
+# every bench of lna at three corners, written to doc/lna/schematic.md
 schematic-page: build
 	$(PYTHON) -m aubra.blocks.schematic --write
 

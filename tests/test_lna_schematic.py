@@ -1,6 +1,6 @@
 # ==============================================================================
 # tests/test_lna_schematic.py
-# LNA core's schematic benches against the hand model
+# The front end's schematic benches and page against the hand model
 # ==============================================================================
 from __future__ import annotations
 
@@ -299,3 +299,112 @@ def test_the_highest_nf_at_ss_hot_is_the_hand_model_within_0p2db(built, tmp_path
     sim, model = run.figures["nf_max_db"], float(hand["nf_db"].max())
     print(f"highest NF at ss_hot: schematic {sim:.3f} dB, hand model {model:.3f} dB")
     assert abs(sim - model) <= NF_SS_HOT_DB
+
+
+# ------------------------------------------------------------------------------
+# The page from given runs
+# ------------------------------------------------------------------------------
+
+def _bench_run(bench, corner, **change):
+    from pathlib import Path
+    figures = {name: 1.0 for name in schematic.ALL[bench]} | change
+    return schematic.BenchRun(bench, corner, 2.5, figures, Path("/runs"))
+
+
+def _results(lna_change=None):
+    lna_change = lna_change or {}
+    runs, core_runs = {}, {}
+    for corner in schematic.ORDER:
+        for bench in (*schematic.FIGURES, *schematic.LNA_ONLY):
+            change = lna_change.get((bench, corner), {})
+            runs[(bench, corner)] = _bench_run(bench, corner, **change)
+        for bench in schematic.FIGURES:
+            core_runs[(bench, corner)] = _bench_run(bench, corner, s21_min_db=16.25)
+    hand = {c: dict.fromkeys(("s21_min", "s11_max", "nf_max", "idd", "s21_4g", "nf_4g",
+                              "p1db"), 0.5) for c in schematic.ORDER}
+    sampled = [("gain_spread", "sigma", 30, "tt, sigma of 30 samples", 0.2, "at most 0.1667",
+                "misses (stretch)"),
+               ("s21_mismatch", "every sample", 30, "ff_cold sample 4", 15.0, "at least 12",
+                "holds"),
+               ("s11_mismatch", "every sample", 30, "ff_cold sample 9", -8.5, "at most -8",
+                "holds"),
+               ("idd_mismatch", "every sample", 30, "ss_hot sample 2", 14.0, "at most 15",
+                "holds")]
+    stable = {c: {"f_ghz": 0.1, "mu": 1.004, "s22": 0.996, "mu_band": 1.8}
+              for c in schematic.ORDER}
+    return schematic.Results(runs, core_runs, hand, hand, sampled, sampled,
+                             [("xmb", 1.2), ("xbias.xreference.xmptat_a", 0.01)], stable,
+                             _bench_run("nf_trnoise", "tt", nf_trnoise_db=4.68,
+                                        nf_noise_4g_db=4.77, nf_difference_db=-0.09))
+
+
+def _line(text: str, start: str) -> str:
+    found = [line for line in text.splitlines() if line.startswith(start)]
+    assert len(found) == 1, (start, found)
+    return found[0]
+
+
+@pytest.mark.parametrize("value, words", [(-25.01, "misses"), (-25.0, "holds"),
+                                          (-24.99, "holds")])
+def test_the_page_judges_a_row_just_past_and_just_at_its_limit(value, words):
+    r = _results({("p1db", "ss_hot"): {"p1db_in_dbm": value}})
+    text = schematic.page(r, schematic.corner_rows(), limits(), "signoff 1.6c", "1a2b3c4")
+    section = text[text.index("## 4. Figures at ss_hot"):text.index("## 5. Figures at ff_cold")]
+    assert _line(section, "| p1db |").endswith(f"| {value:.2f} | 1.00 | 0.50 | 0.50 | {words} |")
+
+
+def test_the_page_gives_the_core_alone_beside_lna_and_no_core_figure_it_did_not_run():
+    r = _results({("sp", "tt"): {"s21_min_db": 16.66}})
+    text = schematic.page(r, schematic.corner_rows(), limits(), "signoff 1.6c", "1a2b3c4")
+    section = text[text.index("## 3. Figures at tt"):text.index("## 4. Figures at ss_hot")]
+    assert "| s21 | lowest S21 in band, dB | at least 12 | 16.66 | 16.25 |" in section
+    assert _line(section, "| startup_ramp |").startswith(
+        "| startup_ramp | settling after the later vdd ramp, us | at most 2 | 1.00 | not run |")
+    assert "at commit 1a2b3c4 with signoff 1.6c" in text
+
+
+def test_the_page_lists_the_words_from_full_gain_down_and_the_supply_split():
+    r = _results({("gain", "ss_hot"): {"s21_4g_w0_db": 12.97, "s11_max_w7_db": -10.79},
+                  ("op", "ff_cold"): {"idd_ma": 12.113, "idd_core_ma": 10.975,
+                                      "idd_bias_ma": 1.138}})
+    text = schematic.page(r, schematic.corner_rows(), limits(), "signoff 1.6c", "1a2b3c4")
+    words = text[text.index("## 8. Gain words"):text.index("## 9. Start-up")]
+    rows = [line.split(" | ")[0] for line in words.splitlines() if line[:3] in
+            [f"| {k}" for k in range(8)]]
+    assert rows == [f"| {k}" for k in range(7, -1, -1)]
+    assert _line(words, "| 0 |").startswith("| 0 | 1.00 | 12.97 | 1.00 |")
+    assert _line(words, "| 7 |").endswith("| 1.00 | -10.79 | 1.00 |")
+    assert _line(text, "| ff_cold | 12.113 |") == "| ff_cold | 12.113 | 10.975 | 1.138 | 1.000 |"
+
+
+def test_the_page_names_both_cells_in_each_sampled_row_and_the_cross_check():
+    text = schematic.page(_results(), schematic.corner_rows(), limits(), "signoff 1.6c",
+                          "1a2b3c4")
+    assert _line(text, "| s11_mismatch |") == ("| s11_mismatch | every sample | 30 | ff_cold "
+                                               "sample 9 | -8.5 | ff_cold sample 9 | -8.5 | "
+                                               "at most -8 | holds |")
+    assert _line(text, "| difference, dB |") == "| difference, dB | -0.09 |"
+    assert "| xbias.xreference.xmptat_a | 0.0100 |" in text
+
+
+def test_the_corner_rows_are_the_specifications_then_the_projects_own():
+    rows = schematic.corner_rows()
+    names = [row["name"] for row in rows]
+    assert names[:9] == ["s21", "s11", "nf", "s12", "p1db", "idd", "stability", "idd_off",
+                         "startup"]
+    assert names[-1] == "startup_ramp" and "s21_mismatch" not in names
+    assert {row["name"]: row["stretch"] for row in rows}["gain_range"] is True
+
+
+def test_a_row_whose_figure_has_no_words_is_refused(tmp_path):
+    path = tmp_path / "own.toml"
+    path.write_text('[[spec]]\nname = "odd"\nfigure = "sp.s22_db"\nmax = -10\n')
+    with pytest.raises(SchematicError, match="row odd reads sp.s22_db, which this page has no"):
+        schematic.corner_rows((path,))
+
+
+def test_a_page_without_a_bench_it_judges_is_refused():
+    r = _results()
+    del r.runs[("startup", "ff_cold")]
+    with pytest.raises(SchematicError, match="no startup.idd_off_ua at ff_cold"):
+        schematic.page(r, schematic.corner_rows(), limits(), "signoff 1.6c", "1a2b3c4")

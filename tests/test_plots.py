@@ -1,6 +1,6 @@
 # ==============================================================================
 # tests/test_plots.py
-# LNA core plots, their files and refusals
+# Plots of the front end, their files and refusals
 # ==============================================================================
 from __future__ import annotations
 
@@ -310,3 +310,68 @@ def test_a_folder_as_the_target_is_refused(tmp_path):
     with pytest.raises(PlotError, match="mu.png is a folder, not a PNG file"):
         draw("stability", tmp_path / "mu.png")
     assert [p.name for p in tmp_path.iterdir()] == ["mu.png"]
+
+
+# ------------------------------------------------------------------------------
+# Gain words and start-up
+# ------------------------------------------------------------------------------
+
+def word_bands(hz=BAND_HZ) -> dict:
+    return {word: (hz, 13 + 0.6 * word - (hz / 1e9 - 3.1)) for word in range(8)}
+
+
+def word_centres() -> dict:
+    return {corner: [13 + 0.6 * word + shift for word in range(8)]
+            for corner, shift in SHIFT.items()}
+
+
+def start_tables() -> dict:
+    time = np.linspace(0, 3e-6, 301)
+    return {corner: {stem: (time, 12e-3 * (1 - np.exp(-time / 0.3e-6)) + shift * 1e-4)
+                     for stem in ("startup_edge", "startup_ramp_fast", "startup_ramp_slow")}
+            for corner, shift in SHIFT.items()}
+
+
+def test_the_gain_word_plot_writes_a_png(tmp_path):
+    path = plots.gain_words(tmp_path / "gain.png", word_bands(), word_centres(), RUN)
+    assert path.read_bytes().startswith(PNG)
+    assert matplotlib.image.imread(path).shape == PIXELS
+
+
+@pytest.mark.parametrize("bands, words", [
+    ({word: curve for word, curve in word_bands().items() if word != 3},
+     "band curves given for words [0, 1, 2, 4, 5, 6, 7], not 0 to 7"),
+    ({**word_bands(), 8: word_bands()[0]}, "not 0 to 7"),
+])
+def test_the_gain_word_plot_refuses_a_word_short_or_over(tmp_path, bands, words):
+    with pytest.raises(PlotError, match=re.escape(words)):
+        plots.gain_words(tmp_path / "gain.png", bands, word_centres(), RUN)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_the_gain_word_plot_refuses_a_corner_short_of_a_word(tmp_path):
+    centres = word_centres() | {"ss_hot": list(range(7))}
+    with pytest.raises(PlotError, match="ss_hot: S21 at 4 GHz at 7 words, not 8"):
+        plots.gain_words(tmp_path / "gain.png", word_bands(), centres, RUN)
+
+
+def test_the_start_up_plot_writes_a_png(tmp_path):
+    path = plots.start_up(tmp_path / "startup.png", start_tables(), RUN, edge_s=0.101e-6,
+                          ramps_s={"fast": 1e-6, "slow": 1e-3})
+    assert path.read_bytes().startswith(PNG)
+    assert matplotlib.image.imread(path).shape == PIXELS
+
+
+def test_the_start_up_plot_refuses_a_corner_without_its_edge_run(tmp_path):
+    tables = start_tables()
+    del tables["ff_cold"]["startup_edge"]
+    with pytest.raises(PlotError, match="ff_cold: no pd edge table startup_edge"):
+        plots.start_up(tmp_path / "startup.png", tables, RUN, edge_s=0.101e-6,
+                       ramps_s={"fast": 1e-6, "slow": 1e-3})
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_the_start_up_plot_refuses_ramps_without_the_fast_one(tmp_path):
+    with pytest.raises(PlotError, match="ramps_s\\['fast'\\] = None is not a number"):
+        plots.start_up(tmp_path / "startup.png", start_tables(), RUN, edge_s=0.101e-6,
+                       ramps_s={"slow": 1e-3})

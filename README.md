@@ -12,15 +12,16 @@ devices) with its bias block.
 On a fresh machine, from the project's root:
 
     make          # installs the package, builds every reference cell's layout and netlist and
-                  # the schematics of the LNA core and the bias block into build/, then runs the core's sp, noise and
-                  # p1db benches on its schematic at tt and prints its figures beside the hand
-                  # model
+                  # the schematics of the LNA core, the bias block and lna into build/, then
+                  # runs lna's sp, noise and p1db benches on its schematic at tt and prints
+                  # its figures beside the hand model
     make check    # the test command: install, build, unit tests, the sign-off stage, then the
                   # tests that read sign-off's reports; prints signoff/pending however it ends
 
-`make signoff` runs the sign-off stage alone. `make schematic-page` runs the core's benches on
-its schematic at tt, ss_hot and ff_cold, and the sp bench over its rows' mismatch samples, and
-writes *LNA core on its schematic* (`doc/lna/schematic.md`) with its plots (about 1 min). The
+`make signoff` runs the sign-off stage alone. `make schematic-page` runs every bench of `lna`
+on its schematic at tt, ss_hot and ff_cold, the RF benches on the core alone, the sp bench
+over the sampled rows' mismatch samples on both, and the NF cross-check at tt, and writes *The
+front end lna on its schematic* (`doc/lna/schematic.md`) with its plots (about 6 min). The
 generated tables and pages below are remade by hand, not by `make`:
 
     python3 -m aubra.sizing.devices --write          # nfet tables, three signoff sim runs
@@ -86,15 +87,23 @@ port through a MiM. Every element is a kit device. `aubra/blocks/lna.py` draws e
 the chosen sizing, and the schematic template and, later, the layout generator read it there.
 
 Its bias comes in as six currents, one per stage, so that the bias block sets each stage's mix
-of its PTAT and CTAT currents. Each mirror input feeds a replica of one finger of its stage,
-held by a finger of the stage's cascode at the stage's own drain voltage, so the stage carries
-its fingers' multiple of the input. Every kit device and resistor gives `mult` beside `m`, so
-that the kit's mismatch draw falls with the root of its fingers or legs. *Mismatch of the LNA
-core* measures seven ways of setting the stage currents over 30 samples and keeps the
-one-finger replica, the one that holds every row at the least supply current. Two more
-inputs set voltages. One sets M1's gate through a diode whose source sits where s1 does, and
-one sets the cascode gates. pd high pulls every bias node to vss and turns every current of
-the core off.
+of its PTAT and CTAT currents. Each mirror input feeds a replica of one finger of its stage
+under a finger of the stage's cascode, and the replica's drain is the input itself, so the
+stage carries its fingers' multiple of the input. A pfet holds the booster's and both gain
+stages' inputs near vdd, where each stage's own drain sits, so that replica and stage see the
+same voltages. The pfets' gate line is a share of vdd. Each pfet takes a tenth of its input
+into the stage's gate line, which returns it into the replica's cascode node. The booster's
+pfet feeds the booster's cascode line first, so the booster's cascode node sits under its gate
+line by a share of the cascode's gate-source voltage and follows the booster's density at
+every corner. A 4 kohm zero before each of these gate lines' bypasses damps its loop. Mcs's
+replica keeps its drain at its input under a finger of M1, since Mcs's gate is a direct gate
+at the input that takes no zero, and it reads within 2.8 % of the sizing at every corner.
+Every kit device and resistor gives `mult` beside `m`, so that the kit's mismatch draw falls
+with the root of its fingers or legs. *Mismatch of the LNA core* measures seven ways of
+setting the stage currents over 30 samples and keeps the one-finger replica, the one that
+holds every row at the least supply current. Two more inputs set voltages. One sets M1's gate
+through a diode whose source sits where s1 does, and one sets the stages' cascode gate. pd
+high pulls every bias input and gate line to vss and turns every current of the core off.
 
 The ports are given in the table below. Each bias input takes a current sourced into it from
 vdd. The current at tt is that of the chosen sizing.
@@ -109,33 +118,18 @@ vdd. The current at tt is that of the chosen sizing.
 | ibias_input | bias | M1's gate voltage | 50.0 uA |
 | ibias_source | bias | Mcs's current, 6 fingers to one | 184.2 uA |
 | ibias_booster | bias | the booster's current, 40 fingers to one | 84.0 uA |
-| ibias_cascode | bias | the cascode gates of the booster and both stages | 50.0 uA |
+| ibias_cascode | bias | the cascode gate of both stages | 50.0 uA |
 | ibias_stage2 | bias | stage 2's current, 12 fingers to one | 264.9 uA |
 | ibias_output | bias | the output stage's current, 20 fingers to one | 194.4 uA |
 
-Until the `lna` cell joins the core to its bias block, the core's benches feed these inputs
-from ideal current sources in the bench deck, at the currents that the sizing's mixes give at
-the bench's corner. The build
-writes those currents beside the netlist (`build/netlist/lna_core.bias.toml`), with the hand
-model's voltage at each bias input and at fourteen signal nets, from which each bench deck
-starts its operating point. From 0 V the operating point needs gmin stepping, which ran away in
-one mismatch sample (review table, row D2).
-
-The benches below run on the core's schematic through `signoff sim signoff/lna.toml BENCH
---corner C --schematic`. Each takes `--bias FILE`. `signoff/lna.toml` is not among the
-configurations that `make check` runs until the layout of `lna` exists.
-
-| bench | what it runs | figures |
-|---|---|---|
-| `sp` | operating point, then S-parameters from 3.1 to 4.8 GHz and from 0.1 to 20 GHz | s21_min_db, s11_max_db, s12_max_db, s21_4g_db, mu_min, idd_ma |
-| `noise` | .noise from a 50 ohm source, referred to 290 K | nf_max_db, nf_4g_db |
-| `p1db` | one 4 GHz tone at coarse levels, then bisection, 8 transients at most in one ngspice run | p1db_in_dbm, gain_db, p1db_out_dbm, each stage's gain drop at the 1 dB point |
-| `op` | operating point, on the schematic only, since it names the core's devices | idd_ma, and the current, gm and gmb of each stage device and its replica |
-
-The p1db bench discards 160 periods while the bias settles and takes the fundamental over the
-next 8. It exits non-zero where the gain has not fallen 1 dB by its last level. Its figures at
-three corners, the rows over mismatch samples and the plots are in *LNA core on its
-schematic*.
+In `lna` the bias block feeds these inputs. The core alone runs the same benches with `-D
+cell=lna_core`, whose decks feed the inputs from ideal current sources at the currents that
+the sizing's mixes give at the bench's corner. The build writes those currents beside the
+netlist (`build/netlist/lna_core.bias.toml`), with the hand model's voltage at each bias
+input, at fourteen signal nets and at seven nets of the held replicas, from which each bench
+deck starts its operating point, on the core alone and on `lna`. From 0 V the operating point
+needs gmin stepping, which ran away in one mismatch sample (review table, row D2). The
+mismatch study and the layout sensitivity study run the core alone.
 
 ## 3. The bias block
 
@@ -178,26 +172,86 @@ until the layout of `bias` exists.
 Its figures at three corners, its mismatch, the two planted faults and the front end's
 supply current are in *Bias block on its schematic*.
 
-## 4. What stays open
+## 4. The front end lna
+
+`lna` is the cell that the specification judges, `lna_core` with one instance of `bias` and
+nothing else (`aubra/blocks/front_end.py`, template `lna.spice.j2`). The bias block feeds the
+core's six inputs inside the cell, and its reference's test output is tied to vdd, where it
+carries no current. The ports are given in the table below.
+
+| port | direction | what it carries |
+|---|---|---|
+| rfin | in | RF input, AC-coupled to s1 |
+| rfout | out | RF output, AC-coupled from the output stage |
+| vdd | supply | 1.8 V |
+| vss | ground | ground and substrate |
+| pd | in | power down, high turns every current off |
+| g0, g1, g2 | in | gain word, g0 the least significant bit, 7 full gain |
+
+The benches below run on its schematic through `signoff sim signoff/lna.toml BENCH --corner C
+--schematic`. Each takes `--bias FILE` for its starts. sp, noise, p1db and op take `-D
+word=N` for another gain word, and the specification judges word 7. Every bench of `lna`
+holds the bias reference's far side inside the rails, since ngspice can stop on a false
+solution there. `signoff/lna.toml` is not among the configurations that `make check` runs
+until the layout of `lna` exists.
+
+| bench | what it runs | figures |
+|---|---|---|
+| `sp` | operating point, then S-parameters from 3.1 to 4.8 GHz and from 0.1 to 20 GHz | s21_min_db, s11_max_db, s12_max_db, s21_4g_db, mu_min, idd_ma |
+| `noise` | .noise from a 50 ohm source, referred to 290 K | nf_max_db, nf_4g_db |
+| `p1db` | one 4 GHz tone at coarse levels, then bisection, 8 transients at most in one ngspice run | p1db_in_dbm, gain_db, p1db_out_dbm, each stage's gain drop at the 1 dB point |
+| `startup` | on `lna` only, an operating point with pd low, pd held high and falling at 0.1 us, then vdd ramped from 0 V over 1 us and over 1 ms with pd tied low, each against that operating point | idd_off_ua, settle_us, ramp_fast_settle_us, ramp_slow_settle_us, ramp_settle_us, idd_op_ma |
+| `gain` | on `lna` only, the sp bench's band sweep at each of the eight gain words in one ngspice run, the word's sources altered between analyses | gain_range_db, s11_max_all_db, s11_max_word, and for each word k s21_4g_wk_db, s11_max_wk_db, s21_min_wk_db |
+| `nf_trnoise` | .noise at 4 GHz, an operating point, then three transients of explicit noise sources, every source on, the source's alone and every source off | nf_trnoise_db, nf_noise_4g_db, nf_difference_db, nf_ratio_db, nf_predicted_db, floor_ratio, left_out_share, kept_sources, source_calibration, band_bias_db, tran_all_s, tran_source_s, tran_none_s |
+| `op` | operating point, on the schematic only, since it names the core's devices | idd_ma, the current, gm and gmb of each stage device and its replica, and on `lna` idd_core_ma and idd_bias_ma |
+
+The p1db bench discards 160 periods while the bias settles and takes the fundamental over the
+next 8. It exits non-zero where the gain has not fallen 1 dB by its last level. The startup
+bench writes each transient's supply current to `startup_edge.dat`, `startup_ramp_fast.dat`
+and `startup_ramp_slow.dat` in its run folder, in columns time and idd_a. It exits non-zero
+where a run ends more than 2 % from its operating point or that operating point draws under
+10 mA. The op bench gives the core's own draw as the currents from vdd into the core's
+devices and the rest of the supply current to the bias block.
+
+The nf_trnoise bench is the plan's NF cross-check. It keeps each instance that carries more
+than 1 % of the added noise factor at 4 GHz and gives it a source across its device, sized
+from the device table at its own operating point, or 4kT/R for a resistor. The source
+resistor's noise at 290 K comes as its EMF. The sources are not ngspice's `trnoise`, whose
+draws in ngspice 45 differ from run to run whatever seed is set, so that two runs could not
+share their source noise. Each is an XSPICE `filesource` of one table of fixed-seed Gaussian
+draws 20 ps apart, the waveform that `trnoise` makes. It is a module of `aubra/blocks/`,
+since it reads the device table, and takes about 100 s at one corner, 45 s of it the
+transient with every source on, on one core. `test_nf_trnoise.py` runs it at tt in make check
+and holds it to the noise bench's NF at 4 GHz within 0.5 dB, and the planted fault
+`nf_trnoise_channels_doubled` on a copy must move it by more than that.
+
+Every row at three corners, the core alone beside it, the gain words, the start-up, the rows
+over mismatch samples, the cross-check, the supply current split and the plots are in *The
+front end lna on its schematic*.
+
+## 5. What stays open
 
 Every row, cell, bench, check, fault and view not yet built or met is listed in
 `signoff/pending`, which `make check` prints on every run. The budget predicts that the nf row
 is not met at ss_hot, by the plain common-gate input (*Attempts on the nf row, attempt 1*) and
 by the gm-boosted one (*Attempts on the nf row, attempt 2*). With the layout measured by node
-and the search run from six seeds, the budget predicts 6.79 dB at ss_hot, where the core's
-schematic reads 6.11 dB (*Attempts on the nf row, attempt 4*). That sizing misses the p1db
-row on its schematic at ss_hot, -25.43 dBm against -25 dBm, which the budget predicts the
-layout's gain loss brings to -24.00 dBm. On the schematic the gain spreads over mismatch
-samples with a sigma of 0.207 dB at tt, against the gain_spread stretch row's 0.1667 dB
-(*Mismatch of the LNA core*). A replica of more fingers narrows it at a cost in supply current
-that the samples at ss_hot do not leave. The bias block's reference varies 14.7 % over
+and the search run from six seeds, the budget predicts 6.79 dB at ss_hot, where the lna
+schematic reads 6.08 dB (*Attempts on the nf row, attempt 4*; *The front end lna on its
+schematic*). That sizing misses the p1db row on the lna schematic at ss_hot, -25.52 dBm
+against -25 dBm, which the budget predicts the layout's gain loss brings to -24.00 dBm. On the
+lna schematic the gain spreads over mismatch samples with a sigma of 0.323 dB at tt, 0.216 dB
+on the core alone, against the gain_spread stretch row's 0.1667 dB. A replica of more fingers
+narrows the core's share at a cost in supply current that the samples at ss_hot do not leave
+(*Mismatch of the LNA core*). The gain word moves S21 at 4 GHz by 3.9 to 4.1 dB against the
+gain_range stretch row's 6 dB. At the crossing of ss devices with -40 C, lna loses its gain,
+the booster's input gone with its mix. The bias block's reference varies 14.7 % over
 temperature at tt against the stretch row's 10 %, and the booster's input spreads with a sigma
 of 19.3 % over samples at ff_cold (*Bias block on its schematic*).
 *Layout sensitivity of the LNA core* gives the capacitance that alone takes a row to its limit
 at each node, which the layout of `lna` is held to. The design review's findings and the state
 of each are in the review table (*Design review of the front end*).
 
-## 5. What the project needs
+## 6. What the project needs
 
 The project needs the tools below. Only a signoff run whose last line is `SIGNOFF PASS` is
 signed off.
@@ -213,7 +267,7 @@ signed off.
 
 Every Python package is taken by its own name from PyPI.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 The folders hold the parts below.
 
@@ -223,10 +277,10 @@ The folders hold the parts below.
 | `aubra/templates/` | Jinja2 SPICE templates of the primitives and the benches |
 | `aubra/bench/` | command benches for signoff (`python3 -m aubra.bench NAME`) |
 | `aubra/sizing/` | hand analysis, device tables, the search and the corner budget |
-| `aubra/blocks/` | the blocks' sizing sources and the schematic figures of the LNA core and the bias block |
+| `aubra/blocks/` | the blocks' sizing sources, the lna cell, the NF cross-check and the schematic figures of lna and the bias block |
 | `aubra/reference.py` | the reference cells that sign-off judges |
 | `signoff/` | sign-off configurations, the locked specification copies and the open items |
-| `doc/` | the corner budget, the rf_nfet wiring, the schematic figures of the core and the bias block, the layout sensitivity, the mismatch study, the recorded attempts and the review table |
+| `doc/` | the corner budget, the rf_nfet wiring, the schematic figures of lna and the bias block, the layout sensitivity, the mismatch study, the recorded attempts and the review table |
 | `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (planted bugs as patches) |
 
 `signoff/devices.toml` only characterises kit devices with sign-off's model header. It judges
