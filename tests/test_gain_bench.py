@@ -313,9 +313,10 @@ def test_word_0_is_the_sp_benchs_s21_at_4_ghz_at_word_0(tt_runs):
                                                             abs=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="the range at tt is 3.92 dB, under the square law's "
-                                       "5.81 dB: the L = 0.15 gain stages' gm goes as I^0.34 "
-                                       "and I^0.44 (op bench at words 7 and 0), not I^0.5")
+@pytest.mark.xfail(strict=True, reason="the range at tt is 4.11 dB, under the square law's "
+                                       "5.81 dB: the L = 0.15 gain stages' gm goes as about "
+                                       "I^0.34 and I^0.44 (op bench at words 7 and 0), not "
+                                       "I^0.5")
 def test_range_lies_within_the_hand_range_of_the_stage_currents(tt_runs):
     """Word 0 leaves stage 2 and the output stage 0.516 and 0.508 of their currents; each
     stage's gain goes with its gm, which falls as the square root of the current in square

@@ -167,15 +167,17 @@ def footnote(run: str, corners) -> str:
     return "\n".join(textwrap.wrap(f"{_run(run)}; corners {', '.join(drawn)}", NOTE_CHARS))
 
 
-def _figure(run: str, corners, panels: int = 1, heights=None) -> tuple[Figure, list]:
-    """A figure of fixed size with its panels above a footnote naming the run."""
+def _figure(run: str, corners, panels: int = 1, heights=None, shared: bool = True,
+            space: float = 0.12) -> tuple[Figure, list]:
+    """A figure of fixed size with its panels above a footnote naming the run, the panels
+    on one x axis where shared."""
     figure = Figure(figsize=SIZE_IN, dpi=DPI)
     FigureCanvasAgg(figure)
     note = footnote(run, corners)
     figure.text(0.012, 0.012, note, fontsize=7, ha="left", va="bottom", color="0.25")
     bottom = 0.10 + NOTE_LINE * (note.count("\n") + 1)
-    figure.subplots_adjust(left=0.10, right=0.86, top=0.93, bottom=bottom, hspace=0.12)
-    axes = figure.subplots(panels, 1, sharex=True, squeeze=False, height_ratios=heights)[:, 0]
+    figure.subplots_adjust(left=0.10, right=0.86, top=0.93, bottom=bottom, hspace=space)
+    axes = figure.subplots(panels, 1, sharex=shared, squeeze=False, height_ratios=heights)[:, 0]
     for panel in axes:
         panel.grid(True, linewidth=0.3)
     return figure, list(axes)
@@ -341,13 +343,8 @@ def gain_words(path, bands: Mapping[int, Sequence], centre: Mapping[str, Sequenc
         if values.size != len(WORDS):
             raise PlotError(f"{c}: S21 at 4 GHz at {values.size} words, not {len(WORDS)}")
     path = _target(path)
-    figure = Figure(figsize=SIZE_IN, dpi=DPI)
-    FigureCanvasAgg(figure)
-    note = footnote(run, words)
-    figure.text(0.012, 0.012, note, fontsize=7, ha="left", va="bottom", color="0.25")
-    bottom = 0.10 + NOTE_LINE * (note.count("\n") + 1)
-    figure.subplots_adjust(left=0.10, right=0.86, top=0.93, bottom=bottom, hspace=0.38)
-    upper, lower = figure.subplots(2, 1, squeeze=True, height_ratios=(3, 2))
+    figure, (upper, lower) = _figure(run, words, panels=2, heights=(3, 2), shared=False,
+                                     space=0.38)
     for word, (hz, s21) in drawn.items():
         upper.plot(hz / 1e9, s21, color=colormaps["Blues"](0.3 + 0.7 * word / WORDS[-1]),
                    label=f"word {word}")
@@ -363,8 +360,6 @@ def gain_words(path, bands: Mapping[int, Sequence], centre: Mapping[str, Sequenc
     lower.set_xlabel("gain word (g2 g1 g0)")
     lower.set_ylabel("|S21| at 4 GHz, dB")
     lower.legend(loc="lower right", fontsize=7)
-    for panel in (upper, lower):
-        panel.grid(True, linewidth=0.3)
     upper.set_title(f"Gain words of {SUBJECT} on its schematic", fontsize=10)
     return _save(figure, path)
 
