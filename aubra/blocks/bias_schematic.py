@@ -224,8 +224,8 @@ def page(found: dict, block, version: str, commit: str) -> str:
         "device's saturation margin. It loads the six outputs with the core's schematic, "
         "fed on its own supply, so each output sits at the voltage that the core presents. "
         "The core's supply current comes from "
-        f"`signoff sim {CORE} sp -D cell=lna_core` at each corner with its ideal bias inputs. The mismatch "
-        f"figures come from one run of the iref bench over {SAMPLES} fixed-seed samples at "
+        f"`signoff sim {CORE} sp -D cell=lna_core` at each corner with its ideal bias inputs. "
+        f"The mismatch figures come from one run of the iref bench over {SAMPLES} fixed-seed samples at "
         "ff_cold. The faults run on copies of the project with each patch applied.", "",
         *design_lines(block),
         "## 3. Reference and outputs", "",

@@ -508,8 +508,8 @@ def page(results: list[CaseResult], chosen: CaseResult, bounds: dict, slope: dic
     out = [f"<!-- {GENERATED} -->", "# Mismatch of the LNA core", "",
            "## 1. Runs", "",
            f"Every figure on this page comes from `signoff sim {CONFIG} BENCH --corner C "
-           f"--schematic --samples {SAMPLES} -D netlist=FOLDER -D cell={CELL}`, at commit {commit} with "
-           f"{version}, one folder for each option. The op bench prints each stage device's "
+           f"--schematic --samples {SAMPLES} -D netlist=FOLDER -D cell={CELL}`, at commit "
+           f"{commit} with {version}, one folder for each option. The op bench prints each stage device's "
            "current, gm and gmb, and the sp bench S21 and the supply current. Both run the "
            "same fixed-seed samples, and the study holds each sample's supply current in the "
            "two benches to one part in 10^4, so that both read one draw. Rows at three "

@@ -457,8 +457,8 @@ def page(result: Result, bounds: dict, jobs: int, commit: str, version: str) -> 
     out = [f"<!-- {GENERATED} -->", "# Layout sensitivity of the LNA core", "",
            "## 1. Runs", "",
            f"Every figure on this page comes from `signoff sim {CONFIG} BENCH --corner C "
-           f"--schematic --samples 0 -D netlist=FOLDER -D cell={CELL}`, one run for each case, bench, corner "
-           f"and capacitance, at commit {commit} with {version}. `{COMMAND} -j {jobs}` made "
+           f"--schematic --samples 0 -D netlist=FOLDER -D cell={CELL}`, one run for each case, "
+           f"bench, corner and capacitance, at commit {commit} with {version}. `{COMMAND} -j {jobs}` made "
            f"{result.runs} such runs. FOLDER holds a study copy of `{CELL}` as `python3 -m "
            "aubra.build` writes it, with one capacitor added inside the subcircuit, from a node "
            "to vss or between two nodes. The cell itself is not changed. The sp bench gives "
