@@ -93,6 +93,30 @@ def test_the_supply_split_refuses_a_device_it_cannot_read(text, words):
         op.supply_devices(text)
 
 
+def test_the_supply_split_reads_each_resistor_family_at_its_own_head():
+    text = CORE.replace("Xrl3 vdd d3 vss sky130_fd_pr__res_high_po",
+                        "Xrl3 vdd d3 vss sky130_fd_pr__res_xhigh_po")
+    supplied = op.supply_devices(text)
+    assert supplied == [("rl3", "res", "res_xhigh_po", 1)]
+    deck = op.deck(ENV, BIAS, 1e-13, op.device_models(text), "lna", 7, supplied)
+    assert "+ 1 * @r.x1.xcore.xrl3.rend1[i] * 1e3" in deck
+
+
+def test_the_supply_split_refuses_a_resistor_family_whose_head_it_does_not_know():
+    text = CORE.replace("Xrl3 vdd d3 vss sky130_fd_pr__res_high_po",
+                        "Xrl3 vdd d3 vss sky130_fd_pr__res_generic_po")
+    with pytest.raises(BenchError, match="xrl3, a sky130_fd_pr__res_generic_po, ties vdd"):
+        op.supply_devices(text)
+
+
+@pytest.mark.parametrize("name", ["idd_core_ma", "idd_bias_ma"])
+def test_a_split_share_that_is_not_positive_is_refused(name):
+    values = {name: 1.0 for name in op.FIGURES + op.SPLIT} | {name: -0.001}
+    with pytest.raises(BenchError, match=f"{name} is -0.001, not positive"):
+        op.figures(values, split=True)
+    assert list(op.figures(values | {name: 0.5}, split=True))[-2:] == op.SPLIT
+
+
 def test_lnas_deck_adds_the_cores_own_draw_and_leaves_the_rest_to_the_bias_block():
     text = op.deck(ENV, BIAS, 1e-13, op.device_models(CORE), "lna", 7, op.supply_devices(CORE))
     assert "let id_mb_ma = @m.x1.xcore.xmb.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3" in text

@@ -10,12 +10,13 @@ from pathlib import Path
 from ..netlist import render
 from . import (BenchError, parse_figures, read_wrdata, run_ngspice, spice_number,
                write_whole)
-from .lna import (BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, CENTRE_HZ, REFERENCE_OHM,
-                  BiasInputs, add_bias_argument, add_cell_argument, add_word_argument,
-                  band_indices, bias_inputs, check_increasing, check_reference, deck_values,
-                  ghz, pad_capacitance, point_at)
+from .lna import (BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, CENTRE_HZ, FRONT_END, FULL_GAIN,
+                  REFERENCE_OHM, BiasInputs, add_bias_argument, add_cell_argument,
+                  add_word_argument, band_indices, bias_inputs, check_increasing,
+                  check_reference, deck_values, ghz, pad_capacitance, point_at)
 
-HELP    = "noise figure of lna or lna_core from a 50 ohm source at 290 K, and each device's share"
+HELP    = ("noise figure of lna or lna_core from a 50 ohm source at 290 K, and each device's "
+           "share")
 FIGURES = ["nf_max_db", "nf_4g_db"]
 
 BOLTZMANN     = 1.380649e-23    # J/K
@@ -38,7 +39,8 @@ def add_arguments(parser) -> None:
     add_bias_argument(parser)
 
 
-def deck(env: dict, bias: BiasInputs, cpad_f: float, cell: str = "lna", word: int = 7) -> str:
+def deck(env: dict, bias: BiasInputs, cpad_f: float, cell: str = FRONT_END,
+         word: int = FULL_GAIN) -> str:
     return render("bench_noise.sp.j2", **deck_values(env, bias, cpad_f, cell, word),
                   reference_ohm=spice_number(REFERENCE_OHM), band_points=BAND_POINTS,
                   band_start_hz=spice_number(BAND_START_HZ),

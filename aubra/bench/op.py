@@ -8,9 +8,9 @@ from pathlib import Path
 
 from ..netlist import render
 from . import BenchError, kit_devices, parse_figures, run_ngspice, spice_number
-from .lna import (CELL, FRONT_END, REFERENCE_OHM, BiasInputs, add_bias_argument, add_cell_argument,
-                  add_word_argument, bias_inputs, check_reference, deck_values,
-                  pad_capacitance)
+from .lna import (CELL, FRONT_END, FULL_GAIN, REFERENCE_OHM, BiasInputs, add_bias_argument,
+                  add_cell_argument, add_word_argument, bias_inputs, check_reference,
+                  deck_values, pad_capacitance)
 
 HELP = ("supply current of lna or lna_core and the current, gm and gmb of each stage device "
         "and of its replica, on the schematic")
@@ -22,6 +22,8 @@ FIGURES  = ["idd_ma"] + [f"{q}_{d}_{unit}" for d in DEVICES for q, unit in QUANT
 # lna's supply current split between the core's own draw and the bias block's
 SPLIT    = ["idd_core_ma", "idd_bias_ma"]
 SUPPLY   = "vdd"
+# the element that carries a kit resistor's whole current, first from its r0 terminal
+RESISTOR_HEAD = {"res_high_po": "rhead", "res_xhigh_po": "rend1"}
 
 
 
@@ -63,7 +65,7 @@ def supply_devices(text: str, cell: str = CELL) -> list[tuple[str, str, str, int
             if kit is None or SUPPLY not in tokens[1:kit]:
                 continue
             name, nodes, model = tokens[0][1:].lower(), tokens[1:kit], tokens[kit][14:]
-            if model.startswith("res_") and SUPPLY in nodes[:2]:
+            if model in RESISTOR_HEAD and SUPPLY in nodes[:2]:
                 found.append((name, "res", model, 1 if nodes[0] == SUPPLY else -1))
             elif model.startswith("nfet_") and nodes[0] == SUPPLY:
                 found.append((name, "nfet", model, 1))
@@ -77,9 +79,10 @@ def supply_devices(text: str, cell: str = CELL) -> list[tuple[str, str, str, int
     return found
 
 
-def deck(env: dict, bias: BiasInputs, cpad_f: float, devices, cell: str = "lna",
-         word: int = 7, supplied=()) -> str:
-    return render("bench_op.sp.j2", **deck_values(env, bias, cpad_f, cell, word), devices=devices,
+def deck(env: dict, bias: BiasInputs, cpad_f: float, devices, cell: str = FRONT_END,
+         word: int = FULL_GAIN, supplied=()) -> str:
+    return render("bench_op.sp.j2", **deck_values(env, bias, cpad_f, cell, word),
+                  devices=devices, heads=RESISTOR_HEAD,
                   supplied=list(supplied) if cell == FRONT_END else [],
                   reference_ohm=spice_number(REFERENCE_OHM))
 
@@ -89,12 +92,12 @@ def deck(env: dict, bias: BiasInputs, cpad_f: float, devices, cell: str = "lna",
 # ------------------------------------------------------------------------------
 
 def figures(values: dict[str, float], split: bool = False) -> dict[str, float]:
-    names = FIGURES + (SPLIT if split else [])
+    extra = SPLIT if split else []
     for name in (["idd_ma"] + [f"id_{d}_ma" for d in DEVICES] + [f"gm_{d}_ms" for d in DEVICES]
-                 + (SPLIT if split else [])):
+                 + extra):
         if not values[name] > 0:
             raise BenchError(f"{name} is {values[name]:.6g}, not positive")
-    return {name: values[name] for name in names}
+    return {name: values[name] for name in FIGURES + extra}
 
 
 def run(env: dict, args) -> dict[str, float]:

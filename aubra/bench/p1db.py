@@ -13,11 +13,12 @@ import numpy as np
 
 from ..netlist import render
 from . import BenchError, parse_figures, read_wrdata, run_ngspice, spice_number
-from .lna import (CELLS, CORE_PATH, REFERENCE_OHM, BiasInputs, add_bias_argument,
-                  add_cell_argument, add_word_argument, bias_inputs, check_reference,
-                  deck_values, pad_capacitance)
+from .lna import (CELLS, CORE_PATH, FRONT_END, FULL_GAIN, REFERENCE_OHM, BiasInputs,
+                  add_bias_argument, add_cell_argument, add_word_argument, bias_inputs,
+                  check_reference, deck_values, pad_capacitance)
 
-HELP    = "input 1 dB compression point of lna or lna_core at 4 GHz from single-tone transients"
+HELP    = ("input 1 dB compression point of lna or lna_core at 4 GHz from single-tone "
+           "transients")
 FIGURES = ["p1db_in_dbm", "gain_db", "p1db_out_dbm", "drop_input_db", "drop_stage1_db",
            "drop_stage2_db", "drop_stage3_db", "transients"]
 
@@ -96,8 +97,8 @@ def timing(discard: int = DISCARD_PERIODS, keep: int = KEEP_PERIODS) -> tuple[fl
 
 
 def deck(env: dict, bias: BiasInputs, cpad_f: float, levels=LEVELS_DBM,
-         discard: int = DISCARD_PERIODS, max_runs: int = MAX_TRANSIENTS, cell: str = "lna",
-         word: int = 7) -> str:
+         discard: int = DISCARD_PERIODS, max_runs: int = MAX_TRANSIENTS,
+         cell: str = FRONT_END, word: int = FULL_GAIN) -> str:
     levels = check_levels(levels)
     if max_runs < 1:
         raise BenchError(f"{max_runs} transients allowed, at least 1 needed")

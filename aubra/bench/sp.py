@@ -12,8 +12,8 @@ import skrf
 
 from ..netlist import render
 from . import BenchError, parse_figures, run_ngspice, spice_number
-from .lna import (BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, CENTRE_HZ, MATCH_HZ,
-                  REFERENCE_OHM, BiasInputs, add_bias_argument, add_cell_argument,
+from .lna import (BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, CENTRE_HZ, FRONT_END, FULL_GAIN,
+                  MATCH_HZ, REFERENCE_OHM, BiasInputs, add_bias_argument, add_cell_argument,
                   add_word_argument, band_indices, bias_inputs, check_increasing,
                   check_reference, deck_values, ghz, pad_capacitance, point_at)
 
@@ -33,7 +33,8 @@ def add_arguments(parser) -> None:
     add_bias_argument(parser)
 
 
-def deck(env: dict, bias: BiasInputs, cpad_f: float, cell: str = "lna", word: int = 7) -> str:
+def deck(env: dict, bias: BiasInputs, cpad_f: float, cell: str = FRONT_END,
+         word: int = FULL_GAIN) -> str:
     return render("bench_sp.sp.j2", **deck_values(env, bias, cpad_f, cell, word),
                   reference_ohm=spice_number(REFERENCE_OHM), band_points=BAND_POINTS,
                   band_start_hz=spice_number(BAND_START_HZ),

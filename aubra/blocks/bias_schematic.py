@@ -225,8 +225,8 @@ def page(found: dict, block, version: str, commit: str) -> str:
         "fed on its own supply, so each output sits at the voltage that the core presents. "
         "The core's supply current comes from "
         f"`signoff sim {CORE} sp -D cell=lna_core` at each corner with its ideal bias inputs. "
-        f"The mismatch figures come from one run of the iref bench over {SAMPLES} fixed-seed samples at "
-        "ff_cold. The faults run on copies of the project with each patch applied.", "",
+        f"The mismatch figures come from one run of the iref bench over {SAMPLES} fixed-seed "
+        "samples at ff_cold. The faults run on copies of the project with each patch applied.", "",
         *design_lines(block),
         "## 3. Reference and outputs", "",
         "The table gives the reference and the block's supply current at each corner's own "

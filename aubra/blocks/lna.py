@@ -51,8 +51,6 @@ BOOSTER_HOLD_WIDTHS = 3
 # It sets the drain line's divider and starts the held inputs
 HOLD_DROP_V         = 0.4
 DIVIDER_A           = 20e-6     # the drain line's divider at tt
-# Draw the divider in high_po. The op bench reads a supply resistor's current at its head,
-# which only high_po names
 DIVIDER_FAMILY      = "high_po"
 # Set each fed line's bypass behind this zero to damp the line's loop. It is a fifth of the
 # 20 kohm feed to the stage's gate

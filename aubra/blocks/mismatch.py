@@ -509,14 +509,15 @@ def page(results: list[CaseResult], chosen: CaseResult, bounds: dict, slope: dic
            "## 1. Runs", "",
            f"Every figure on this page comes from `signoff sim {CONFIG} BENCH --corner C "
            f"--schematic --samples {SAMPLES} -D netlist=FOLDER -D cell={CELL}`, at commit "
-           f"{commit} with {version}, one folder for each option. The op bench prints each stage device's "
-           "current, gm and gmb, and the sp bench S21 and the supply current. Both run the "
-           "same fixed-seed samples, and the study holds each sample's supply current in the "
-           "two benches to one part in 10^4, so that both read one draw. Rows at three "
-           "corners come from the nominal runs of sp, noise and p1db. The bench feeds the six "
-           "bias inputs from ideal sources, so the supply current holds the inputs but not "
-           "the bias block's own core, which the judgement adds at the allowance of attempt "
-           "4 on the nf row (0.25 mA at tt, by the reference's mix at each corner).", "",
+           f"{commit} with {version}, one folder for each option. The op bench prints each "
+           "stage device's current, gm and gmb, and the sp bench S21 and the supply current. "
+           "Both run the same fixed-seed samples, and the study holds each sample's supply "
+           "current in the two benches to one part in 10^4, so that both read one draw. Rows "
+           "at three corners come from the nominal runs of sp, noise and p1db. The bench feeds "
+           "the six bias inputs from ideal sources, so the supply current holds the inputs but "
+           "not the bias block's own core, which the judgement adds at the allowance of "
+           "attempt 4 on the nf row (0.25 mA at tt, by the reference's mix at each corner).",
+           "",
            "## 2. The kit's draw", "",
            "The kit's FET models move each device's threshold by a matching constant over the "
            "root of its area, the constants coming from the kit's global model parameters, "

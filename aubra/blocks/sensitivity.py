@@ -458,12 +458,12 @@ def page(result: Result, bounds: dict, jobs: int, commit: str, version: str) -> 
            "## 1. Runs", "",
            f"Every figure on this page comes from `signoff sim {CONFIG} BENCH --corner C "
            f"--schematic --samples 0 -D netlist=FOLDER -D cell={CELL}`, one run for each case, "
-           f"bench, corner and capacitance, at commit {commit} with {version}. `{COMMAND} -j {jobs}` made "
-           f"{result.runs} such runs. FOLDER holds a study copy of `{CELL}` as `python3 -m "
-           "aubra.build` writes it, with one capacitor added inside the subcircuit, from a node "
-           "to vss or between two nodes. The cell itself is not changed. The sp bench gives "
-           "the lowest S21 and the highest S11 in band, and the noise bench the highest NF in "
-           f"band. The stated capacitance is {stated:g} fF.", "",
+           f"bench, corner and capacitance, at commit {commit} with {version}. `{COMMAND} -j "
+           f"{jobs}` made {result.runs} such runs. FOLDER holds a study copy of `{CELL}` as "
+           "`python3 -m aubra.build` writes it, with one capacitor added inside the "
+           "subcircuit, from a node to vss or between two nodes. The cell itself is not "
+           "changed. The sp bench gives the lowest S21 and the highest S11 in band, and the "
+           f"noise bench the highest NF in band. The stated capacitance is {stated:g} fF.", "",
            "The capacitance that alone takes a row to its limit is found in two steps. A "
            f"ladder of {rungs} fF is climbed until a rung is past the limit. The bracket between "
            "that rung and the one below it, or no capacitor, is then bisected until its width "

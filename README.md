@@ -97,7 +97,8 @@ pfet feeds the booster's cascode line first, so the booster's cascode node sits 
 line by a share of the cascode's gate-source voltage and follows the booster's density at
 every corner. A 4 kohm zero before each of these gate lines' bypasses damps its loop. Mcs's
 replica keeps its drain at its input under a finger of M1, since Mcs's gate is a direct gate
-at the input that takes no zero, and it reads within 2.8 % of the sizing at every corner.
+at the input that takes no zero, and it reads within 2.8 % of the sizing at every corner (the
+mirror test of `test_lna_core.py` at 198ab49).
 Every kit device and resistor gives `mult` beside `m`, so that the kit's mismatch draw falls
 with the root of its fingers or legs. *Mismatch of the LNA core* measures seven ways of
 setting the stage currents over 30 samples and keeps the one-finger replica, the one that
@@ -220,10 +221,11 @@ resistor's noise at 290 K comes as its EMF. The sources are not ngspice's `trnoi
 draws in ngspice 45 differ from run to run whatever seed is set, so that two runs could not
 share their source noise. Each is an XSPICE `filesource` of one table of fixed-seed Gaussian
 draws 20 ps apart, the waveform that `trnoise` makes. It is a module of `aubra/blocks/`,
-since it reads the device table, and takes about 100 s at one corner, 45 s of it the
-transient with every source on, on one core. `test_nf_trnoise.py` runs it at tt in make check
-and holds it to the noise bench's NF at 4 GHz within 0.5 dB, and the planted fault
-`nf_trnoise_channels_doubled` on a copy must move it by more than that.
+since it reads the device table, and took 86.5 s at tt, 42 s of it the transient with every
+source on, on one core (*The front end lna on its schematic*, section 15).
+`test_nf_trnoise.py` runs it at tt in make check and holds it to the noise bench's NF at
+4 GHz within 0.5 dB, and the planted fault `nf_trnoise_channels_doubled` on a copy must move
+it by more than that.
 
 Every row at three corners, the core alone beside it, the gain words, the start-up, the rows
 over mismatch samples, the cross-check, the supply current split and the plots are in *The
@@ -243,8 +245,10 @@ lna schematic the gain spreads over mismatch samples with a sigma of 0.323 dB at
 on the core alone, against the gain_spread stretch row's 0.1667 dB. A replica of more fingers
 narrows the core's share at a cost in supply current that the samples at ss_hot do not leave
 (*Mismatch of the LNA core*). The gain word moves S21 at 4 GHz by 3.9 to 4.1 dB against the
-gain_range stretch row's 6 dB. At the crossing of ss devices with -40 C, lna loses its gain,
-the booster's input gone with its mix. The bias block's reference varies 14.7 % over
+gain_range stretch row's 6 dB (*The front end lna on its schematic*, section 8). At the
+crossing of ss devices with -40 C, lna loses its gain, S21 reading 2.82 dB, the booster's
+input gone with its mix (`signoff sim signoff/lna.toml sp --corner ss_hot --at temp=-40` at
+43fd235, review row H6). The bias block's reference varies 14.7 % over
 temperature at tt against the stretch row's 10 %, and the booster's input spreads with a sigma
 of 19.3 % over samples at ff_cold (*Bias block on its schematic*).
 *Layout sensitivity of the LNA core* gives the capacitance that alone takes a row to its limit
