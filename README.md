@@ -245,12 +245,13 @@ lna schematic the gain spreads over mismatch samples with a sigma of 0.323 dB at
 on the core alone, against the gain_spread stretch row's 0.1667 dB. A replica of more fingers
 narrows the core's share at a cost in supply current that the samples at ss_hot do not leave
 (*Mismatch of the LNA core*). The gain word moves S21 at 4 GHz by 3.9 to 4.1 dB against the
-gain_range stretch row's 6 dB (*The front end lna on its schematic*, section 8). At the
-crossing of ss devices with -40 C, lna loses its gain, S21 reading 2.82 dB, the booster's
-input gone with its mix (`signoff sim signoff/lna.toml sp --corner ss_hot --at temp=-40` at
-43fd235, review row H6). The bias block's reference varies 14.7 % over
-temperature at tt against the stretch row's 10 %, and the booster's input spreads with a sigma
-of 19.3 % over samples at ff_cold (*Bias block on its schematic*).
+gain_range stretch row's 6 dB (*The front end lna on its schematic*, section 8). On ss
+devices at 1.62 V, lna loses its gain when cold. The booster's input is gone at -40 C, where
+S21 reads 2.82 dB (`signoff sim signoff/lna.toml sp --corner ss_hot --at temp=-40` at
+43fd235, review row H6), and S21 stays under 12 dB up to about 0 C. The bias block's
+reference varies 14.7 % over temperature at tt against the stretch row's 10 %, and the
+booster's input spreads with a sigma of 19.3 % over samples at ff_cold (*Bias block on its
+schematic*).
 *Layout sensitivity of the LNA core* gives the capacitance that alone takes a row to its limit
 at each node, which the layout of `lna` is held to. The design review's findings and the state
 of each are in the review table (*Design review of the front end*).
